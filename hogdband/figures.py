@@ -1,0 +1,87 @@
+"""Printed figures of the S-parameter benches, from the single-ended four-port.
+
+Port order 1 in_p, 2 in_n, 3 out_p, 4 out_n; f in Hz, S4 [nf, 4, 4].
+Frequencies named by a figure (1 GHz, 140 GHz, every GHz from 132 to 148) must
+be in the sweep (found within 1 ppm, the print rounding); a missing one raises
+ValueError, never an interpolation.
+"""
+import numpy as np
+
+from .mixedmode import mixed_mode
+from .stability import mu
+
+
+def db(x):
+    """20 log10 |x|."""
+    return 20 * np.log10(np.abs(x))
+
+
+def _at(f, f0):
+    """Index of the sweep point at f0 [Hz]."""
+    k = int(np.argmin(np.abs(f - f0)))
+    if abs(f[k] - f0) > 1e-6 * f0:
+        raise ValueError(f"{f0 / 1e9:g} GHz is not in the sweep "
+                         f"(nearest {f[k] / 1e9:g} GHz)")
+    return k
+
+
+def _check(f, S4):
+    f, S4 = np.asarray(f, float), np.asarray(S4)
+    if S4.ndim != 3 or S4.shape[1:] != (4, 4) or len(f) != len(S4):
+        raise ValueError(f"need f [nf] and S4 [nf, 4, 4], got {f.shape}, {S4.shape}")
+    if not np.all(np.isfinite(S4)) or np.any(np.diff(f) <= 0):
+        raise ValueError("S4 must be finite and f increasing")
+    return f, S4
+
+
+def sparam_figures(f, S4):
+    """Figures of the sparam and stage benches, as {name: float}.
+
+    s21_140_db        dB|Sdd21| at 140 GHz
+    s21_band_min_db   least dB|Sdd21| over 132..148 GHz (every GHz must be there)
+    s11_140_db        dB|Sdd11| at 140 GHz
+    s22_140_db        dB|Sdd22| at 140 GHz
+    mu_dd_min         least mu of the Sdd two-port over every frequency of the sweep
+    mu_cc_min         the same for Scc
+    mu_dd_1g          mu of Sdd at 1 GHz
+    mu_cc_1g          mu of Scc at 1 GHz
+    peak_ghz          frequency [GHz] of the largest dB|Sdd21| over 100..200 GHz
+    s_dd_mag11_max    largest |Sdd11| over every frequency (design review, finding 1)
+    s_dd_mag22_max    largest |Sdd22| over every frequency
+    """
+    f, S4 = _check(f, S4)
+    mm = mixed_mode(S4)
+    dd, cc = mm["dd"], mm["cc"]
+    g21 = db(dd[:, 1, 0])
+    k140, k1 = _at(f, 140e9), _at(f, 1e9)
+    band = [_at(f, ghz * 1e9) for ghz in range(132, 149)]
+    win = np.flatnonzero((f >= 100e9) & (f <= 200e9))
+    if len(win) == 0:
+        raise ValueError("no frequency in 100..200 GHz for the gain peak")
+    mu_dd, mu_cc = mu(dd), mu(cc)
+    return {
+        "s21_140_db": float(g21[k140]),
+        "s21_band_min_db": float(g21[band].min()),
+        "s11_140_db": float(db(dd[k140, 0, 0])),
+        "s22_140_db": float(db(dd[k140, 1, 1])),
+        "mu_dd_min": float(mu_dd.min()),
+        "mu_cc_min": float(mu_cc.min()),
+        "mu_dd_1g": float(mu_dd[k1]),
+        "mu_cc_1g": float(mu_cc[k1]),
+        "peak_ghz": float(f[win[np.argmax(g21[win])]] / 1e9),
+        "s_dd_mag11_max": float(np.abs(dd[:, 0, 0]).max()),
+        "s_dd_mag22_max": float(np.abs(dd[:, 1, 1]).max()),
+    }
+
+
+def imbalance_db(f, S4):
+    """|dB|S31| - dB|S42|| at 140 GHz: gain of the p half against the n half."""
+    f, S4 = _check(f, S4)
+    k = _at(f, 140e9)
+    return float(abs(db(S4[k, 2, 0]) - db(S4[k, 3, 1])))
+
+
+def print_figures(d):
+    """Print each figure as a `name = value` line, the format signoff reads."""
+    for name, value in d.items():
+        print(f"{name} = {value:.6g}")
