@@ -1,0 +1,31 @@
+* noise: hogdband whole amplifier, .noise at 140 GHz from a 100 ohm differential source
+* into a 100 ohm differential load. Source and load resistors are noisy=0, so ngspice's
+* input-referred noise vn,in (V/sqrt(Hz)) holds the amplifier's noise alone:
+* F = 1 + vn,in^2 / (4 k 290 K 100 ohm) (design review 13), computed by hogdband.post.
+.include cells/lines.spice
+.include cells/stage_input.spice
+.include cells/stage_gain.spice
+.include cells/hogdband.spice
+
+.param lsup=0.3n rsup=0.3
+vsup src 0 {vdd}
+lsup src sr {lsup}
+rsup sr vcc {rsup}
+iref 0 iref dc 1m
+xdut in_p in_n out_p out_n vcc iref 0 hogdband
+* Differential source, 50 ohm a side; the port shunts give its nodes their DC path.
+vin s_p s_n dc 0 ac 1
+rsp s_p in_p 50 noisy=0
+rsn s_n in_n 50 noisy=0
+rlp out_p 0 50 noisy=0
+rln out_n 0 50 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(out_p, out_n) vin lin 1 140G 140G
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

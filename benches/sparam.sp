@@ -1,0 +1,35 @@
+* sparam: hogdband whole amplifier, four 50 ohm ports (100 ohm differential at both ends)
+* .sp from 1 to 300 GHz (log) and 130 to 150 GHz (1 GHz steps); headroom from the same
+* operating point. Figures are printed by hogdband.post (sparam).
+.include cells/lines.spice
+.include cells/stage_input.spice
+.include cells/stage_gain.spice
+.include cells/hogdband.spice
+
+* Supply feed: the pad reached through a stated series L and R (bump or short bond),
+* so the 2 pF pad capacitor is not shorted by an ideal source (second review, case 4).
+.param lsup=0.3n rsup=0.3
+vsup src 0 {vdd}
+lsup src sr {lsup}
+rsup sr vcc {rsup}
+* Bias reference: 1 mA into iref, constant over corners (the interface's requirement).
+iref 0 iref dc 1m
+xdut in_p in_n out_p out_n vcc iref 0 hogdband
+v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
+v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
+v3 out_p 0 dc 0 ac 1 portnum 3 z0 50
+v4 out_n 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+* headroom and bias of every branch (design review 3, 5): collector, CB emitter, CE base
+wrdata op.txt v(xdut.xs1.c_p) v(xdut.xs1.c_n) v(xdut.xs2.c_p) v(xdut.xs2.c_n) v(xdut.xs3.c_p) v(xdut.xs3.c_n) v(xdut.xs1.xcore.x_p) v(xdut.xs1.xcore.x_n) v(xdut.xs2.xcore.x_p) v(xdut.xs2.xcore.x_n) v(xdut.xs3.xcore.x_p) v(xdut.xs3.xcore.x_n) v(xdut.xs1.b_p) v(xdut.xs1.b_n) v(xdut.xs2.b_p) v(xdut.xs2.b_n) v(xdut.xs3.b_p) v(xdut.xs3.b_n) v(xdut.a_p) v(xdut.b_p)
+sp dec 40 1G 300G
+wrdata sp_log.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+sp lin 21 130G 150G
+wrdata sp_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+.endc
+.end

@@ -1,0 +1,30 @@
+* stage_input: the input stage alone (stage_input with its own lna_cbdiv), fed by its own
+* lna_bias, four 50 ohm ports; .sp as the sparam bench. Stability of the stage alone,
+* differential and common mode, 1 to 300 GHz (design review 1), and its gain for the model.
+.include cells/lines.spice
+.include cells/stage_input.spice
+
+.param lsup=0.3n rsup=0.3
+vsup src 0 {vdd}
+lsup src sr {lsup}
+rsup sr vcc {rsup}
+* The stage's local supply: a 2 pF pad capacitor as on the top level.
+xcpad vcc 0 cap_cmim w=36u l=36u
+iref 0 vb dc 1m
+xbias vb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb 0 stage_input
+v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
+v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
+v3 out_p 0 dc 0 ac 1 portnum 3 z0 50
+v4 out_n 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+sp dec 40 1G 300G
+wrdata sp_log.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+sp lin 21 130G 150G
+wrdata sp_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+.endc
+.end

@@ -1,0 +1,19 @@
+* hogdband: 140 GHz differential low-noise amplifier, IHP SG13G2, 2.5 V.
+* Three pseudo-differential cascode stages (input, gain, gain), one half-size mirror,
+* and the top-level supply rail that couples the stages. 100 ohm differential ports.
+* iref: the bias reference current (1 mA into this pin, from the user's bias block).
+.subckt hogdband in_p in_n out_p out_n vcc iref gnd l_fb=24p
+xbias iref gnd lna_bias
+xs1 in_p in_n a_p a_n v1 iref gnd stage_input
+xs2 a_p a_n b_p b_n v2 iref gnd stage_gain l_fb={l_fb}
+xs3 b_p b_n out_p out_n v3 iref gnd stage_gain l_fb={l_fb}
+* Supply rail: 30 pH + 0.2 ohm between the pad and each stage tap (architecture, Cells
+* and files), and 2 pF of cap_cmim at the pad; the R1-C1 filters are judged against it.
+lr1 vcc r1 30p
+rr1 r1 v1 0.2
+lr2 v1 r2 30p
+rr2 r2 v2 0.2
+lr3 v2 r3 30p
+rr3 r3 v3 0.2
+xcpad vcc gnd cap_cmim w=36u l=36u
+.ends hogdband

@@ -1,0 +1,14 @@
+* lna_bias: half-size current mirror for the six common-emitter bases of hogdband.
+* The bench's reference current iref (1 mA, constant over corners) flows into vb; Qref's
+* collector sits on vb, so each Nx=2 common-emitter device, fed from vb through 2 kohm,
+* runs at 2 x iref = 2 mA.
+.subckt lna_bias vb gnd
+* Half size: one emitter against the stages' two.
+xqr vb bq gnd gnd npn13G2 Nx=1
+* 4 kohm to its base, twice the 2 kohm feeds in the stages for half their base current,
+* so the base-current drops (and so the VBE) match.
+xrb vb bq gnd rppd w=0.5u l=7.6u
+* Bias-line decoupling, 20 um square cap_cmim (600 fF): holds vb at RF ground so the
+* six feeds don't couple the stages through the bias line.
+xcd vb gnd cap_cmim w=20u l=20u
+.ends lna_bias

@@ -1,0 +1,40 @@
+* lna_gain: the core of a gain-enhanced cascode stage (stages 2 and 3 of hogdband).
+* Pseudo-differential: two single-ended cascodes that share only vb, vloc, vcc and gnd,
+* which are virtual grounds for the differential signal. Transistor level; the lumped
+* lines and the feedback strips attach at m, b, c, cb and vloc on the stage level.
+* Port order as in the architecture (Cells and files).
+.subckt lna_gain in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb gnd
+* Port shunts, about 900 ohm a half on the port side of each DC block: they give the
+* node between two stages its DC path (design review 2) and hold |S11|, |S22| <= 0.9 at
+* 1 GHz, where the DC block is kilohms, so that mu reads the circuit and not the block
+* (design review 1). In band they cost about 0.2 dB a port.
+xrsip in_p gnd gnd rppd w=0.5u l=1.5u
+xrsin in_n gnd gnd rppd w=0.5u l=1.5u
+* Input DC block, 5.8 um square cap_cmim, about 51 fF: with the 90 pH series line it
+* resonates Q1's base capacitance at 140 GHz (series L-match, loaded Q about 3).
+xcip in_p m_p cap_cmim w=5.8u l=5.8u
+xcin in_n m_n cap_cmim w=5.8u l=5.8u
+* Base feeds, 2 kohm from the bias line: twice the mirror's 4 kohm for twice the
+* emitter area, so the base-current drops match (vb - VBE is the same on both).
+xrbp vb b_p gnd rppd w=0.5u l=3.665u
+xrbn vb b_n gnd rppd w=0.5u l=3.665u
+* Common-emitter devices, two emitters (Nx=2) at 2 mA: 2 x iref through the 2:1 mirror.
+xq1p x_p b_p gnd gnd npn13G2 Nx=2
+xq1n x_n b_n gnd gnd npn13G2 Nx=2
+* Common-base devices, same size: their base is fed from the divider through the
+* gain-enhancing strip Lfb (stage level), which trades stability margin for gain.
+xq2p c_p cb_p x_p gnd npn13G2 Nx=2
+xq2n c_n cb_n x_n gnd npn13G2 Nx=2
+* Output DC block, 2.2 um square, about 8 fF: with the 59 pH shunt line at the collector
+* it forms a high-pass L-match from the collector (a few hundred ohm) to 50 ohm a half.
+xcop c_p out_p cap_cmim w=2.2u l=2.2u
+xcon c_n out_n cap_cmim w=2.2u l=2.2u
+xrsop out_p gnd gnd rppd w=0.5u l=1.5u
+xrson out_n gnd gnd rppd w=0.5u l=1.5u
+* Common-mode supply filter R1-C1: about 20 ohm of rsil (80 mV at 4 mA, within the
+* 0.1 V headroom budget) and 2 pF of cap_cmim, a 4 GHz corner that keeps the stages
+* from coupling through the shared rail (the seed paper's R1-C1). vloc is also the AC
+* ground of the two output shunt lines.
+xr1 vcc vloc gnd rsil w=4u l=10u
+xc1 vloc gnd cap_cmim w=36u l=36u
+.ends lna_gain

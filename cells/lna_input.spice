@@ -1,0 +1,37 @@
+* lna_input: the core of the noise-matched input cascode stage (stage 1 of hogdband).
+* Pseudo-differential: two single-ended cascodes that share only vb, vloc, vcc and gnd,
+* which are virtual grounds for the differential signal. Transistor level; the lumped
+* lines attach at m, b, c, cb and vloc on the stage level.
+* Port order as in the architecture (Cells and files).
+.subckt lna_input in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb gnd
+* Port shunts, about 900 ohm a half on the port side of each DC block: DC path for the
+* interstage node (design review 2) and |S11|, |S22| <= 0.9 at 1 GHz (design review 1).
+* At the antenna port it adds about 0.2 dB to the noise figure.
+xrsip in_p gnd gnd rppd w=0.5u l=1.5u
+xrsin in_n gnd gnd rppd w=0.5u l=1.5u
+* Input DC block, 5.1 um square cap_cmim, about 40 fF: with the 71 pH series line it
+* brings the 50 ohm half-port to Q1's base; the line is set between the noise match and
+* the power match, and tuned apart from the gain stages (stagger, for the band edges).
+xcip in_p m_p cap_cmim w=5.1u l=5.1u
+xcin in_n m_n cap_cmim w=5.1u l=5.1u
+* Base feeds, 2 kohm from the bias line: twice the mirror's 4 kohm for twice the
+* emitter area. 2 kohm against the 50 ohm source adds about 0.1 dB of noise.
+xrbp vb b_p gnd rppd w=0.5u l=3.665u
+xrbn vb b_n gnd rppd w=0.5u l=3.665u
+* Input device: two emitters (Nx=2) at 2 mA, whose real input part at 140 GHz (base
+* resistance and the emitter's) lies near 50 ohm, so one series line matches it.
+xq1p x_p b_p gnd gnd npn13G2 Nx=2
+xq1n x_n b_n gnd gnd npn13G2 Nx=2
+* Common-base devices, same size. No gain-enhancing strip in this stage: cb goes to the
+* divider through the drawn loop only, to keep the input stage's stability margin.
+xq2p c_p cb_p x_p gnd npn13G2 Nx=2
+xq2n c_n cb_n x_n gnd npn13G2 Nx=2
+* Output DC block, 2.3 um square, about 8 fF, with the 63 pH shunt line: high-pass L-match.
+xcop c_p out_p cap_cmim w=2.3u l=2.3u
+xcon c_n out_n cap_cmim w=2.3u l=2.3u
+xrsop out_p gnd gnd rppd w=0.5u l=1.5u
+xrson out_n gnd gnd rppd w=0.5u l=1.5u
+* Common-mode supply filter R1-C1 (about 20 ohm of rsil, 2 pF of cap_cmim), as in lna_gain.
+xr1 vcc vloc gnd rsil w=4u l=10u
+xc1 vloc gnd cap_cmim w=36u l=36u
+.ends lna_input

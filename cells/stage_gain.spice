@@ -1,0 +1,25 @@
+* stage_gain: one gain-enhanced cascode stage of hogdband (stages 2 and 3 are this cell),
+* 100 ohm differential in and out. Core (lna_gain), its own divider (lna_cbdiv), and the
+* lumped lines and strips (cells/lines.spice) that the drawn core ends on.
+* l_fb (the Lfb value) is a parameter only so that the datasheet's no-feedback run (l_fb=0) and the
+* design sweep of Lfb can use this same cell; the product's value is the default.
+.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_fb=24p
+xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb gnd lna_gain
+xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
+* Input series lines, 90 pH (60 ohm, Q 15): from the DC block's inner plate m to the base.
+xlip m_p b_p gnd tline l=90p
+xlin m_n b_n gnd tline l=90p
+* Output shunt lines, 59 pH: from the collector to vloc, the R1-C1 node (AC ground).
+xlop c_p vloc gnd tline l=59p
+xlon c_n vloc gnd tline l=59p
+* Gain-enhancing strips Lfb (Q 5) from each CB base to its 300 fF unit. The value stands
+* for the whole loop: strip, via stack, MIM and its ground tap (design review 10); the
+* drawn loop is stated as 5 pH of it. 24 pH is the largest value with which this stage
+* alone keeps mu >= 1.08, dd and cc, at fast, 2.625 V, -20 C (architecture, "just short
+* of k = 1"; the sweep is recorded in docs/review.md).
+xlfp cb_p vcb_p lfb l={l_fb+1e-15}
+xlfn cb_n vcb_n lfb l={l_fb+1e-15}
+* Strap joining the two 300 fF units to the divider tap, 10 pH a half (drawn estimate).
+xsp vcb_p vcb lfb l=10p
+xsn vcb_n vcb lfb l=10p
+.ends stage_gain
