@@ -16,13 +16,17 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# One bench after another, each in its own run folder; the tables are joined.
+# One bench after another, each in its own run folder; the tables are joined. A bench
+# whose row is missed still gives its table; one that gives no table fails the target.
 results: venv
 	@mkdir -p build
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b $(TYP) > build/sim.$$b.log 2>&1 || { cat build/sim.$$b.log; exit 1; }; done
+	@for b in $(BENCHES); do rm -f build/signoff/hogdband.sim.$$b/spec/table.md; \
+	  signoff sim $(CONFIG) $$b $(TYP) > build/sim.$$b.log 2>&1; \
+	  test -s build/signoff/hogdband.sim.$$b/spec/table.md || { cat build/sim.$$b.log; exit 1; }; done
 	@echo "Results at typical (tt, 2.5 V, 27 C), schematic; runs in build/signoff/hogdband.sim.BENCH/"
 	@head -2 build/signoff/hogdband.sim.sparam/spec/table.md
 	@for b in $(BENCHES); do tail -n +3 build/signoff/hogdband.sim.$$b/spec/table.md; done
+	@grep -h "tt temp=27.0 vdd=2.5" build/sim.*.log | grep -v "^row" | tr -s ' '
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
@@ -31,3 +35,10 @@ signoff: venv
 	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# Design runs (recorded in docs/review.md): Lfb of the gain stage and the supply feed,
+# each at fast, 2.625 V, -20 C, where stability margin is least.
+FASTCOLD := --corner fast --at vdd=2.625 --at temp=-20
+.PHONY: lfb-sweep supply-sweep
+lfb-sweep supply-sweep: venv
+	signoff sim $(CONFIG) $(subst -,_,$@) $(FASTCOLD)

@@ -2,7 +2,7 @@
 * Three pseudo-differential cascode stages (input, gain, gain), one half-size mirror,
 * and the top-level supply rail that couples the stages. 100 ohm differential ports.
 * iref: the bias reference current (1 mA into this pin, from the user's bias block).
-.subckt hogdband in_p in_n out_p out_n vcc iref gnd l_fb=24p
+.subckt hogdband in_p in_n out_p out_n vcc iref gnd l_fb=30p
 xbias iref gnd lna_bias
 xs1 in_p in_n a_p a_n v1 iref gnd stage_input
 xs2 a_p a_n b_p b_n v2 iref gnd stage_gain l_fb={l_fb}

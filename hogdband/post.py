@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from .figures import imbalance_db, print_figures, sparam_figures
+from .mixedmode import mixed_mode
+from .stability import msg_db, mu, rollet_k
 from .noise import nf_db
 from .touchstone import read_touchstone, read_wrdata, read_wrdata_vectors, write_touchstone
 
@@ -35,24 +37,27 @@ def four_port(folder, files=("sp_log.txt", "sp_band.txt")):
 
 
 def headroom(folder):
-    """VCE of every common-base (Q2) and common-emitter (Q1) device, from op.txt."""
+    """VCE of every common-base (Q2) and common-emitter (Q1) device, and VBE of every
+    common-emitter device (emitter on gnd), from op.txt."""
     v = read_wrdata_vectors(folder / "op.txt")
-    vce_q2, vce_q1 = {}, {}
+    vce_q2, vce_q1, vbe_q1 = {}, {}, {}
     for stage in STAGES:
         for half in ("p", "n"):
             c = v[f"v(xdut.{stage}.c_{half})"]
             x = v[f"v(xdut.{stage}.xcore.x_{half})"]
             vce_q2[f"{stage}{half}"] = float(c[0] - x[0])
             vce_q1[f"{stage}{half}"] = float(x[0])
-    return vce_q2, vce_q1
+            vbe_q1[f"{stage}{half}"] = float(v[f"v(xdut.{stage}.b_{half})"][0])
+    return vce_q2, vce_q1, vbe_q1
 
 
 def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
-    vce_q2, vce_q1 = headroom(folder)
+    vce_q2, vce_q1, vbe_q1 = headroom(folder)
     figures["vce_q2_max_v"] = max(vce_q2.values())
     figures["vce_q1_min_v"] = min(vce_q1.values())
+    figures.update({f"vbe_q1_{name}_v": value for name, value in vbe_q1.items()})
     print_figures(figures)
 
 
@@ -75,8 +80,26 @@ def noise(folder):
     print_figures({"nf_140_db": float(nf_db(vn[0], r_source=100.0))})
 
 
+def sweep(folder):
+    """A design sweep: for each file sweep_NAME_VALUE (a four-port .sp over 1 to 300 GHz),
+    the least mu (dd, cc) over the sweep, and k, MSG and Sdd21 at 140 GHz, as
+    FIGURE_NAMEVALUE = number (e.g. mu_dd_min_lfb30 for Lfb = 30 pH)."""
+    files = sorted(folder.glob("sweep_*"), key=lambda p: (p.name.split("_")[1], float(p.name.split("_")[-1])))
+    if not files:
+        raise FileNotFoundError(f"{folder}: no sweep_* files")
+    for path in files:
+        _, name, value = path.name.split("_")
+        f, S = read_wrdata(path, 4)
+        dd, cc = mixed_mode(S)["dd"], mixed_mode(S)["cc"]
+        k = np.argmin(np.abs(f - 140e9))
+        tag = f"{name}{value}"
+        print_figures({f"mu_dd_min_{tag}": float(mu(dd).min()), f"mu_cc_min_{tag}": float(mu(cc).min()),
+                       f"k_140_{tag}": float(rollet_k(dd)[k]), f"msg_140_db_{tag}": float(msg_db(dd)[k]),
+                       f"s21_140_db_{tag}": float(20 * np.log10(abs(dd[k, 1, 0])))})
+
+
 def main(argv):
-    steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise}
+    steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise, "sweep": sweep}
     if len(argv) not in (2, 3) or argv[1] not in steps:
         sys.exit(f"usage: python3 -m hogdband.post {'|'.join(steps)} [FOLDER]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])

@@ -1,0 +1,32 @@
+* lfb_sweep: the gain stage alone against its Lfb (design review 6; the seed paper's
+* Fig. 2 for this design). Run at fast, 2.625 V, -20 C by `make lfb-sweep`; the post step
+* prints, for each Lfb, the least mu (dd, cc) over 1 to 300 GHz, and k and MSG of Sdd at
+* 140 GHz. Lfb is the largest value whose mu stays >= 1.08.
+.include cells/lines.spice
+.include cells/stage_gain.spice
+
+.param lsweep=24p lsup=0.3n rsup=0.3
+vsup src 0 {vdd}
+lsup src sr {lsup}
+rsup sr vcc {rsup}
+xcpad vcc 0 cap_cmim w=36u l=36u
+iref 0 vb dc 1m
+xbias vb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb 0 stage_gain l_fb={lsweep}
+v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
+v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
+v3 out_p 0 dc 0 ac 1 portnum 3 z0 50
+v4 out_n 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach lpf 0 8 16 24 28 30 32 32.5 33 34 36 40
+  alterparam lsweep = {$lpf * 1e-12}
+  reset
+  sp dec 40 1G 300G
+  wrdata sweep_lfb_$lpf s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+end
+.endc
+.end
