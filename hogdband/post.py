@@ -58,6 +58,8 @@ def sparam(folder):
     figures["vce_q2_max_v"] = max(vce_q2.values())
     figures["vce_q1_min_v"] = min(vce_q1.values())
     figures.update({f"vbe_q1_{name}_v": value for name, value in vbe_q1.items()})
+    v = read_wrdata_vectors(folder / "op.txt")
+    figures["v_interstage_max_v"] = max(abs(float(v[f"v(xdut.{node})"][0])) for node in ("a_p", "a_n", "b_p", "b_n"))
     print_figures(figures)
 
 

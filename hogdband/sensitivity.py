@@ -121,7 +121,7 @@ def inst(name):
 
 
 def run(work, bench, devices, nx, changed, delta):
-    folder = work / (changed or "nominal")
+    folder = work / (f"{changed}_{'plus' if delta > 0 else 'minus'}" if changed else "nominal")
     folder.mkdir()
     (folder / "run.sp").write_text(deck(work, bench, devices, nx, changed, delta))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(work), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -150,23 +150,28 @@ def main():
     work.mkdir(parents=True)
     spiceinit(work)
     devices = prepare(Path(a.cells), work, a.nx)
-    order = [None] + list(devices)
+    jobs = [(None, 0.0)] + [(d, sgn * a.delta) for d in devices for sgn in (1, -1)]
     with ThreadPoolExecutor(a.j) as pool:
-        res = dict(zip(order, pool.map(lambda d: run(work, Path(a.bench), devices, a.nx, d, a.delta), order)))
-    s31_0, s42_0, ic0 = res[None]
+        res = dict(zip(jobs, pool.map(lambda j: run(work, Path(a.bench), devices, a.nx, *j), jobs)))
+    s31_0, s42_0, ic0 = res[None, 0.0]
     per = 0.1 / a.delta
-    lines = [f"# hogdband area sensitivity at 140 GHz, tt, 2.5 V, 27 C; +{a.delta:.0%} area of one device "
-             f"({'Nx' if a.nx else 'VBIC area, as the mismatch model'}); changes scaled to per +10% area",
+    lines = [f"# hogdband area sensitivity at 140 GHz, tt, 2.5 V, 27 C: one device at +-{a.delta:.0%} area "
+             f"({'Nx' if a.nx else 'VBIC area, as the mismatch model'}), changes in dB per 10% area",
              f"# nominal: dB S31 {s31_0:.4f}, dB S42 {s42_0:.4f}, imbalance (S31 - S42) {s31_0 - s42_0:+.4f} dB",
-             f"{'device':<10} {'IC0 mA':>7} {'dIC %':>6} {'dS31 dB':>8} {'dS42 dB':>8} {'dImb dB':>8}"]
-    tot = 0.0
+             f"# +: the change for +{a.delta:.0%}; -: the change for -{a.delta:.0%}, sign flipped (equal to + if linear)",
+             f"{'device':<12} {'IC0 mA':>7} {'dIC+ %':>7} {'dS31+':>7} {'dS42+':>7} {'dImb+':>7} {'dImb-':>7}"]
+    tot = {1: 0.0, -1: 0.0, 0: 0.0}
     for d in devices:
-        s31, s42, ic = res[d]
+        (s31, s42, ic), (m31, m42, _) = res[d, a.delta], res[d, -a.delta]
         dimb = ((s31 - s42) - (s31_0 - s42_0)) * per
-        tot += dimb ** 2
-        lines.append(f"{d:<10} {ic0[d] * 1e3:7.3f} {(ic[d] / ic0[d] - 1) * 100 * per:6.2f} "
-                     f"{(s31 - s31_0) * per:8.4f} {(s42 - s42_0) * per:8.4f} {dimb:8.4f}")
-    lines.append(f"# linear estimate of sigma(S31 - S42) from HBT area alone (sigma 10%): {tot ** 0.5:.3f} dB")
+        mimb = -((m31 - m42) - (s31_0 - s42_0)) * per
+        tot[1] += dimb ** 2
+        tot[-1] += mimb ** 2
+        tot[0] += ((dimb + mimb) / 2) ** 2
+        lines.append(f"{d:<12} {ic0[d] * 1e3:7.3f} {(ic[d] / ic0[d] - 1) * 100 * per:7.2f} "
+                     f"{(s31 - s31_0) * per:7.3f} {(s42 - s42_0) * per:7.3f} {dimb:7.3f} {mimb:7.3f}")
+    lines.append(f"# linear estimate of sigma(S31 - S42) from HBT area alone (10% sigma a device), "
+                 f"root-sum-square of dImb: + {tot[1] ** 0.5:.3f}, - {tot[-1] ** 0.5:.3f}, mean slope {tot[0] ** 0.5:.3f} dB")
     text = "\n".join(lines) + "\n"
     (work / "table.txt").write_text(text)
     print(text, end="")
