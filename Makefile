@@ -42,3 +42,9 @@ FASTCOLD := --corner fast --at vdd=2.625 --at temp=-20
 .PHONY: lfb-sweep supply-sweep
 lfb-sweep supply-sweep: venv
 	signoff sim $(CONFIG) $(subst -,_,$@) $(FASTCOLD)
+
+# Design review 9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
+# alone, at tt, 2.5 V, 27 C (hogdband/sensitivity.py); recorded in docs/review.md.
+.PHONY: area-sens
+area-sens: venv
+	$(VENV)/bin/python -m hogdband.sensitivity

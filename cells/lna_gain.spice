@@ -18,14 +18,28 @@ xcin in_n m_n cap_cmim w=5.8u l=5.8u
 * emitter area, so the base-current drops match (vb - VBE is the same on both).
 xrbp vb b_p gnd rppd w=0.5u l=3.665u
 xrbn vb b_n gnd rppd w=0.5u l=3.665u
-* Common-emitter devices, two emitters (Nx=2) at 2 mA: 2 x iref through the 2:1 mirror.
-xq1p x_p b_p gnd gnd npn13G2 Nx=2
-xq1n x_n b_n gnd gnd npn13G2 Nx=2
-* Common-base devices, same size: their base is fed from the divider through the
-* gain-enhancing strip Lfb (stage level), which trades stability margin for gain.
-xq2p c_p cb_p x_p gnd npn13G2 Nx=2
-xq2n c_n cb_n x_n gnd npn13G2 Nx=2
-* Output DC block, 2.2 um square, about 8 fF: with the 59 pH shunt line at the collector
+* Common-emitter devices, two emitters at 2 mA: 2 x iref through the 2:1 mirror. Each is two
+* Nx=1 instances, which draw their areas apart: 1/sqrt(2) of one Nx=2's spread (review 9).
+xq1pa x_p b_p e_p gnd npn13G2 Nx=1
+xq1pb x_p b_p e_p gnd npn13G2 Nx=1
+xq1na x_n b_n e_n gnd npn13G2 Nx=1
+xq1nb x_n b_n e_n gnd npn13G2 Nx=1
+* Emitter resistors, about 60 ohm of rsil (120 mV at 2 mA: with the device's own emitter
+* resistance, which scales with its area, the collector current then follows the area
+* about 3x less than with the emitter grounded), each bypassed by a 25 um square cap_cmim
+* (about 0.96 pF, 1.2 ohm at 140 GHz).
+xrep e_p gnd gnd rsil w=2u l=16u
+xren e_n gnd gnd rsil w=2u l=16u
+xcep e_p gnd cap_cmim w=25u l=25u
+xcen e_n gnd cap_cmim w=25u l=25u
+* Common-base devices, same size, also two Nx=1 instances each: their base is fed from the
+* divider through the gain-enhancing strip Lfb (stage level), which trades stability margin
+* for gain.
+xq2pa c_p cb_p x_p gnd npn13G2 Nx=1
+xq2pb c_p cb_p x_p gnd npn13G2 Nx=1
+xq2na c_n cb_n x_n gnd npn13G2 Nx=1
+xq2nb c_n cb_n x_n gnd npn13G2 Nx=1
+* Output DC block, 2.2 um square, about 8 fF: with the 60 pH shunt line at the collector
 * it forms a high-pass L-match from the collector (a few hundred ohm) to 50 ohm a half.
 xcop c_p out_p cap_cmim w=2.2u l=2.2u
 xcon c_n out_n cap_cmim w=2.2u l=2.2u

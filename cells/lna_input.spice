@@ -18,15 +18,27 @@ xcin in_n m_n cap_cmim w=5.1u l=5.1u
 * emitter area. 2 kohm against the 50 ohm source adds about 0.1 dB of noise.
 xrbp vb b_p gnd rppd w=0.5u l=3.665u
 xrbn vb b_n gnd rppd w=0.5u l=3.665u
-* Input device: two emitters (Nx=2) at 2 mA, whose real input part at 140 GHz (base
-* resistance and the emitter's) lies near 50 ohm, so one series line matches it.
-xq1p x_p b_p gnd gnd npn13G2 Nx=2
-xq1n x_n b_n gnd gnd npn13G2 Nx=2
-* Common-base devices, same size. No gain-enhancing strip in this stage: cb goes to the
-* divider through the drawn loop only, to keep the input stage's stability margin.
-xq2p c_p cb_p x_p gnd npn13G2 Nx=2
-xq2n c_n cb_n x_n gnd npn13G2 Nx=2
-* Output DC block, 2.3 um square, about 8 fF, with the 63 pH shunt line: high-pass L-match.
+* Input device: one two-emitter npn13G2 (Nx=2, as the specification names it) at 2 mA,
+* whose real input part at 140 GHz (base resistance and the emitter's) lies near 50 ohm,
+* so one series line matches it. It stays one instance: its area spread is one draw.
+xq1p x_p b_p e_p gnd npn13G2 Nx=2
+xq1n x_n b_n e_n gnd npn13G2 Nx=2
+* Emitter resistors, about 60 ohm of rsil (120 mV at 2 mA: with the device's own emitter
+* resistance, which scales with its area, the collector current then follows the area
+* about 3x less than with the emitter grounded), each bypassed by a 25 um square cap_cmim
+* (about 0.96 pF, 1.2 ohm at 140 GHz).
+xrep e_p gnd gnd rsil w=2u l=16u
+xren e_n gnd gnd rsil w=2u l=16u
+xcep e_p gnd cap_cmim w=25u l=25u
+xcen e_n gnd cap_cmim w=25u l=25u
+* Common-base devices, same size, also two Nx=1 instances each. No gain-enhancing strip in
+* this stage: cb goes to the divider through the drawn loop only, to keep the input stage's
+* stability margin.
+xq2pa c_p cb_p x_p gnd npn13G2 Nx=1
+xq2pb c_p cb_p x_p gnd npn13G2 Nx=1
+xq2na c_n cb_n x_n gnd npn13G2 Nx=1
+xq2nb c_n cb_n x_n gnd npn13G2 Nx=1
+* Output DC block, 2.3 um square, about 8 fF, with the 58 pH shunt line: high-pass L-match.
 xcop c_p out_p cap_cmim w=2.3u l=2.3u
 xcon c_n out_n cap_cmim w=2.3u l=2.3u
 xrsop out_p gnd gnd rppd w=0.5u l=1.5u

@@ -9,9 +9,10 @@ xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * Input series lines, 90 pH (60 ohm, Q 15): from the DC block's inner plate m to the base.
 xlip m_p b_p gnd tline l=90p
 xlin m_n b_n gnd tline l=90p
-* Output shunt lines, 59 pH: from the collector to vloc, the R1-C1 node (AC ground).
-xlop c_p vloc gnd tline l=59p
-xlon c_n vloc gnd tline l=59p
+* Output shunt lines, 60 pH: from the collector to vloc, the R1-C1 node (AC ground). Set
+* with the split devices so that stage 3's gain least follows its CB devices' area (review 9).
+xlop c_p vloc gnd tline l=60p
+xlon c_n vloc gnd tline l=60p
 * Gain-enhancing strips Lfb (Q 5) from each CB base to its 300 fF unit. The value stands
 * for the whole loop: strip, via stack, MIM and its ground tap (design review 10); the
 * drawn loop is stated as 5 pH of it. At fast, 2.625 V, -20 C this stage alone keeps

@@ -6,9 +6,10 @@ xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * Input series lines, 71 pH (60 ohm, Q 15), tuned apart from the gain stages.
 xlip m_p b_p gnd tline l=71p
 xlin m_n b_n gnd tline l=71p
-* Output shunt lines, 63 pH, to vloc.
-xlop c_p vloc gnd tline l=63p
-xlon c_n vloc gnd tline l=63p
+* Output shunt lines, 58 pH, to vloc: the interstage resonance set on 140 GHz with the split
+* devices' collector capacitance, where the gain least follows the CB devices' area (review 9).
+xlop c_p vloc gnd tline l=58p
+xlon c_n vloc gnd tline l=58p
 * No gain-enhancing strip: the CB base loop alone (strip, vias, MIM, ground tap),
 * stated as 5 pH, Q 5.
 xlfp cb_p vcb_p lfb l=5p

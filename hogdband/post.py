@@ -38,7 +38,7 @@ def four_port(folder, files=("sp_log.txt", "sp_band.txt")):
 
 def headroom(folder):
     """VCE of every common-base (Q2) and common-emitter (Q1) device, and VBE of every
-    common-emitter device (emitter on gnd), from op.txt."""
+    common-emitter device (emitter on its bypassed resistor), from op.txt."""
     v = read_wrdata_vectors(folder / "op.txt")
     vce_q2, vce_q1, vbe_q1 = {}, {}, {}
     for stage in STAGES:
@@ -46,8 +46,9 @@ def headroom(folder):
             c = v[f"v(xdut.{stage}.c_{half})"]
             x = v[f"v(xdut.{stage}.xcore.x_{half})"]
             vce_q2[f"{stage}{half}"] = float(c[0] - x[0])
-            vce_q1[f"{stage}{half}"] = float(x[0])
-            vbe_q1[f"{stage}{half}"] = float(v[f"v(xdut.{stage}.b_{half})"][0])
+            e = v[f"v(xdut.{stage}.xcore.e_{half})"]
+            vce_q1[f"{stage}{half}"] = float(x[0] - e[0])
+            vbe_q1[f"{stage}{half}"] = float(v[f"v(xdut.{stage}.b_{half})"][0] - e[0])
     return vce_q2, vce_q1, vbe_q1
 
 

@@ -31,17 +31,18 @@ figure here is from extraction or from the model; neither exists yet.
 
 | figure | limit | typical (schematic) | worst of 12 points (schematic) | run |
 |---|---|---|---|---|
-| Sdd21 at 140 GHz | >= 16 dB | 26.2 dB | 11.0 dB, slow 2.375 V 85 C (missed) | sparam |
-| least Sdd21, 132 to 148 GHz | >= 13 dB | 22.1 dB | 7.0 dB, slow 2.375 V 85 C (missed) | sparam |
-| Sdd11 at 140 GHz | <= -7 dB | -11.4 dB | -8.4 dB, fast 2.625 V -20 C | sparam |
-| Sdd22 at 140 GHz | <= -7 dB | -11.0 dB | -3.0 dB, fast 2.625 V -20 C (missed) | sparam |
-| NF at 140 GHz | <= 10 dB (stretch 8 at tt) | 7.1 dB | 10.9 dB, slow 2.375 V 85 C (missed) | noise |
+| Sdd21 at 140 GHz | >= 16 dB | 26.2 dB | 9.9 dB, slow 2.375 V 85 C (missed) | sparam |
+| least Sdd21, 132 to 148 GHz | >= 13 dB | 21.2 dB | 5.6 dB, slow 2.375 V 85 C (missed) | sparam |
+| Sdd11 at 140 GHz | <= -7 dB | -10.9 dB | -7.4 dB, fast 2.625 V -20 C | sparam |
+| Sdd22 at 140 GHz | <= -7 dB | -15.4 dB | -4.9 dB, fast 2.625 V -20 C (missed) | sparam |
+| NF at 140 GHz | <= 10 dB (stretch 8 at tt) | 7.2 dB | 11.0 dB, slow 2.375 V 85 C (missed) | noise |
 | least mu dd / cc, chain, 1 to 300 GHz | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.107 | sparam |
-| least mu dd / cc, input stage alone | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.108 | stage_input |
+| least mu dd / cc, input stage alone | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.107 | stage_input |
 | least mu dd / cc, gain stage alone | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.107 | stage_gain |
-| gain imbalance, 30 mismatch samples | <= 1 dB | 2.82 dB worst, sigma 0.69 (missed) | (typical only) | imbalance |
-| supply power | <= 50 mW | 34.1 mW | (typical only) | power |
-| VCE(Q2) largest / VCE(Q1) least (project rows) | <= 1.6 V / >= 0.6 V | 1.41 V / 1.01 V | 1.49 V / 0.86 V | sparam |
+| ringing 1.8 ns after a kick, dd / cc / supply (project rows) | <= 0.05 | | 7e-10 / 6e-6 / 1.5e-4 | kick |
+| gain imbalance, 30 mismatch samples | <= 1 dB | 1.15 dB in 1 sample, sigma 0.30 (missed) | (typical only) | imbalance |
+| supply power | <= 50 mW | 33.4 mW | (typical only) | power |
+| VCE(Q2) largest / VCE(Q1) least (project rows) | <= 1.6 V / >= 0.6 V | 1.41 V / 0.89 V | 1.49 V / 0.75 V | sparam |
 | model against transistors, Sdd21 at 140 GHz | <= 0.5 dB | not built yet | | model |
 | OP1dB on the model (stretch) | >= -12 dBm | not built yet | | model |
 
@@ -50,8 +51,9 @@ figure here is from extraction or from the model; neither exists yet.
     make          # every bench at typical, then the results table
     make check    # pytest, then the whole sign-off, then signoff/pending (the CI's command)
 
-`make lfb-sweep` and `make supply-sweep` are design runs at fast, 2.625 V, -20 C. Their
-results are recorded in docs/review.md.
+`make lfb-sweep` and `make supply-sweep` are design runs at fast, 2.625 V, -20 C.
+`make area-sens` gives each HBT's share of the gain imbalance at tt. Their results are
+recorded in docs/review.md.
 
 ## Tools the project needs
 
