@@ -36,10 +36,9 @@ def four_port(folder, files=("sp_log.txt", "sp_band.txt")):
     return f, S
 
 
-def headroom(folder):
+def headroom(v):
     """VCE of every common-base (Q2) and common-emitter (Q1) device, and VBE of every
-    common-emitter device (emitter on its bypassed resistor), from op.txt."""
-    v = read_wrdata_vectors(folder / "op.txt")
+    common-emitter device (emitter on its bypassed resistor), from the op vectors v."""
     vce_q2, vce_q1, vbe_q1 = {}, {}, {}
     for stage in STAGES:
         for half in ("p", "n"):
@@ -55,11 +54,11 @@ def headroom(folder):
 def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
-    vce_q2, vce_q1, vbe_q1 = headroom(folder)
+    v = read_wrdata_vectors(folder / "op.txt")
+    vce_q2, vce_q1, vbe_q1 = headroom(v)
     figures["vce_q2_max_v"] = max(vce_q2.values())
     figures["vce_q1_min_v"] = min(vce_q1.values())
     figures.update({f"vbe_q1_{name}_v": value for name, value in vbe_q1.items()})
-    v = read_wrdata_vectors(folder / "op.txt")
     figures["v_interstage_max_v"] = max(abs(float(v[f"v(xdut.{node})"][0])) for node in ("a_p", "a_n", "b_p", "b_n"))
     print_figures(figures)
 
