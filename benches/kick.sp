@@ -1,47 +1,89 @@
-* kick: the whole amplifier with its four ports terminated in 50 ohm, from a supply ramp,
-* kicked once differentially, once in common mode and once on the supply, then left to
-* ring (second review, case 2: mu at the ports cannot see an internal loop that the
-* ports hardly couple to). Each ring ratio is the largest output swing 1.8 to 2.0 ns
-* after its kick over the largest 0.02 to 0.22 ns after it; a growing or lasting
-* oscillation keeps it near or above 1, a stable circuit decays to nothing.
+* kick: the whole amplifier and each stage alone, ports terminated in 50 ohm, from a
+* supply ramp, kicked once differentially, once in common mode and once on the supply,
+* then left to ring (second review, case 2: mu at the ports cannot see an internal loop
+* that the ports hardly couple to). Three circuits side by side, each with its own
+* supply and bias: the chain (hogdband), the input stage and a gain stage, each stage
+* with its own lna_bias and a 2 pF pad as in the stage benches. Each ring ratio is the
+* largest output swing 1.8 to 2.0 ns after its kick over the largest 0.02 to 0.22 ns
+* after it: a growing or lasting oscillation keeps it near or above 1, a stable circuit
+* decays to nothing. ring_dd, ring_cc and ring_supply are printed once for each circuit.
 .include cells/lines.spice
 .include cells/stage_input.spice
 .include cells/stage_gain.spice
 .include cells/hogdband.spice
 
 .param lsup=0.3n rsup=0.3
+
+* Supply: ramp to vdd in 5 ns through the stated feed; a 10 ps, 1 mA kick into the pad
+* at 26 ns.
+.subckt supply vcc
 vsup src 0 pwl(0 0 5n {vdd})
 lsup src sr {lsup}
 rsup sr vcc {rsup}
-iref 0 iref pwl(0 0 5n 1m)
-xdut in_p in_n out_p out_n vcc iref 0 hogdband
-* Kicks: 10 ps, 10 mV pulses in series with the input terminations, opposite (dd) at
-* 20 ns and alike (cc) at 23 ns; a 10 ps, 1 mA pulse into the pad (supply) at 26 ns.
+isk 0 vcc pwl(0 0 26n 0 26.005n 1m 26.015n 1m 26.02n 0)
+.ends supply
+* Input terminations with the kicks: 10 ps, 10 mV pulses in series with each 50 ohm,
+* opposite (dd) at 20 ns and alike (cc) at 23 ns.
+.subckt kicked in_p in_n
 vkp in_p tp pwl(0 0 20n 0 20.005n 10m 20.015n 10m 20.02n 0 23n 0 23.005n 10m 23.015n 10m 23.02n 0)
 vkn in_n tn pwl(0 0 20n 0 20.005n -10m 20.015n -10m 20.02n 0 23n 0 23.005n 10m 23.015n 10m 23.02n 0)
 rtp tp 0 50
 rtn tn 0 50
+.ends kicked
+.subckt loads out_p out_n
 rop out_p 0 50
 ron out_n 0 50
-isk 0 vcc pwl(0 0 26n 0 26.005n 1m 26.015n 1m 26.02n 0)
+.ends loads
+
+* The chain: the bias reference ramps with the supply.
+xsup_c vcc_c supply
+iref_c 0 iref_c pwl(0 0 5n 1m)
+xdut in_p in_n out_p out_n vcc_c iref_c 0 hogdband
+xk_c in_p in_n kicked
+xl_c out_p out_n loads
+* The input stage alone.
+xsup_i vcc_i supply
+xpad_i vcc_i 0 cap_cmim w=36u l=36u
+iref_i 0 vb_i pwl(0 0 5n 1m)
+xbias_i vb_i 0 lna_bias
+xsi si_ip si_in si_op si_on vcc_i vb_i 0 stage_input
+xk_i si_ip si_in kicked
+xl_i si_op si_on loads
+* A gain stage alone.
+xsup_g vcc_g supply
+xpad_g vcc_g 0 cap_cmim w=36u l=36u
+iref_g 0 vb_g pwl(0 0 5n 1m)
+xbias_g vb_g 0 lna_bias
+xsg sg_ip sg_in sg_op sg_on vcc_g vb_g 0 stage_gain
+xk_g sg_ip sg_in kicked
+xl_g sg_op sg_on loads
 
 .control
 set num_threads=1
-save v(out_p) v(out_n)
+save v(out_p) v(out_n) v(si_op) v(si_on) v(sg_op) v(sg_on)
 tran 0.5p 28.1n 0 0.5p
-let add = abs(v(out_p) - v(out_n))
-let acc = abs(v(out_p) + v(out_n)) / 2
-meas tran dd_early max add from=20.02n to=20.22n
-meas tran dd_late max add from=21.8n to=22n
-meas tran cc_early max acc from=23.02n to=23.22n
-meas tran cc_late max acc from=24.8n to=25n
-meas tran sup_early max acc from=26.02n to=26.22n
-meas tran sup_late max acc from=27.8n to=28n
-let ring_dd = dd_late / dd_early
-let ring_cc = cc_late / cc_early
-let ring_supply = sup_late / sup_early
-echo "ring_dd = $&ring_dd"
-echo "ring_cc = $&ring_cc"
-echo "ring_supply = $&ring_supply"
+let dd_chain = abs(v(out_p) - v(out_n))
+let cc_chain = abs(v(out_p) + v(out_n)) / 2
+let dd_input = abs(v(si_op) - v(si_on))
+let cc_input = abs(v(si_op) + v(si_on)) / 2
+let dd_gain = abs(v(sg_op) - v(sg_on))
+let cc_gain = abs(v(sg_op) + v(sg_on)) / 2
+foreach c chain input gain
+  meas tran dd_early max dd_{$c} from=20.02n to=20.22n
+  meas tran dd_late max dd_{$c} from=21.8n to=22n
+  meas tran cc_early max cc_{$c} from=23.02n to=23.22n
+  meas tran cc_late max cc_{$c} from=24.8n to=25n
+  meas tran sup_early max cc_{$c} from=26.02n to=26.22n
+  meas tran sup_late max cc_{$c} from=27.8n to=28n
+  let ring_dd = dd_late / dd_early
+  let ring_cc = cc_late / cc_early
+  let ring_supply = sup_late / sup_early
+  echo "ring_dd = $&ring_dd"
+  echo "ring_cc = $&ring_cc"
+  echo "ring_supply = $&ring_supply"
+  echo "ring_dd_$c = $&ring_dd"
+  echo "ring_cc_$c = $&ring_cc"
+  echo "ring_supply_$c = $&ring_supply"
+end
 .endc
 .end

@@ -39,7 +39,7 @@ figure here is from extraction or from the model; neither exists yet.
 | least mu dd / cc, chain, 1 to 300 GHz | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.107 | sparam |
 | least mu dd / cc, input stage alone | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.107 | stage_input |
 | least mu dd / cc, gain stage alone | >= 1.05 | 1.117 / 1.117 | 1.107 / 1.107 | stage_gain |
-| ringing 1.8 ns after a kick, dd / cc / supply (project rows) | <= 0.05 | | 7e-10 / 6e-6 / 1.5e-4 | kick |
+| ringing 1.8 ns after a kick, dd / cc / supply, chain and each stage (project rows) | <= 0.05 | | 1.2e-9 / 1.9e-5 / 2.1e-4 | kick |
 | gain imbalance, 30 mismatch samples | <= 1 dB | 1.15 dB in 1 sample, sigma 0.30 (missed) | (typical only) | imbalance |
 | supply power | <= 50 mW | 33.4 mW | (typical only) | power |
 | VCE(Q2) largest / VCE(Q1) least (project rows) | <= 1.6 V / >= 0.6 V | 1.41 V / 0.89 V | 1.49 V / 0.75 V | sparam |

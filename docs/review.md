@@ -32,7 +32,7 @@ means `make` (tt, 2.5 V, 27 C).
 | # | case | test or run that shows it | status |
 |---|---|---|---|
 | 1 | splitting the 600 fF breaks the virtual ground | Held for the plan. lna_cbdiv now has vcb_p and vcb_n with 300 fF each; the strap to the divider tap is a lumped strip, 10 pH a half, on the stage level, in every stage and chain bench. With the strap in, the gain stage's stability edge at fast, -20 C moved (finding 6's sweep is with it). Each capacitor's ground-return inductance is counted in the Lfb loop (stated 5 pH), not as its own element | fixed in the netlist; the drawn strap's value waits for the layout |
-| 2 | port mu is the only stability check | Held for the plan. benches/kick.sp: the whole amplifier, ports terminated in 50 ohm, from a supply ramp, kicked differentially, in common mode and on the supply pad. Project rows ring_dd, ring_cc and ring_supply compare the swing 1.8 ns after each kick with its first swing, at most 0.05, at the 12 points. In the sign-off run the largest ratios are 7.4e-10 (dd), 5.6e-6 (cc) and 1.5e-4 (supply) | fixed for the chain. Each stage alone is not kicked yet, and a loop slower than the 2 ns window would not show: on signoff/pending (stability_transient) |
+| 2 | port mu is the only stability check | Held for the plan. benches/kick.sp: the whole amplifier, the input stage alone and a gain stage alone, side by side, ports terminated in 50 ohm, from a supply ramp, kicked differentially, in common mode and on the supply pad. Project rows ring_dd, ring_cc and ring_supply compare the swing 1.8 ns after each kick with its first swing, at most 0.05, at the 12 points, for each circuit. With the Lfb fault on a copy, the gain stage alone oscillates in common mode after its kick (ring_cc 0.999 at fast, 2.625 V, -20 C); the sign-off configuration holds this as the fault lfb_ten_times_kick | fixed. A loop slower than the 2 ns window (below about 1 GHz) would not show; mu is judged from 1 GHz up |
 | 3 | band-edge budget leaves out the slow-corner loss | Held, and the sign-off run shows it: s21_band is 5.6 dB at slow, 85 C. At tt the first cut gave about 18.7 dB from 125.9 to 154.9 GHz, against the case's suggested 23.5 dB | still open: s21_band on signoff/pending |
 | 4 | no supply source impedance | Held for the plan. Every bench now feeds vcc through 0.3 nH and 0.3 ohm. `make supply-sweep` (benches/supply_sweep.sp) at fast, 2.625 V, -20 C, for 0.001 to 3 nH: least mu_cc 1.1196 and mu_dd 1.1197 at every value. The least mu lies at low frequency, where the port shunts set it. Scc21 at 3.6 GHz rises from -69 dB (no feed) to -49 dB (1 nH) | fixed; the datasheet will state the allowed feed (datasheet not built yet) |
 
