@@ -37,14 +37,16 @@ ron out_n 0 50
 
 * The chain: the bias reference ramps with the supply.
 xsup_c vcc_c supply
-iref_c 0 iref_c pwl(0 0 5n 1m)
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped over 5 ns.
+.param iref27=1.4m
+biref_c 0 iref_c i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
 xdut in_p in_n out_p out_n vcc_c iref_c 0 hogdband
 xk_c in_p in_n kicked
 xl_c out_p out_n loads
 * The input stage alone.
 xsup_i vcc_i supply
 xpad_i vcc_i 0 cap_cmim w=36u l=36u
-iref_i 0 vb_i pwl(0 0 5n 1m)
+biref_i 0 vb_i i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
 xbias_i vb_i 0 lna_bias
 xsi si_ip si_in si_op si_on vcc_i vb_i 0 stage_input
 xk_i si_ip si_in kicked
@@ -52,7 +54,7 @@ xl_i si_op si_on loads
 * A gain stage alone.
 xsup_g vcc_g supply
 xpad_g vcc_g 0 cap_cmim w=36u l=36u
-iref_g 0 vb_g pwl(0 0 5n 1m)
+biref_g 0 vb_g i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
 xbias_g vb_g 0 lna_bias
 xsg sg_ip sg_in sg_op sg_on vcc_g vb_g 0 stage_gain
 xk_g sg_ip sg_in kicked

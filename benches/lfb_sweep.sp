@@ -10,7 +10,10 @@ vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
 xcpad vcc 0 cap_cmim w=36u l=36u
-iref 0 vb dc 1m
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
+* at -20, 27, 85 C), every bench alike.
+.param iref27=1.4m
+biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
 xdut in_p in_n out_p out_n vcc vb 0 stage_gain l_fb={lsweep}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
@@ -22,7 +25,7 @@ v4 out_n 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach lpf 0 8 16 24 28 30 32 32.5 33 34 36 40
+foreach lpf 0 8 16 24 26 28 29 30 30.5 31 32 34 36 40
   alterparam lsweep = {$lpf * 1e-12}
   reset
   sp dec 40 1G 300G

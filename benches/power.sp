@@ -10,11 +10,12 @@
 .include cells/stage_gain.spice
 .include cells/hogdband.spice
 
-.param lsup=0.3n rsup=0.3 iref=1m
+.param lsup=0.3n rsup=0.3 iref27=1.4m
 vsup src 0 pwl(0 0 20n {vdd})
 lsup src sr {lsup}
 rsup sr vcc {rsup}
-iref 0 iref pwl(0 0 20n {iref})
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped with the supply.
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
 xdut in_p in_n out_p out_n vcc iref 0 hogdband
 r1 in_p 0 50
 r2 in_n 0 50
@@ -23,11 +24,11 @@ r4 out_n 0 50
 
 .control
 set num_threads=1
-save i(vsup) v(src) @iref[current] @q.xdut.xs1.xcore.xq1p.qnpn13g2[ic] @q.xdut.xs1.xcore.xq1n.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1pa.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1pb.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1na.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1nb.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1pa.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1pb.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1na.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1nb.qnpn13g2[ic]
+save i(vsup) v(src) @biref[i] @q.xdut.xs1.xcore.xq1p.qnpn13g2[ic] @q.xdut.xs1.xcore.xq1n.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1pa.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1pb.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1na.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1nb.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1pa.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1pb.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1na.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1nb.qnpn13g2[ic]
 tran 0.1n 200n
 meas tran ivcc avg i(vsup) from=150n to=200n
 meas tran vsupply avg v(src) from=150n to=200n
-meas tran iref_a avg @iref[current] from=150n to=200n
+meas tran iref_a avg @biref[i] from=150n to=200n
 meas tran ic_s1p avg @q.xdut.xs1.xcore.xq1p.qnpn13g2[ic] from=150n to=200n
 meas tran ic_s1n avg @q.xdut.xs1.xcore.xq1n.qnpn13g2[ic] from=150n to=200n
 meas tran ic_s2pa avg @q.xdut.xs2.xcore.xq1pa.qnpn13g2[ic] from=150n to=200n

@@ -10,7 +10,10 @@ lsup src sr {lsup}
 rsup sr vcc {rsup}
 * The stage's local supply: a 2 pF pad capacitor as on the top level.
 xcpad vcc 0 cap_cmim w=36u l=36u
-iref 0 vb dc 1m
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
+* at -20, 27, 85 C), every bench alike.
+.param iref27=1.4m
+biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
 xdut in_p in_n out_p out_n vcc vb 0 stage_gain
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50

@@ -11,7 +11,10 @@
 vsup src 0 {vdd}
 lsup src sr {lsweep}
 rsup sr vcc {rsup}
-iref 0 iref dc 1m
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
+* at -20, 27, 85 C), every bench alike.
+.param iref27=1.4m
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
 xdut in_p in_n out_p out_n vcc iref 0 hogdband
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50

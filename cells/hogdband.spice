@@ -1,8 +1,9 @@
 * hogdband: 140 GHz differential low-noise amplifier, IHP SG13G2, 2.5 V.
 * Three pseudo-differential cascode stages (input, gain, gain), one half-size mirror,
 * and the top-level supply rail that couples the stages. 100 ohm differential ports.
-* iref: the bias reference current (1 mA into this pin, from the user's bias block).
-.subckt hogdband in_p in_n out_p out_n vcc iref gnd l_fb=30p
+* iref: the bias reference current into this pin, from the user's bias block, by the
+* interface's law iref = 1.4 mA x (T / 300.15 K)^2: 1.0, 1.4, 2.0 mA at -20, 27, 85 C.
+.subckt hogdband in_p in_n out_p out_n vcc iref gnd l_fb=28p
 xbias iref gnd lna_bias
 xs1 in_p in_n a_p a_n v1 iref gnd stage_input
 xs2 a_p a_n b_p b_n v2 iref gnd stage_gain l_fb={l_fb}

@@ -1,13 +1,15 @@
 * lna_bias: half-size current mirror for the six common-emitter bases of hogdband.
-* The bench's reference current iref (1 mA, constant over corners) flows into vb; Qref's
-* collector sits on vb, so each two-emitter common-emitter device (two Nx=1 on one
-* emitter resistor), fed from vb through 2 kohm, runs at 2 x iref = 2 mA.
+* The reference current iref flows into vb by the interface's law,
+* iref = 1.4 mA x (T / 300.15 K)^2. Qref's collector sits on vb, so each two-emitter
+* common-emitter device (in the gain stages two Nx=1 on one emitter resistor), fed from
+* vb through 2 kohm, runs at 2 x iref: 2.0, 2.8 and 4.0 mA at -20, 27 and 85 C.
 .subckt lna_bias vb gnd
 * Half size: one emitter against the stages' two.
 xqr vb bq eq gnd npn13G2 Nx=1
-* Twice the stages' emitter resistor (two of their 60 ohm units in series) for half the current.
-xre1 eq er gnd rsil w=2u l=16u
-xre2 er gnd gnd rsil w=2u l=16u
+* Twice the stages' emitter resistor (two of their 20 ohm units in series) for half
+* the current.
+xre1 eq er gnd rsil w=2u l=5.33u
+xre2 er gnd gnd rsil w=2u l=5.33u
 * 4 kohm to its base, twice the 2 kohm feeds in the stages for half their base current,
 * so the base-current drops (and so the VBE) match.
 xrb vb bq gnd rppd w=0.5u l=7.6u

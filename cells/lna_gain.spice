@@ -10,26 +10,29 @@
 * (design review 1). In band they cost about 0.2 dB a port.
 xrsip in_p gnd gnd rppd w=0.5u l=1.5u
 xrsin in_n gnd gnd rppd w=0.5u l=1.5u
-* Input DC block, 5.8 um square cap_cmim, about 51 fF: with the 90 pH series line it
+* Input DC block, 5.34 um square cap_cmim, about 43 fF: with the 84.5 pH series line it
 * resonates Q1's base capacitance at 140 GHz (series L-match, loaded Q about 3).
-xcip in_p m_p cap_cmim w=5.8u l=5.8u
-xcin in_n m_n cap_cmim w=5.8u l=5.8u
+xcip in_p m_p cap_cmim w=5.34u l=5.34u
+xcin in_n m_n cap_cmim w=5.34u l=5.34u
 * Base feeds, 2 kohm from the bias line: twice the mirror's 4 kohm for twice the
 * emitter area, so the base-current drops match (vb - VBE is the same on both).
 xrbp vb b_p gnd rppd w=0.5u l=3.665u
 xrbn vb b_n gnd rppd w=0.5u l=3.665u
-* Common-emitter devices, two emitters at 2 mA: 2 x iref through the 2:1 mirror. Each is two
-* Nx=1 instances, which draw their areas apart: 1/sqrt(2) of one Nx=2's spread (review 9).
+* Common-emitter devices, two emitters at 2 x iref (2.8 mA at 27 C) through the 2:1
+* mirror. Each is two Nx=1 instances, which draw their areas apart: 1/sqrt(2) of one
+* Nx=2's spread (review 9).
 xq1pa x_p b_p e_p gnd npn13G2 Nx=1
 xq1pb x_p b_p e_p gnd npn13G2 Nx=1
 xq1na x_n b_n e_n gnd npn13G2 Nx=1
 xq1nb x_n b_n e_n gnd npn13G2 Nx=1
-* Emitter resistors, about 60 ohm of rsil (120 mV at 2 mA: with the device's own emitter
-* resistance, which scales with its area, the collector current then follows the area
-* about 3x less than with the emitter grounded), each bypassed by a 25 um square cap_cmim
-* (about 0.96 pF, 1.2 ohm at 140 GHz).
-xrep e_p gnd gnd rsil w=2u l=16u
-xren e_n gnd gnd rsil w=2u l=16u
+* Emitter resistors, about 20 ohm of rsil (56 mV at 2.8 mA; 40 and 80 mV at -20 and
+* 85 C), each bypassed by a 25 um square cap_cmim (about 0.96 pF, 1.2 ohm at 140 GHz).
+* With the device's own emitter resistance, which scales with its area, they make the
+* collector current follow the area less than a grounded emitter would (the measured
+* spread is in docs/review.md, imbalance sensitivity); 60 ohm did more, but left too
+* little VCE(Q1) at the 85 C current.
+xrep e_p gnd gnd rsil w=2u l=5.33u
+xren e_n gnd gnd rsil w=2u l=5.33u
 xcep e_p gnd cap_cmim w=25u l=25u
 xcen e_n gnd cap_cmim w=25u l=25u
 * Common-base devices, same size, also two Nx=1 instances each: their base is fed from the
@@ -39,16 +42,17 @@ xq2pa c_p cb_p x_p gnd npn13G2 Nx=1
 xq2pb c_p cb_p x_p gnd npn13G2 Nx=1
 xq2na c_n cb_n x_n gnd npn13G2 Nx=1
 xq2nb c_n cb_n x_n gnd npn13G2 Nx=1
-* Output DC block, 2.2 um square, about 8 fF: with the 60 pH shunt line at the collector
+* Output DC block, 2.16 um square, about 8 fF: with the 58.9 pH shunt line at the collector
 * it forms a high-pass L-match from the collector (a few hundred ohm) to 50 ohm a half.
-xcop c_p out_p cap_cmim w=2.2u l=2.2u
-xcon c_n out_n cap_cmim w=2.2u l=2.2u
+xcop c_p out_p cap_cmim w=2.16u l=2.16u
+xcon c_n out_n cap_cmim w=2.16u l=2.16u
 xrsop out_p gnd gnd rppd w=0.5u l=1.5u
 xrson out_n gnd gnd rppd w=0.5u l=1.5u
-* Common-mode supply filter R1-C1: about 20 ohm of rsil (80 mV at 4 mA, within the
-* 0.1 V headroom budget) and 2 pF of cap_cmim, a 4 GHz corner that keeps the stages
-* from coupling through the shared rail (the seed paper's R1-C1). vloc is also the AC
-* ground of the two output shunt lines.
+* Common-mode supply filter R1-C1: about 20 ohm of rsil and 2 pF of cap_cmim, a 4 GHz
+* corner that keeps the stages from coupling through the shared rail (the seed paper's
+* R1-C1). It drops 110 mV at 27 C and 160 mV at 85 C (two 2.8 to 4 mA branches), over
+* the architecture's 0.1 V budget; the headroom rows hold (docs/failures.md). vloc is
+* also the AC ground of the two output shunt lines.
 xr1 vcc vloc gnd rsil w=4u l=10u
 xc1 vloc gnd cap_cmim w=36u l=36u
 .ends lna_gain

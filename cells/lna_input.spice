@@ -9,26 +9,29 @@
 * At the antenna port it adds about 0.2 dB to the noise figure.
 xrsip in_p gnd gnd rppd w=0.5u l=1.5u
 xrsin in_n gnd gnd rppd w=0.5u l=1.5u
-* Input DC block, 5.1 um square cap_cmim, about 40 fF: with the 71 pH series line it
+* Input DC block, 4.92 um square cap_cmim, about 36 fF: with the 75.2 pH series line it
 * brings the 50 ohm half-port to Q1's base; the line is set between the noise match and
 * the power match, and tuned apart from the gain stages (stagger, for the band edges).
-xcip in_p m_p cap_cmim w=5.1u l=5.1u
-xcin in_n m_n cap_cmim w=5.1u l=5.1u
+xcip in_p m_p cap_cmim w=4.92u l=4.92u
+xcin in_n m_n cap_cmim w=4.92u l=4.92u
 * Base feeds, 2 kohm from the bias line: twice the mirror's 4 kohm for twice the
 * emitter area. 2 kohm against the 50 ohm source adds about 0.1 dB of noise.
 xrbp vb b_p gnd rppd w=0.5u l=3.665u
 xrbn vb b_n gnd rppd w=0.5u l=3.665u
-* Input device: one two-emitter npn13G2 (Nx=2, as the specification names it) at 2 mA,
+* Input device: one two-emitter npn13G2 (Nx=2, as the specification names it) at
+* 2 x iref (2.8 mA at 27 C),
 * whose real input part at 140 GHz (base resistance and the emitter's) lies near 50 ohm,
 * so one series line matches it. It stays one instance: its area spread is one draw.
 xq1p x_p b_p e_p gnd npn13G2 Nx=2
 xq1n x_n b_n e_n gnd npn13G2 Nx=2
-* Emitter resistors, about 60 ohm of rsil (120 mV at 2 mA: with the device's own emitter
-* resistance, which scales with its area, the collector current then follows the area
-* about 3x less than with the emitter grounded), each bypassed by a 25 um square cap_cmim
-* (about 0.96 pF, 1.2 ohm at 140 GHz).
-xrep e_p gnd gnd rsil w=2u l=16u
-xren e_n gnd gnd rsil w=2u l=16u
+* Emitter resistors, about 20 ohm of rsil (56 mV at 2.8 mA; 40 and 80 mV at -20 and
+* 85 C), each bypassed by a 25 um square cap_cmim (about 0.96 pF, 1.2 ohm at 140 GHz).
+* With the device's own emitter resistance, which scales with its area, they make the
+* collector current follow the area less than a grounded emitter would (the measured
+* spread is in docs/review.md, imbalance sensitivity); 60 ohm did more, but left too
+* little VCE(Q1) at the 85 C current.
+xrep e_p gnd gnd rsil w=2u l=5.33u
+xren e_n gnd gnd rsil w=2u l=5.33u
 xcep e_p gnd cap_cmim w=25u l=25u
 xcen e_n gnd cap_cmim w=25u l=25u
 * Common-base devices, same size, also two Nx=1 instances each. No gain-enhancing strip in

@@ -3,9 +3,9 @@
 .subckt stage_input in_p in_n out_p out_n vcc vb gnd
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb gnd lna_input
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
-* Input series lines, 71 pH (60 ohm, Q 15), tuned apart from the gain stages.
-xlip m_p b_p gnd tline l=71p
-xlin m_n b_n gnd tline l=71p
+* Input series lines, 75.2 pH (60 ohm, Q 15), tuned apart from the gain stages.
+xlip m_p b_p gnd tline l=75.2p
+xlin m_n b_n gnd tline l=75.2p
 * Output shunt lines, 58 pH, to vloc: the interstage resonance set on 140 GHz with the split
 * devices' collector capacitance, where the gain least follows the CB devices' area (review 9).
 xlop c_p vloc gnd tline l=58p

@@ -17,38 +17,48 @@ open). Figures are from the schematic unless a line says otherwise.
 - Fix: the parameter is now `l_fb`.
 
 ## 3. Gain at slow, 85 C: s21_140 and s21_band missed (open)
-- Seen (sign-off run of this landing): Sdd21(140 GHz) is 9.9 dB at slow, 2.375 V, 85 C
-  and 10.8 dB at 2.625 V (limit 16). It is 26.2 dB at tt and 42.5 dB at fast, -20 C.
-  s21_band is 5.6 dB there (limit 13).
-- Cause: the slow HBT (wcs: cje +17%, tf +11%, re +27%, beta about 250) at 85 C plus
-  self-heating (rth about 6 K/mW at Nx=2, about 3 mW a device). The cascode core's MAG
-  falls from 17.4 dB (tt) to 10.7 dB at 2 mA, and k rises from 2.0 to 4.4. The matches
-  (loaded Q about 3 to 4, lines Q 15) lose about 5 dB a stage there. The design review
-  budgeted 2.5 to 3 dB (finding 8).
-- Attempts, each a whole-amplifier sparam run at slow, 2.375 V, 85 C:
+- Seen: in the first cut, Sdd21 at 140 GHz was 11.0 dB at slow, 2.375 V, 85 C (limit 16).
+  At tt it was 26.2 dB, and at fast, -20 C it was 40 dB. s21_band was 7.0 dB at slow, 85 C
+  (limit 13).
+- Cause: the slow HBT at 85 C. The model's wcs corner has cje +17%, cjc +13%, tf +11%,
+  re +27%, rcx +21% and beta about 250. Of these, rcx alone moves the cascode's k at 140 GHz
+  from 2.0 to 2.5. npn13G2 at Nx=2 gives fT 239 GHz and fmax 266 GHz there at 2 mA; at tt
+  it gives 310 and 385 GHz. The bare gain-stage core keeps 14 dB of MAG at slow, 85 C, but
+  the Q 15 lines of its matches take most of it: the collector shunt line alone costs about
+  5.7 dB. A gain stage reaches at most about 5.3 dB there at 2 mA and 6.0 dB at 4 mA. The
+  design review budgeted a loss of 2.5 to 3 dB a stage (finding 8); the real loss is about 5.
+- Attempts. Each is a whole-amplifier sparam run at slow, 2.375 V, 85 C.
   1. First cut: 2 mA a branch, Lfb 24 pH, networks tuned at tt for flat gain from 125 to
      155 GHz. Result: 10.6 dB.
-  2. Lfb 30 pH, the largest the stability rule allows (docs/review.md, finding 6).
-     Result: 11.0 dB.
-  3. The imbalance levers (failure 6): emitter resistors, with the gain-stage devices split
-     in two. Result: 9.9 dB. This was not an attempt at this row; it cost 1.1 dB here.
-  Before the cells were written: exploration before the cells were written, with draft networks (Lfb 24 pH): 2.8 mA a
-     branch gave 14.0 dB. A PTAT reference gave +1.4 dB. Neither reaches 16 dB.
-- Status: open, on signoff/pending with its worst figure. The row needs a redesign of
-  the matches for the slow-hot corner, or more current within the 50 mW limit.
+  2. Lfb 30 pH, the largest value the stability rule then allowed. Result: 11.0 dB. The
+     imbalance levers (failure 6) then cost 1.1 dB: 9.9 dB.
+  3. A temperature law for the bias reference, iref = 1.4 mA x (T / 300.15 K)^2: 1.0, 1.4
+     and 2.0 mA at -20, 27 and 85 C, so the branches run at 2.0, 2.8 and 4.0 mA. This cuts
+     the cold, fast excess and feeds the hot, slow corner. With it: emitter resistors
+     60 -> 20 ohm, so VCE(Q1) holds at 4 mA; the divider raised to 0.83 VCC; the gain
+     stages and the input stage's input match retuned. Result: 16.02 dB with Lfb 30 pH.
+     The Lfb sweep of this design puts the loop-sensitivity run (design review 10) at
+     mu_cc 0.97 for 30 pH, so Lfb went to 28 pH: 15.9 dB. Other exponents of the law (1.5
+     to 2.6) and less current gave no more; 2 is about the best.
+- Status: open, on signoff/pending with its worst figure (15.9 dB at one point). Power at
+  tt went from 33 to about 47 mW, within the 50 mW limit but above the architecture's
+  35 mW budget. The law is now the interface's requirement on iref; every bench uses it.
+  Another 0.1 dB is small against the matching loss. The lever left is the matches
+  themselves, whose line Q is stated at 15.
 
 ## 4. Output match at fast, -20 C (open)
-- Seen: Sdd22(140 GHz) is -4.9 dB at fast, 2.625 V, -20 C (limit -7); the first cut gave -3.0.
-  It is -15.4 dB at tt.
-- Cause: the output stage's high-pass L-match uses an 8 fF DC block and a 59 pH shunt
-  line. The fast HBT's smaller output capacitance and its higher gain (the stage's k
-  falls) move the collector impedance. The same gain spread as in failure 3.
+- Seen: Sdd22 at 140 GHz is -2.7 dB at fast, 2.625 V, -20 C (limit -7). The first cut gave
+  -3.0 dB, and the imbalance levers -4.9 dB.
+- Cause: the output stage's high-pass L-match uses an 8 fF DC block and a 59 pH shunt line.
+  The fast, cold HBT has less output capacitance and more gain (the stage's k falls), so
+  the collector impedance moves. Holding Sdd22 at -7.5 dB at fast, -20 C cost 3 dB of gain
+  at slow, 85 C (failure 3): the two rows trade directly.
 - Status: open, on signoff/pending.
 
 ## 5. Noise figure at slow, 85 C (open)
-- Seen: NF(140 GHz) is 11.0 dB at slow, 2.375 V, 85 C (limit 10); the first cut gave 10.9.
-  It is 7.2 dB at tt.
-- Cause: the input stage's gain falls with the slow-hot HBT (failure 3), so the second
+- Seen: NF at 140 GHz is 10.35 dB at slow, 2.375 V, 85 C (limit 10). The first cut gave
+  10.9 dB. At tt it is under the 8 dB stretch row (README).
+- Cause: the input stage's gain falls with the slow, hot HBT (failure 3), so the second
   stage's noise counts more. The device's own noise also rises, with beta about 250.
 - Status: open, on signoff/pending.
 
@@ -59,13 +69,14 @@ open). Figures are from the schematic unless a line says otherwise.
   through the 2 kohm feed from a common vb (8.75% for 10%), and the gain follows the
   current. The CB devices move the matches through their capacitance. This is the hand
   estimate of design review 9: sigma about 0.8 dB, about 7 of 30 over.
-- Fix, in part: a 60 ohm rsil emitter resistor per CE device (120 mV), bypassed by 0.96 pF,
-  with two of them on Qref. The gain-stage devices and the input stage's CB devices are
-  split into two Nx=1 instances. The output shunt lines are retuned. Now: sigma 0.30 dB,
-  worst 1.15 dB, 1 of 30 over (sample 23). The levers and the per-device run are in
-  docs/review.md.
-- Status: open (one sample). The input device stays one two-emitter instance, as the
-  specification names it, and it is now the largest term.
+- Fix, in part: an emitter resistor per CE device, bypassed by 0.96 pF, with twice that on
+  Qref. The gain-stage devices and the input stage's CB devices are split into two Nx=1
+  instances. With 60 ohm it reached sigma 0.30 dB, worst 1.15 dB, 1 of 30 over.
+- Status: open. The gain fix of failure 3 took the emitter resistors down to 20 ohm and
+  retuned the gain stages, and the imbalance grew again (the sign-off run's figures are
+  on signoff/pending). The split devices and the per-device run stay; docs/review.md
+  has the sensitivities. This row and s21_140 now pull the gain stages' tuning opposite
+  ways.
 
 ## 7. Power bench: parameters not visible in .control
 - Seen: `let pdc = vdd * ...` failed with "RHS invalid".
