@@ -3,8 +3,7 @@
 * one, so the idle point is taken from a real transient). Supply power counts the VCC
 * current and the reference current, both drawn from the supply: pdc = vdd (Ivcc + iref).
 * Each branch current (the CE device; in the gain stages its two Nx=1 halves) is printed
-* against 2 x iref
-* (design review 4).
+* against 2 x iref (design review 4).
 .include cells/lines.spice
 .include cells/stage_input.spice
 .include cells/stage_gain.spice
