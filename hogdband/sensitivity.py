@@ -83,11 +83,9 @@ def prepare(cells, work, nx):
     assert n == 1, "xs3 stage_gain not found in hogdband.spice"
     (dst / "hogdband.spice").write_text(top)
     devices = {}
-    for leaf in (*LEAVES, "lna_gain_s3"):
+    for leaf in TAG:
         path = dst / f"{leaf}.spice"
         text = path.read_text()
-        if leaf not in TAG:
-            continue
         def sub(m):
             name = f"{TAG[leaf]}_{m[1][1:].lower()}"
             devices[name] = float(m[3])
