@@ -27,6 +27,8 @@ open). Figures are from the schematic unless a line says otherwise.
   the Q 15 lines of its matches take most of it: the collector shunt line alone costs about
   5.7 dB. A gain stage reaches at most about 5.3 dB there at 2 mA and 6.0 dB at 4 mA. The
   design review budgeted a loss of 2.5 to 3 dB a stage (finding 8); the real loss is about 5.
+  (fT, fmax, the core's MAG and the per-element losses come from device and stage runs made
+  while designing, in scratch folders; they are not benches of the project.)
 - Attempts. Each is a whole-amplifier sparam run at slow, 2.375 V, 85 C.
   1. First cut: 2 mA a branch, Lfb 24 pH, networks tuned at tt for flat gain from 125 to
      155 GHz. Result: 10.6 dB.
