@@ -30,6 +30,8 @@ foreach lpf 0 8 16 24 26 28 29 30 30.5 31 32 34 36 40
   reset
   sp dec 40 1G 300G
   wrdata sweep_lfb_$lpf s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+  sp lin 1 140G 140G
+  wrdata at140_lfb_$lpf s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
 end
 .endc
 .end

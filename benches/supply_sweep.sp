@@ -30,6 +30,8 @@ foreach lnh 0.001 0.1 0.3 1 2 3
   reset
   sp dec 40 1G 300G
   wrdata sweep_lsupnh_$lnh s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
+  sp lin 1 140G 140G
+  wrdata at140_lsupnh_$lnh s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
 end
 .endc
 .end

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import imbalance_db, print_figures, sparam_figures
+from .figures import _at, db, imbalance_db, print_figures, sparam_figures
 from .mixedmode import mixed_mode
 from .stability import msg_db, mu, rollet_k
 from .noise import nf_db
@@ -83,21 +83,24 @@ def noise(folder):
 
 
 def sweep(folder):
-    """A design sweep: for each file sweep_NAME_VALUE (a four-port .sp over 1 to 300 GHz),
-    the least mu (dd, cc) over the sweep, and k, MSG and Sdd21 at 140 GHz, as
-    FIGURE_NAMEVALUE = number (e.g. mu_dd_min_lfb30 for Lfb = 30 pH)."""
+    """A design sweep: for each file sweep_NAME_VALUE (a four-port .sp over 1 to 300 GHz)
+    and its at140_NAME_VALUE (the same at 140 GHz alone), the least mu (dd, cc) over
+    both, and k, MSG and Sdd21 at 140 GHz, as FIGURE_NAMEVALUE = number (e.g.
+    mu_dd_min_lfb28 for Lfb = 28 pH)."""
     files = sorted(folder.glob("sweep_*"), key=lambda p: (p.name.split("_")[1], float(p.name.split("_")[-1])))
     if not files:
         raise FileNotFoundError(f"{folder}: no sweep_* files")
     for path in files:
         _, name, value = path.name.split("_")
-        f, S = read_wrdata(path, 4)
-        dd, cc = mixed_mode(S)["dd"], mixed_mode(S)["cc"]
-        k = np.argmin(np.abs(f - 140e9))
+        f, S = (np.concatenate(x) for x in zip(read_wrdata(path, 4),
+                                               read_wrdata(folder / f"at140_{name}_{value}", 4)))
+        mm = mixed_mode(S)
+        dd, cc = mm["dd"], mm["cc"]
+        k = _at(f, 140e9)
         tag = f"{name}{value}"
         print_figures({f"mu_dd_min_{tag}": float(mu(dd).min()), f"mu_cc_min_{tag}": float(mu(cc).min()),
                        f"k_140_{tag}": float(rollet_k(dd)[k]), f"msg_140_db_{tag}": float(msg_db(dd)[k]),
-                       f"s21_140_db_{tag}": float(20 * np.log10(abs(dd[k, 1, 0])))})
+                       f"s21_140_db_{tag}": float(db(dd[k, 1, 0]))})
 
 
 def main(argv):

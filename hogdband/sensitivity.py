@@ -30,6 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .figures import _at, db
 from .touchstone import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,8 +129,8 @@ def run(work, bench, devices, nx, changed, delta):
     if r.returncode or re.search(r"^\s*(error|fatal)\b", r.stdout + r.stderr, re.I | re.M):
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
     f, S = read_wrdata(folder / "sp_band.txt", 4)
-    k = int(np.argmin(abs(f - 140e9)))
-    s31, s42 = (20 * np.log10(abs(S[k, i, j])) for i, j in ((2, 0), (3, 1)))
+    k = _at(f, 140e9)
+    s31, s42 = (db(S[k, i, j]) for i, j in ((2, 0), (3, 1)))
     ic = np.loadtxt(folder / "op_ic.txt", skiprows=1).ravel()[1:]
     return float(s31), float(s42), dict(zip(devices, ic))
 

@@ -18,7 +18,7 @@ means `make` (tt, 2.5 V, 27 C).
 | 3 | input series line with no node to land on | Port m at the DC block's inner plate; the line runs from m to b (stage_input, stage_gain). sparam prints vbe_q1_* (base to emitter; 0.894 to 0.895 V for all six at tt); power prints each CE device's collector current ic_* (2.789 mA in stage 1, 2 x 1.386 mA in stages 2 and 3 at tt) | closed |
 | 4 | ports that must be one net | lna_bias has ports "vb gnd", with iref fed into vb. R1 sits between vcc and vloc in each core. The power bench prints branch_ratio_* = IC / (2 iref): 0.990 to 0.996 at tt, within 5% | closed |
 | 5 | VCE(Q2) above the kit's 1.6 V | Divider at 0.83 VCC (lna_cbdiv), raised for the 4 mA branches at 85 C of the bias law. Project rows headroom_q2 and headroom_q1 in the sign-off run: VCE(Q2) is 1.120 to 1.314 V (at most 1.6), VCE(Q1) (collector to emitter, above the emitter resistor) is 0.877 to 1.225 V (at least 0.6), at all 12 points | closed on the schematic |
-| 6 | mu >= 1.08 and "k just short of 1" on one stage | `make lfb-sweep` (benches/lfb_sweep.sp) runs the gain stage alone at fast, 2.625 V, -20 C. Least mu dd / cc against Lfb: 24 pH 1.118/1.118, 28 pH 1.111/1.111, 29 pH 1.110/1.109, 30 pH 1.108/1.101, 30.5 pH 1.107/1.085, 31 pH 1.105/1.066, 32 pH 1.079/1.001, 34 pH 0.966/0.878, 40 pH 0.651/0.564. k of Sdd at 140 GHz: 2.91, 2.16, 2.00, 1.85, 1.78, 1.71, 1.57, 1.32, 0.73. MSG at 140 GHz falls from 25.2 dB at 8 pH to 21.1 dB at 40 pH. By the architecture's definition alone Lfb would be 30 pH; see finding 10 for 28 pH | closed (run recorded) |
+| 6 | mu >= 1.08 and "k just short of 1" on one stage | `make lfb-sweep` (benches/lfb_sweep.sp) runs the gain stage alone at fast, 2.625 V, -20 C. Least mu dd / cc against Lfb: 24 pH 1.118/1.118, 28 pH 1.111/1.111, 29 pH 1.110/1.109, 30 pH 1.108/1.101, 30.5 pH 1.107/1.085, 31 pH 1.105/1.066, 32 pH 1.079/1.001, 34 pH 0.966/0.878, 40 pH 0.651/0.564. k of Sdd at 140 GHz: 3.08, 2.32, 2.15, 2.00, 1.92, 1.85, 1.71, 1.45, 0.83. MSG at 140 GHz falls from 25.3 dB at 8 pH to 21.2 dB at 40 pH. By the architecture's definition alone Lfb would be 30 pH; see finding 10 for 28 pH | closed (run recorded) |
 | 7 | 30 GHz of band near k = 1 | sparam prints peak_ghz at every point; the sign-off run logs it at slow and fast. At tt the gain is at least 25.9 dB from 132 to 148 GHz (target 16 from 133 to 147) and about 17 dB or more from 125.9 to 154.9 GHz (target 13). The peak is at 138 GHz at tt and moves to about 131 GHz at slow and 139 to 146 GHz at fast. s21_band is missed at slow, 85 C (11.1 dB; docs/failures.md, 3) | open: s21_band on signoff/pending |
 | 8 | gain at slow, 85 C | s21_140 in the sign-off run: 15.9 dB at slow, 2.375 V, 85 C; 16.9 to 41.5 dB at the other 11 points. The budget's 2.5 to 3 dB a stage was short: about 5 dB a stage is lost there. Attempts are in docs/failures.md, 3 | open: s21_140 on signoff/pending |
 | 9 | gain imbalance under mismatch | The imbalance row runs 30 seeded samples at tt. First cut: 0.07 to 2.82 dB, sigma 0.69, 11 over 1 dB. With the levers (below) and 60 ohm emitter resistors: worst 1.15 dB, sigma 0.30, 1 over. As landed, after the gain fix (20 ohm, retuned gain stages): worst 1.55 dB, sigma 0.46, 6 over. `make area-sens` records dS21/d(area) for each HBT: see "Imbalance sensitivity" below |
