@@ -90,3 +90,11 @@ open). Figures are from the schematic unless a line says otherwise.
 - Seen: `wrdata sweep_lfb_$lpf.txt` failed with "lpf.txt: no such variable".
 - Cause: ngspice read the variable's name as `lpf.txt`.
 - Fix: the sweep files carry no extension (`sweep_lfb_$lpf`).
+
+## 9. Design sweeps read "140 GHz" at 141.25 GHz
+- Seen while rereading the change: the Lfb and supply sweeps ran only a log sweep (40 points
+  a decade from 1 GHz), which has no point at 140 GHz. The post step took the nearest
+  point, 141.25 GHz, for k, MSG and Sdd21 "at 140 GHz".
+- Fix: each sweep value also runs a one-point .sp at 140 GHz, and the post step requires
+  that point (as the benches' figures do). The least-mu figures did not change; k and MSG
+  in docs/review.md are from the rerun.
