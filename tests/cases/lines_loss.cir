@@ -2,6 +2,8 @@
 * tests/test_lines.py. Run from any directory: the include is relative to this deck.
 * Each model is driven by a 1 V ac source with its far end grounded; Z = -1/i(V).
 .include ../../cells/lines.spice
+* The corner parameters that the models' defaults take (sign-off passes them per corner).
+.param qline=15 qstrip=5
 
 * strip at its defaults (10 pH, Q 5) and at other values, to show any l, q works
 Vs1 s1 0 dc 0 ac 1
