@@ -8,7 +8,7 @@
 .subckt lna_cbdiv vcc vcb vcb_p vcb_n gnd
 * About 2.0 and 9.4 kohm of rppd: 0.22 mA from 2.5 V, so the Thevenin source (1.7 kohm)
 * moves the tap by under 10 mV for the two CB base currents.
-xrt vcc vcb gnd rppd w=0.5u l=3.6u
+xrt vcc vcb gnd rppd w=0.5u l=3.27u
 xrb vcb gnd gnd rppd w=0.5u l=18.3u
 * Two 14 um square cap_cmim, about 300 fF each.
 xcp vcb_p gnd cap_cmim w=14u l=14u

@@ -1,27 +1,37 @@
-* stage_gain: one gain-enhanced cascode stage of hogdband (stages 2 and 3 are this cell),
-* 100 ohm differential in and out. Core (lna_gain), its own divider (lna_cbdiv), and the
-* lumped lines and strips (cells/lines.spice) that the drawn core ends on.
-* l_fb (the Lfb value) is a parameter only so that the datasheet's no-feedback run (l_fb=0) and the
-* design sweep of Lfb can use this same cell; the product's value is the default.
-.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_fb=28p
-xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb gnd lna_gain
+* stage_gain: one gain-enhanced cascode stage of hogdband (stages 2 and 3 are this one
+* cell, design review R11), 100 ohm differential in and out. Core (lna_gain), its own
+* divider (lna_cbdiv), and the lumped elements that the drawn core ends on
+* (cells/lines.spice): lines, the gain-enhancing loop, the strap, and the ground return
+* of each RF bypass MIM. Lines and strips take their Q from the corner (qline, qstrip).
+*
+* The gain-enhancing inductor Lfb = l_loop + l_strip (architecture, "The gain-enhancing
+* inductor"): l_loop is the drawn loop's stated inductance (via stack, the 300 fF unit and
+* its ground tap), l_strip the strip added to it. "Lfb removed" sets l_strip = 0 only.
+* Lfb is the paper's rule on the core: the largest loop with the core's k >= 1 at 132 GHz
+* at typical (`make core-k`, recorded in docs/review.md).
+* l_eg, l_vg: drawn ground returns of the emitter bypass MIMs and of C1 (design review
+* R7), stated from the drawn geometry; each in series with its MIM's own ground plate,
+* per half, so it does not cancel in differential mode (R12).
+.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_loop=5p l_strip=5p l_eg=5p l_vg=5p l_strap=10p
+xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
-* Input series lines, 84.5 pH (60 ohm, Q 15): from the DC block's inner plate m to the base.
-xlip m_p b_p gnd tline l=84.5p
-xlin m_n b_n gnd tline l=84.5p
-* Output shunt lines, 58.9 pH: from the collector to vloc, the R1-C1 node (AC ground). Set
-* with the split devices so that stage 3's gain least follows its CB devices' area (review 9).
-xlop c_p vloc gnd tline l=58.9p
-xlon c_n vloc gnd tline l=58.9p
-* Gain-enhancing strips Lfb (Q 5) from each CB base to its 300 fF unit. The value stands
-* for the whole loop: strip, via stack, MIM and its ground tap (design review 10); the
-* drawn loop is stated as 5 pH of it. At fast, 2.625 V, -20 C this stage alone keeps
-* mu >= 1.08, dd and cc, up to 30 pH and falls to 1.07 (cc) at 31 pH (benches/lfb_sweep.sp,
-* recorded in docs/review.md). 28 pH is the largest value that also holds mu >= 1.05 with
-* the drawn loop 50% above its stated 5 pH (30.5 pH): "just short of k = 1".
-xlfp cb_p vcb_p lfb l={l_fb+1e-15}
-xlfn cb_n vcb_n lfb l={l_fb+1e-15}
-* Strap joining the two 300 fF units to the divider tap, 10 pH a half (drawn estimate).
-xsp vcb_p vcb lfb l=10p
-xsn vcb_n vcb lfb l=10p
+* Input series lines, 10 pH (60 ohm): from the input block's inner plate m to the base;
+* with the 300 fF block nearly a short, the previous stage's network does the matching.
+xlip m_p b_p gnd tline l=10p
+xlin m_n b_n gnd tline l=10p
+* Collector shunt lines, 54 pH (60 ohm), to vloc (AC ground through C1): with the 11 fF
+* series MIM, the one network to the next base, loaded Q under 3, centre set above
+* 140 GHz for the slow corner's downward shift.
+xlop c_p vloc gnd tline l=54p
+xlon c_n vloc gnd tline l=54p
+* Gain-enhancing loop from each CB base to its 300 fF unit: drawn loop and strip.
+xlfp cb_p vcb_p lfb l={l_loop+l_strip+1e-15}
+xlfn cb_n vcb_n lfb l={l_loop+l_strip+1e-15}
+* Strap joining the two 300 fF units to the divider tap, a half each (drawn estimate).
+xsp vcb_p vcb lfb l={l_strap}
+xsn vcb_n vcb lfb l={l_strap}
+* Ground returns of the bypass MIMs (emitter bypasses, C1).
+xlegp eg_p gnd lfb l={l_eg}
+xlegn eg_n gnd lfb l={l_eg}
+xlvg vg gnd lfb l={l_vg}
 .ends stage_gain

@@ -45,6 +45,9 @@ def sparam_figures(f, S4):
     mu_cc_min         the same for Scc
     mu_dd_1g          mu of Sdd at 1 GHz
     mu_cc_1g          mu of Scc at 1 GHz
+    mu_dd_hf_min      least mu of Sdd from 100 to 300 GHz, where the feedback acts and the
+                      port shunts (which set the least mu near 1 GHz) do not (review R3)
+    mu_cc_hf_min      the same for Scc
     peak_ghz          frequency [GHz] of the largest dB|Sdd21| over 100..200 GHz
     s_dd_mag11_max    largest |Sdd11| over every frequency (design review, finding 1)
     s_dd_mag22_max    largest |Sdd22| over every frequency
@@ -58,6 +61,7 @@ def sparam_figures(f, S4):
     win = np.flatnonzero((f >= 100e9) & (f <= 200e9))
     if len(win) == 0:
         raise ValueError("no frequency in 100..200 GHz for the gain peak")
+    hf = np.flatnonzero((f >= 100e9) & (f <= 300e9))
     mu_dd, mu_cc = mu(dd), mu(cc)
     return {
         "s21_140_db": float(g21[k140]),
@@ -68,6 +72,8 @@ def sparam_figures(f, S4):
         "mu_cc_min": float(mu_cc.min()),
         "mu_dd_1g": float(mu_dd[k1]),
         "mu_cc_1g": float(mu_cc[k1]),
+        "mu_dd_hf_min": float(mu_dd[hf].min()),
+        "mu_cc_hf_min": float(mu_cc[hf].min()),
         "peak_ghz": float(f[win[np.argmax(g21[win])]] / 1e9),
         "s_dd_mag11_max": float(np.abs(dd[:, 0, 0]).max()),
         "s_dd_mag22_max": float(np.abs(dd[:, 1, 1]).max()),
