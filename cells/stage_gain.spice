@@ -11,8 +11,11 @@
 * at typical (`make core-k`, recorded in docs/review.md).
 * l_eg, l_vg: drawn ground returns of the emitter bypass MIMs and of C1 (design review
 * R7), stated from the drawn geometry; each in series with its MIM's own ground plate,
-* per half, so it does not cancel in differential mode (R12).
-.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_loop=5p l_strip=5p l_eg=5p l_vg=5p l_strap=10p
+* per half, so it does not cancel in differential mode (R12). kret scales every stated
+* drawn inductance (loop, returns, strap) together: 1 in the product, 1.5 in the recorded
+* run of design review 10 and R7 (`make returns-up`).
+.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=5p kret=1
++ l_loop={5p*kret} l_eg={5p*kret} l_vg={5p*kret} l_strap={10p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * Input series lines, 10 pH (60 ohm): from the input block's inner plate m to the base;
