@@ -43,8 +43,36 @@ FASTCOLD := --corner fast --at vdd=2.625 --at temp=-20
 lfb-sweep supply-sweep: venv
 	signoff sim $(CONFIG) $(subst -,_,$@) $(FASTCOLD)
 
-# Design review 9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
-# alone, at tt, 2.5 V, 27 C (hogdband/sensitivity.py); recorded in docs/review.md.
+# Design review R1: the gain-stage core alone (no matching lines) against its loop
+# inductance Lfb, Rollet k dd and cc at 132 and 140 GHz and the largest Lfb with k >= 1,
+# at tt (2.5 V, 27 C) and at fast (2.625 V, -20 C); each corner in its own run folder.
+.PHONY: core-k
+core-k: venv
+	signoff sim $(CONFIG) core_k -j 2 $(TYP) --out build/signoff/core_k.tt
+	signoff sim $(CONFIG) core_k -j 2 $(FASTCOLD) --out build/signoff/core_k.fast
+
+# Design review R9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
+# alone, at tt, 2.5 V, 27 C: the command bench area_sens (hogdband/sensitivity.py, models
+# and leaf cells from the sign-off run); recorded in docs/review.md.
 .PHONY: area-sens
 area-sens: venv
-	$(VENV)/bin/python -m hogdband.sensitivity
+	signoff sim $(CONFIG) area_sens -j 1 $(TYP)
+
+# Design review R8: Sdd21 at 140 GHz and over the band with iref 10% low, nominal and 10%
+# high, at tt (2.5 V, 27 C) and at slow (2.375 V, 85 C).
+SLOWHOT := --corner slow --at vdd=2.375 --at temp=85
+.PHONY: iref-sens
+iref-sens: venv
+	signoff sim $(CONFIG) iref_sens -j 2 $(TYP) --out build/signoff/iref_sens.tt
+	signoff sim $(CONFIG) iref_sens -j 2 $(SLOWHOT) --out build/signoff/iref_sens.slow
+
+# Supply power (pdc_mw) and the branch ratios at the 12 points, for the datasheet (design
+# review R8). The power row bounds tt only, so signoff reports it missed at the 85 C
+# points; the target fails only if any of the 12 points gave no pdc_mw.
+.PHONY: power-corners
+power-corners: venv
+	@mkdir -p build
+	-signoff sim $(CONFIG) power -j 2 --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
+	  --out build/signoff/power_corners | tee build/power_corners.log
+	@test $$(grep -c '^power,.*,mW,' build/signoff/power_corners/spec/values.csv) -eq 12 || \
+	  { echo "power-corners: not every one of the 12 points gave pdc_mw"; exit 1; }

@@ -2,8 +2,13 @@
 * bias reference from zero (a failed operating point would silently become a transient
 * one, so the idle point is taken from a real transient). Supply power counts the VCC
 * current and the reference current, both drawn from the supply: pdc = vdd (Ivcc + iref).
-* Each branch current (the CE device; in the gain stages its two Nx=1 halves) is printed
-* against 2 x iref (design review 4).
+* Each branch current is printed against 2 x iref (design review 4). It is read through
+* the 0 V source vic_p / vic_n in series with each half's collector shunt line on the
+* stage level (cells/stage_*.spice), which carries the CB device's whole collector current
+* (the output MIM blocks DC): that is the CE device's collector current less the CB
+* device's base current (a fraction of a percent). The stage levels are never extracted,
+* so this survives extraction, where merged devices lose the names that @q...[ic] probes
+* need (tool notes); no current is read across an rsil, whose sheet resistance moves +-14%.
 .include cells/lines.spice
 .include cells/stage_input.spice
 .include cells/stage_gain.spice
@@ -23,29 +28,25 @@ r4 out_n 0 50
 
 .control
 set num_threads=1
-save i(vsup) v(src) @biref[i] @q.xdut.xs1.xcore.xq1p.qnpn13g2[ic] @q.xdut.xs1.xcore.xq1n.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1pa.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1pb.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1na.qnpn13g2[ic] @q.xdut.xs2.xcore.xq1nb.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1pa.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1pb.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1na.qnpn13g2[ic] @q.xdut.xs3.xcore.xq1nb.qnpn13g2[ic]
+save i(vsup) v(src) @biref[i] i(v.xdut.xs1.vic_p) i(v.xdut.xs1.vic_n) i(v.xdut.xs2.vic_p) i(v.xdut.xs2.vic_n) i(v.xdut.xs3.vic_p) i(v.xdut.xs3.vic_n)
 tran 0.1n 200n
 meas tran ivcc avg i(vsup) from=150n to=200n
 meas tran vsupply avg v(src) from=150n to=200n
 meas tran iref_a avg @biref[i] from=150n to=200n
-meas tran ic_s1p avg @q.xdut.xs1.xcore.xq1p.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s1n avg @q.xdut.xs1.xcore.xq1n.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s2pa avg @q.xdut.xs2.xcore.xq1pa.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s2pb avg @q.xdut.xs2.xcore.xq1pb.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s2na avg @q.xdut.xs2.xcore.xq1na.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s2nb avg @q.xdut.xs2.xcore.xq1nb.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s3pa avg @q.xdut.xs3.xcore.xq1pa.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s3pb avg @q.xdut.xs3.xcore.xq1pb.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s3na avg @q.xdut.xs3.xcore.xq1na.qnpn13g2[ic] from=150n to=200n
-meas tran ic_s3nb avg @q.xdut.xs3.xcore.xq1nb.qnpn13g2[ic] from=150n to=200n
+meas tran ic_s1p avg i(v.xdut.xs1.vic_p) from=150n to=200n
+meas tran ic_s1n avg i(v.xdut.xs1.vic_n) from=150n to=200n
+meas tran ic_s2p avg i(v.xdut.xs2.vic_p) from=150n to=200n
+meas tran ic_s2n avg i(v.xdut.xs2.vic_n) from=150n to=200n
+meas tran ic_s3p avg i(v.xdut.xs3.vic_p) from=150n to=200n
+meas tran ic_s3n avg i(v.xdut.xs3.vic_n) from=150n to=200n
 let pdc = vsupply * (-ivcc + iref_a) * 1e3
 echo "pdc_mw = $&pdc"
 let r1p = ic_s1p / (2 * iref_a)
 let r1n = ic_s1n / (2 * iref_a)
-let r2p = (ic_s2pa + ic_s2pb) / (2 * iref_a)
-let r2n = (ic_s2na + ic_s2nb) / (2 * iref_a)
-let r3p = (ic_s3pa + ic_s3pb) / (2 * iref_a)
-let r3n = (ic_s3na + ic_s3nb) / (2 * iref_a)
+let r2p = ic_s2p / (2 * iref_a)
+let r2n = ic_s2n / (2 * iref_a)
+let r3p = ic_s3p / (2 * iref_a)
+let r3n = ic_s3n / (2 * iref_a)
 echo "branch_ratio_s1p = $&r1p"
 echo "branch_ratio_s1n = $&r1n"
 echo "branch_ratio_s2p = $&r2p"

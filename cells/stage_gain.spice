@@ -22,8 +22,12 @@ xlin m_n b_n gnd tline l=10p
 * Collector shunt lines, 54 pH (60 ohm), to vloc (AC ground through C1): with the 11 fF
 * series MIM, the one network to the next base, loaded Q under 3, centre set above
 * 140 GHz for the slow corner's downward shift.
-xlop c_p vloc gnd tline l=54p
-xlon c_n vloc gnd tline l=54p
+xlop c_p lop_p gnd tline l=54p
+xlon c_n lop_n gnd tline l=54p
+* 0 V sources in series with the shunt lines at vloc: each half's collector current
+* (the output MIM blocks DC), read as i(v.xdut...vic_p) by the power bench; a DC short, no RF effect.
+vic_p vloc lop_p 0
+vic_n vloc lop_n 0
 * Gain-enhancing loop from each CB base to its 300 fF unit: drawn loop and strip.
 xlfp cb_p vcb_p lfb l={l_loop+l_strip+1e-15}
 xlfn cb_n vcb_n lfb l={l_loop+l_strip+1e-15}

@@ -11,8 +11,12 @@ xlip m_p b_p gnd tline l=75p
 xlin m_n b_n gnd tline l=75p
 * Collector shunt lines, 54 pH, to vloc: with the 11 fF series MIM, the network to the
 * first gain stage's base.
-xlop c_p vloc gnd tline l=54p
-xlon c_n vloc gnd tline l=54p
+xlop c_p lop_p gnd tline l=54p
+xlon c_n lop_n gnd tline l=54p
+* 0 V sources in series with the shunt lines at vloc: each half's collector current
+* (the output MIM blocks DC), read as i(v.xdut...vic_p) by the power bench; a DC short, no RF effect.
+vic_p vloc lop_p 0
+vic_n vloc lop_n 0
 * CB base loop to the 300 fF unit.
 xlfp cb_p vcb_p lfb l={l_loop+l_strip+1e-15}
 xlfn cb_n vcb_n lfb l={l_loop+l_strip+1e-15}

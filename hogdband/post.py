@@ -1,6 +1,6 @@
 """Post steps of the benches: read what a deck wrote in its run folder and print figures.
 
-    python3 -m hogdband.post sparam|stage|imbalance|noise [FOLDER]
+    python3 -m hogdband.post sparam|stage|imbalance|noise|sweep|corek|iref [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the sign-off tool's run folder). Every figure is
 printed as `name = value`. Any missing or garbled file raises, so the run fails.
@@ -13,7 +13,7 @@ import numpy as np
 
 from .figures import _at, db, imbalance_db, print_figures, sparam_figures
 from .mixedmode import mixed_mode
-from .stability import msg_db, mu, rollet_k
+from .stability import delta, mag_db, msg_db, mu, rollet_k
 from .noise import nf_db
 from .touchstone import read_touchstone, read_wrdata, read_wrdata_vectors, write_touchstone
 
@@ -103,8 +103,133 @@ def sweep(folder):
                        f"s21_140_db_{tag}": float(db(dd[k, 1, 0]))})
 
 
+def _swept(folder, prefix):
+    """The files PREFIX_NAME_VALUE of a design sweep, as [(value, path)] in value order."""
+    files = sorted(((float(p.name.split("_")[-1]), p) for p in folder.glob(f"{prefix}_*")), key=lambda vp: vp[0])
+    if not files:
+        raise FileNotFoundError(f"{folder}: no {prefix}_* files")
+    return files
+
+
+def _tag(value):
+    """A swept value as it goes into a figure's name: 10 -> 10, 2.5 -> 2p5."""
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+def crossing(x, y, level=1.0):
+    """The largest x of a sweep at which y >= level, interpolated linearly between swept
+    points: the last swept point with y >= level, moved towards the next one to where the
+    straight line between them meets level. None when no point reaches level; x[-1] when
+    the last point does (the crossing lies beyond the sweep)."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    ok = np.flatnonzero(y >= level)
+    if len(ok) == 0:
+        return None
+    i = int(ok[-1])
+    if i == len(x) - 1:
+        return float(x[i])
+    return float(x[i] + (y[i] - level) / (y[i] - y[i + 1]) * (x[i + 1] - x[i]))
+
+
+def corek(folder):
+    """The core-k run (benches/core_k.sp, design review R1): for each Lfb, Rollet k of the
+    differential (dd) and common-mode (cc) two-ports at 132 and 140 GHz, and the MAG of
+    Sdd at 140 GHz where the core is unconditionally stable there (k >= 1, |Delta| < 1),
+    else its MSG: k_dd_132_lfb10, k_cc_140_lfb10, msg_dd_140_db_lfb10, gmax_dd_140_db_lfb10
+    (MAG or MSG) and gmax_is_mag_lfb10 (1 for MAG). Then lfb_k1_132_dd_ph and
+    lfb_k1_132_cc_ph (and at 140 GHz): the largest Lfb with k >= 1, interpolated between
+    swept points (see crossing). Where no swept Lfb reaches k = 1 the figure is not
+    printed and lfb_k1_..._none = 1 is; where the last one does, lfb_k1_..._beyond = 1 is
+    printed beside it. The core's files are corek_lfb_*; the same figures with the
+    suffix _cell come from corekcell_lfb_* (the core as the cell's port shunts load it)."""
+    figures = {}
+    for prefix, suffix, what in (("corek", "", "core (output blocks grounded: port shunts shorted)"),
+                                 ("corekcell", "_cell", "core as the cell loads it (port shunts on the collectors)")):
+        figures.update(_corek(folder, prefix, suffix, what))
+    print_figures(figures)
+
+
+def _corek(folder, prefix, suffix, what):
+    rows, figures = [], {}
+    for value, path in _swept(folder, f"{prefix}_lfb"):
+        f, S = read_wrdata(path, 4)
+        mm = mixed_mode(S)
+        tag = _tag(value)
+        row = {"lfb": value}
+        for mode in ("dd", "cc"):
+            k, d = rollet_k(mm[mode]), abs(delta(mm[mode]))
+            for ghz in (132, 140):
+                row[f"k_{mode}_{ghz}"] = float(k[_at(f, ghz * 1e9)])
+                row[f"d_{mode}_{ghz}"] = float(d[_at(f, ghz * 1e9)])
+        i140 = _at(f, 140e9)
+        msg = float(msg_db(mm["dd"])[i140])
+        with np.errstate(invalid="ignore"):
+            mag = float(mag_db(mm["dd"])[i140])
+        row["msg"], row["is_mag"] = msg, bool(np.isfinite(mag))
+        row["gmax"] = mag if row["is_mag"] else msg
+        rows.append(row)
+        for mode in ("dd", "cc"):
+            for ghz in (132, 140):
+                figures[f"k_{mode}_{ghz}_lfb{tag}{suffix}"] = row[f"k_{mode}_{ghz}"]
+        figures[f"msg_dd_140_db_lfb{tag}{suffix}"] = msg
+        figures[f"gmax_dd_140_db_lfb{tag}{suffix}"] = row["gmax"]
+        figures[f"gmax_is_mag_lfb{tag}{suffix}"] = int(row["is_mag"])
+    lfb = [r["lfb"] for r in rows]
+    notes = []
+    for ghz in (132, 140):
+        for mode in ("dd", "cc"):
+            name = f"lfb_k1_{ghz}_{mode}_ph{suffix}"
+            x = crossing(lfb, [r[f"k_{mode}_{ghz}"] for r in rows])
+            if x is None:
+                figures[f"lfb_k1_{ghz}_{mode}_none{suffix}"] = 1
+                notes.append(f"{name}: k_{mode} < 1 at {ghz} GHz at every swept Lfb, 0 pH included")
+                continue
+            figures[name] = x
+            if x == lfb[-1]:
+                figures[f"lfb_k1_{ghz}_{mode}_beyond{suffix}"] = 1
+                notes.append(f"{name}: k_{mode} >= 1 at {ghz} GHz up to the last swept Lfb; the crossing lies beyond")
+            else:
+                notes.append(f"{name}: {x:.2f} pH")
+    print(f"# {what}: k against Lfb (pH); |D| is |S11 S22 - S12 S21| of the mode's two-port; "
+          f"Gmax dd 140 is MAG (M) where k >= 1 and |D| < 1, else MSG (S)")
+    print(f"# {'Lfb':>5} {'k_dd132':>8} {'k_dd140':>8} {'k_cc132':>8} {'k_cc140':>8} "
+          f"{'|D|dd132':>8} {'|D|cc132':>8} {'Gmax dB':>9} {'MSG dB':>7}")
+    for r in rows:
+        print(f"# {r['lfb']:5g} {r['k_dd_132']:8.3f} {r['k_dd_140']:8.3f} {r['k_cc_132']:8.3f} {r['k_cc_140']:8.3f} "
+              f"{r['d_dd_132']:8.3f} {r['d_cc_132']:8.3f} {r['gmax']:7.2f} {'M' if r['is_mag'] else 'S'} {r['msg']:7.2f}")
+    for note in notes:
+        print(f"# {note}")
+    return figures
+
+
+def iref(folder):
+    """The iref run (benches/iref_sens.sp, design review R8): for each iref factor (files
+    at140_iref_PCT, a one-point .sp at 140 GHz, and band_iref_PCT, 132 to 148 GHz), dB
+    Sdd21 at 140 GHz (s21_140_db_iref90), its least over 132 to 148 GHz
+    (s21_band_min_db_iref90), and for the off-nominal factors the change against 100%
+    (ds21_140_db_iref90)."""
+    figures, g140, band = {}, {}, {}
+    for pct, path in _swept(folder, "at140_iref"):
+        f, S = read_wrdata(path, 4)
+        g140[pct] = float(db(mixed_mode(S)["dd"][_at(f, 140e9), 1, 0]))
+        f, S = read_wrdata(folder / f"band_iref_{path.name.split('_')[-1]}", 4)
+        g = db(mixed_mode(S)["dd"][:, 1, 0])
+        band[pct] = float(g[[_at(f, ghz * 1e9) for ghz in range(132, 149)]].min())
+    if 100 not in g140:
+        raise ValueError(f"{folder}: no nominal (100%) iref run")
+    for pct in g140:
+        tag = _tag(pct)
+        figures[f"s21_140_db_iref{tag}"] = g140[pct]
+        figures[f"s21_band_min_db_iref{tag}"] = band[pct]
+    for pct in g140:
+        if pct != 100:
+            figures[f"ds21_140_db_iref{_tag(pct)}"] = g140[pct] - g140[100]
+            figures[f"ds21_band_min_db_iref{_tag(pct)}"] = band[pct] - band[100]
+    print_figures(figures)
+
+
 def main(argv):
-    steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise, "sweep": sweep}
+    steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise, "sweep": sweep, "corek": corek, "iref": iref}
     if len(argv) not in (2, 3) or argv[1] not in steps:
         sys.exit(f"usage: python3 -m hogdband.post {'|'.join(steps)} [FOLDER]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])
