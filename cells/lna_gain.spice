@@ -50,5 +50,6 @@ xrson out_n gnd gnd rppd w=0.5u l=1.87u
 * R1-C1); 10 ohm drops 56 mV at 27 C for the headroom. C1's ground plate is the port vg.
 * vloc is also the AC ground of the two collector shunt lines.
 xr1 vcc vloc gnd rsil w=8u l=10u
-xc1 vloc vg cap_cmim w=36u l=36u
+xrcm vloc vc1 gnd rsil w=2u l=5.33u
+xc1 vc1 vg cap_cmim w=36u l=36u
 .ends lna_gain

@@ -43,5 +43,6 @@ xrson out_n gnd gnd rppd w=0.5u l=1.87u
 * Common-mode supply filter R1-C1 (about 10 ohm of rsil, 2 pF of cap_cmim), as in
 * lna_gain; C1's ground plate is the port vg.
 xr1 vcc vloc gnd rsil w=8u l=10u
-xc1 vloc vg cap_cmim w=36u l=36u
+xrcm vloc vc1 gnd rsil w=2u l=5.33u
+xc1 vc1 vg cap_cmim w=36u l=36u
 .ends lna_input
