@@ -48,3 +48,15 @@ lfb-sweep supply-sweep: venv
 .PHONY: area-sens
 area-sens: venv
 	$(VENV)/bin/python -m hogdband.sensitivity
+
+# Layout (architecture, Layout): layout/draw.py draws the leaf cells from the kit's PCells
+# into build/gds (build output, never committed); layout-png renders the small PNGs in
+# docs/ that are committed. Both need KLayout's Python ($PYTHON_EXE).
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN      := lna_bias lna_cbdiv
+.PHONY: layout layout-png
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds docs $(DRAWN)

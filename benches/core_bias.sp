@@ -1,0 +1,35 @@
+* core_bias: lna_bias alone, fed iref by the interface's law, with a replica branch
+* written here (architecture, Layout; design review R13): one common-emitter position of
+* a stage, an npn13G2 Nx=2 with one 20 ohm emitter resistor (rsil w=2u l=5.33u, as in
+* cells/lna_gain.spice) to ground, its base fed from vb through 2 kohm of rppd
+* (w=0.5u l=3.665u), its collector from the supply through a 0 V source. The mirror is
+* half size (Nx=1, 40 ohm, 4 kohm), so the replica should carry 2 x iref:
+* ic_ratio = IC / (2 iref). The current is read through the 0 V source (never as a
+* voltage across rsil). The idle point comes from a transient that ramps the supply and
+* iref from zero (a failed operating point would silently become a transient one).
+.param iref27=1.4m
+vsup vcc 0 pwl(0 0 20n {vdd})
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped with the supply.
+biref 0 vb i={iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
+xdut vb 0 lna_bias
+* Replica branch.
+xrbr vb br 0 rppd w=0.5u l=3.665u
+xqr cr br er 0 npn13G2 Nx=2
+xrer er 0 0 rsil w=2u l=5.33u
+vic x cr dc 0
+* Cascode device above it, as in the stage: CB npn13G2 Nx=2, base at 0.83 VCC.
+vcbb cb 0 pwl(0 0 20n {0.83*vdd})
+xq2 vcc cb x 0 npn13G2 Nx=2
+
+.control
+set num_threads=1
+save vb @biref[i] i(vic)
+tran 0.1n 200n
+meas tran iref_a avg @biref[i] from=150n to=200n
+meas tran ic_a avg i(vic) from=150n to=200n
+meas tran vb_v avg v(vb) from=150n to=200n
+let ratio = ic_a / (2 * iref_a)
+echo "ic_ratio = $&ratio"
+echo "vb_v = $&vb_v"
+.endc
+.end

@@ -1,0 +1,161 @@
+"""Draw hogdband's leaf cells: $PYTHON_EXE layout/draw.py OUTDIR writes OUTDIR/CELL.gds.
+
+Devices are the kit's PCells (library SG13_dev); the metal is placed by hand, in um.
+Every position follows from SIZES, which mirrors cells/CELL.spice: a size change in a
+netlist is a one-line edit here. Conventions (shared/tool-notes.md, Drawing the core):
+  npn13G2: collector on the upper Metal1 bar, base on the lower one, emitter on Metal2.
+  rppd, rsil: vertical bodies, contacts on Metal1 at both ends (origin = body corner).
+  cmim: MIM at (0, 0)-(w, l); top plate TopMetal1 (the first pin), bottom plate Metal5.
+  gnd: a Metal1 rail at y = 0..2 with a row of ptap1 under it (substrate tie).
+  Ports: text on the metal's own layer, datatype 25, over that metal, in the top cell.
+"""
+import os
+import sys
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
+
+# Device sizes, as in cells/CELL.spice (w, l in um).
+SIZES = {
+    "lna_bias": {
+        "qr": {"Nx": 1},                        # xqr npn13G2 Nx=1 (half size)
+        "re": {"w": 2.0, "l": 5.33},            # xre1, xre2 rsil, 20 ohm each, in series
+        "rb": {"w": 0.5, "l": 7.6},             # xrb rppd, 4 kohm mirror base resistor
+        "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim, 600 fF bias-line decoupling
+    },
+    "lna_cbdiv": {
+        "rt": {"w": 0.5, "l": 3.6},             # xrt rppd vcc -> vcb, about 2.0 kohm
+        "rb": {"w": 0.5, "l": 18.3},            # xrb rppd vcb -> gnd, about 9.4 kohm
+        "c": {"w": 14.0, "l": 14.0},            # xcp, xcn cap_cmim, 300 fF units
+    },
+}
+
+M1, M2, M5, TM1 = (8, 0), (10, 0), (67, 0), (126, 0)
+TXT = {M1: (8, 25), M2: (10, 25), M5: (67, 25), TM1: (126, 25)}
+RAIL = 2.0          # gnd rail: Metal1, y = 0 .. 2 um
+
+
+class Cell:
+    """One top cell in its own layout; t is the drawing transform (mirror for a half)."""
+
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+        self.name = name
+
+    def box(self, layer, x1, y1, x2, y2, t=db.DTrans()):
+        li = self.ly.layer(*layer)
+        self.top.shapes(li).insert(db.DBox(x1, y1, x2, y2).transformed(t))
+
+    def dev(self, pcell, params, x, y, t=db.DTrans()):
+        sized = {k: (f"{v}u" if k in ("w", "l") else v) for k, v in params.items()}
+        c = self.ly.create_cell(pcell, "SG13_dev", sized)
+        self.top.insert(db.DCellInstArray(c.cell_index(), t * db.DTrans(db.DVector(x, y))))
+
+    def via(self, top_layer, x, y, cols=2, rows=2, t=db.DTrans()):
+        self.dev("via_stack", {"b_layer": "Metal1", "t_layer": top_layer,
+                               "vn_columns": cols, "vn_rows": rows}, x, y, t)
+
+    def label(self, layer, text, x, y):
+        li = self.ly.layer(*TXT[layer])
+        self.top.shapes(li).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def rail(self, x1, x2):
+        """gnd rail on Metal1 over a row of ptap1 (0.78 um squares, 1.5 um pitch)."""
+        self.box(M1, x1, 0, x2, RAIL)
+        x = x1 + 0.3
+        while x + 0.78 <= x2 - 0.3:
+            self.dev("ptap1", {}, x, 0.2)
+            x += 1.5
+        self.label(M1, "gnd", x1 + 0.5, 1.0)
+
+    def mim_to_gnd(self, mx, my, w, t=db.DTrans()):
+        """A cmim's Metal5 bottom plate (MIM at mx, my) down to the rail, via stacks at y = 1.5."""
+        self.box(M5, mx - 0.6, 0, mx + w + 0.6, my, t)     # Metal5 strap, plate to rail
+        n = int(w // 2)
+        for i in range(n):
+            self.via("Metal5", mx + w / 2 + 2 * (i - (n - 1) / 2), 1.5, t=t)
+
+    def write(self, outdir):
+        self.ly.write(os.path.join(outdir, self.name + ".gds"))
+
+
+def lna_bias():
+    s = SIZES["lna_bias"]
+    c = Cell("lna_bias")
+    re, rb, cd = s["re"], s["rb"], s["cd"]
+    qx = 8.0
+    # Emitter resistors xre2 (to gnd) then xre1 (to eq), stacked under Qref, 0.8 um of
+    # poly between their heads (heads 0.35 um, contact Metal1 0.07..0.33 um outside the
+    # body), which leaves 0.44 um between their EXTBlocks (0.53 um outside; EXTB.b 0.31).
+    y2 = 3.2                                    # xre2 body bottom
+    y1 = y2 + re["l"] + 1.5                     # xre1 body bottom
+    x0 = qx - re["w"] / 2
+    c.dev("rsil", re, x0, y2)                   # xre2 rsil w=2 l=5.33: er -> gnd
+    c.dev("rsil", re, x0, y1)                   # xre1 rsil w=2 l=5.33: eq -> er
+    c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + re["w"] - 0.02, y2 - 0.07)          # xre2 to gnd
+    c.box(M1, x0 + 0.02, y2 + re["l"] + 0.07, x0 + re["w"] - 0.02, y1 - 0.07)  # node er
+    ytop = y1 + re["l"]                         # xre1 top contact: eq
+    c.box(M1, qx - 0.35, ytop + 0.07, qx + 0.35, ytop + 1.2)
+    c.via("Metal2", qx, ytop + 0.9)             # eq: Metal1 -> Metal2
+    # Qref npn13G2 Nx=1, 0.6 um above xre1's EXTBlock; its emitter is on Metal2.
+    qy = ytop + 0.53 + 3.33 + 0.6
+    c.dev("npn13G2", s["qr"], qx, qy)
+    c.box(M2, qx - 0.35, ytop + 0.6, qx + 0.35, qy)                          # eq, 0.7 um wide
+    # xrb rppd w=0.5 l=7.6 left of Qref: bottom contact level with the base bar (bq),
+    # top contact on the vb bus.
+    xr = qx - 4.65
+    yr = qy - 0.86
+    c.dev("rppd", rb, xr, yr)
+    c.box(M1, xr + 0.02, qy - 1.29, qx - 0.6, qy - 0.99)                     # bq, 0.3 um
+    yb = yr + rb["l"] + 0.13                    # vb bus: Metal1, 1 um high
+    c.box(M1, qx - 0.4, qy + 1.01, qx + 0.4, yb + 0.5)                       # collector to vb
+    # xcd cap_cmim 20 x 20 right of Qref; top plate to vb through a Metal1-TopMetal1 stack.
+    mx, my = qx + 5.35, 4.0
+    c.dev("cmim", cd, mx, my)
+    c.mim_to_gnd(mx, my, cd["w"])
+    vx, vy = mx + 1.5, max(yb + 0.5, my + cd["l"] + 1.6)
+    c.box(M1, xr + 0.02, yb, vx + 0.35, yb + 1.0)                            # vb bus
+    c.box(M1, vx - 0.35, yb, vx + 0.35, vy + 0.31)
+    c.via("TopMetal1", vx, vy)
+    c.box(TM1, vx - 0.82, my + cd["l"] / 2, vx + 0.82, vy + 0.82)           # TM1 feed 1.64 um
+    c.label(M1, "vb", xr + 0.5, yb + 0.5)
+    c.rail(xr - 1.0, mx + cd["w"] + 1.0)
+    return c
+
+
+def lna_cbdiv():
+    s = SIZES["lna_cbdiv"]
+    c = Cell("lna_cbdiv")
+    rt, rb, u = s["rt"], s["rb"], s["c"]
+    # The two 300 fF units, mirror images about x = 0, each with its own ground straps.
+    ux, my = 3.0, 4.0
+    for name, t in (("vcb_p", db.DTrans()), ("vcb_n", db.DTrans(db.DTrans.M90))):
+        c.dev("cmim", u, ux, my, t)             # cap_cmim w=14 l=14, about 300 fF
+        c.mim_to_gnd(ux, my, u["w"], t)
+        p = t * db.DPoint(ux + u["w"] / 2, my + u["l"] / 2)
+        c.label(TM1, name, p.x, p.y)            # port on the top plate itself
+    # Divider on the axis: xrb (vcb -> gnd) above the rail, xrt (vcc -> vcb) above it.
+    x0 = -rb["w"] / 2
+    yb = 3.2
+    c.dev("rppd", rb, x0, yb)                   # xrb rppd w=0.5 l=18.3
+    c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + rb["w"] - 0.02, yb - 0.13)
+    yt = yb + rb["l"] + 1.6                     # 0.38 um between pSD/EXTBlock (pSD.b 0.31)
+    c.dev("rppd", rt, -rt["w"] / 2, yt)         # xrt rppd w=0.5 l=3.6
+    c.box(M1, -0.5, yb + rb["l"] + 0.13, 0.5, yt - 0.13)                     # vcb tap
+    c.label(M1, "vcb", 0, (yb + rb["l"] + yt) / 2)
+    yv = yt + rt["l"] + 0.13
+    c.box(M1, -3.0, yv, 3.0, yv + 1.0)          # vcc bar, 1 um
+    c.label(M1, "vcc", 0, yv + 0.5)
+    c.rail(-ux - u["w"] - 1.0, ux + u["w"] + 1.0)
+    return c
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for draw in (lna_bias, lna_cbdiv):
+        draw().write(out)
