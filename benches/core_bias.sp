@@ -2,11 +2,14 @@
 * written here (architecture, Layout; design review R13): one common-emitter position of
 * a stage, an npn13G2 Nx=2 with one 20 ohm emitter resistor (rsil w=2u l=5.33u, as in
 * cells/lna_gain.spice) to ground, its base fed from vb through 2 kohm of rppd
-* (w=0.5u l=3.665u), its collector from the supply through a 0 V source. The mirror is
-* half size (Nx=1, 40 ohm, 4 kohm), so the replica should carry 2 x iref:
-* ic_ratio = IC / (2 iref). The current is read through the 0 V source (never as a
-* voltage across rsil). The idle point comes from a transient that ramps the supply and
-* iref from zero (a failed operating point would silently become a transient one).
+* (w=0.5u l=3.665u). Its collector is fed from the supply through a 0 V source and a
+* common-base npn13G2 Nx=2 whose base sits at 0.83 VCC, as in a stage: with the collector
+* on the supply itself (VCE 2.4 to 2.6 V, over the kit's vce_max of 1.6 V) the 2 kohm
+* base feed lets avalanche current run out of the base, and IC read 1.83 x (tt) to
+* 3.6 x (fast) 2 iref. The mirror is half size (Nx=1, 40 ohm, 4 kohm), so the replica
+* should carry 2 x iref: ic_ratio = IC / (2 iref), IC read through the 0 V source (never
+* as a voltage across rsil). The idle point comes from a transient that ramps the supply
+* and iref from zero (a failed operating point would silently become a transient one).
 .param iref27=1.4m
 vsup vcc 0 pwl(0 0 20n {vdd})
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped with the supply.

@@ -26,7 +26,7 @@ SIZES = {
         "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim, 600 fF bias-line decoupling
     },
     "lna_cbdiv": {
-        "rt": {"w": 0.5, "l": 3.6},             # xrt rppd vcc -> vcb, about 2.0 kohm
+        "rt": {"w": 0.5, "l": 3.27},            # xrt rppd vcc -> vcb, about 1.8 kohm
         "rb": {"w": 0.5, "l": 18.3},            # xrb rppd vcb -> gnd, about 9.4 kohm
         "c": {"w": 14.0, "l": 14.0},            # xcp, xcn cap_cmim, 300 fF units
     },
