@@ -53,7 +53,7 @@ area-sens: venv
 # into build/gds (build output, never committed); layout-png renders the small PNGs in
 # docs/ that are committed. Both need KLayout's Python ($PYTHON_EXE).
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN      := lna_bias lna_cbdiv
+DRAWN      := lna_bias lna_cbdiv lna_input lna_gain
 .PHONY: layout layout-png
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds

@@ -30,10 +30,37 @@ SIZES = {
         "rb": {"w": 0.5, "l": 18.3},            # xrb rppd vcb -> gnd, about 9.4 kohm
         "c": {"w": 14.0, "l": 14.0},            # xcp, xcn cap_cmim, 300 fF units
     },
+    # The two cores, per half (p and n alike) and shared (r1, c1).
+    "lna_gain": {
+        "cin": {"w": 14.0, "l": 14.0},          # xcip in -> m cap_cmim, about 300 fF
+        "rb": {"w": 0.5, "l": 3.665},           # xrbp vb -> b rppd, 2 kohm
+        "q1": {"Nx": 2},                        # xq1p npn13G2 Nx=2, CE
+        "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
+        "ce": {"w": 25.0, "l": 25.0},           # xcep e -> eg cap_cmim, about 0.96 pF
+        "q2": {"Nx": 2},                        # xq2p npn13G2 Nx=2, CB
+        "cout": {"w": 2.7, "l": 2.7},           # xcop c -> out cap_cmim, about 11 fF
+        "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
+        "rsi": None,                            # no input port shunt in the gain stage
+        "r1": {"w": 8.0, "l": 10.0},            # xr1 vcc -> vloc rsil, about 10 ohm
+        "c1": {"w": 36.0, "l": 36.0},           # xc1 vloc -> vg cap_cmim, about 2 pF
+    },
+    "lna_input": {
+        "cin": {"w": 4.92, "l": 4.92},          # xcip in -> m cap_cmim, about 36 fF
+        "rb": {"w": 0.5, "l": 3.665},           # xrbp vb -> b rppd, 2 kohm
+        "q1": {"Nx": 2},                        # xq1p npn13G2 Nx=2, CE (input device)
+        "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
+        "ce": {"w": 25.0, "l": 25.0},           # xcep e -> eg cap_cmim, about 0.96 pF
+        "q2": {"Nx": 2},                        # xq2p npn13G2 Nx=2, CB
+        "cout": {"w": 2.7, "l": 2.7},           # xcop c -> out cap_cmim, about 11 fF
+        "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
+        "rsi": {"w": 0.5, "l": 2.65},           # xrsip in -> gnd rppd, about 1.5 kohm
+        "r1": {"w": 8.0, "l": 10.0},            # xr1 vcc -> vloc rsil, about 10 ohm
+        "c1": {"w": 36.0, "l": 36.0},           # xc1 vloc -> vg cap_cmim, about 2 pF
+    },
 }
 
-M1, M2, M5, TM1 = (8, 0), (10, 0), (67, 0), (126, 0)
-TXT = {M1: (8, 25), M2: (10, 25), M5: (67, 25), TM1: (126, 25)}
+M1, M2, M3, M5, TM1 = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0)
+TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M5: (67, 25), TM1: (126, 25)}
 RAIL = 2.0          # gnd rail: Metal1, y = 0 .. 2 um
 
 
@@ -55,13 +82,14 @@ class Cell:
         c = self.ly.create_cell(pcell, "SG13_dev", sized)
         self.top.insert(db.DCellInstArray(c.cell_index(), t * db.DTrans(db.DVector(x, y))))
 
-    def via(self, top_layer, x, y, cols=2, rows=2, t=db.DTrans()):
-        self.dev("via_stack", {"b_layer": "Metal1", "t_layer": top_layer,
+    def via(self, top_layer, x, y, cols=2, rows=2, t=db.DTrans(), bottom="Metal1"):
+        self.dev("via_stack", {"b_layer": bottom, "t_layer": top_layer,
                                "vn_columns": cols, "vn_rows": rows}, x, y, t)
 
-    def label(self, layer, text, x, y):
+    def label(self, layer, text, x, y, t=db.DTrans()):
         li = self.ly.layer(*TXT[layer])
-        self.top.shapes(li).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        p = t * db.DPoint(x, y)
+        self.top.shapes(li).insert(db.DText(text, db.DTrans(db.DVector(p.x, p.y))))
 
     def rail(self, x1, x2):
         """gnd rail on Metal1 over a row of ptap1 (0.78 um squares, 1.5 um pitch)."""
@@ -154,8 +182,116 @@ def lna_cbdiv():
     return c
 
 
+QY = 8.0            # the cores' device row: npn13G2 centres at y = 8 um
+
+
+def core_half(c, s, x0, t, h):
+    """One half of a core (x > 0 before t; t = M90 draws its mirror image), h = "p" or "n".
+    Device row, left to right at one orientation: xrb, Q1, xre, Q2, xco, xrso, xci (and
+    xrsi); above it xce, the 0.96 pF emitter bypass. x0: the half's inner edge."""
+    qy = QY
+    rb, re, ce, co, rso, ci, rsi = (s[k] for k in ("rb", "re", "ce", "cout", "rso", "cin", "rsi"))
+    # xrb rppd w=0.5 l=3.665 (vb -> b): bottom contact level with Q1's base bar.
+    xr, yr = x0 + 1.5, qy - 0.86
+    c.dev("rppd", rb, xr, yr, t)
+    q1x = xr + rb["w"] + 0.18 + 0.6 + 3.35                # 0.6 um pSD to Q1's pSD
+    c.box(M1, xr + 0.02, qy - 1.29, q1x - 0.6, qy - 0.99, t)                # b, 0.3 um
+    c.label(M1, "b_" + h, xr + 0.5, qy - 1.14, t)
+    yvb = yr + rb["l"] + 1.0                              # vb bus on Metal3, 0.61 um
+    c.box(M1, xr - 0.1, yr + rb["l"] + 0.13, xr + rb["w"] + 0.1, yvb + 0.31, t)
+    c.via("Metal3", xr + rb["w"] / 2, yvb, t=t)
+    c.box(M3, 0, yvb - 0.305, xr + rb["w"] / 2 + 0.35, yvb + 0.305, t)
+    # Q1 npn13G2 Nx=2: C = x (upper bar), B = b (lower bar), E = e (Metal2).
+    c.dev("npn13G2", s["q1"], q1x, qy, t)
+    # xre rsil w=2 l=5.33 (e -> gnd) right of Q1, its e contact under the e stack.
+    xe = q1x + 5.2 + 0.6 + 0.18 + re["w"] / 2
+    ye0 = RAIL + 1.37
+    c.dev("rsil", re, xe - re["w"] / 2, ye0, t)
+    c.box(M1, xe - re["w"] / 2 + 0.02, RAIL - 0.1, xe + re["w"] / 2 - 0.02, ye0 - 0.07, t)
+    ye = ye0 + re["l"] + 0.73                             # e stack: Metal1 -> TopMetal1
+    c.box(M1, xe - 0.35, ye0 + re["l"] + 0.07, xe + 0.35, ye + 0.31, t)
+    c.via("TopMetal1", xe, ye, t=t)
+    c.box(M2, q1x + 2.3, qy - 0.5, xe + 0.35, ye + 0.305, t)                # e, Metal2
+    # xce cap_cmim 25 x 25 above the row: top plate e (TopMetal1 feed 1.64 um wide from
+    # the e stack), bottom plate eg (Metal5), its own port, joined to nothing here.
+    mx, my = x0 + 0.6, 15.0
+    c.dev("cmim", ce, mx, my, t)
+    c.box(TM1, xe - 0.82, ye - 0.82, xe + 0.82, my + 1.0, t)
+    c.label(M5, "eg_" + h, mx + 1.0, my + ce["l"] / 2, t)
+    # Q2 npn13G2 Nx=2: C = c (upper bar), B = cb (lower bar), E = x (Metal2).
+    q2x = xe + re["w"] / 2 + 0.18 + 0.6 + 3.35
+    c.dev("npn13G2", s["q2"], q2x, qy, t)
+    yx = ye + 0.305 + 0.365 + 0.3                         # x: Metal2 strap, 0.6 um
+    c.box(M1, q1x + 0.575, qy + 1.02, q1x + 1.275, yx + 0.31, t)           # Q1's collector up
+    c.via("Metal2", q1x + 0.925, yx, t=t)
+    c.box(M2, q1x + 0.575, yx - 0.3, q2x + 1.275, yx + 0.3, t)
+    c.box(M2, q2x + 0.575, qy + 0.3, q2x + 1.275, yx + 0.3, t)              # into Q2's emitter
+    c.box(M1, q2x + 0.6, qy - 2.6, q2x + 1.25, qy - 1.02, t)                # cb stub
+    c.label(M1, "cb_" + h, q2x + 0.925, qy - 2.2, t)
+    yc = yx + 0.3 + 0.3 + 0.305                           # c stack: Metal1 -> TopMetal1
+    c.box(M1, q2x + 0.575, qy + 1.02, q2x + 1.275, yc + 0.31, t)           # Q2's collector up
+    c.via("TopMetal1", q2x + 0.925, yc, t=t)
+    c.label(M1, "c_" + h, q2x + 0.925, qy + 2.0, t)
+    # xco cap_cmim 2.7 x 2.7 (c -> out) right of Q2, centred on the c feed (TopMetal1, 1.64 um).
+    xo, yo = q2x + 5.2 + 1.6, yc - co["l"] / 2
+    c.dev("cmim", co, xo, yo, t)
+    c.box(TM1, q2x + 0.925 - 0.82, yc - 0.82, xo + min(co["w"] / 2, 1.0), yc + 0.82, t)
+    # xrso rppd w=0.5 l=1.87 (out -> gnd); out from xco's Metal5 plate down a Metal1-Metal5 stack.
+    xs = xo + co["w"] + 0.6 + 1.0
+    c.dev("rppd", rso, xs, RAIL + 1.2, t)
+    c.box(M1, xs + 0.02, RAIL - 0.1, xs + rso["w"] - 0.02, RAIL + 0.9, t)
+    ys = RAIL + 1.2 + rso["l"] + 1.0
+    c.box(M1, xs - 0.1, RAIL + 1.2 + rso["l"] + 0.13, xs + rso["w"] + 0.1, ys + 0.31, t)
+    c.via("Metal5", xs + rso["w"] / 2, ys, t=t)
+    c.box(M5, xo - 0.6, ys - 0.35, xs + rso["w"] / 2 + 0.35, yo, t)        # out, Metal5
+    c.label(M5, "out_" + h, xo + co["w"] / 2, yo + co["l"] / 2, t)
+    # xci cap_cmim (in -> m), outermost: top plate in, bottom plate m (both ports).
+    xi, yi = xs + rso["w"] + 0.18 + 2.0, 8.5
+    c.dev("cmim", ci, xi, yi, t)
+    c.label(TM1, "in_" + h, xi + ci["w"] / 2, yi + ci["l"] / 2, t)
+    c.label(M5, "m_" + h, xi + 0.3, yi + ci["l"] / 2, t)
+    if rsi:   # xrsi rppd (in -> gnd) under xci; in from its top plate down a stack.
+        xsi = xi + 1.0
+        c.dev("rppd", rsi, xsi, RAIL + 1.2, t)
+        c.box(M1, xsi + 0.02, RAIL - 0.1, xsi + rsi["w"] - 0.02, RAIL + 0.9, t)
+        ysi = RAIL + 1.2 + rsi["l"] + 0.9
+        c.box(M1, xsi - 0.1, RAIL + 1.2 + rsi["l"] + 0.13, xsi + rsi["w"] + 0.1, ysi + 0.31, t)
+        c.via("TopMetal1", xsi + rsi["w"] / 2, ysi, t=t)
+        c.box(TM1, xsi + rsi["w"] / 2 - 0.82, ysi - 0.82, xsi + rsi["w"] / 2 + 0.82, yi + 1.0, t)
+    return xi + ci["w"] + 0.6
+
+
+def core(name):
+    s = SIZES[name]
+    c = Cell(name)
+    r1, c1 = s["r1"], s["c1"]
+    # Shared, on the axis: xr1 rsil w=8 l=10 (vcc -> vloc) and above it xc1 cap_cmim
+    # 36 x 36 (vloc -> vg; vg, its Metal5 bottom plate, is its own port).
+    yr1 = RAIL + 2.0
+    c.dev("rsil", r1, -r1["w"] / 2, yr1)
+    c.box(M1, -r1["w"] / 2 + 0.02, RAIL + 1.0, r1["w"] / 2 - 0.02, yr1 - 0.07)   # vcc pad
+    c.label(M1, "vcc", 0, RAIL + 1.4)
+    yl = yr1 + r1["l"] + 0.8
+    c.box(M1, -0.35, yr1 + r1["l"] + 0.07, 0.35, yl + 0.31)
+    c.via("TopMetal1", 0, yl)
+    yc1 = yl + 0.31 + 0.6 + 1.0
+    c.dev("cmim", c1, -c1["w"] / 2, yc1)
+    c.box(TM1, -0.82, yl - 0.82, 0.82, yc1 + 1.0)
+    c.label(TM1, "vloc", 0, yc1 + c1["l"] / 2)
+    c.label(M5, "vg", -c1["w"] / 2 + 0.3, yc1 + c1["l"] / 2)
+    c.label(M3, "vb", 0, QY - 0.86 + s["rb"]["l"] + 1.0)      # the halves' vb bus
+    # The two halves, mirror images about x = 0 with identical wiring.
+    x0 = max(c1["w"] / 2 + 0.6, r1["w"] / 2 + 0.5) + 1.4
+    for h, t in (("p", db.DTrans()), ("n", db.DTrans(db.DTrans.M90))):
+        xend = core_half(c, s, x0, t, h)
+    c.rail(-xend - 1.0, xend + 1.0)
+    return c
+
+
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
     for draw in (lna_bias, lna_cbdiv):
         draw().write(out)
+    for name in ("lna_input", "lna_gain"):
+        core(name).write(out)

@@ -1,7 +1,7 @@
 """Small PNGs of the drawn cells: $PYTHON_EXE layout/png.py GDSDIR DOCSDIR CELL ...
 
 Renders each GDSDIR/CELL.gds with the kit's layer colours into DOCSDIR/layout_CELL.png
-(at most 480 pixels a side, every hierarchy level shown).
+(at most 600 pixels a side, every hierarchy level shown).
 """
 import os
 import sys
@@ -16,9 +16,10 @@ for cell in cells:
     view.load_layout(os.path.join(gds, cell + ".gds"), True)
     view.load_layer_props(LYP)
     view.max_hier()
-    view.zoom_fit()
     view.set_config("background-color", "#ffffff")
-    box = view.box()
-    scale = 480 / max(box.width(), box.height())
-    w, h = int(box.width() * scale) + 20, int(box.height() * scale) + 20
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(2, 2)
+    scale = 600 / max(box.width(), box.height())
+    w, h = int(box.width() * scale), int(box.height() * scale)
+    view.resize(w, h)
+    view.zoom_box(box)
     view.save_image(os.path.join(docs, f"layout_{cell}.png"), w, h)
