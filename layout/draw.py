@@ -122,8 +122,8 @@ def lna_bias():
     y2 = 3.2                                    # xre2 body bottom
     y1 = y2 + re["l"] + 1.5                     # xre1 body bottom
     x0 = qx - re["w"] / 2
-    c.dev("rsil", re, x0, y2)                   # xre2 rsil w=2 l=5.33: er -> gnd
-    c.dev("rsil", re, x0, y1)                   # xre1 rsil w=2 l=5.33: eq -> er
+    c.dev("rsil", re, x0, y2)                   # xre2 rsil: er -> gnd
+    c.dev("rsil", re, x0, y1)                   # xre1 rsil: eq -> er
     c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + re["w"] - 0.02, y2 - 0.07)          # xre2 to gnd
     c.box(M1, x0 + 0.02, y2 + re["l"] + 0.07, x0 + re["w"] - 0.02, y1 - 0.07)  # node er
     ytop = y1 + re["l"]                         # xre1 top contact: eq
@@ -133,15 +133,15 @@ def lna_bias():
     qy = ytop + 0.53 + 3.33 + 0.6
     c.dev("npn13G2", s["qr"], qx, qy)
     c.box(M2, qx - 0.35, ytop + 0.6, qx + 0.35, qy)                          # eq, 0.7 um wide
-    # xrb rppd w=0.5 l=7.6 left of Qref: bottom contact level with the base bar (bq),
-    # top contact on the vb bus.
+    # xrb rppd (the mirror base resistor) left of Qref: bottom contact level with the
+    # base bar (bq), top contact on the vb bus, whose height follows xrb's length.
     xr = qx - 4.65
     yr = qy - 0.86
     c.dev("rppd", rb, xr, yr)
     c.box(M1, xr + 0.02, qy - 1.29, qx - 0.6, qy - 0.99)                     # bq, 0.3 um
     yb = yr + rb["l"] + 0.13                    # vb bus: Metal1, 1 um high
     c.box(M1, qx - 0.4, qy + 1.01, qx + 0.4, yb + 0.5)                       # collector to vb
-    # xcd cap_cmim 20 x 20 right of Qref; top plate to vb through a Metal1-TopMetal1 stack.
+    # xcd cap_cmim right of Qref; top plate to vb through a Metal1-TopMetal1 stack.
     mx, my = qx + 5.35, 4.0
     c.dev("cmim", cd, mx, my)
     c.mim_to_gnd(mx, my, cd["w"])
@@ -162,17 +162,17 @@ def lna_cbdiv():
     # The two 300 fF units, mirror images about x = 0, each with its own ground straps.
     ux, my = 3.0, 4.0
     for name, t in (("vcb_p", db.DTrans()), ("vcb_n", db.DTrans(db.DTrans.M90))):
-        c.dev("cmim", u, ux, my, t)             # cap_cmim w=14 l=14, about 300 fF
+        c.dev("cmim", u, ux, my, t)             # xcp / xcn cap_cmim, the 300 fF units
         c.mim_to_gnd(ux, my, u["w"], t)
         p = t * db.DPoint(ux + u["w"] / 2, my + u["l"] / 2)
         c.label(TM1, name, p.x, p.y)            # port on the top plate itself
     # Divider on the axis: xrb (vcb -> gnd) above the rail, xrt (vcc -> vcb) above it.
     x0 = -rb["w"] / 2
     yb = 3.2
-    c.dev("rppd", rb, x0, yb)                   # xrb rppd w=0.5 l=18.3
+    c.dev("rppd", rb, x0, yb)                   # xrb rppd: vcb -> gnd
     c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + rb["w"] - 0.02, yb - 0.13)
     yt = yb + rb["l"] + 1.6                     # 0.38 um between pSD/EXTBlock (pSD.b 0.31)
-    c.dev("rppd", rt, -rt["w"] / 2, yt)         # xrt rppd w=0.5 l=3.6
+    c.dev("rppd", rt, -rt["w"] / 2, yt)         # xrt rppd: vcc -> vcb
     c.box(M1, -0.5, yb + rb["l"] + 0.13, 0.5, yt - 0.13)                     # vcb tap
     c.label(M1, "vcb", 0, (yb + rb["l"] + yt) / 2)
     yv = yt + rt["l"] + 0.13
@@ -191,7 +191,7 @@ def core_half(c, s, x0, t, h):
     xrsi); above it xce, the 0.96 pF emitter bypass. x0: the half's inner edge."""
     qy = QY
     rb, re, ce, co, rso, ci, rsi = (s[k] for k in ("rb", "re", "ce", "cout", "rso", "cin", "rsi"))
-    # xrb rppd w=0.5 l=3.665 (vb -> b): bottom contact level with Q1's base bar.
+    # xrb rppd (vb -> b): bottom contact level with Q1's base bar.
     xr, yr = x0 + 1.5, qy - 0.86
     c.dev("rppd", rb, xr, yr, t)
     q1x = xr + rb["w"] + 0.18 + 0.6 + 3.35                # 0.6 um pSD to Q1's pSD
@@ -203,7 +203,7 @@ def core_half(c, s, x0, t, h):
     c.box(M3, 0, yvb - 0.305, xr + rb["w"] / 2 + 0.35, yvb + 0.305, t)
     # Q1 npn13G2 Nx=2: C = x (upper bar), B = b (lower bar), E = e (Metal2).
     c.dev("npn13G2", s["q1"], q1x, qy, t)
-    # xre rsil w=2 l=5.33 (e -> gnd) right of Q1, its e contact under the e stack.
+    # xre rsil (e -> gnd) right of Q1, its e contact under the e stack.
     xe = q1x + 5.2 + 0.6 + 0.18 + re["w"] / 2
     ye0 = RAIL + 1.37
     c.dev("rsil", re, xe - re["w"] / 2, ye0, t)
@@ -212,7 +212,7 @@ def core_half(c, s, x0, t, h):
     c.box(M1, xe - 0.35, ye0 + re["l"] + 0.07, xe + 0.35, ye + 0.31, t)
     c.via("TopMetal1", xe, ye, t=t)
     c.box(M2, q1x + 2.3, qy - 0.5, xe + 0.35, ye + 0.305, t)                # e, Metal2
-    # xce cap_cmim 25 x 25 above the row: top plate e (TopMetal1 feed 1.64 um wide from
+    # xce cap_cmim above the row: top plate e (TopMetal1 feed 1.64 um wide from
     # the e stack), bottom plate eg (Metal5), its own port, joined to nothing here.
     mx, my = x0 + 0.6, 15.0
     c.dev("cmim", ce, mx, my, t)
@@ -232,11 +232,11 @@ def core_half(c, s, x0, t, h):
     c.box(M1, q2x + 0.575, qy + 1.02, q2x + 1.275, yc + 0.31, t)           # Q2's collector up
     c.via("TopMetal1", q2x + 0.925, yc, t=t)
     c.label(M1, "c_" + h, q2x + 0.925, qy + 2.0, t)
-    # xco cap_cmim 2.7 x 2.7 (c -> out) right of Q2, centred on the c feed (TopMetal1, 1.64 um).
+    # xco cap_cmim (c -> out) right of Q2, centred on the c feed (TopMetal1, 1.64 um).
     xo, yo = q2x + 5.2 + 1.6, yc - co["l"] / 2
     c.dev("cmim", co, xo, yo, t)
     c.box(TM1, q2x + 0.925 - 0.82, yc - 0.82, xo + min(co["w"] / 2, 1.0), yc + 0.82, t)
-    # xrso rppd w=0.5 l=1.87 (out -> gnd); out from xco's Metal5 plate down a Metal1-Metal5 stack.
+    # xrso rppd (out -> gnd); out from xco's Metal5 plate down a Metal1-Metal5 stack.
     xs = xo + co["w"] + 0.6 + 1.0
     c.dev("rppd", rso, xs, RAIL + 1.2, t)
     c.box(M1, xs + 0.02, RAIL - 0.1, xs + rso["w"] - 0.02, RAIL + 0.9, t)
@@ -265,8 +265,8 @@ def core(name):
     s = SIZES[name]
     c = Cell(name)
     r1, c1 = s["r1"], s["c1"]
-    # Shared, on the axis: xr1 rsil w=8 l=10 (vcc -> vloc) and above it xc1 cap_cmim
-    # 36 x 36 (vloc -> vg; vg, its Metal5 bottom plate, is its own port).
+    # Shared, on the axis: xr1 rsil (vcc -> vloc) and above it xc1 cap_cmim
+    # (vloc -> vg; vg, its Metal5 bottom plate, is its own port).
     yr1 = RAIL + 2.0
     c.dev("rsil", r1, -r1["w"] / 2, yr1)
     c.box(M1, -r1["w"] / 2 + 0.02, RAIL + 1.0, r1["w"] / 2 - 0.02, yr1 - 0.07)   # vcc pad
