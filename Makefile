@@ -76,3 +76,15 @@ power-corners: venv
 	  --out build/signoff/power_corners | tee build/power_corners.log
 	@test $$(grep -c '^power,.*,mW,' build/signoff/power_corners/spec/values.csv) -eq 12 || \
 	  { echo "power-corners: not every one of the 12 points gave pdc_mw"; exit 1; }
+
+# Layout (architecture, Layout): layout/draw.py draws the leaf cells from the kit's PCells
+# into build/gds (build output, never committed); layout-png renders the small PNGs in
+# docs/ that are committed. Both need KLayout's Python ($PYTHON_EXE).
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN      := lna_bias lna_cbdiv lna_input lna_gain
+.PHONY: layout layout-png
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds docs $(DRAWN)
