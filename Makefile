@@ -1,9 +1,11 @@
-# hogdband: `make` runs every bench at typical (tt, 2.5 V, 27 C) and prints the results
-# table; `make check` runs the tests, then the whole sign-off, then the pending list.
+# hogdband: `make` draws the core and runs every bench at typical (tt, 2.5 V, 27 C) on
+# the extracted core, then prints the results table; `make check` runs the tests, draws
+# the core, then the whole sign-off of both configurations, then the pending list.
 PYTHON  ?= python3
 VENV    := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG  := signoff/hogdband.toml
+CORE    := signoff/core.toml
 BENCHES := sparam noise stage_input stage_gain power imbalance
 TYP     := --corner tt --at vdd=2.5 --at temp=27
 
@@ -18,12 +20,13 @@ $(VENV)/.done: requirements.txt
 
 # One bench after another, each in its own run folder; the tables are joined. A bench
 # whose row is missed still gives its table; one that gives no table fails the target.
-results: venv
+# The drawn cells are simulated from their extraction (their layout keys in $(CONFIG)).
+results: venv layout
 	@mkdir -p build
 	@for b in $(BENCHES); do rm -f build/signoff/hogdband.sim.$$b/spec/table.md; \
 	  signoff sim $(CONFIG) $$b $(TYP) > build/sim.$$b.log 2>&1; \
 	  test -s build/signoff/hogdband.sim.$$b/spec/table.md || { cat build/sim.$$b.log; exit 1; }; done
-	@echo "Results at typical (tt, 2.5 V, 27 C), schematic; runs in build/signoff/hogdband.sim.BENCH/"
+	@echo "Results at typical (tt, 2.5 V, 27 C), extracted core; runs in build/signoff/hogdband.sim.BENCH/"
 	@head -2 build/signoff/hogdband.sim.sparam/spec/table.md
 	@for b in $(BENCHES); do tail -n +3 build/signoff/hogdband.sim.$$b/spec/table.md; done
 	@grep -h "tt temp=27.0 vdd=2.5" build/sim.*.log | grep -v "^row" | tr -s ' '
@@ -31,8 +34,10 @@ results: venv
 test: venv
 	$(VENV)/bin/python -m pytest -q
 
-signoff: venv
-	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+# Both configurations run whole, one after the other; either failing fails the target.
+signoff: venv layout
+	signoff run $(CONFIG); s1=$$?; signoff run $(CORE); s2=$$?; \
+	  echo "== signoff/pending"; cat signoff/pending; test $$s1 -eq 0 -a $$s2 -eq 0
 
 check: test signoff
 

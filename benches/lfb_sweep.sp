@@ -1,7 +1,8 @@
-* lfb_sweep: the gain stage alone against its Lfb (design review 6; the seed paper's
-* Fig. 2 for this design). Run at fast, 2.625 V, -20 C by `make lfb-sweep`; the post step
-* prints, for each Lfb, the least mu (dd, cc) over 1 to 300 GHz, and k and MSG of Sdd at
-* 140 GHz. Lfb is the largest value whose mu stays >= 1.08.
+* lfb_sweep: the gain stage alone, with its networks, against the strip l_strip added to
+* the drawn loop (design review 6; the seed paper's Fig. 2 for this design). Run at fast,
+* 2.625 V, -20 C by `make lfb-sweep`; the post step prints, for each l_strip, the least mu
+* (dd, cc) over 1 to 300 GHz, and k and MSG of Sdd at 140 GHz. Lfb itself is set on the
+* core by the paper's rule (`make core-k`); this run shows the stage's margin around it.
 .include cells/lines.spice
 .include cells/stage_gain.spice
 
@@ -15,7 +16,7 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 .param iref27=1.4m
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb 0 stage_gain l_fb={lsweep}
+xdut in_p in_n out_p out_n vcc vb 0 stage_gain l_strip={lsweep}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50
@@ -25,7 +26,7 @@ v4 out_n 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach lpf 0 8 16 24 26 28 29 30 30.5 31 32 34 36 40
+foreach lpf 0 2 4 5 6 8 10 12 15 20 30
   alterparam lsweep = {$lpf * 1e-12}
   reset
   sp dec 40 1G 300G

@@ -34,6 +34,13 @@ xcen e_n eg_n cap_cmim w=25u l=25u
 * gain-enhancing loop (drawn loop plus strip, stage level).
 xq2p c_p cb_p x_p gnd npn13G2 Nx=2
 xq2n c_n cb_n x_n gnd npn13G2 Nx=2
+* Collector load resistors, about 4 kohm of rppd from each collector to vloc, across the
+* shunt line (no DC through them: the line is a DC short): the collector's parallel
+* resistance, which the fast, cold HBT with the CB loop would otherwise raise (and turn
+* negative), is held near the match's design value, so Sdd22 holds at fast, -20 C and the
+* gain spread over the corners shrinks. One cell for stages 2 and 3 (review R11).
+xrpp c_p vloc gnd rppd w=0.5u l=7.58u
+xrpn c_n vloc gnd rppd w=0.5u l=7.58u
 * Output series MIM, 2.7 um square cap_cmim, about 11 fF: with the shunt line from the
 * collector to vloc it is the one network to the next stage's base, or to the 50 ohm
 * half-port (the mixer, and stage 3). Under 20 fF: its +-10% corner and mismatch move the
@@ -48,7 +55,11 @@ xrson out_n gnd gnd rppd w=0.5u l=1.87u
 * Common-mode supply filter R1-C1: about 10 ohm of rsil and 2 pF of cap_cmim (a 8 GHz
 * corner) that keeps the stages from coupling through the shared rail (the seed paper's
 * R1-C1); 10 ohm drops 56 mV at 27 C for the headroom. C1's ground plate is the port vg.
-* vloc is also the AC ground of the two collector shunt lines.
+* vloc is the differential AC ground of the two collector shunt lines (a virtual ground:
+* their currents cancel there). Rcm, about 20 ohm of rsil in series with C1, carries
+* only the common-mode current: it damps the common-mode resonance of the two lines
+* (Scc21 at 140 GHz from about +25 dB to 0 dB at tt, 85 C) and leaves the differential
+* path alone.
 xr1 vcc vloc gnd rsil w=8u l=10u
 xrcm vloc vc1 gnd rsil w=2u l=5.33u
 xc1 vc1 vg cap_cmim w=36u l=36u

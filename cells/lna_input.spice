@@ -40,7 +40,8 @@ xcon c_n out_n cap_cmim w=2.7u l=2.7u
 * |S22| <= 0.913 at 1 GHz for the stage's mu (design review 1, 2).
 xrsop out_p gnd gnd rppd w=0.5u l=1.87u
 xrson out_n gnd gnd rppd w=0.5u l=1.87u
-* Common-mode supply filter R1-C1 (about 10 ohm of rsil, 2 pF of cap_cmim), as in
+* Common-mode supply filter R1-C1 (about 10 ohm of rsil, 2 pF of cap_cmim) and the
+* common-mode damping resistor Rcm (about 20 ohm of rsil in series with C1), as in
 * lna_gain; C1's ground plate is the port vg.
 xr1 vcc vloc gnd rsil w=8u l=10u
 xrcm vloc vc1 gnd rsil w=2u l=5.33u
