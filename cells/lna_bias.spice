@@ -1,7 +1,7 @@
 * lna_bias: half-size current mirror for the six common-emitter bases of hogdband.
 * The reference current iref flows into vb by the interface's law,
 * iref = 1.4 mA x (T / 300.15 K)^2. Qref's collector sits on vb, so each two-emitter
-* common-emitter device (in the gain stages two Nx=1 on one emitter resistor), fed from
+* common-emitter device (one npn13G2 Nx=2 in every stage), fed from
 * vb through 2 kohm, runs at 2 x iref: 2.0, 2.8 and 4.0 mA at -20, 27 and 85 C.
 .subckt lna_bias vb gnd
 * Half size: one emitter against the stages' two.

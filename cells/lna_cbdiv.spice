@@ -1,16 +1,19 @@
 * lna_cbdiv: resistive divider for the common-base bases of one stage, with its 600 fF.
-* vcb sits at about 0.83 VCC (2.07 V at 2.5 V; raised for the 4 mA branches at 85 C):
-* VCE(Q1) = vcb - VBE - the emitter resistor's drop stays above 0.6 V at 2.375 V, 85 C,
-* and VCE(Q2) stays within the kit's 1.6 V (vce_max) at 2.625 V, -20 C (design review 5). Port order: vcc vcb vcb_p vcb_n gnd.
-* The 600 fF is split in two 300 fF units, one beside each common-base base (vcb_p,
-* vcb_n); the drawn strap that joins them to the divider tap vcb is a lumped strip on
-* the stage level, so its inductance is simulated (second review, case 1).
+* vcb sits at about 0.84 VCC unloaded (2.10 V at 2.5 V): VCE(Q1) = vcb - VBE - the
+* emitter resistor's drop stays above 0.6 V at 2.375 V, 85 C, and VCE(Q2) stays within
+* the kit's 1.6 V (vce_max) at 2.625 V, -20 C (design review 5). Port order: vcc vcb
+* vcb_p vcb_n gnd. The 600 fF is split in two 300 fF units, one beside each common-base
+* base (vcb_p, vcb_n); the drawn strap that joins them to the divider tap vcb is a lumped
+* strip on the stage level, so its inductance is simulated (second review, case 1). Each
+* unit's ground tap is counted in the CB base loop (l_loop, stage level).
 .subckt lna_cbdiv vcc vcb vcb_p vcb_n gnd
-* About 2.0 and 9.4 kohm of rppd: 0.22 mA from 2.5 V, so the Thevenin source (1.7 kohm)
-* moves the tap by under 10 mV for the two CB base currents.
+* About 1.8 and 9.5 kohm of rppd: 0.22 mA from 2.5 V. The Thevenin source (1.5 kohm)
+* moves the tap by about 17 mV at 27 C under the two CB base currents, and by 70 to
+* 80 mV at slow, 85 C (4 mA branches, beta about 170); core.toml's divider row holds
+* vcb/vcc there within 3% of 0.83.
 xrt vcc vcb gnd rppd w=0.5u l=3.27u
 xrb vcb gnd gnd rppd w=0.5u l=18.3u
-* Two 14 um square cap_cmim, about 300 fF each.
+* Two 14 um square cap_cmim, about 300 fF each (3.8 ohm at 140 GHz).
 xcp vcb_p gnd cap_cmim w=14u l=14u
 xcn vcb_n gnd cap_cmim w=14u l=14u
 .ends lna_cbdiv
