@@ -48,6 +48,12 @@ FASTCOLD := --corner fast --at vdd=2.625 --at temp=-20
 lfb-sweep supply-sweep: venv
 	signoff sim $(CONFIG) $(subst -,_,$@) $(FASTCOLD)
 
+# Design review 10 and R7: the whole amplifier and each stage alone with every stated
+# drawn inductance (CB base loop, strap, bypass returns) 50% up, at fast, 2.625 V, -20 C.
+.PHONY: returns-up
+returns-up: venv
+	signoff sim $(CONFIG) sparam stage_input stage_gain -j 4 $(FASTCOLD) --at kret=1.5 --out build/signoff/returns_up
+
 # Design review R1: the gain-stage core alone (no matching lines) against its loop
 # inductance Lfb, Rollet k dd and cc at 132 and 140 GHz and the largest Lfb with k >= 1,
 # at tt (2.5 V, 27 C) and at fast (2.625 V, -20 C); each corner in its own run folder.

@@ -8,7 +8,10 @@
 
 * Supply feed: the pad reached through a stated series L and R (bump or short bond),
 * so the 2 pF pad capacitor is not shorted by an ideal source (second review, case 4).
-.param lsup=0.3n rsup=0.3
+.param lsup=0.3n rsup=0.3 kret=1
+* kret scales the stated drawn inductances of the stage level (loop, strap, bypass
+* returns); 1 here. `make returns-up` runs this bench with --at kret=1.5 (design review
+* 10, R7).
 vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
@@ -16,7 +19,7 @@ rsup sr vcc {rsup}
 * at -20, 27, 85 C), every bench alike.
 .param iref27=1.4m
 biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
-xdut in_p in_n out_p out_n vcc iref 0 hogdband
+xdut in_p in_n out_p out_n vcc iref 0 hogdband kret={kret}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

@@ -4,7 +4,10 @@
 .include cells/lines.spice
 .include cells/stage_gain.spice
 
-.param lsup=0.3n rsup=0.3
+.param lsup=0.3n rsup=0.3 kret=1
+* kret scales the stated drawn inductances of the stage level (loop, strap, bypass
+* returns); 1 here. `make returns-up` runs this bench with --at kret=1.5 (design review
+* 10, R7).
 vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
@@ -15,7 +18,7 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 .param iref27=1.4m
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb 0 stage_gain
+xdut in_p in_n out_p out_n vcc vb 0 stage_gain kret={kret}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

@@ -20,20 +20,19 @@ from .touchstone import read_touchstone, read_wrdata, read_wrdata_vectors, write
 STAGES = ("xs1", "xs2", "xs3")
 
 
-def four_port(folder, files=("sp_log.txt", "sp_band.txt"), first=1, name="hogdband"):
+def four_port(folder, files=("sp_log.txt", "sp_band.txt")):
     """The four-port S-parameters of the deck's sweeps, merged, through Touchstone.
 
     The sweeps are merged in frequency (points within 1 ppm of one another are one),
-    written as NAME.s4p and read back, so what is judged is the Touchstone file. first:
-    the deck's port number of the circuit's port 1 (hogdband.touchstone.read_wrdata).
+    written as hogdband.s4p and read back, so what is judged is the Touchstone file.
     """
-    f, S = zip(*(read_wrdata(folder / file, 4, first) for file in files))
+    f, S = zip(*(read_wrdata(folder / name, 4) for name in files))
     f, S = np.concatenate(f), np.concatenate(S)
     order = np.argsort(f, kind="stable")
     f, S = f[order], S[order]
     keep = np.concatenate([[True], np.diff(f) > 1e-6 * f[1:]])
-    write_touchstone(folder / f"{name}.s4p", f[keep], S[keep])
-    f, S, _ = read_touchstone(folder / f"{name}.s4p")
+    write_touchstone(folder / "hogdband.s4p", f[keep], S[keep])
+    f, S, _ = read_touchstone(folder / "hogdband.s4p")
     return f, S
 
 
@@ -102,17 +101,6 @@ def sweep(folder):
         print_figures({f"mu_dd_min_{tag}": float(mu(dd).min()), f"mu_cc_min_{tag}": float(mu(cc).min()),
                        f"k_140_{tag}": float(rollet_k(dd)[k]), f"msg_140_db_{tag}": float(msg_db(dd)[k]),
                        f"s21_140_db_{tag}": float(db(dd[k, 1, 0]))})
-
-
-def returns_up(folder):
-    """The chain (ports 1-4), the input stage (5-8) and a gain stage (9-12) side by side
-    (benches/returns_up.sp): the least mu, dd and cc, over 1 to 300 GHz and over 100 to
-    300 GHz, of each, as FIGURE_CIRCUIT (e.g. mu_cc_hf_min_gain)."""
-    for circuit, first in (("chain", 1), ("input", 5), ("gain", 9)):
-        f, S = four_port(folder, (f"sp_{circuit}_log.txt", f"sp_{circuit}_band.txt"), first, circuit)
-        figures = sparam_figures(f, S)
-        print_figures({f"{name}_{circuit}": figures[name]
-                       for name in ("mu_dd_min", "mu_cc_min", "mu_dd_hf_min", "mu_cc_hf_min", "s21_140_db")})
 
 
 def _swept(folder, prefix):
@@ -242,7 +230,7 @@ def iref(folder):
 
 def main(argv):
     steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise, "sweep": sweep,
-             "corek": corek, "iref": iref, "returns_up": returns_up}
+             "corek": corek, "iref": iref}
     if len(argv) not in (2, 3) or argv[1] not in steps:
         sys.exit(f"usage: python3 -m hogdband.post {'|'.join(steps)} [FOLDER]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])

@@ -88,15 +88,13 @@ def read_wrdata_vectors(path):
             for name, c, pair in vectors}
 
 
-def read_wrdata(path, nports, first=1):
+def read_wrdata(path, nports):
     """f [Hz] and S [nf, N, N] complex from ngspice `wrdata` after an `sp` analysis.
 
     The file is written with `set wr_singlescale`, `set wr_vecnames` and
     `wrdata FILE s_1_1 s_1_2 ... s_N_N`; vectors are found by name, so their
     order in the file does not matter, but all N*N must be there, complex,
-    and no other s_i_j. S[:, i-1, j-1] is ngspice's s_i_j. With first = K the file
-    holds the block s_K_K ... s_(K+N-1)_(K+N-1) of a larger deck (several circuits
-    side by side), and S[:, i-1, j-1] is s_(K+i-1)_(K+j-1).
+    and no other s_i_j. S[:, i-1, j-1] is ngspice's s_i_j.
     """
     path = Path(path)
     vec = read_wrdata_vectors(path)
@@ -104,8 +102,7 @@ def read_wrdata(path, nports, first=1):
     if scale != "frequency":
         raise TouchstoneError(f"{path}, line 1: first column is '{scale}', "
                               "not frequency (not an sp analysis?)")
-    ports = range(first, first + nports)
-    want = {f"s_{i}_{j}" for i in ports for j in ports}
+    want = {f"s_{i}_{j}" for i in range(1, nports + 1) for j in range(1, nports + 1)}
     have = {name for name in vec if name.startswith("s_")}
     if have != want:
         missing, extra = sorted(want - have), sorted(have - want)
@@ -115,9 +112,9 @@ def read_wrdata(path, nports, first=1):
     S = np.empty((len(f), nports, nports), complex)
     for i in range(nports):
         for j in range(nports):
-            s = vec[f"s_{first + i}_{first + j}"]
+            s = vec[f"s_{i + 1}_{j + 1}"]
             if not np.iscomplexobj(s):
-                raise TouchstoneError(f"{path}, line 1: s_{first + i}_{first + j} has one "
+                raise TouchstoneError(f"{path}, line 1: s_{i + 1}_{j + 1} has one "
                                       "column, a complex vector needs two")
             S[:, i, j] = s
     return f, S
