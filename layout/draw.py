@@ -41,8 +41,10 @@ SIZES = {
         "cout": {"w": 2.7, "l": 2.7},           # xcop c -> out cap_cmim, about 11 fF
         "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
         "rsi": None,                            # no input port shunt in the gain stage
+        "rpp": {"w": 0.5, "l": 7.58},           # xrpp c -> vloc rppd, about 4 kohm load
         "r1": {"w": 8.0, "l": 10.0},            # xr1 vcc -> vloc rsil, about 10 ohm
-        "c1": {"w": 36.0, "l": 36.0},           # xc1 vloc -> vg cap_cmim, about 2 pF
+        "rcm": {"w": 2.0, "l": 5.33},           # xrcm vloc -> vc1 rsil, about 20 ohm
+        "c1": {"w": 36.0, "l": 36.0},           # xc1 vc1 -> vg cap_cmim, about 2 pF
     },
     "lna_input": {
         "cin": {"w": 4.92, "l": 4.92},          # xcip in -> m cap_cmim, about 36 fF
@@ -54,12 +56,14 @@ SIZES = {
         "cout": {"w": 2.7, "l": 2.7},           # xcop c -> out cap_cmim, about 11 fF
         "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
         "rsi": {"w": 0.5, "l": 2.65},           # xrsip in -> gnd rppd, about 1.5 kohm
+        "rpp": None,                            # no collector load resistor here
         "r1": {"w": 8.0, "l": 10.0},            # xr1 vcc -> vloc rsil, about 10 ohm
-        "c1": {"w": 36.0, "l": 36.0},           # xc1 vloc -> vg cap_cmim, about 2 pF
+        "rcm": {"w": 2.0, "l": 5.33},           # xrcm vloc -> vc1 rsil, about 20 ohm
+        "c1": {"w": 36.0, "l": 36.0},           # xc1 vc1 -> vg cap_cmim, about 2 pF
     },
 }
 
-M1, M2, M3, M5, TM1 = (8, 0), (10, 0), (30, 0), (67, 0), (126, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M5: (67, 25), TM1: (126, 25)}
 RAIL = 2.0          # gnd rail: Metal1, y = 0 .. 2 um
 
@@ -81,6 +85,7 @@ class Cell:
         sized = {k: (f"{v}u" if k in ("w", "l") else v) for k, v in params.items()}
         c = self.ly.create_cell(pcell, "SG13_dev", sized)
         self.top.insert(db.DCellInstArray(c.cell_index(), t * db.DTrans(db.DVector(x, y))))
+        return c
 
     def via(self, top_layer, x, y, cols=2, rows=2, t=db.DTrans(), bottom="Metal1"):
         self.dev("via_stack", {"b_layer": bottom, "t_layer": top_layer,
@@ -187,10 +192,11 @@ QY = 8.0            # the cores' device row: npn13G2 centres at y = 8 um
 
 def core_half(c, s, x0, t, h):
     """One half of a core (x > 0 before t; t = M90 draws its mirror image), h = "p" or "n".
-    Device row, left to right at one orientation: xrb, Q1, xre, Q2, xco, xrso, xci (and
-    xrsi); above it xce, the 0.96 pF emitter bypass. x0: the half's inner edge."""
+    Device row, left to right at one orientation: xrb, Q1, xre, Q2, (xrpp,) xco, xrso, xci
+    (and xrsi); above it xce, the 0.96 pF emitter bypass. x0: the half's inner edge."""
     qy = QY
-    rb, re, ce, co, rso, ci, rsi = (s[k] for k in ("rb", "re", "ce", "cout", "rso", "cin", "rsi"))
+    rb, re, ce, co, rso, ci, rsi, rpp = (
+        s[k] for k in ("rb", "re", "ce", "cout", "rso", "cin", "rsi", "rpp"))
     # xrb rppd (vb -> b): bottom contact level with Q1's base bar.
     xr, yr = x0 + 1.5, qy - 0.86
     c.dev("rppd", rb, xr, yr, t)
@@ -232,10 +238,23 @@ def core_half(c, s, x0, t, h):
     c.box(M1, q2x + 0.575, qy + 1.02, q2x + 1.275, yc + 0.31, t)           # Q2's collector up
     c.via("TopMetal1", q2x + 0.925, yc, t=t)
     c.label(M1, "c_" + h, q2x + 0.925, qy + 2.0, t)
-    # xco cap_cmim (c -> out) right of Q2, centred on the c feed (TopMetal1, 1.64 um).
-    xo, yo = q2x + 5.2 + 1.6, yc - co["l"] / 2
-    c.dev("cmim", co, xo, yo, t)
-    c.box(TM1, q2x + 0.925 - 0.82, yc - 0.82, xo + min(co["w"] / 2, 1.0), yc + 0.82, t)
+    xo = q2x + 5.2 + 1.6
+    if rpp:   # xrpp rppd (c -> vloc) right of Q2: top contact on c (a Metal1 bar from
+        # Q2's collector), bottom contact down a stack to the vloc bus on Metal4, which
+        # runs under the row to the axis (the cell's vloc, core()).
+        xp, yp = q2x + 5.2 + 0.6 + 0.18, RAIL + 1.2
+        c.dev("rppd", rpp, xp, yp, t)
+        ypt = yp + rpp["l"]                               # top of xrpp's body
+        c.box(M1, q2x + 0.575, qy + 1.02, q2x + 1.275, ypt + 0.43, t)
+        c.box(M1, q2x + 0.575, ypt + 0.13, xp + rpp["w"] - 0.02, ypt + 0.43, t)
+        c.via("Metal4", xp + rpp["w"] / 2, yp - 0.44, t=t)
+        c.box(M4, 0, yp - 0.745, xp + rpp["w"] / 2 + 0.35, yp - 0.135, t)    # vloc bus
+        xo = xp + rpp["w"] + 1.2
+    # xco cap_cmim (c -> out) right of Q2, centred on the c feed (TopMetal1, 1.64 um),
+    # the feed over the whole top plate as the PCell draws it (TM1.a on a small one).
+    yo = yc - co["l"] / 2
+    plate = c.dev("cmim", co, xo, yo, t).dbbox_per_layer(c.ly.layer(*TM1))
+    c.box(TM1, q2x + 0.925 - 0.82, yc - 0.82, xo + plate.right, yc + 0.82, t)
     # xrso rppd (out -> gnd); out from xco's Metal5 plate down a Metal1-Metal5 stack.
     xs = xo + co["w"] + 0.6 + 1.0
     c.dev("rppd", rso, xs, RAIL + 1.2, t)
@@ -246,7 +265,7 @@ def core_half(c, s, x0, t, h):
     c.box(M5, xo - 0.6, ys - 0.35, xs + rso["w"] / 2 + 0.35, yo, t)        # out, Metal5
     c.label(M5, "out_" + h, xo + co["w"] / 2, yo + co["l"] / 2, t)
     # xci cap_cmim (in -> m), outermost: top plate in, bottom plate m (both ports).
-    xi, yi = xs + rso["w"] + 0.18 + 2.0, 8.5
+    xi, yi = max(xs + rso["w"] + 0.18 + 2.0, mx + ce["w"] + 2.2), 8.5    # clear of xce
     c.dev("cmim", ci, xi, yi, t)
     c.label(TM1, "in_" + h, xi + ci["w"] / 2, yi + ci["l"] / 2, t)
     c.label(M5, "m_" + h, xi + 0.3, yi + ci["l"] / 2, t)
@@ -264,24 +283,31 @@ def core_half(c, s, x0, t, h):
 def core(name):
     s = SIZES[name]
     c = Cell(name)
-    r1, c1 = s["r1"], s["c1"]
-    # Shared, on the axis: xr1 rsil (vcc -> vloc) and above it xc1 cap_cmim
-    # (vloc -> vg; vg, its Metal5 bottom plate, is its own port).
+    r1, rcm, c1 = s["r1"], s["rcm"], s["c1"]
+    # Shared, on the axis, bottom to top: xr1 rsil (vcc -> vloc), xrcm rsil (vloc -> vc1)
+    # and xc1 cap_cmim (vc1 -> vg; vg, its Metal5 bottom plate, is its own port).
     yr1 = RAIL + 2.0
     c.dev("rsil", r1, -r1["w"] / 2, yr1)
     c.box(M1, -r1["w"] / 2 + 0.02, RAIL + 1.0, r1["w"] / 2 - 0.02, yr1 - 0.07)   # vcc pad
     c.label(M1, "vcc", 0, RAIL + 1.4)
-    yl = yr1 + r1["l"] + 0.8
-    c.box(M1, -0.35, yr1 + r1["l"] + 0.07, 0.35, yl + 0.31)
-    c.via("TopMetal1", 0, yl)
-    yc1 = yl + 0.31 + 0.6 + 1.0
+    yrc = yr1 + r1["l"] + 1.5                   # xrcm body bottom: EXTBlocks 0.44 um apart
+    c.dev("rsil", rcm, -rcm["w"] / 2, yrc)
+    yl = (yr1 + r1["l"] + yrc) / 2
+    c.box(M1, -r1["w"] / 2 + 0.02, yr1 + r1["l"] + 0.07, r1["w"] / 2 - 0.02, yrc - 0.07)
+    c.label(M1, "vloc", 0, yl)
+    if s["rpp"]:   # vloc down the axis to the halves' Metal4 bus (xrpp's bottom ends)
+        c.via("Metal4", 0, yl)
+        c.box(M4, -0.35, RAIL + 1.2 - 0.745, 0.35, yl + 0.305)
+    yv = yrc + rcm["l"] + 0.8                   # vc1 stack: Metal1 -> TopMetal1
+    c.box(M1, -0.35, yrc + rcm["l"] + 0.07, 0.35, yv + 0.31)
+    c.via("TopMetal1", 0, yv)
+    yc1 = yv + 0.31 + 0.6 + 1.0
     c.dev("cmim", c1, -c1["w"] / 2, yc1)
-    c.box(TM1, -0.82, yl - 0.82, 0.82, yc1 + 1.0)
-    c.label(TM1, "vloc", 0, yc1 + c1["l"] / 2)
+    c.box(TM1, -0.82, yv - 0.82, 0.82, yc1 + 1.0)
     c.label(M5, "vg", -c1["w"] / 2 + 0.3, yc1 + c1["l"] / 2)
     c.label(M3, "vb", 0, QY - 0.86 + s["rb"]["l"] + 1.0)      # the halves' vb bus
     # The two halves, mirror images about x = 0 with identical wiring.
-    x0 = max(c1["w"] / 2 + 0.6, r1["w"] / 2 + 0.5) + 1.4
+    x0 = max(c1["w"] / 2 + 0.6, r1["w"] / 2 + 0.5, rcm["w"] / 2 + 0.5) + 1.4
     for h, t in (("p", db.DTrans()), ("n", db.DTrans(db.DTrans.M90))):
         xend = core_half(c, s, x0, t, h)
     c.rail(-xend - 1.0, xend + 1.0)
