@@ -187,6 +187,8 @@ def lna_cbdiv():
     return c
 
 
+IO_GAP = 5.0        # xrso to xci: a half's output and input pieces 5 um apart (their
+                    # coupling, 0.3 fF at 2 um, cost the input stage's mu_dd at fast)
 QY = 8.0            # the cores' device row: npn13G2 centres at y = 8 um
 
 
@@ -235,9 +237,10 @@ def core_half(c, s, x0, t, h):
     c.box(M1, q2x + 0.6, qy - 2.6, q2x + 1.25, qy - 1.02, t)                # cb stub
     c.label(M1, "cb_" + h, q2x + 0.925, qy - 2.2, t)
     yc = yx + 0.3 + 0.3 + 0.305                           # c stack: Metal1 -> TopMetal1
-    c.box(M1, q2x + 0.575, qy + 1.02, q2x + 1.275, yc + 0.31, t)           # Q2's collector up
-    c.via("TopMetal1", q2x + 0.925, yc, t=t)
-    c.label(M1, "c_" + h, q2x + 0.925, qy + 2.0, t)
+    xc = q2x + 2.425              # c riser at the collector bar's end, clear of the x riser
+    c.box(M1, xc - 0.35, qy + 1.02, xc + 0.35, yc + 0.31, t)               # Q2's collector up
+    c.via("TopMetal1", xc, yc, t=t)
+    c.label(M1, "c_" + h, xc, qy + 2.0, t)
     xo = q2x + 5.2 + 1.6
     if rpp:   # xrpp rppd (c -> vloc) right of Q2: top contact on c (a Metal1 bar from
         # Q2's collector), bottom contact down a stack to the vloc bus on Metal4, which
@@ -245,8 +248,8 @@ def core_half(c, s, x0, t, h):
         xp, yp = q2x + 5.2 + 0.6 + 0.18, RAIL + 1.2
         c.dev("rppd", rpp, xp, yp, t)
         ypt = yp + rpp["l"]                               # top of xrpp's body
-        c.box(M1, q2x + 0.575, qy + 1.02, q2x + 1.275, ypt + 0.43, t)
-        c.box(M1, q2x + 0.575, ypt + 0.13, xp + rpp["w"] - 0.02, ypt + 0.43, t)
+        c.box(M1, xc - 0.35, qy + 1.02, xc + 0.35, ypt + 0.43, t)
+        c.box(M1, xc - 0.35, ypt + 0.13, xp + rpp["w"] - 0.02, ypt + 0.43, t)
         c.via("Metal4", xp + rpp["w"] / 2, yp - 0.44, t=t)
         c.box(M4, 0, yp - 0.745, xp + rpp["w"] / 2 + 0.35, yp - 0.135, t)    # vloc bus
         xo = xp + rpp["w"] + 1.2
@@ -254,7 +257,7 @@ def core_half(c, s, x0, t, h):
     # the feed over the whole top plate as the PCell draws it (TM1.a on a small one).
     yo = yc - co["l"] / 2
     plate = c.dev("cmim", co, xo, yo, t).dbbox_per_layer(c.ly.layer(*TM1))
-    c.box(TM1, q2x + 0.925 - 0.82, yc - 0.82, xo + plate.right, yc + 0.82, t)
+    c.box(TM1, xc - 0.82, yc - 0.82, xo + plate.right, yc + 0.82, t)
     # xrso rppd (out -> gnd); out from xco's Metal5 plate down a Metal1-Metal5 stack.
     xs = xo + co["w"] + 0.6 + 1.0
     c.dev("rppd", rso, xs, RAIL + 1.2, t)
@@ -265,7 +268,7 @@ def core_half(c, s, x0, t, h):
     c.box(M5, xo - 0.6, ys - 0.35, xs + rso["w"] / 2 + 0.35, yo, t)        # out, Metal5
     c.label(M5, "out_" + h, xo + co["w"] / 2, yo + co["l"] / 2, t)
     # xci cap_cmim (in -> m), outermost: top plate in, bottom plate m (both ports).
-    xi, yi = max(xs + rso["w"] + 0.18 + 2.0, mx + ce["w"] + 2.2), 8.5    # clear of xce
+    xi, yi = max(xs + rso["w"] + 0.18 + IO_GAP, mx + ce["w"] + 2.2), 8.5    # clear of xce
     c.dev("cmim", ci, xi, yi, t)
     c.label(TM1, "in_" + h, xi + ci["w"] / 2, yi + ci["l"] / 2, t)
     c.label(M5, "m_" + h, xi + 0.3, yi + ci["l"] / 2, t)
