@@ -3,22 +3,19 @@
 *    Nx=2 cascode-like devices, as the two CB devices of a stage: base on the divider's
 *    tap, collector on the supply, emitter drawn by a sink of 2 x iref (the CE device's
 *    current, 2 x 1.4 mA x (T / 300.15 K)^2: 3.99 mA at 85 C), so each base current is
-*    what the model's beta makes of it. In the stage the strap joins vcb_p and vcb_n to vcb
-*    (a lumped strip on the stage level); here each unit is tied to vcb through 1 Mohm, a
-*    DC path that does not load the units' impedance. The idle point comes from a transient
+*    what the model's beta makes of it. Their bases sit on vcb_p and vcb_n, the units, which
+*    the cell feeds from vcb through its own 400 ohm each, as the CB bases do in a stage. The idle point comes from a transient
 *    that ramps the supply, then the sinks (a failed .op would become a transient silently).
 * 2. Each 300 fF unit's impedance at 140 GHz: an .ac with a 1 A source into vcb_p, then
 *    into vcb_n (|v| in volts = |Z| in ohms). Its operating point has the supply at its
 *    ramp's start, 0 V (a source with a DC value would start the transient from it too):
-*    the kit's cap_cmim is linear (C and 55 mohm) and each unit reaches the biased nodes
-*    only through 1 Mohm, so its impedance does not depend on the bias.
+*    the kit's cap_cmim is linear (C and 55 mohm), and the loads' bases are held off at 0 V,
+*    so each unit's impedance is the cell's own (the unit, its 400 ohm feed, the divider).
 .param iref27=1.4m
 vsup vcc 0 pwl(0 0 20n {vdd})
 xdut vcc vcb vcb_p vcb_n 0 lna_cbdiv
-rtp vcb_p vcb 1meg
-rtn vcb_n vcb 1meg
-xq2p vcc vcb ep 0 npn13G2 Nx=2
-xq2n vcc vcb en 0 npn13G2 Nx=2
+xq2p vcc vcb_p ep 0 npn13G2 Nx=2
+xq2n vcc vcb_n en 0 npn13G2 Nx=2
 bsp ep 0 i=2*{iref27}*((temper+273.15)/300.15)**2*max(0,min((time-20n)/20n,1))
 bsn en 0 i=2*{iref27}*((temper+273.15)/300.15)**2*max(0,min((time-20n)/20n,1))
 iacp 0 vcb_p dc 0 ac 0

@@ -1,7 +1,7 @@
 * core_k: the gain stage's cascode core alone against its loop inductance Lfb (design
 * review R1; the J-band gain-enhanced cascode paper's rule, section III, design
 * methodology): lna_gain (Q1, Q2, emitter resistors and their bypass), its lna_cbdiv, and
-* the CB base loop (Lfb from each CB base to its 300 fF unit, the strap, and the ground
+* the CB base loop (Lfb from each CB base to its 300 fF unit, and the ground
 * returns of the bypass MIMs as stage_gain has them), WITHOUT the matching lines.
 * Four 50 ohm ports: 1 b_p, 2 b_n (the CE bases), 3 c_p, 4 c_n (the CB collectors), each
 * through an ideal 1 nF DC block; the collectors are fed from vloc by ideal 1 uH chokes.
@@ -22,8 +22,9 @@
 .include cells/lines.spice
 
 * The loop inductance Lfb (l_loop + l_strip of stage_gain, swept) and the elements that
-* stage_gain states beside it (its defaults: strap 10 pH a half, ground returns 5 pH).
-.param lsweep=10p l_strap=10p l_eg=5p l_vg=5p rout=1m
+* stage_gain states beside it (its defaults: ground returns 9 pH for each emitter bypass
+* and 7 pH for C1).
+.param lsweep=10p l_eg=9p l_vg=7p rout=1m
 .param lsup=0.3n rsup=0.3
 vsup src 0 {vdd}
 lsup src sr {lsup}
@@ -41,8 +42,6 @@ xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p e
 xdiv vcc vcb vcb_p vcb_n 0 lna_cbdiv
 xlfp cb_p vcb_p lfb l={lsweep+1e-15}
 xlfn cb_n vcb_n lfb l={lsweep+1e-15}
-xsp vcb_p vcb lfb l={l_strap}
-xsn vcb_n vcb lfb l={l_strap}
 xlegp eg_p 0 lfb l={l_eg}
 xlegn eg_n 0 lfb l={l_eg}
 xlvg vg 0 lfb l={l_vg}

@@ -5,7 +5,7 @@
 .include cells/stage_input.spice
 
 .param lsup=0.3n rsup=0.3 kret=1
-* kret scales the stated drawn inductances of the stage level (loop, strap, bypass
+* kret scales the stated drawn inductances of the stage level (CB base loop and bypass
 * returns); 1 here. `make returns-up` runs this bench with --at kret=1.5 (design review
 * 10, R7).
 vsup src 0 {vdd}

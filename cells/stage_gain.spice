@@ -1,7 +1,7 @@
 * stage_gain: one gain-enhanced cascode stage of hogdband (stages 2 and 3 are this one
 * cell, design review R11), 100 ohm differential in and out. Core (lna_gain), its own
 * divider (lna_cbdiv), and the lumped elements that the drawn core ends on
-* (cells/lines.spice): lines, the gain-enhancing loop, the strap, and the ground return
+* (cells/lines.spice): lines, the gain-enhancing loop and the ground return
 * of each RF bypass MIM. Lines and strips take their Q from the corner (qline, qstrip).
 *
 * The gain-enhancing inductor Lfb = l_loop + l_strip (architecture, "The gain-enhancing
@@ -12,10 +12,10 @@
 * l_eg, l_vg: drawn ground returns of the emitter bypass MIMs and of C1 (design review
 * R7), stated from the drawn geometry; each in series with its MIM's own ground plate,
 * per half, so it does not cancel in differential mode (R12). kret scales every stated
-* drawn inductance (loop, returns, strap) together: 1 in the product, 1.5 in the recorded
+* drawn inductance (loop and returns) together: 1 in the product, 1.5 in the recorded
 * run of design review 10 and R7 (`make returns-up`).
 .subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=5p kret=1
-+ l_loop={5p*kret} l_eg={5p*kret} l_vg={5p*kret} l_strap={10p*kret}
++ l_loop={5p*kret} l_eg={9p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * Input series lines, 10 pH (60 ohm): from the input block's inner plate m to the base;
@@ -34,9 +34,6 @@ vic_n vloc lop_n 0
 * Gain-enhancing loop from each CB base to its 300 fF unit: drawn loop and strip.
 xlfp cb_p vcb_p lfb l={l_loop+l_strip+1e-15}
 xlfn cb_n vcb_n lfb l={l_loop+l_strip+1e-15}
-* Strap joining the two 300 fF units to the divider tap, a half each (drawn estimate).
-xsp vcb_p vcb lfb l={l_strap}
-xsn vcb_n vcb lfb l={l_strap}
 * Ground returns of the bypass MIMs (emitter bypasses, C1).
 xlegp eg_p gnd lfb l={l_eg}
 xlegn eg_n gnd lfb l={l_eg}

@@ -3,7 +3,7 @@
 * drawn core ends on (cells/lines.spice); parameters as stage_gain's. No strip here:
 * l_strip = 0, so the CB base reaches its 300 fF unit through the drawn loop alone.
 .subckt stage_input in_p in_n out_p out_n vcc vb gnd l_strip=0 kret=1
-+ l_loop={5p*kret} l_eg={5p*kret} l_vg={5p*kret} l_strap={10p*kret}
++ l_loop={5p*kret} l_eg={9p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_input
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * Input series lines, 75 pH (60 ohm), from m to the base: with the 36 fF block, the
@@ -21,8 +21,6 @@ vic_n vloc lop_n 0
 * CB base loop to the 300 fF unit.
 xlfp cb_p vcb_p lfb l={l_loop+l_strip+1e-15}
 xlfn cb_n vcb_n lfb l={l_loop+l_strip+1e-15}
-xsp vcb_p vcb lfb l={l_strap}
-xsn vcb_n vcb lfb l={l_strap}
 xlegp eg_p gnd lfb l={l_eg}
 xlegn eg_n gnd lfb l={l_eg}
 xlvg vg gnd lfb l={l_vg}
