@@ -28,6 +28,7 @@ SIZES = {
     "lna_cbdiv": {
         "rt": {"w": 0.5, "l": 3.27},            # xrt rppd vcc -> vcb, about 1.8 kohm
         "rb": {"w": 0.5, "l": 18.3},            # xrb rppd vcb -> gnd, about 9.4 kohm
+        "rf": {"w": 0.5, "l": 0.5},             # xrfp, xrfn rppd vcb -> vcb_p / vcb_n, 400 ohm
         "c": {"w": 14.0, "l": 14.0},            # xcp, xcn cap_cmim, 300 fF units
     },
     # The two cores, per half (p and n alike) and shared (r1, c1).
@@ -163,14 +164,7 @@ def lna_bias():
 def lna_cbdiv():
     s = SIZES["lna_cbdiv"]
     c = Cell("lna_cbdiv")
-    rt, rb, u = s["rt"], s["rb"], s["c"]
-    # The two 300 fF units, mirror images about x = 0, each with its own ground straps.
-    ux, my = 3.0, 4.0
-    for name, t in (("vcb_p", db.DTrans()), ("vcb_n", db.DTrans(db.DTrans.M90))):
-        c.dev("cmim", u, ux, my, t)             # xcp / xcn cap_cmim, the 300 fF units
-        c.mim_to_gnd(ux, my, u["w"], t)
-        p = t * db.DPoint(ux + u["w"] / 2, my + u["l"] / 2)
-        c.label(TM1, name, p.x, p.y)            # port on the top plate itself
+    rt, rb, rf, u = s["rt"], s["rb"], s["rf"], s["c"]
     # Divider on the axis: xrb (vcb -> gnd) above the rail, xrt (vcc -> vcb) above it.
     x0 = -rb["w"] / 2
     yb = 3.2
@@ -178,11 +172,29 @@ def lna_cbdiv():
     c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + rb["w"] - 0.02, yb - 0.13)
     yt = yb + rb["l"] + 1.6                     # 0.38 um between pSD/EXTBlock (pSD.b 0.31)
     c.dev("rppd", rt, -rt["w"] / 2, yt)         # xrt rppd: vcc -> vcb
-    c.box(M1, -0.5, yb + rb["l"] + 0.13, 0.5, yt - 0.13)                     # vcb tap
+    yg = yb + rb["l"] + 0.13                    # vcb tap: Metal1, yg .. yg + 1.34
+    c.box(M1, -0.5, yg, 0.5, yt - 0.13)
     c.label(M1, "vcb", 0, (yb + rb["l"] + yt) / 2)
     yv = yt + rt["l"] + 0.13
     c.box(M1, -3.0, yv, 3.0, yv + 1.0)          # vcc bar, 1 um
     c.label(M1, "vcc", 0, yv + 0.5)
+    # The two 300 fF units, mirror images about x = 0, each with its own ground straps
+    # and its own feed from vcb: xrf rppd above the unit's inner corner, its top contact
+    # on the vcb tap (a Metal1 bar out from the axis), its bottom one down to a
+    # Metal1-TopMetal1 stack whose TopMetal1 (1.64 um) runs onto the top plate.
+    ux, my = 3.0, 4.0
+    vx, vy = ux + 1.5, my + u["l"] + 1.6        # feed stack, clear of the Metal5 plate
+    yf = yg - 0.63                              # xrf body bottom: top contact in the tap
+    for name, t in (("vcb_p", db.DTrans()), ("vcb_n", db.DTrans(db.DTrans.M90))):
+        c.dev("cmim", u, ux, my, t)             # xcp / xcn cap_cmim, the 300 fF units
+        c.mim_to_gnd(ux, my, u["w"], t)
+        p = t * db.DPoint(ux + u["w"] / 2, my + u["l"] / 2)
+        c.label(TM1, name, p.x, p.y)            # port on the top plate itself
+        c.dev("rppd", rf, vx - rf["w"] / 2, yf, t)                       # xrfp / xrfn
+        c.box(M1, 0, yg, vx + rf["w"] / 2 - 0.02, yt - 0.13, t)        # vcb tap to xrf
+        c.box(M1, vx - 0.35, vy - 0.31, vx + 0.35, yf - 0.13, t)       # xrf to the stack
+        c.via("TopMetal1", vx, vy, t=t)
+        c.box(TM1, vx - 0.82, my + u["l"] - 1.0, vx + 0.82, vy + 0.82, t)
     c.rail(-ux - u["w"] - 1.0, ux + u["w"] + 1.0)
     return c
 
@@ -216,15 +228,22 @@ def core_half(c, s, x0, t, h):
     ye0 = RAIL + 1.37
     c.dev("rsil", re, xe - re["w"] / 2, ye0, t)
     c.box(M1, xe - re["w"] / 2 + 0.02, RAIL - 0.1, xe + re["w"] / 2 - 0.02, ye0 - 0.07, t)
-    ye = ye0 + re["l"] + 0.73                             # e stack: Metal1 -> TopMetal1
+    ye = ye0 + re["l"] + 0.73                             # xre to e: Metal1 -> Metal2
     c.box(M1, xe - 0.35, ye0 + re["l"] + 0.07, xe + 0.35, ye + 0.31, t)
-    c.via("TopMetal1", xe, ye, t=t)
+    c.via("Metal2", xe, ye, t=t)
     c.box(M2, q1x + 2.3, qy - 0.5, xe + 0.35, ye + 0.305, t)                # e, Metal2
-    # xce cap_cmim above the row: top plate e (TopMetal1 feed 1.64 um wide from
-    # the e stack), bottom plate eg (Metal5), its own port, joined to nothing here.
+    # xce cap_cmim above the row: top plate e, bottom plate eg (Metal5), its own port,
+    # joined to nothing here. The RF path from Q1's emitters to the plate is a wide
+    # Metal2-TopMetal1 stack on the emitters' own Metal2 (8 x 3 vias, 4 x 2 TopVia1),
+    # then TopMetal1 as wide as the emitter bar (3.7 um) straight up onto the plate:
+    # about 4.4 pH by the bar formula, where the 1.64 um feed from a stack beside xre
+    # (Metal2 6.1 um, one TopVia1, TopMetal1 6.1 um) was about 8.4 pH.
     mx, my = x0 + 0.6, 15.0
     c.dev("cmim", ce, mx, my, t)
-    c.box(TM1, xe - 0.82, ye - 0.82, xe + 0.82, my + 1.0, t)
+    ex = q1x + 0.925                                      # centre of the two emitters
+    c.dev("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 8,
+                        "vn_rows": 3, "vt1_columns": 4, "vt1_rows": 2}, ex, qy, t)
+    c.box(TM1, ex - 1.85, qy - 1.05, ex + 1.85, my + 1.0, t)
     c.label(M5, "eg_" + h, mx + 1.0, my + ce["l"] / 2, t)
     # Q2 npn13G2 Nx=2: C = c (upper bar), B = cb (lower bar), E = x (Metal2).
     q2x = xe + re["w"] / 2 + 0.18 + 0.6 + 3.35
