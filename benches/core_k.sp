@@ -22,9 +22,9 @@
 .include cells/lines.spice
 
 * The loop inductance Lfb (l_loop + l_strip of stage_gain, swept) and the elements that
-* stage_gain states beside it (its defaults: ground returns 9 pH for each emitter bypass
+* stage_gain states beside it (its defaults: ground returns 7 pH for each emitter bypass
 * and 7 pH for C1).
-.param lsweep=10p l_eg=9p l_vg=7p rout=1m
+.param lsweep=10p l_eg=7p l_vg=7p rout=1m
 .param lsup=0.3n rsup=0.3
 vsup src 0 {vdd}
 lsup src sr {lsup}

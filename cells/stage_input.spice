@@ -3,7 +3,7 @@
 * drawn core ends on (cells/lines.spice); parameters as stage_gain's. No strip here:
 * l_strip = 0, so the CB base reaches its 300 fF unit through the drawn loop alone.
 .subckt stage_input in_p in_n out_p out_n vcc vb gnd l_strip=0 kret=1
-+ l_loop={5p*kret} l_eg={9p*kret} l_vg={7p*kret}
++ l_loop={5p*kret} l_eg={7p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_input
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * Input series lines, 75 pH (60 ohm), from m to the base: with the 36 fF block, the

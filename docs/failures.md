@@ -98,3 +98,66 @@ open). Figures are from the schematic unless a line says otherwise.
 - Fix: each sweep value also runs a one-point .sp at 140 GHz, and the post step requires
   that point (as the benches' figures do). The least-mu figures did not change; k and MSG
   in docs/review.md are from the rerun.
+
+## 10. Common-mode gain above the differential gain in the re-sized core
+- Seen: the first run of the re-sized core (one Nx=2 device a position, one network
+  between cores) gave Scc21 25.4 dB against Sdd21 25.0 dB at 140 GHz (tt, 2.375 V, 85 C),
+  the chain's mu_cc 1.031 at fast, 2.625 V, -20 C, and per-device area sensitivities of
+  the imbalance several times the first cut's (`make area-sens`: up to 0.89 dB per 10%).
+- Cause: the two collector shunt lines of a stage meet at vloc, whose AC ground is C1
+  and its return. For the differential signal vloc is a virtual ground; for the common
+  mode both halves' currents add there, each line sees twice the return's inductance,
+  the common-mode resonance moves down onto 140 GHz, and nothing damps it. S31 and S32
+  were then the sum and difference of two large, nearly equal vectors.
+- Fix: Rcm, about 20 ohm of rsil in series with C1 (lna_input, lna_gain). It carries only
+  the common-mode current. Scc21 fell to about 0 dB, the chain's mu_cc_hf to 1.26 at fast
+  cold; Sdd21 did not move. 37 ohm took the chain's mu_cc at fast cold down to 1.028, so
+  20 ohm stays.
+
+## 11. Output match at fast, -20 C in the re-sized core
+- Seen: Sdd22 -2.8 dB at fast, 2.625 V, -20 C (limit -7), -10 dB at slow, 85 C.
+- Cause: not the CB loop: with the strip at 0 pH it was still -2.9 dB. The fast, cold
+  cascode's collector has a much higher parallel resistance than the slow, hot one, and
+  the high-pass L-match (shunt line, series MIM) is set for one of them.
+- Fix, in part: collector load resistors of about 4 kohm across each gain-stage shunt
+  line (lna_gain, so both gain stages, review R11), which bound the collector's parallel
+  resistance, and the output network retuned (the attempts of item 14).
+
+## 12. The strap between the 300 fF units resonated in the band
+- Seen: on the extracted core, with the strap between the two 300 fF units stated from
+  the drawing (about 4 pH a half instead of the first cut's 10 pH), the differential mu of
+  each stage alone fell to 0.67 (gain stage) and 0.66 (input stage) at fast, -20 C.
+- Cause: for the differential signal the divider tap vcb is a virtual ground, so each
+  unit had its strap, an inductance to that ground, in parallel: 300 fF with 4 pH is a
+  parallel resonance at 145 GHz, a high impedance at each CB base exactly where the loop
+  acts. With 10 pH it sat at 92 GHz, below the band, which is why the first cut held.
+- Fix: no strap. Each unit is fed from vcb through its own 400 ohm of rppd inside
+  lna_cbdiv (under 10 mV of DC drop), so at RF each unit stands alone. The stage benches
+  went back to mu_dd_hf 1.107 and 1.104 at fast cold on the schematic.
+
+## 13. A 12-port deck for the loop-sensitivity run did not finish
+- Seen: the first form of the run of design review 10 (the chain and both stages alone
+  side by side, 12 ports, every stated drawn inductance 50% up) had not finished its
+  operating point after 30 minutes.
+- Fix: the stage levels take kret, which scales every stated drawn inductance, and the
+  sparam and stage benches pass it; `make returns-up` runs them with `--at kret=1.5`.
+
+## 14. Drawing and bench traps met on the layout
+- The replica branch of the bias row (core.toml) first had its collector on the supply:
+  VCE 2.4 to 2.6 V, above vce_max, and the avalanche current came out of the base
+  (ic_ratio 1.2 to 3.6). It now has a CB device with its base at 0.83 VCC, as in a stage.
+- ngspice 45 starts a transient from a source's `dc` value: a source written
+  `dc V pwl(...)` starts at V, so there is no ramp. Ramp sources are pwl only.
+- The divider's tap sags more than its first comment said: about 17 mV at 27 C and 70
+  to 80 mV at slow, 85 C (the comment now says so; core.toml's row bounds it).
+- Stacked resistors need room for the DRC: rsil bodies 1.37 um apart (EXTB.b), rppd
+  bodies 1.53 um (pSD.b, EXTB.b). The PCell's small MIM draws its top plate larger than
+  w - 1.06 um at 2.29 um, which failed TM1.a until the TopMetal1 feed covered the plate.
+- The input stage's differential mu fell from 1.095 (schematic) to 1.025 on its first
+  extraction, at fast: about 0.3 fF from the input to the output pieces and 0.64 fF from
+  c to x. Q2's collector riser was moved off the emitter riser and 5 um kept between the
+  output pieces and the input MIM: 1.070.
+- `signoff sim` on kind models simulates whatever the extraction gives: a trial drawing
+  with the collector load resistor 35% shorter shorted Q2's emitter to its collector, and
+  the run went on. Only core.toml's lvs judges the drawing; `make check` runs both, and
+  every design run on the extracted core here was made with core.toml's lvs passing.
