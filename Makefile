@@ -44,6 +44,7 @@ check: test signoff
 # Design runs (recorded in docs/review.md): Lfb of the gain stage and the supply feed,
 # each at fast, 2.625 V, -20 C, where stability margin is least.
 FASTCOLD := --corner fast --at vdd=2.625 --at temp=-20
+SLOWHOT  := --corner slow --at vdd=2.375 --at temp=85
 .PHONY: lfb-sweep supply-sweep
 lfb-sweep supply-sweep: venv
 	signoff sim $(CONFIG) $(subst -,_,$@) $(FASTCOLD)
@@ -62,6 +63,15 @@ core-k: venv
 	signoff sim $(CONFIG) core_k -j 2 $(TYP) --out build/signoff/core_k.tt
 	signoff sim $(CONFIG) core_k -j 2 $(FASTCOLD) --out build/signoff/core_k.fast
 
+# Design review R4: each stage's core MAG (core_k, both cores, at the product's loop) and
+# the stage's own MAG (stage benches, gmax_dd_140_db) at tt 2.5 V 27 C, slow 2.375 V 85 C
+# and fast 2.625 V -20 C; their difference is the loss of the stage's networks.
+.PHONY: core-mag
+core-mag: venv
+	for c in "tt $(TYP)" "slow $(SLOWHOT)" "fast $(FASTCOLD)"; do set -- $$c; n=$$1; shift; \
+	  signoff sim $(CONFIG) core_k -j 2 "$$@" --at incore=0,1 --out build/signoff/core_mag.$$n.core && \
+	  signoff sim $(CONFIG) stage_input stage_gain -j 2 "$$@" --out build/signoff/core_mag.$$n.stage || exit 1; done
+
 # Design review R9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
 # alone, at tt, 2.5 V, 27 C: the command bench area_sens (hogdband/sensitivity.py, models
 # and leaf cells from the sign-off run); recorded in docs/review.md.
@@ -71,7 +81,6 @@ area-sens: venv
 
 # Design review R8: Sdd21 at 140 GHz and over the band with iref 10% low, nominal and 10%
 # high, at tt (2.5 V, 27 C) and at slow (2.375 V, 85 C).
-SLOWHOT := --corner slow --at vdd=2.375 --at temp=85
 .PHONY: iref-sens
 iref-sens: venv
 	signoff sim $(CONFIG) iref_sens -j 2 $(TYP) --out build/signoff/iref_sens.tt

@@ -37,8 +37,15 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
 
-* The core and its divider, wired as in stage_gain less the lines.
+* The core and its divider, wired as in stage_gain less the lines. incore = 1 puts the
+* input stage's core (lna_input, same ports) in its place, for the core MAG of design
+* review R4 (`make core-mag`).
+.param incore=0 core_sel={incore}
+.if (core_sel == 1)
+xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg 0 lna_input
+.else
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg 0 lna_gain
+.endif
 xdiv vcc vcb vcb_p vcb_n 0 lna_cbdiv
 xlfp cb_p vcb_p lfb l={lsweep+1e-15}
 xlfn cb_n vcb_n lfb l={lsweep+1e-15}
@@ -69,7 +76,7 @@ v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach lpf 0 2 4 6 8 10 12 14 16 20
+foreach lpf 0 2 4 5 6 8 8.9 10 12 14 16 20
   alterparam lsweep = {$lpf * 1e-12}
   reset
   sp lin 9 132G 140G
@@ -77,7 +84,7 @@ foreach lpf 0 2 4 6 8 10 12 14 16 20
 end
 * The same with the port shunts loading the collectors, as the cell does.
 alterparam rout = 1e12
-foreach lpf 0 2 4 6 8 10 12 14 16 20
+foreach lpf 0 2 4 5 6 8 8.9 10 12 14 16 20
   alterparam lsweep = {$lpf * 1e-12}
   reset
   sp lin 9 132G 140G

@@ -14,7 +14,7 @@
 * per half, so it does not cancel in differential mode (R12). kret scales every stated
 * drawn inductance (loop and returns) together: 1 in the product, 1.5 in the recorded
 * run of design review 10 and R7 (`make returns-up`).
-.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=5p kret=1
+.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=3.9p kret=1
 + l_loop={5p*kret} l_eg={7p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv

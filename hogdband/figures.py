@@ -8,7 +8,7 @@ ValueError, never an interpolation.
 import numpy as np
 
 from .mixedmode import mixed_mode
-from .stability import mu
+from .stability import mag_db, msg_db, mu
 
 
 def db(x):
@@ -48,6 +48,8 @@ def sparam_figures(f, S4):
     mu_dd_hf_min      least mu of Sdd from 100 to 300 GHz, where the feedback acts and the
                       port shunts (which set the least mu near 1 GHz) do not (review R3)
     mu_cc_hf_min      the same for Scc
+    gmax_dd_140_db    MAG of Sdd at 140 GHz where the two-port is stable there, else its
+                      MSG (design review R4: a stage's MAG against its core's)
     peak_ghz          frequency [GHz] of the largest dB|Sdd21| over 100..200 GHz
     s_dd_mag11_max    largest |Sdd11| over every frequency (design review, finding 1)
     s_dd_mag22_max    largest |Sdd22| over every frequency
@@ -74,10 +76,18 @@ def sparam_figures(f, S4):
         "mu_cc_1g": float(mu_cc[k1]),
         "mu_dd_hf_min": float(mu_dd[hf].min()),
         "mu_cc_hf_min": float(mu_cc[hf].min()),
+        "gmax_dd_140_db": _gmax_db(dd, k140),
         "peak_ghz": float(f[win[np.argmax(g21[win])]] / 1e9),
         "s_dd_mag11_max": float(np.abs(dd[:, 0, 0]).max()),
         "s_dd_mag22_max": float(np.abs(dd[:, 1, 1]).max()),
     }
+
+
+def _gmax_db(S2, k):
+    """MAG of the two-port S2 at index k where it exists (stable there), else MSG."""
+    with np.errstate(invalid="ignore"):
+        mag = float(mag_db(S2[k:k + 1])[0])
+    return mag if np.isfinite(mag) else float(msg_db(S2[k:k + 1])[0])
 
 
 def imbalance_db(f, S4):
