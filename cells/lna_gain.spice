@@ -41,12 +41,12 @@ xq2n c_n cb_n x_n gnd npn13G2 Nx=2
 * gain spread over the corners shrinks. One cell for stages 2 and 3 (review R11).
 xrpp c_p vloc gnd rppd w=0.5u l=7.58u
 xrpn c_n vloc gnd rppd w=0.5u l=7.58u
-* Output series MIM, 2.7 um square cap_cmim, about 11 fF: with the shunt line from the
+* Output series MIM, 2.5 um square cap_cmim, about 9 fF: with the shunt line from the
 * collector to vloc it is the one network to the next stage's base, or to the 50 ohm
 * half-port (the mixer, and stage 3). Under 20 fF: its +-10% corner and mismatch move the
-* match, and every run carries them.
-xcop c_p out_p cap_cmim w=2.7u l=2.7u
-xcon c_n out_n cap_cmim w=2.7u l=2.7u
+* match, and every run carries them (cap corners, the 30 mismatch samples).
+xcop c_p out_p cap_cmim w=2.5u l=2.5u
+xcon c_n out_n cap_cmim w=2.5u l=2.5u
 * Port shunts, about 1.1 kohm of rppd a half on the port side of the output block: the
 * DC path of the node between two stages (design review 2), and |S22| <= 0.913 at 1 GHz,
 * where the block is kilohms, so mu reads the circuit (design review 1): mu <= 1.095.

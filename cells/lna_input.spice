@@ -9,11 +9,11 @@
 * slow, 85 C.
 xrsip in_p gnd gnd rppd w=0.5u l=2.65u
 xrsin in_n gnd gnd rppd w=0.5u l=2.65u
-* Input DC block, 4.92 um square cap_cmim, about 36 fF: with the series line from m to
+* Input DC block, 6.35 um square cap_cmim, about 60 fF: with the series line from m to
 * the base it brings the 50 ohm half-port to Q1's base, between its noise match and its
-* power match, staggered from the gain stages for the band edges.
-xcip in_p m_p cap_cmim w=4.92u l=4.92u
-xcin in_n m_n cap_cmim w=4.92u l=4.92u
+* power match.
+xcip in_p m_p cap_cmim w=6.35u l=6.35u
+xcin in_n m_n cap_cmim w=6.35u l=6.35u
 * Base feeds, 2 kohm from the bias line: twice the mirror's 4 kohm for twice the
 * emitter area. 2 kohm against the 50 ohm source adds about 0.1 dB of noise.
 xrbp vb b_p gnd rppd w=0.5u l=3.665u
@@ -32,10 +32,10 @@ xcen e_n eg_n cap_cmim w=25u l=25u
 * reaches its 300 fF unit through the drawn loop alone.
 xq2p c_p cb_p x_p gnd npn13G2 Nx=2
 xq2n c_n cb_n x_n gnd npn13G2 Nx=2
-* Output series MIM, about 11 fF, with the collector shunt line: the one network to the
-* first gain stage's base (whose 300 fF input block is nearly a short).
-xcop c_p out_p cap_cmim w=2.7u l=2.7u
-xcon c_n out_n cap_cmim w=2.7u l=2.7u
+* Output series MIM, 2.9 um square, about 12.6 fF, with the collector shunt line: the one
+* network to the first gain stage's base (whose 300 fF input block is nearly a short).
+xcop c_p out_p cap_cmim w=2.9u l=2.9u
+xcon c_n out_n cap_cmim w=2.9u l=2.9u
 * Output port shunts, about 1.1 kohm a half: DC path of the interstage node, and
 * |S22| <= 0.913 at 1 GHz for the stage's mu (design review 1, 2).
 xrsop out_p gnd gnd rppd w=0.5u l=1.87u

@@ -18,15 +18,16 @@
 + l_loop={5p*kret} l_eg={7p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
-* Input series lines, 10 pH (60 ohm): from the input block's inner plate m to the base;
+* Input series lines, 4.5 pH (60 ohm): from the input block's inner plate m to the base;
 * with the 300 fF block nearly a short, the previous stage's network does the matching.
-xlip m_p b_p gnd tline l=10p
-xlin m_n b_n gnd tline l=10p
-* Collector shunt lines, 54 pH (60 ohm), to vloc (AC ground through C1): with the 11 fF
-* series MIM, the one network to the next base, loaded Q under 3, centre set above
-* 140 GHz for the slow corner's downward shift.
-xlop c_p lop_p gnd tline l=54p
-xlon c_n lop_n gnd tline l=54p
+xlip m_p b_p gnd tline l=4.5p
+xlin m_n b_n gnd tline l=4.5p
+* Collector shunt lines, 51.9 pH (60 ohm), to vloc (the differential AC ground): with the
+* 9 fF series MIM and the 4 kohm collector loads, the one network to the next base (or to
+* the 50 ohm half-port), its centre set so that the slow, 85 C response peaks near
+* 139 GHz on the extracted core (tuned on the extraction at the 12 points).
+xlop c_p lop_p gnd tline l=51.9p
+xlon c_n lop_n gnd tline l=51.9p
 * 0 V sources in series with the shunt lines at vloc: each half's collector current
 * (the output MIM blocks DC), read as i(v.xdut...vic_p) by the power bench; a DC short, no RF effect.
 vic_p vloc lop_p 0

@@ -6,14 +6,14 @@
 + l_loop={5p*kret} l_eg={7p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_input
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
-* Input series lines, 75 pH (60 ohm), from m to the base: with the 36 fF block, the
-* noise match, tuned apart from the gain stages (stagger).
-xlip m_p b_p gnd tline l=75p
-xlin m_n b_n gnd tline l=75p
+* Input series lines, 73 pH (60 ohm), from m to the base: with the 60 fF block, between
+* the noise match and the power match (tuned on the extraction at the 12 points).
+xlip m_p b_p gnd tline l=73p
+xlin m_n b_n gnd tline l=73p
 * Collector shunt lines, 54 pH, to vloc: with the 11 fF series MIM, the network to the
 * first gain stage's base.
-xlop c_p lop_p gnd tline l=54p
-xlon c_n lop_n gnd tline l=54p
+xlop c_p lop_p gnd tline l=50.3p
+xlon c_n lop_n gnd tline l=50.3p
 * 0 V sources in series with the shunt lines at vloc: each half's collector current
 * (the output MIM blocks DC), read as i(v.xdut...vic_p) by the power bench; a DC short, no RF effect.
 vic_p vloc lop_p 0

@@ -39,7 +39,7 @@ SIZES = {
         "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
         "ce": {"w": 25.0, "l": 25.0},           # xcep e -> eg cap_cmim, about 0.96 pF
         "q2": {"Nx": 2},                        # xq2p npn13G2 Nx=2, CB
-        "cout": {"w": 2.7, "l": 2.7},           # xcop c -> out cap_cmim, about 11 fF
+        "cout": {"w": 2.5, "l": 2.5},           # xcop c -> out cap_cmim, about 9 fF
         "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
         "rsi": None,                            # no input port shunt in the gain stage
         "rpp": {"w": 0.5, "l": 7.58},           # xrpp c -> vloc rppd, about 4 kohm load
@@ -48,13 +48,13 @@ SIZES = {
         "c1": {"w": 36.0, "l": 36.0},           # xc1 vc1 -> vg cap_cmim, about 2 pF
     },
     "lna_input": {
-        "cin": {"w": 4.92, "l": 4.92},          # xcip in -> m cap_cmim, about 36 fF
+        "cin": {"w": 6.35, "l": 6.35},          # xcip in -> m cap_cmim, about 60 fF
         "rb": {"w": 0.5, "l": 3.665},           # xrbp vb -> b rppd, 2 kohm
         "q1": {"Nx": 2},                        # xq1p npn13G2 Nx=2, CE (input device)
         "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
         "ce": {"w": 25.0, "l": 25.0},           # xcep e -> eg cap_cmim, about 0.96 pF
         "q2": {"Nx": 2},                        # xq2p npn13G2 Nx=2, CB
-        "cout": {"w": 2.7, "l": 2.7},           # xcop c -> out cap_cmim, about 11 fF
+        "cout": {"w": 2.9, "l": 2.9},           # xcop c -> out cap_cmim, about 12.6 fF
         "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
         "rsi": {"w": 0.5, "l": 2.65},           # xrsip in -> gnd rppd, about 1.5 kohm
         "rpp": None,                            # no collector load resistor here
