@@ -76,7 +76,7 @@ v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach lpf 0 2 4 5 6 8 8.9 10 12 14 16 20
+foreach lpf 0 2 4 5 6 8 8.8 10 12 14 16 20
   alterparam lsweep = {$lpf * 1e-12}
   reset
   sp lin 9 132G 140G
@@ -84,7 +84,7 @@ foreach lpf 0 2 4 5 6 8 8.9 10 12 14 16 20
 end
 * The same with the port shunts loading the collectors, as the cell does.
 alterparam rout = 1e12
-foreach lpf 0 2 4 5 6 8 8.9 10 12 14 16 20
+foreach lpf 0 2 4 5 6 8 8.8 10 12 14 16 20
   alterparam lsweep = {$lpf * 1e-12}
   reset
   sp lin 9 132G 140G

@@ -8,13 +8,15 @@
 * inductor"): l_loop is the drawn loop's stated inductance (via stack, the 300 fF unit and
 * its ground tap), l_strip the strip added to it. "Lfb removed" sets l_strip = 0 only.
 * Lfb is the paper's rule on the core: the largest loop with the core's k >= 1 at 132 GHz
-* at typical (`make core-k`, recorded in docs/review.md).
+* at typical. On the extracted core that is 8.87 pH (`make core-k`, recorded in
+* docs/review.md), so Lfb = 8.8 pH: 5 pH of drawn loop (the CB base's stub, the unit's
+* ground tap, the feed from the core to its unit) and a 3.8 pH strip.
 * l_eg, l_vg: drawn ground returns of the emitter bypass MIMs and of C1 (design review
 * R7), stated from the drawn geometry; each in series with its MIM's own ground plate,
 * per half, so it does not cancel in differential mode (R12). kret scales every stated
 * drawn inductance (loop and returns) together: 1 in the product, 1.5 in the recorded
 * run of design review 10 and R7 (`make returns-up`).
-.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=3.9p kret=1
+.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=3.8p kret=1
 + l_loop={5p*kret} l_eg={7p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
