@@ -50,10 +50,10 @@ lfb-sweep supply-sweep: venv
 	signoff sim $(CONFIG) $(subst -,_,$@) $(FASTCOLD)
 
 # Design review 10 and R7: the whole amplifier and each stage alone with every stated
-# drawn inductance (CB base loop, strap, bypass returns) 50% up, at fast, 2.625 V, -20 C.
-.PHONY: returns-up
+# drawn inductance (CB base loop, bypass returns) 50% up, at fast, 2.625 V, -20 C.
 # signoff sim exits 1 where a row is missed (Sdd22 at fast, -20 C is on signoff/pending);
 # the run fails where any figure is not measured.
+.PHONY: returns-up
 returns-up: venv
 	@mkdir -p build
 	-signoff sim $(CONFIG) sparam stage_input stage_gain -j 4 $(FASTCOLD) --at kret=1.5 \

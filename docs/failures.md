@@ -16,7 +16,7 @@ open). Figures are from the schematic unless a line says otherwise.
   `lfb`. ngspice put the parameter's value in place of the subcircuit's name.
 - Fix: the parameter is now `l_fb`.
 
-## 3. Gain at slow, 85 C: s21_140 and s21_band missed (open)
+## 3. Gain at slow, 85 C: s21_140 and s21_band missed (s21_140 closed; s21_band: item 15)
 - Seen: in the first cut, Sdd21 at 140 GHz was 11.0 dB at slow, 2.375 V, 85 C (limit 16).
   At tt it was 26.2 dB, and at fast, -20 C it was 40 dB. s21_band was 7.0 dB at slow, 85 C
   (limit 13).
@@ -42,29 +42,30 @@ open). Figures are from the schematic unless a line says otherwise.
      The Lfb sweep of this design puts the loop-sensitivity run (design review 10) at
      mu_cc 0.97 for 30 pH, so Lfb went to 28 pH: 15.9 dB. Other exponents of the law (1.5
      to 2.6) and less current gave no more; 2 is about the best.
-- Status: open, on signoff/pending with its worst figure (15.9 dB at one point). Power at
-  tt went from 33 to about 47 mW, within the 50 mW limit but above the architecture's
-  35 mW budget. The law is now the interface's requirement on iref; every bench uses it.
+- Status (first cut): open, on signoff/pending with its worst figure (15.9 dB at one
+  point). Closed on the re-sized core: 16.09 dB at slow, 2.375 V, 85 C on the extracted
+  core (items 15 to 18 give the re-sizing). Power at tt went from 33 to about 47 mW,
+  within the 50 mW limit but above the architecture's 35 mW budget. The law is now the interface's requirement on iref; every bench uses it.
   Another 0.1 dB is small against the matching loss. The lever left is the matches
   themselves, whose line Q is stated at 15.
 
-## 4. Output match at fast, -20 C (open)
+## 4. Output match at fast, -20 C (open: item 16)
 - Seen: Sdd22 at 140 GHz is -2.7 dB at fast, 2.625 V, -20 C (limit -7). The first cut gave
   -3.0 dB, and the imbalance levers -4.9 dB.
 - Cause: the output stage's high-pass L-match uses an 8 fF DC block and a 59 pH shunt line.
   The fast, cold HBT has less output capacitance and more gain (the stage's k falls), so
   the collector impedance moves. Holding Sdd22 at -7.5 dB at fast, -20 C cost 3 dB of gain
   at slow, 85 C (failure 3): the two rows trade directly.
-- Status: open, on signoff/pending.
+- Status: still open on the re-sized core (item 16).
 
-## 5. Noise figure at slow, 85 C (open)
+## 5. Noise figure at slow, 85 C (open: item 17)
 - Seen: NF at 140 GHz is 10.35 dB at slow, 2.375 V, 85 C (limit 10). The first cut gave
   10.9 dB. At tt it is under the 8 dB stretch row (README).
 - Cause: the input stage's gain falls with the slow, hot HBT (failure 3), so the second
   stage's noise counts more. The device's own noise also rises, with beta about 250.
-- Status: open, on signoff/pending.
+- Status: still open on the re-sized core (item 17).
 
-## 6. Gain imbalance under mismatch (open)
+## 6. Gain imbalance under mismatch (open: item 18)
 - Seen (first cut): 30 seeded mismatch samples at tt gave |dB S31 - dB S42| from 0.07 to
   2.82 dB, sigma 0.69 dB, with 11 samples over 1 dB.
 - Cause: each HBT draws its area with 10% sigma. The CE device's current follows its area
@@ -78,7 +79,7 @@ open). Figures are from the schematic unless a line says otherwise.
   retuned the gain stages, and the imbalance grew again (the sign-off run's figures are
   on signoff/pending). The split devices and the per-device run stay; docs/review.md
   has the sensitivities. This row and s21_140 now pull the gain stages' tuning opposite
-  ways.
+  ways. On the re-sized core: item 18.
 
 ## 7. Power bench: parameters not visible in .control
 - Seen: `let pdc = vdd * ...` failed with "RHS invalid".
@@ -121,7 +122,7 @@ open). Figures are from the schematic unless a line says otherwise.
   the high-pass L-match (shunt line, series MIM) is set for one of them.
 - Fix, in part: collector load resistors of about 4 kohm across each gain-stage shunt
   line (lna_gain, so both gain stages, review R11), which bound the collector's parallel
-  resistance, and the output network retuned (the attempts of item 14).
+  resistance, and the output network retuned (the attempts of item 16).
 
 ## 12. The strap between the 300 fF units resonated in the band
 - Seen: on the extracted core, with the strap between the two 300 fF units stated from
@@ -161,3 +162,73 @@ open). Figures are from the schematic unless a line says otherwise.
   with the collector load resistor 35% shorter shorted Q2's emitter to its collector, and
   the run went on. Only core.toml's lvs judges the drawing; `make check` runs both, and
   every design run on the extracted core here was made with core.toml's lvs passing.
+
+## The re-sized core: rows still missed, with their attempts
+
+Each attempt is a sign-off or design run at the 12 points (or the 30 samples), on the
+schematic or the extracted core as said. The three tuning passes were searches over the
+network sizes (lines, series MIMs, the input block) with every row in the cost, made in
+scratch copies of the project; their end points went into the cells, and the figures
+below are from `signoff sim` or `signoff run` on those cells.
+
+## 15. Band at slow, 85 C (s21_band, open)
+- Seen: least Sdd21 from 132 to 148 GHz 12.06 dB at slow, 2.375 V, 85 C, extracted
+  (limit 13).
+- Cause: at slow, 85 C the cores keep little gain (core MAG 11.7 dB in the gain stage,
+  12.5 dB in the input stage at 140 GHz: `make core-mag`), and the three networks are
+  centred so that 140 GHz holds 16 dB there: the band's upper edge falls first.
+- Attempts:
+  1. Re-sized core as the feasibility run of the review had it (one network between
+     cores, Lfb 10 pH), schematic: 13.38 dB, but Sdd22 -2.76 dB at fast cold (item 11).
+  2. Rcm, the 4 kohm collector loads and the networks searched on the schematic: 11.9 to
+     12.5 dB with Sdd22 -5.8 to -7.7 dB at fast cold.
+  3. The networks searched again on the extracted core (the wiring capacitance moves
+     every centre down by about 5%): 12.06 dB, with s21_140 at 16.09 dB.
+- Status: open, on signoff/pending with 12.06 dB.
+
+## 16. Output match at fast, -20 C (s22_140, open)
+- Seen: Sdd22 -3.62 dB at fast, 2.625 V, -20 C, extracted (limit -7); -5.6 to -5.8 dB at
+  fast, 85 C and at tt, -20 C.
+- Cause: the same output network must match the fast, cold collector and keep 16 dB at
+  slow, 85 C. Moving its centre down (a longer shunt line) brings Sdd22 at fast cold to
+  -6 dB and costs about 0.5 dB of gain and 2 dB of band at slow, 85 C (search on the
+  extracted core: a 56 pH shunt line with a 2.3 um series MIM gave -5.95 dB and 15.5 dB).
+- Attempts:
+  1. Re-sized core, first sizing, schematic: -2.76 dB.
+  2. 4 kohm collector loads across the shunt lines and the networks searched on the
+     schematic: -7.7 dB on the schematic, with the slow, hot gain at 16.1 dB and the band
+     at 11.9 dB. A 2 kohm load gained 0.5 dB of Sdd22 for 0.8 dB of slow, hot gain.
+  3. Searched on the extracted core with s21_140 held: -3.62 dB.
+- Status: open, on signoff/pending with -3.62 dB. The lever left is gain at slow, 85 C,
+  so that the output network can be centred lower.
+
+## 17. Noise figure at slow, 85 C (nf_140, open)
+- Seen: 10.49 dB at slow, 2.375 V, 85 C, extracted (limit 10).
+- Cause: the input line (73 pH at qline 15 there) loses about 0.8 dB of NF by itself (the
+  same run with a lossless input line gave 9.36 dB on the schematic); the input stage's
+  gain at slow, 85 C is small, so the second stage counts.
+- Attempts:
+  1. Re-sized core, schematic: 10.30 dB.
+  2. A 300 fF input block and a short line (36 to 48 pH), schematic: 9.84 to 9.94 dB, but
+     Sdd11 -4.6 to -5.9 dB: the series line alone does not transform the base's real part.
+  3. On the extracted core, a 60 fF block with a 73 pH line: 10.49 dB (Sdd11 -7.99 dB at
+     fast cold); a 3 pH strip in the input stage's loop: 10.44 dB with its stage mu at
+     1.055.
+- Status: open, on signoff/pending with 10.49 dB.
+
+## 18. Gain imbalance under mismatch (imbalance, open)
+- Seen: 1.19 dB at sample 4 of the 30 seeded samples at tt, extracted; 1 of 30 over 1 dB;
+  sigma 0.29 dB (the plan's target 0.35).
+- Cause: each Nx=2 device draws its own area; the CB devices' capacitance moves the
+  networks (0.27 dB per 10% for stage 1's CB device, `make area-sens`), the CE devices'
+  current moves the gain.
+- Attempts:
+  1. Re-sized core, one device a position, schematic: sigma 0.70, worst 2.46 dB, 8 over.
+  2. Rcm, the collector loads and the schematic search: sigma 0.545, worst 1.91 dB. 40 ohm
+     emitter resistors on top: sigma 0.535, worst 1.95 dB, 1.5 dB less gain at slow, hot
+     (not kept).
+  3. Extracted core with the networks tuned on it (140 GHz nearer each network's peak,
+     where the gain is least sensitive to a shift): sigma 0.29, worst 1.19 dB, 1 over.
+- Status: open, on signoff/pending with 1.19 dB. Split devices on their own nodes
+  (design review R6) remain untried in the gain stages; stage 1's input device stays one
+  Nx=2 by the specification, so its CB device stays one device too.
