@@ -86,7 +86,7 @@ def sweep(folder):
     """A design sweep: for each file sweep_NAME_VALUE (a four-port .sp over 1 to 300 GHz)
     and its at140_NAME_VALUE (the same at 140 GHz alone), the least mu (dd, cc) over
     both, and k, MSG and Sdd21 at 140 GHz, as FIGURE_NAMEVALUE = number (e.g.
-    mu_dd_min_lfb28 for Lfb = 28 pH)."""
+    mu_dd_min_lfb5 for a 5 pH strip)."""
     files = sorted(folder.glob("sweep_*"), key=lambda p: (p.name.split("_")[1], float(p.name.split("_")[-1])))
     if not files:
         raise FileNotFoundError(f"{folder}: no sweep_* files")
