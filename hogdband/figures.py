@@ -76,18 +76,21 @@ def sparam_figures(f, S4):
         "mu_cc_1g": float(mu_cc[k1]),
         "mu_dd_hf_min": float(mu_dd[hf].min()),
         "mu_cc_hf_min": float(mu_cc[hf].min()),
-        "gmax_dd_140_db": _gmax_db(dd, k140),
+        "gmax_dd_140_db": gmax_db(dd, k140)[0],
         "peak_ghz": float(f[win[np.argmax(g21[win])]] / 1e9),
         "s_dd_mag11_max": float(np.abs(dd[:, 0, 0]).max()),
         "s_dd_mag22_max": float(np.abs(dd[:, 1, 1]).max()),
     }
 
 
-def _gmax_db(S2, k):
-    """MAG of the two-port S2 at index k where it exists (stable there), else MSG."""
+def gmax_db(S2, k):
+    """(Gmax, is_mag) of the two-port S2 at index k: its MAG where that exists (stable
+    there), else its MSG."""
     with np.errstate(invalid="ignore"):
         mag = float(mag_db(S2[k:k + 1])[0])
-    return mag if np.isfinite(mag) else float(msg_db(S2[k:k + 1])[0])
+    if np.isfinite(mag):
+        return mag, True
+    return float(msg_db(S2[k:k + 1])[0]), False
 
 
 def imbalance_db(f, S4):

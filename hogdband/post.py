@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import _at, db, imbalance_db, print_figures, sparam_figures
+from .figures import _at, db, gmax_db, imbalance_db, print_figures, sparam_figures
 from .mixedmode import mixed_mode
-from .stability import delta, mag_db, msg_db, mu, rollet_k
+from .stability import delta, msg_db, mu, rollet_k
 from .noise import nf_db
 from .touchstone import read_touchstone, read_wrdata, read_wrdata_vectors, write_touchstone
 
@@ -163,10 +163,8 @@ def _corek(folder, prefix, suffix, what):
                 row[f"d_{mode}_{ghz}"] = float(d[_at(f, ghz * 1e9)])
         i140 = _at(f, 140e9)
         msg = float(msg_db(mm["dd"])[i140])
-        with np.errstate(invalid="ignore"):
-            mag = float(mag_db(mm["dd"])[i140])
-        row["msg"], row["is_mag"] = msg, bool(np.isfinite(mag))
-        row["gmax"] = mag if row["is_mag"] else msg
+        row["msg"] = msg
+        row["gmax"], row["is_mag"] = gmax_db(mm["dd"], i140)
         rows.append(row)
         for mode in ("dd", "cc"):
             for ghz in (132, 140):
