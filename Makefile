@@ -87,11 +87,16 @@ area-sens: venv
 	signoff sim $(CONFIG) area_sens -j 1 $(TYP)
 
 # Design review R8: Sdd21 at 140 GHz and over the band with iref 10% low, nominal and 10%
-# high, at tt (2.5 V, 27 C) and at slow (2.375 V, 85 C).
+# high: the sparam bench with --at ireffac=0.9,1,1.1, at tt (2.5 V, 27 C) and at slow
+# (2.375 V, 85 C). signoff sim exits 1 where a row is missed (at slow, 85 C the gain and the
+# band fall under their rows with iref 10% low); each run fails where a figure is not measured.
 .PHONY: iref-sens
 iref-sens: venv
-	signoff sim $(CONFIG) iref_sens -j 2 $(TYP) --out build/signoff/iref_sens.tt
-	signoff sim $(CONFIG) iref_sens -j 2 $(SLOWHOT) --out build/signoff/iref_sens.slow
+	@mkdir -p build
+	for c in "tt $(TYP)" "slow $(SLOWHOT)"; do set -- $$c; n=$$1; shift; \
+	  signoff sim $(CONFIG) sparam -j 3 "$$@" --at ireffac=0.9,1,1.1 --out build/signoff/iref_sens.$$n \
+	    > build/iref_sens.$$n.log 2>&1; cat build/iref_sens.$$n.log; \
+	  ! grep -q "not measured" build/iref_sens.$$n.log || exit 1; done
 
 # Supply power (pdc_mw) and the branch ratios at the 12 points, for the datasheet (design
 # review R8). The power row bounds tt only, so signoff reports it missed at the 85 C

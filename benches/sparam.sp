@@ -16,9 +16,10 @@ vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
-* at -20, 27, 85 C), every bench alike.
-.param iref27=1.4m
-biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
+* at -20, 27, 85 C), every bench alike. ireffac is 1 here; `make iref-sens` runs this bench
+* with --at ireffac=0.9,1,1.1, the reference 10% off its law (design review R8).
+.param iref27=1.4m ireffac=1
+biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
 xdut in_p in_n out_p out_n vcc iref 0 hogdband kret={kret}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,6 +1,6 @@
 """Post steps of the benches: read what a deck wrote in its run folder and print figures.
 
-    python3 -m hogdband.post sparam|stage|imbalance|noise|sweep|corek|iref [FOLDER]
+    python3 -m hogdband.post sparam|stage|imbalance|noise|sweep|corek [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the sign-off tool's run folder). Every figure is
 printed as `name = value`. Any missing or garbled file raises, so the run fails.
@@ -200,35 +200,9 @@ def _corek(folder, prefix, suffix, what):
     return figures
 
 
-def iref(folder):
-    """The iref run (benches/iref_sens.sp, design review R8): for each iref factor (files
-    at140_iref_PCT, a one-point .sp at 140 GHz, and band_iref_PCT, 132 to 148 GHz), dB
-    Sdd21 at 140 GHz (s21_140_db_iref90), its least over 132 to 148 GHz
-    (s21_band_min_db_iref90), and for the off-nominal factors the change against 100%
-    (ds21_140_db_iref90)."""
-    figures, g140, band = {}, {}, {}
-    for pct, path in _swept(folder, "at140_iref"):
-        f, S = read_wrdata(path, 4)
-        g140[pct] = float(db(mixed_mode(S)["dd"][_at(f, 140e9), 1, 0]))
-        f, S = read_wrdata(folder / f"band_iref_{path.name.split('_')[-1]}", 4)
-        g = db(mixed_mode(S)["dd"][:, 1, 0])
-        band[pct] = float(g[[_at(f, ghz * 1e9) for ghz in range(132, 149)]].min())
-    if 100 not in g140:
-        raise ValueError(f"{folder}: no nominal (100%) iref run")
-    for pct in g140:
-        tag = _tag(pct)
-        figures[f"s21_140_db_iref{tag}"] = g140[pct]
-        figures[f"s21_band_min_db_iref{tag}"] = band[pct]
-    for pct in g140:
-        if pct != 100:
-            figures[f"ds21_140_db_iref{_tag(pct)}"] = g140[pct] - g140[100]
-            figures[f"ds21_band_min_db_iref{_tag(pct)}"] = band[pct] - band[100]
-    print_figures(figures)
-
-
 def main(argv):
     steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise, "sweep": sweep,
-             "corek": corek, "iref": iref}
+             "corek": corek}
     if len(argv) not in (2, 3) or argv[1] not in steps:
         sys.exit(f"usage: python3 -m hogdband.post {'|'.join(steps)} [FOLDER]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])

@@ -36,7 +36,7 @@ plate is its own port, and its drawn return (7 pH) is a lumped element of the st
 - Bias: a current into iref by the law iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4 and
   2.0 mA at -20, 27 and 85 C). This is the interface's requirement; every bench uses it.
   Sdd21 at 140 GHz for iref 10% low / nominal / 10% high (`make iref-sens`, extracted):
-  27.0 / 27.9 / 28.6 dB at tt, 2.5 V, 27 C, and 15.7 / 16.1 / 16.3 dB at slow, 2.375 V,
+  27.0 / 27.9 / 28.6 dB at tt, 2.5 V, 27 C, and 15.7 / 16.1 / 16.2 dB at slow, 2.375 V,
   85 C. At slow, 85 C a reference 10% low takes the gain under the 16 dB row: the law
   must hold within a few percent there.
 - Supply power (`make power-corners`, extracted, mW): 47.1 at tt, 2.5 V, 27 C (limit 50

@@ -50,7 +50,7 @@ keep the first cut's schematic figures, which the re-sized core replaced.
 | R5 | Sdd22 at fast cold on an 8 fF MIM | Lfb by R1; 4 kohm collector loads; the output MIM is 2.5 um (9 fF), under 20 fF, so its +-10% corner (bcs, wcs) and mismatch are in every run. s22_140 -3.62 dB at fast, 2.625 V, -20 C, extracted | open: s22_140 on signoff/pending (docs/failures.md, 16) |
 | R6 | extraction merges parallel devices | One Nx=2 device at every CE and CB position; none in parallel. The extracted netlists list Xq1p, Xq1n, Xq2p, Xq2n apart in each core (run folders of the sign-off run, cells.spice); the imbalance row runs on the extraction: worst 1.19 dB, sigma 0.29 | R6 closed; imbalance open (docs/failures.md, 18) |
 | R7 | bypass MIMs return to an ideal ground | Stated returns on the stage level from the drawn geometry (layout/draw.py; straight-bar partial inductance, Rosa/Grover): each emitter bypass 7 pH (4.4 pH emitter side, 2.2 pH plate return on TopMetal2), C1 7 pH; each 300 fF unit's tap in the CB loop. `make returns-up` with all of them 50% up at fast cold: least mu 1.057 (finding 10's line) | closed on the extracted core |
-| R8 | the bias law and power at 85 C | Law kept: iref = 1.4 mA (T / 300.15 K)^2, in the README. `make iref-sens`: Sdd21(140) for iref -10% / 0 / +10%: 27.0 / 27.9 / 28.6 dB at tt, 15.7 / 16.1 / 16.3 dB at slow, 85 C (band 11.8 / 12.1 / 12.1). `make power-corners`: 31.7 to 37.4 mW at -20 C, 59.3 to 70.9 mW at 85 C; 47.1 mW at tt, 2.5 V, 27 C | closed (figures in the README; the datasheet is not built yet) |
+| R8 | the bias law and power at 85 C | Law kept: iref = 1.4 mA (T / 300.15 K)^2, in the README. `make iref-sens`: Sdd21(140) for iref -10% / 0 / +10%: 27.0 / 27.9 / 28.6 dB at tt, 15.7 / 16.1 / 16.2 dB at slow, 85 C (band 11.8 / 12.1 / 12.1). `make power-corners`: 31.7 to 37.4 mW at -20 C, 59.3 to 70.9 mW at 85 C; 47.1 mW at tt, 2.5 V, 27 C | closed (figures in the README; the datasheet is not built yet) |
 | R9 | mask and worst-corner pick used only by tests; the sensitivity run copies the model header | `make area-sens` is the command bench area_sens (hogdband/sensitivity.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it writes no header of its own and runs on the extraction. The gain mask and the worst-corner pick on the sign-off run's figures and Touchstone come with the datasheet's generator | area-sens closed; the datasheet part open (datasheet on signoff/pending) |
 | R11 | stage 3 a cell no mu row judges | One stage_gain cell, instantiated twice in cells/hogdband.spice; the collector loads and every network size are in lna_gain and stage_gain, so both gain stages carry them | closed |
 | R12 | the emitter bypass's return has no place | Each bypass MIM's ground plate is its own port (eg_p, eg_n, vg), drawn as a separately labelled Metal5 piece; the stage level joins each to gnd through its stated inductance. LVS passes (core run) | closed |
