@@ -5,8 +5,8 @@
 * cb, vloc, eg and vg on the stage level. Ports as lna_gain's.
 .subckt lna_input in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd
 * Input port shunts, about 1.5 kohm of rppd a half on the port side of the DC block:
-* the antenna port's DC path (design review 1, 2); 900 ohm cost 0.07 dB more NF at
-* slow, 85 C.
+* the antenna port's DC path (design review 1, 2), at the architecture's largest value:
+* the review's feasibility run found 900 ohm cost 0.07 dB more NF at slow, 85 C.
 xrsip in_p gnd gnd rppd w=0.5u l=2.65u
 xrsin in_n gnd gnd rppd w=0.5u l=2.65u
 * Input DC block, 6.35 um square cap_cmim, about 60 fF: with the series line from m to
@@ -19,7 +19,7 @@ xcin in_n m_n cap_cmim w=6.35u l=6.35u
 xrbp vb b_p gnd rppd w=0.5u l=3.665u
 xrbn vb b_n gnd rppd w=0.5u l=3.665u
 * Input device: one two-emitter npn13G2 (Nx=2, as the specification names it) at
-* 2 x iref (2.8 mA at 27 C), whose real input part at 140 GHz lies near 50 ohm.
+* 2 x iref (2.8 mA at 27 C).
 xq1p x_p b_p e_p gnd npn13G2 Nx=2
 xq1n x_n b_n e_n gnd npn13G2 Nx=2
 * Emitter resistors, about 20 ohm of rsil, each bypassed by a 25 um square cap_cmim

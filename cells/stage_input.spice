@@ -10,7 +10,7 @@ xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
 * the noise match and the power match (tuned on the extraction at the 12 points).
 xlip m_p b_p gnd tline l=73p
 xlin m_n b_n gnd tline l=73p
-* Collector shunt lines, 54 pH, to vloc: with the 11 fF series MIM, the network to the
+* Collector shunt lines, 50.3 pH, to vloc: with the 12.6 fF series MIM, the network to the
 * first gain stage's base.
 xlop c_p lop_p gnd tline l=50.3p
 xlon c_n lop_n gnd tline l=50.3p
