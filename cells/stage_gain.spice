@@ -6,7 +6,8 @@
 *
 * The gain-enhancing inductor Lfb = l_loop + l_strip (architecture, "The gain-enhancing
 * inductor"): l_loop is the drawn loop's stated inductance (via stack, the 300 fF unit and
-* its ground tap), l_strip the strip added to it. "Lfb removed" sets l_strip = 0 only.
+* its ground tap), l_strip the strip added to it. "Lfb removed" takes the strip out and
+* keeps the loop: strip = 0 (the nofb bench, design review R14; hogdband passes it on).
 * Lfb is the paper's rule on the core: the largest loop with the core's k >= 1 at 132 GHz
 * at typical. On the extracted core that is 8.87 pH (`make core-k`, recorded in
 * docs/review.md), so Lfb = 8.8 pH: 5 pH of drawn loop (the CB base's stub, the unit's
@@ -16,7 +17,7 @@
 * per half, so it does not cancel in differential mode (R12). kret scales every stated
 * drawn inductance (loop and returns) together: 1 in the product, 1.5 in the recorded
 * run of design review 10 and R7 (`make returns-up`).
-.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=3.8p kret=1
+.subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=3.8p kret=1 strip=1
 + l_loop={5p*kret} l_eg={7p*kret} l_vg={7p*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n vloc vcc vb eg_p eg_n vg gnd lna_gain
 xdiv vcc vcb vcb_p vcb_n gnd lna_cbdiv
@@ -35,8 +36,8 @@ xlon c_n lop_n gnd tline l=51.9p
 vic_p vloc lop_p 0
 vic_n vloc lop_n 0
 * Gain-enhancing loop from each CB base to its 300 fF unit: drawn loop and strip.
-xlfp cb_p vcb_p lfb l={l_loop+l_strip+1e-15}
-xlfn cb_n vcb_n lfb l={l_loop+l_strip+1e-15}
+xlfp cb_p vcb_p lfb l={l_loop+strip*l_strip+1e-15}
+xlfn cb_n vcb_n lfb l={l_loop+strip*l_strip+1e-15}
 * Ground returns of the bypass MIMs (emitter bypasses, C1).
 xlegp eg_p gnd lfb l={l_eg}
 xlegn eg_n gnd lfb l={l_eg}

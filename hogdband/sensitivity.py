@@ -37,13 +37,12 @@ devices can then be changed apart from stage 2's. Exits non-zero when a run fail
 import argparse
 import os
 import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .figures import _at, db
 from .touchstone import read_wrdata, read_wrdata_vectors
 
@@ -162,15 +161,7 @@ def deck(work, header, bench, devices, nx, changed, delta):
 
 def run(work, header, bench, devices, nx, changed, delta):
     folder = work / (f"{changed}_{'plus' if delta > 0 else 'minus'}" if changed else "nominal")
-    folder.mkdir()
-    (folder / "run.sp").write_text(deck(work, header, bench, devices, nx, changed, delta))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=1800)
-    log = r.stdout + r.stderr
-    (folder / "run.log").write_text(log)
-    if r.returncode or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                                 r"Unable to open input file|^Undefined parameter", log, re.I | re.M):
-        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    spice.run(folder, deck(work, header, bench, devices, nx, changed, delta))
     f, S = read_wrdata(folder / "sp_band.txt", 4)
     k = _at(f, 140e9)
     s31, s42 = (db(S[k, i, j]) for i, j in ((2, 0), (3, 1)))
@@ -196,13 +187,7 @@ def main():
     ap.add_argument("--nx", action="store_true", help="scale Nx instead of the VBIC area")
     ap.add_argument("-j", type=int, default=2, help="ngspice runs at once (each one thread)")
     a = ap.parse_args()
-    try:
-        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    except KeyError as missing:
-        sys.exit(f"hogdband.sensitivity is a command bench: run it with `make area-sens` "
-                 f"(signoff sim ... area_sens), which sets {missing}")
+    work, header, netlist = spice.signoff_env()
     devices = prepare(netlist, work, a.nx)
     if not a.nx:
         (work / "npn_area.lib").write_text(area_model(hbt_model_file(header.read_text())))

@@ -1,0 +1,48 @@
+* model_power: one stage alone for the model's compression (hogdband.model): stage = 1 is
+* the input stage, 2 the gain stage, each with its own lna_bias and lna_cbdiv as in the
+* stage benches. A 140 GHz sine from a 100 ohm differential source (50 ohm a side) of
+* available power pin_dbm, into 100 ohm differential; a short transient (ncyc cycles)
+* from the operating point, written on a uniform grid of 64 points a cycle. The model
+* takes the fundamental of v(out_p) - v(out_n) over the last 10 cycles: Pout = |V1|^2 /
+* (2 x 100 ohm), and the gain Pout / Pin. It runs this deck at a few levels a stage.
+.include cells/lines.spice
+.include cells/stage_input.spice
+.include cells/stage_gain.spice
+
+.param stage=1 pin_dbm=-30 fin=140G ncyc=40
+* Open-circuit differential amplitude of the source for its available power into 100 ohm:
+* pin = vs^2 / (8 x 100 ohm).
+.param vs={sqrt(8*100*1e-3*10**(pin_dbm/10))}
+.param lsup=0.3n rsup=0.3
+vsup src 0 {vdd}
+lsup src sr {lsup}
+rsup sr vcc {rsup}
+* The stage's local supply: a 2 pF pad capacitor as on the top level.
+xcpad vcc 0 cap_cmim w=36u l=36u
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, every bench alike.
+.param iref27=1.4m
+biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
+xbias vb 0 lna_bias
+.if (stage == 1)
+xdut in_p in_n out_p out_n vcc vb 0 stage_input
+.else
+xdut in_p in_n out_p out_n vcc vb 0 stage_gain
+.endif
+vsp s_p 0 dc 0 sin(0 {vs/2} {fin})
+vsn s_n 0 dc 0 sin(0 {-vs/2} {fin})
+rsp s_p in_p 50
+rsn s_n in_n 50
+rlp out_p 0 50
+rln out_n 0 50
+.tran {1/(fin*64)} {ncyc/fin} 0 {1/(fin*64)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out_p) v(out_n)
+run
+linearize v(out_p) v(out_n)
+wrdata tran.txt v(out_p) v(out_n)
+.endc
+.end
