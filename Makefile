@@ -6,7 +6,7 @@ VENV    := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG  := signoff/hogdband.toml
 CORE    := signoff/core.toml
-BENCHES := sparam noise stage_input stage_gain power imbalance
+BENCHES := sparam noise stage_input stage_gain power imbalance model
 TYP     := --corner tt --at vdd=2.5 --at temp=27
 
 .PHONY: all results check test signoff venv
@@ -120,3 +120,35 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds docs $(DRAWN)
+
+# The datasheet's no-feedback figures (design review R14): the whole amplifier (part 0)
+# and the gain stage alone (part 1), the gain stages' strips out (strip 0) and in
+# (strip 1), at tt, 2.5 V, 27 C, extracted.
+.PHONY: nofb
+nofb: venv
+	signoff sim $(CONFIG) nofb -j 4 $(TYP) --at part=0,1 --at strip=0,1 --out build/signoff/nofb
+
+# Views for the user: the four-port Touchstone of the extracted amplifier at tt (2.5 V,
+# 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C), in build/views/ (not committed).
+# signoff sim exits 1 where a row is missed (some are, on signoff/pending); the target
+# fails only where a corner gave no Touchstone.
+.PHONY: views
+views: venv layout
+	@mkdir -p build/views
+	for c in "tt $(TYP)" "slow $(SLOWHOT)" "fast $(FASTCOLD)"; do set -- $$c; n=$$1; shift; \
+	  rm -rf build/signoff/views.$$n; \
+	  signoff sim $(CONFIG) sparam "$$@" --out build/signoff/views.$$n > build/views.$$n.log 2>&1; \
+	  cp build/signoff/views.$$n/spec/sparam/*/hogdband.s4p build/views/hogdband_$$n.s4p || exit 1; done
+	@ls -l build/views
+
+# The datasheet (docs/datasheet.md and docs/datasheet_*.png), from the last whole sign-off
+# run (`make signoff`, which it does not rerun) and the design runs it names.
+.PHONY: datasheet
+datasheet: venv nofb power-corners iref-sens supply-sweep model-check
+	$(VENV)/bin/python -m hogdband.datasheet --out docs
+
+# The model's OP1dB against the whole amplifier's own transient (design run, recorded in
+# docs/review.md), at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C).
+.PHONY: model-check
+model-check: venv
+	signoff sim $(CONFIG) model_check --corner tt,slow,fast -j 2 --out build/signoff/model_check

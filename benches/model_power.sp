@@ -1,13 +1,15 @@
 * model_power: one stage alone for the model's compression (hogdband.model): stage = 1 is
 * the input stage, 2 the gain stage, each with its own lna_bias and lna_cbdiv as in the
-* stage benches. A 140 GHz sine from a 100 ohm differential source (50 ohm a side) of
-* available power pin_dbm, into 100 ohm differential; a short transient (ncyc cycles)
-* from the operating point, written on a uniform grid of 64 points a cycle. The model
-* takes the fundamental of v(out_p) - v(out_n) over the last 10 cycles: Pout = |V1|^2 /
-* (2 x 100 ohm), and the gain Pout / Pin. It runs this deck at a few levels a stage.
+* stage benches; 0 is the whole amplifier. A 140 GHz sine from a 100 ohm differential
+* source (50 ohm a side) of available power pin_dbm, into 100 ohm differential; a short
+* transient (ncyc cycles) from the operating point, written on a uniform grid of 64
+* points a cycle. The model takes the fundamental of v(out_p) - v(out_n) over the last 10
+* cycles: Pout = |V1|^2 / (2 x 100 ohm), and the gain Pout / Pin. It runs this deck at a
+* few levels a stage.
 .include cells/lines.spice
 .include cells/stage_input.spice
 .include cells/stage_gain.spice
+.include cells/hogdband.spice
 
 .param stage=1 pin_dbm=-30 fin=140G ncyc=40
 * Open-circuit differential amplitude of the source for its available power into 100 ohm:
@@ -17,15 +19,21 @@
 vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
-* The stage's local supply: a 2 pF pad capacitor as on the top level.
-xcpad vcc 0 cap_cmim w=36u l=36u
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, every bench alike.
 .param iref27=1.4m
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
+* stage = 0 is the whole amplifier (its own mirror and pad capacitor), for the model's
+* check against the transistors (`make model-check`).
+.if (stage == 0)
+xdut in_p in_n out_p out_n vcc vb 0 hogdband
+.elseif (stage == 1)
+* The stage's local supply: a 2 pF pad capacitor as on the top level.
+xcpad vcc 0 cap_cmim w=36u l=36u
 xbias vb 0 lna_bias
-.if (stage == 1)
 xdut in_p in_n out_p out_n vcc vb 0 stage_input
 .else
+xcpad vcc 0 cap_cmim w=36u l=36u
+xbias vb 0 lna_bias
 xdut in_p in_n out_p out_n vcc vb 0 stage_gain
 .endif
 vsp s_p 0 dc 0 sin(0 {vs/2} {fin})

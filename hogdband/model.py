@@ -54,7 +54,9 @@ What it neglects:
 - in the compression, that a stage drives the next stage's input, not 100 ohm: its law is
   taken in 100 ohm and applied at the power it delivers in the chain; AM-PM conversion,
   harmonics, and the slow bias shift beyond the transient's few tens of cycles (the 2 kohm
-  feeds against the 300 fF input blocks settle over about 0.6 ns).
+  feeds against the 300 fF input blocks settle over about 0.6 ns). `make model-check`
+  holds the chain's OP1dB against the whole amplifier's own transient; docs/review.md
+  records how far apart they are.
 """
 import numpy as np
 from scipy.constants import k as K_BOLTZMANN

@@ -2,7 +2,7 @@
 
 A command bench of the sign-off configuration (model in signoff/hogdband.toml):
 
-    python3 -m hogdband.model_bench [-j 2]
+    python3 -m hogdband.model_bench [-j 2] [--check]
 
 It runs once for each corner, where signoff says; models, temperature, vdd and the corner's
 parameters come from $SIGNOFF_HEADER, the leaf cells (extracted where drawn) from
@@ -26,6 +26,11 @@ small-signal gain against the .sp's. It writes model.json (every figure, the sta
 noise parameters, compression laws and power sweeps, and the chain's Pout against Pin),
 model.s4p (the cascade) and, from the runs, stage_input.s4p, stage_gain.s4p and
 hogdband.s4p (the whole amplifier). Exits non-zero when a run fails or a fit is undecided.
+
+With --check (the bench model_check, `make model-check`; too long for every landing) it
+also runs the whole amplifier's 140 GHz transient at AMP_LEVELS and prints its own OP1dB
+(op1db_amp_dbm, interpolated between the levels where its gain falls through 1 dB under
+that of the lowest level) and op1db_error_db, the model's OP1dB less it.
 """
 import argparse
 import json
@@ -34,6 +39,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from . import model, spice
 from .figures import _at, db, print_figures
@@ -50,6 +57,8 @@ SOURCES = [100, 50, 200, 100 + 100j, 100 - 100j]
 # 1 dB point at every corner (the input stage compresses at a higher input).
 LEVELS = {1: [-40, -20, -15, -10, -7, -4, -1, 2, 5],
           2: [-40, -25, -20, -16, -13, -10, -7, -4, -1, 2]}
+# The whole amplifier's levels for --check: around the chain's 1 dB point at every corner.
+AMP_LEVELS = [-50, -35, -30, -27, -24, -21, -18, -15, -12]
 STAGE_BENCH = {1: "stage_input", 2: "stage_gain"}
 # The chain: stage 1, then the gain stage twice.
 CHAIN = (1, 2, 2)
@@ -79,9 +88,25 @@ def fundamental(path):
     return amplitude(LAST), amplitude(2 * LAST)
 
 
+def amp_op1db(pin_dbm, pout_dbm):
+    """Output power [dBm] where the gain falls 1 dB under that of the lowest level: the
+    gain's fall against Pin (dB) interpolated by a monotone cubic (PCHIP) through the
+    levels, its crossing of -1 dB solved for."""
+    pin = np.asarray(pin_dbm, float)
+    gain = np.asarray(pout_dbm, float) - pin
+    drop = gain - gain[0]
+    if drop.min() > -1.0:
+        raise ValueError(f"the amplifier's sweep falls by {-drop.min():.2f} dB at most: no 1 dB point in it")
+    i = int(np.flatnonzero(drop <= -1.0)[0])
+    curve = PchipInterpolator(pin, drop)
+    pin1 = brentq(lambda x: float(curve(x)) + 1.0, pin[i - 1], pin[i])
+    return float(pin1 + gain[0] - 1.0)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("-j", type=int, default=2, help="ngspice runs at once (each one thread)")
+    ap.add_argument("--check", action="store_true", help="also the whole amplifier's power sweep")
     a = ap.parse_args()
     work, header, netlist = spice.signoff_env()
     benches = spice.ROOT / "benches"
@@ -92,6 +117,9 @@ def main():
             jobs[f"noise_s{s}_{k}"] = (benches / "model_noise.sp", {"stage": s, **source_params(zs)})
         for k, level in enumerate(LEVELS[s]):
             jobs[f"power_s{s}_{k}"] = (benches / "model_power.sp", {"stage": s, "pin_dbm": level})
+    if a.check:
+        for k, level in enumerate(AMP_LEVELS):
+            jobs[f"power_amp_{k}"] = (benches / "model_power.sp", {"stage": 0, "pin_dbm": level})
     jobs["sparam"] = (benches / "sparam.sp", {})
     jobs["noise"] = (benches / "noise.sp", {})
 
@@ -171,6 +199,13 @@ def main():
     record["chain"] = {"in_chain_gain_db": [float(10 * np.log10(g)) for g in gains],
                        "pin_dbm": model.dbm(sweep).tolist(),
                        "pout_dbm": model.dbm(model.chain_output(sweep, chain_laws, gains)).tolist()}
+    if a.check:
+        pout = [fundamental(work / f"power_amp_{kl}" / "tran.txt")[0] ** 2 / (2 * model.Z_DIFF)
+                for kl in range(len(AMP_LEVELS))]
+        pout_dbm = model.dbm(pout)
+        fig["op1db_amp_dbm"] = amp_op1db(AMP_LEVELS, pout_dbm)
+        fig["op1db_error_db"] = fig["op1db_dbm"] - fig["op1db_amp_dbm"]
+        record["amplifier_power"] = {"pin_dbm": AMP_LEVELS, "pout_dbm": pout_dbm.tolist()}
     record["figures"] = fig
     (work / "model.json").write_text(json.dumps(record, indent=1))
     print_figures(fig)

@@ -147,3 +147,30 @@ def test_in_chain_gains_multiply_to_the_chain_gain():
     gains = model.in_chain_gains(stages)
     total = model.transducer_gain(model.cascade(*[s[None] for s in stages]))[0]
     assert np.prod(gains) == pytest.approx(total, rel=1e-12)
+
+
+def test_amplifier_op1db_of_a_rapp_sweep():
+    # Nine levels of a Rapp amplifier; the interpolated 1 dB point lies near the law's own.
+    from hogdband.model_bench import amp_op1db
+    law = model.Compression(10 ** 2.8, 2e-3, 2.0)
+    pin = np.array([-50, -35, -30, -27, -24, -21, -18, -15, -12], float)
+    pout = model.dbm(model.rapp(1e-3 * 10 ** (pin / 10), law.g, law.psat, law.p))
+    assert amp_op1db(pin, pout) == pytest.approx(float(model.dbm(law.op1db_w())), abs=0.1)
+    with pytest.raises(ValueError, match="no 1 dB point"):
+        amp_op1db(pin[:3], pout[:3])
+
+
+def test_fundamental_of_a_written_transient(tmp_path):
+    # A transient as model_power.sp writes it (wrdata with wr_singlescale and wr_vecnames):
+    # 0.3 V and -0.3 V at 140 GHz with a second harmonic and an offset; the differential
+    # fundamental is 0.6 V over the last 10 cycles and the last 20.
+    from hogdband.model_bench import CYCLES, POINTS, fundamental
+    t = np.arange(CYCLES * POINTS + 1) / (140e9 * POINTS)
+    w = 2 * np.pi * 140e9 * t
+    vp = 0.1 + 0.3 * np.sin(w) + 0.05 * np.sin(2 * w)
+    vn = 0.1 - 0.3 * np.sin(w) + 0.05 * np.sin(2 * w)
+    lines = ["time v(out_p) v(out_n)"] + [f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(t, vp, vn)]
+    path = tmp_path / "tran.txt"
+    path.write_text("\n".join(lines) + "\n")
+    a10, a20 = fundamental(path)
+    assert (a10, a20) == pytest.approx((0.6, 0.6), rel=1e-6)

@@ -1,0 +1,615 @@
+"""The datasheet, docs/datasheet.md and its plots, from the runs that `make datasheet` names.
+
+    python3 -m hogdband.datasheet [--out docs]
+
+Reads, and fails on any that is missing or garbled:
+- the last sign-off run, `signoff run signoff/hogdband.toml` (build/signoff/hogdband/): its
+  spec/values.csv (every row's value at every point), report.json (the verdict), each
+  point's Touchstone of the whole amplifier (spec/sparam/POINT/hogdband.s4p) and the model
+  bench's run at tt, slow and fast (spec/model/CORNER/: model.json, the Touchstone of the
+  whole amplifier, of each stage and of the model's cascade, and the runs' folders);
+- the design runs of `make nofb`, `make power-corners`, `make iref-sens`, `make
+  supply-sweep` and `make model-check` (build/signoff/...);
+- the rows' limits and words from signoff/hogdband.toml and the locked limits it includes,
+  and signoff/pending.
+
+The worst point of every row is picked by hogdband.corners.worst; the gain mask
+(hogdband.masks.AMPLIFIER_MASK) is applied to every point's Touchstone. Every figure names
+its source (extraction or model) and its run.
+"""
+import argparse
+import csv
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .corners import worst  # noqa: E402
+from .figures import _at, db, sparam_figures  # noqa: E402
+from .masks import AMPLIFIER_MASK, mask_violations  # noqa: E402
+from .mixedmode import mixed_mode  # noqa: E402
+from .post import headroom  # noqa: E402
+from .stability import mu  # noqa: E402
+from .touchstone import read_touchstone, read_wrdata_vectors  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "signoff"
+SIGNOFF = BUILD / "hogdband"
+CORNERS = ("tt", "slow", "fast")
+RUN_SIGNOFF = "`signoff run signoff/hogdband.toml`"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def need(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run the target that makes it (see `make datasheet`)")
+    return path
+
+
+def printed(path):
+    """{name: value} of the `name = value` lines a bench printed into path."""
+    found = {m[1]: float(m[2]) for m in FIGURE.finditer(need(path).read_text())}
+    if not found:
+        raise ValueError(f"{path}: no figure printed")
+    return found
+
+
+def configuration():
+    """(rows {name: spec}, corners {name: corner}) of signoff/hogdband.toml and its include."""
+    conf = tomllib.loads(need(ROOT / "signoff/hogdband.toml").read_text())
+    limits = tomllib.loads(need(ROOT / conf["include"]).read_text())
+    rows = {r["name"]: dict(r, locked=True) for r in limits["spec"]}
+    rows.update({r["name"]: dict(r, locked=False) for r in conf.get("spec", [])})
+    return rows, {c["name"]: c for c in limits["corner"]}
+
+
+def values(path, corners):
+    """{row: [record]} from a run's values.csv; a record holds corner, vdd, temp (the
+    point's, or the corner's own where the point names neither), sample, the other
+    swept parameters, and value."""
+    out = {}
+    with open(need(path), newline="") as fh:
+        for r in csv.DictReader(fh):
+            words = r["where"].split()
+            if not words or words[0] not in corners:
+                raise ValueError(f"{path}: unreadable point {r['where']!r}")
+            c = corners[words[0]]
+            rec = {"corner": words[0], "vdd": float(c["vdd"]), "temp": float(c["temp"]), "sample": 0,
+                   "where": r["where"], "unit": r["unit"]}
+            rest = words[1:]
+            if rest[:1] == ["sample"]:
+                rec["sample"] = int(rest[1])
+                rest = rest[2:]
+            for w in rest:
+                name, value = w.split("=")
+                rec[name] = float(value)
+            try:
+                rec["value"] = float(r["value"])
+            except ValueError:
+                raise ValueError(f"{path}: row {r['row']} at {r['where']}: value {r['value']!r}") from None
+            out.setdefault(r["row"], []).append(rec)
+    if not out:
+        raise ValueError(f"{path}: no values")
+    return out
+
+
+def where(rec):
+    """A point in words: 'slow, 2.375 V, 85 C' or 'tt, sample 4'."""
+    if rec.get("sample"):
+        return f"{rec['corner']}, sample {rec['sample']}"
+    return f"{rec['corner']}, {rec['vdd']:g} V, {rec['temp']:g} C"
+
+
+def point_words(folder, corners):
+    """A run folder's point in words: fast_temp_-20_vdd_2.375 -> 'fast, 2.375 V, -20 C'."""
+    m = re.fullmatch(r"(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)", folder)
+    if not m or m[1] not in corners:
+        raise ValueError(f"unreadable run folder {folder!r}")
+    return f"{m[1]}, {float(m[3]):g} V, {float(m[2]):g} C"
+
+
+def fmt(x, unit=""):
+    if x is None:
+        return "not run"
+    digits = 3 if abs(x) < 10 else 2
+    text = f"{x:.{digits}f}" if abs(x) >= 0.01 or x == 0 else f"{x:.2g}"
+    return f"{text} {unit}".strip()
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
+
+
+def meets(spec, x):
+    return ("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
+
+
+def model_run(corner):
+    """The model bench's run folder at corner in the sign-off run, with its record."""
+    folder = need(SIGNOFF / "spec" / "model" / corner)
+    return folder, json.loads(need(folder / "model.json").read_text())
+
+
+def check_run(corner):
+    """The record of `make model-check` at corner (the model with the whole amplifier's
+    own power sweep)."""
+    folder = need(BUILD / "model_check" / "spec" / "model_check" / corner)
+    return json.loads(need(folder / "model.json").read_text())
+
+
+def typical_figures():
+    """Figures of the whole amplifier and each stage at typical (tt, 2.5 V, 27 C), from the
+    runs that the model bench made at tt in the sign-off run (extracted transistors)."""
+    folder, rec = model_run("tt")
+    fig = {}
+    for name, key in (("hogdband.s4p", "sparam"), ("stage_input.s4p", "stage_input"),
+                      ("stage_gain.s4p", "stage_gain")):
+        f, S, _ = read_touchstone(need(folder / name))
+        fig.update({f"{key}.{k}": v for k, v in sparam_figures(f, S).items()})
+    vce_q2, vce_q1, _ = headroom(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
+    fig["sparam.vce_q2_max_v"] = max(vce_q2.values())
+    fig["sparam.vce_q1_min_v"] = min(vce_q1.values())
+    fig["noise.nf_140_db"] = rec["figures"]["nf_amp_db"]
+    return fig
+
+
+def pending_keys():
+    keys = set()
+    for line in need(ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def row_table(rows, vals, typical, pending):
+    """The table of every row: limit, typical, worst and where, source, run, status."""
+    out = ["| row | limit | typical | worst | where | source | run | status |",
+           "|---|---|---|---|---|---|---|---|"]
+    for name, spec in rows.items():
+        bench, fig = spec["figure"].split(".")
+        unit = spec.get("unit", "")
+        recs = vals.get(name)
+        if not recs:
+            raise ValueError(f"row {name} has no value in the sign-off run")
+        sense = "min" if "min" in spec else "max"
+        pick = worst(recs, "value", sense)
+        if spec.get("samples"):
+            xs = [r["value"] for r in recs]
+            typ = f"mean {fmt(float(np.mean(xs)), unit)}, sigma {fmt(float(np.std(xs, ddof=1)), unit)}"
+            typ_run = f"{len(xs)} samples"
+        elif spec["figure"] in typical:
+            typ = fmt(typical[spec["figure"]], unit)
+            typ_run = "model bench's run at tt"
+        else:
+            at_tt = [r for r in recs if r["corner"] == "tt" and r["vdd"] == 2.5 and r["temp"] == 27]
+            typ = fmt(at_tt[0]["value"], unit) if at_tt else "not run at typical"
+            typ_run = ""
+        source = "model" if bench == "model" and fig != "s21_error_db" else (
+            "model against extraction" if bench == "model" else "extraction")
+        status = "met" if meets(spec, pick["value"]) else "missed"
+        if spec.get("stretch"):
+            status += " (stretch)"
+        if f"hogdband:spec:{name}" in pending:
+            status += ", on signoff/pending"
+        npts = len(recs)
+        run = f"{bench} bench, {RUN_SIGNOFF}, {npts} point{'s' if npts > 1 else ''}"
+        if typ_run:
+            run += f"; typical: {typ_run}"
+        out.append(f"| {spec['about']} | {limit_text(spec)} | {typ} | {fmt(pick['value'], unit)} | "
+                   f"{where(pick)} | {source} | {run} | {status} |")
+    return "\n".join(out)
+
+
+def mask_table(corners):
+    """The gain mask on every point's Touchstone of the sign-off run's sparam bench and on
+    the model bench's whole amplifier at tt, 2.5 V, 27 C."""
+    files = sorted(need(SIGNOFF / "spec" / "sparam").glob("*/hogdband.s4p"))
+    if len(files) != 12:
+        raise ValueError(f"expected the sparam bench's Touchstone at 12 points, found {len(files)}")
+    files.append(model_run("tt")[0] / "hogdband.s4p")
+    out = ["| point | least Sdd21, 132 to 148 GHz | mask misses (GHz: dB) |", "|---|---|---|"]
+    for path in files:
+        f, S, _ = read_touchstone(path)
+        g = db(mixed_mode(S)["dd"][:, 1, 0])
+        misses = mask_violations(f, g, AMPLIFIER_MASK)
+        band = [_at(f, ghz * 1e9) for ghz in range(132, 149)]
+        point = point_words(path.parent.name, corners) if path.parent.name != "tt" else "tt, 2.5 V, 27 C (typical)"
+        text = ", ".join(f"{fk / 1e9:g}: {gk:.2f}" for fk, gk, _ in misses) or "none"
+        out.append(f"| {point} | {g[band].min():.2f} dB | {text} |")
+    return "\n".join(out)
+
+
+def power_table(corners):
+    recs = values(BUILD / "power_corners/spec/values.csv", corners)["power"]
+    if len(recs) != 12:
+        raise ValueError(f"power-corners: expected 12 points, found {len(recs)}")
+    out = ["| corner | 2.375 V, -20 C | 2.625 V, -20 C | 2.375 V, 85 C | 2.625 V, 85 C |", "|---|---|---|---|---|"]
+    for c in CORNERS:
+        cells = []
+        for temp in (-20, 85):
+            for vdd in (2.375, 2.625):
+                r = [x for x in recs if x["corner"] == c and x["vdd"] == vdd and x["temp"] == temp]
+                cells.append(fmt(r[0]["value"], "mW"))
+        out.append(f"| {c} | {cells[0]} | {cells[1]} | {cells[2]} | {cells[3]} |")
+    return "\n".join(out), recs
+
+
+def nofb_runs():
+    """{(part, strip): (figures, folder)} of `make nofb` (tt, 2.5 V, 27 C)."""
+    runs = {}
+    for part in (0, 1):
+        for strip in (0, 1):
+            folder = need(BUILD / f"nofb/spec/nofb/tt_part_{part}.0_strip_{strip}.0_temp_27.0_vdd_2.5")
+            runs[part, strip] = (printed(folder / "post.log"), folder)
+    return runs
+
+
+def iref_table(corners):
+    """(table, sentence) of `make iref-sens`: Sdd21 at 140 GHz with iref 10% low, nominal and
+    10% high, at tt and at slow, 85 C."""
+    out = ["| point | iref 10% low | iref nominal | iref 10% high |", "|---|---|---|---|"]
+    low = {}
+    for tag, text in (("tt", "tt, 2.5 V, 27 C"), ("slow", "slow, 2.375 V, 85 C")):
+        recs = values(BUILD / f"iref_sens.{tag}/spec/values.csv", corners)["s21_140"]
+        by = {r["ireffac"]: r["value"] for r in recs}
+        if sorted(by) != [0.9, 1.0, 1.1]:
+            raise ValueError(f"iref-sens at {tag}: expected ireffac 0.9, 1, 1.1, found {sorted(by)}")
+        out.append(f"| {text} | {fmt(by[0.9], 'dB')} | {fmt(by[1.0], 'dB')} | {fmt(by[1.1], 'dB')} |")
+        low[text] = by[0.9]
+    under = [t for t, g in low.items() if g < 16]
+    if under:
+        sentence = (f"At {' and '.join(under)} a reference 10% low takes Sdd21 under the 16 dB row: "
+                    "hold the law within a few percent there.")
+    else:
+        sentence = "A reference 10% low keeps Sdd21 at 16 dB or more at both points."
+    return "\n".join(out), sentence
+
+
+def supply_feed():
+    """(least mu {dd, cc} over the allowed feeds, swept feeds [nH], largest allowed feed [nH]
+    or None) of `make supply-sweep`: a feed is allowed where it and every smaller swept feed
+    keep mu >= 1.05, dd and cc."""
+    folders = list(need(BUILD / "hogdband.sim.supply_sweep/spec/supply_sweep").glob("fast_*"))
+    if len(folders) != 1:
+        raise ValueError("supply-sweep: expected one run at fast")
+    fig = printed(folders[0] / "post.log")
+    feeds = sorted({float(k.split("lsupnh")[1]) for k in fig if "lsupnh" in k})
+    allowed = None
+    for x in feeds:
+        if min(fig[f"mu_{mode}_min_lsupnh{x:g}"] for mode in ("dd", "cc")) < 1.05:
+            break
+        allowed = x
+    kept = [x for x in feeds if allowed is not None and x <= allowed] or feeds
+    least = {mode: min(fig[f"mu_{mode}_min_lsupnh{x:g}"] for x in kept) for mode in ("dd", "cc")}
+    return least, feeds, allowed
+
+
+def save(fig, ax, path, xlabel, ylabel, title):
+    """Label one plot's axes, then write the figure as a small PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def plot_sparams(out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    styles = {"tt": "-", "slow": "--", "fast": ":"}
+    for c in CORNERS:
+        f, S, _ = read_touchstone(model_run(c)[0] / "hogdband.s4p")
+        dd = mixed_mode(S)["dd"]
+        axes[0].plot(f / 1e9, db(dd[:, 1, 0]), "C0" + styles[c], label=f"Sdd21 {c}")
+        axes[1].plot(f / 1e9, db(dd[:, 0, 0]), "C1" + styles[c], label=f"Sdd11 {c}")
+        axes[1].plot(f / 1e9, db(dd[:, 1, 1]), "C2" + styles[c], label=f"Sdd22 {c}")
+    for lo, hi, lim, _ in AMPLIFIER_MASK:
+        if hi > lo:
+            axes[0].plot([lo / 1e9, hi / 1e9], [lim, lim], "k-", lw=1.5, label="mask")
+        else:
+            axes[0].plot([lo / 1e9], [lim], "k^", ms=5)
+    axes[0].set_ylim(-10, 40)
+    axes[1].set_ylim(-30, 0)
+    axes[1].axhline(-7, color="k", lw=0.8)
+    for ax, title in zip(axes, ("Sdd21 and the gain mask (extraction)", "Sdd11, Sdd22; -7 dB in black (extraction)")):
+        ax.set_xlim(100, 200)
+        ax.set_title(title, fontsize=9)
+        ax.set_xlabel("GHz")
+        ax.set_ylabel("dB")
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out / "datasheet_sparam.png", dpi=90)
+    plt.close(fig)
+
+
+def plot_mu(out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for c, style in (("tt", "-"), ("fast", "--")):
+        folder = model_run(c)[0]
+        for name, label, color in (("stage_input.s4p", "input stage", "C0"), ("stage_gain.s4p", "gain stage", "C1"),
+                                   ("hogdband.s4p", "chain", "C2")):
+            f, S, _ = read_touchstone(folder / name)
+            mm = mixed_mode(S)
+            for ax, mode in zip(axes, ("dd", "cc")):
+                ax.plot(f / 1e9, mu(mm[mode]), color + style, label=f"{label}, {c}")
+    for ax, mode in zip(axes, ("differential (dd)", "common mode (cc)")):
+        ax.axhline(1.05, color="k", lw=0.8)
+        ax.set_xscale("log")
+        ax.set_ylim(1.0, 1.6)
+        ax.set_xlabel("GHz")
+        ax.set_title(f"mu, {mode} (extraction)", fontsize=9)
+        ax.grid(True, lw=0.3)
+    axes[0].set_ylabel("mu")
+    axes[1].legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out / "datasheet_mu.png", dpi=90)
+    plt.close(fig)
+
+
+def plot_nf(out, recs, spec):
+    fig, ax = plt.subplots(figsize=(8, 2.8))
+    recs = sorted(recs, key=lambda r: (CORNERS.index(r["corner"]), r["temp"], r["vdd"]))
+    labels = [f"{r['corner']}\n{r['vdd']:g} V\n{r['temp']:g} C" for r in recs]
+    colors = ["C3" if r["value"] > spec["max"] else "C0" for r in recs]
+    ax.bar(range(len(recs)), [r["value"] for r in recs], color=colors)
+    ax.axhline(spec["max"], color="k", lw=0.8)
+    ax.set_xticks(range(len(recs)), labels, fontsize=6)
+    ax.set_ylabel("NF at 140 GHz, dB")
+    ax.set_title("Noise figure at 140 GHz at the 12 points, extraction (limit in black; red: missed)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "datasheet_nf.png", dpi=90)
+    plt.close(fig)
+
+
+def plot_compression(out):
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for c, style in zip(CORNERS, ("-", "--", ":")):
+        rec = model_run(c)[1]
+        ch = rec["chain"]
+        op1, ip1 = rec["figures"]["op1db_dbm"], rec["figures"]["ip1db_dbm"]
+        ax.plot(ch["pin_dbm"], ch["pout_dbm"], "C0" + style, label=f"{c}: model, OP1dB {op1:.1f} dBm (dot)")
+        ax.plot([ip1], [op1], "ko", ms=4)
+        amp = check_run(c)
+        ax.plot(amp["amplifier_power"]["pin_dbm"], amp["amplifier_power"]["pout_dbm"], "C3x", ms=4,
+                label=f"{c}: whole amplifier, OP1dB {amp['figures']['op1db_amp_dbm']:.1f} dBm" if c == "tt" else
+                f"{c}: whole amplifier, {amp['figures']['op1db_amp_dbm']:.1f} dBm")
+    save(fig, ax, out / "datasheet_compression.png", "Pin, dBm (available, 100 ohm differential)",
+         "Pout at 140 GHz, dBm", "Pout against Pin: model (lines), extraction (crosses)")
+
+
+def plot_nofb(out, runs):
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for (part, strip), (_, folder) in runs.items():
+        if part != 0:
+            continue
+        f, S, _ = read_touchstone(folder / "hogdband.s4p")
+        ax.plot(f / 1e9, db(mixed_mode(S)["dd"][:, 1, 0]), "-" if strip else "--",
+                label="with the strips (Lfb 8.8 pH)" if strip else "strips out (loop 5 pH)")
+    ax.set_xlim(100, 200)
+    ax.set_ylim(0, 35)
+    save(fig, ax, out / "datasheet_nofb.png", "GHz", "Sdd21, dB",
+         "Gain with and without Lfb's strip, tt, 2.5 V, 27 C (extraction)")
+
+
+def model_table():
+    out = ["| figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |", "|---|---|---|---|---|"]
+    recs = {c: dict(model_run(c)[1]["figures"], op1db_amp_dbm=check_run(c)["figures"]["op1db_amp_dbm"])
+            for c in CORNERS}
+    lines = [
+        ("Sdd21 at 140 GHz, model (cascade of the stages)", "s21_140_db", "dB", "model"),
+        ("Sdd21 at 140 GHz, whole amplifier", "s21_amp_db", "dB", "extraction"),
+        ("NF at 140 GHz, model (noise correlation matrices)", "nf_140_db", "dB", "model"),
+        ("NF at 140 GHz, whole amplifier", "nf_amp_db", "dB", "extraction"),
+        ("OP1dB, model chain", "op1db_dbm", "dBm", "model"),
+        ("input-referred P1dB, model chain", "ip1db_dbm", "dBm", "model"),
+        ("OP1dB, whole amplifier's own 140 GHz transient (`make model-check`)", "op1db_amp_dbm", "dBm",
+         "extraction (nine levels, PCHIP through the gain's fall)"),
+        ("input stage: Sdd21 / NF / Fmin at 140 GHz", ("s1_s21_140_db", "s1_nf_140_db", "s1_fmin_db"), "dB",
+         "extraction (stage alone; NF and Fmin from the noise fit)"),
+        ("input stage: OP1dB (Rapp fit)", "s1_op1db_dbm", "dBm", "model of the stage's transient"),
+        ("gain stage: Sdd21 / NF / Fmin at 140 GHz", ("s2_s21_140_db", "s2_nf_140_db", "s2_fmin_db"), "dB",
+         "extraction (stage alone; NF and Fmin from the noise fit)"),
+        ("gain stage: OP1dB (Rapp fit)", "s2_op1db_dbm", "dBm", "model of the stage's transient"),
+    ]
+    diffs = [recs[c]["op1db_dbm"] - recs[c]["op1db_amp_dbm"] for c in CORNERS]
+    op1_words = (f"the model's OP1dB less the whole amplifier's is {min(diffs):+.2f} to {max(diffs):+.2f} dB "
+                 "over tt, slow and fast")
+    for text, key, unit, source in lines:
+        keys = key if isinstance(key, tuple) else (key,)
+        cells = [" / ".join(f"{recs[c][k]:.2f}" for k in keys) + f" {unit}" for c in CORNERS]
+        out.append(f"| {text} | {' | '.join(cells)} | {source} |")
+    return "\n".join(out), op1_words
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default=str(ROOT / "docs"))
+    a = ap.parse_args()
+    out = Path(a.out)
+    rows, corners = configuration()
+    vals = values(SIGNOFF / "spec/values.csv", corners)
+    report = json.loads(need(SIGNOFF / "report.json").read_text())
+    verdict = report.get("verdict")
+    if not verdict:
+        raise ValueError(f"{SIGNOFF / 'report.json'}: no verdict")
+    pending = pending_keys()
+    typical = typical_figures()
+    table = row_table(rows, vals, typical, pending)
+    masks = mask_table(corners)
+    power, _ = power_table(corners)
+    nofb = nofb_runs()
+    iref, iref_words = iref_table(corners)
+    feed_mu, feeds, allowed = supply_feed()
+    model, op1_words = model_table()
+    if allowed is None:
+        feed_words = f"no swept feed keeps mu >= 1.05 (least {min(feed_mu.values()):.3f})"
+    else:
+        feed_words = (f"a feed of up to {allowed:g} nH keeps mu >= 1.05, least {feed_mu['dd']:.3f} (dd) and "
+                      f"{feed_mu['cc']:.3f} (cc)" + ("; more was not run" if allowed == max(feeds) else ""))
+    plot_sparams(out)
+    plot_mu(out)
+    plot_nf(out, vals["nf_140"], rows["nf_140"])
+    plot_compression(out)
+    plot_nofb(out, nofb)
+    text = TEMPLATE.format(
+        run=RUN_SIGNOFF, verdict=verdict, table=table, masks=masks, power=power, iref=iref, model=model,
+        op1_words=op1_words,
+        nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
+        iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds))
+    (out / "datasheet.md").write_text(text)
+    print(f"wrote {out / 'datasheet.md'} and its plots (datasheet_*.png)")
+
+
+TEMPLATE = """# hogdband datasheet
+
+<!-- Generated by `make datasheet` (hogdband/datasheet.py) from the runs it names; edit the
+generator, not this file. -->
+
+hogdband is a 140 GHz low-noise amplifier IP in IHP SG13G2 for the receive channel of a
+D-band backhaul radio: three pseudo-differential cascode stages (a noise-matched input
+stage and two gain-enhanced stages, one cell, with a small feedback inductor Lfb at each
+common-base base), a half-size current mirror and a common-base divider in every stage.
+It sits between an on-chip 100 ohm differential antenna feed and a mixer with a 100 ohm
+differential input; supply 2.5 V (2.375 to 2.625 V), -20 to 85 C.
+
+Sources: "extraction" is the drawn core (capacitance only, the four leaf cells) with the
+stage levels' lumped lines, loops and returns; "model" is hogdband/model.py on the stages'
+own extracted runs at the same corner. Nothing here comes from the schematic alone.
+
+Sign-off: the last line of the run this sheet was made from ({run}) was
+**SIGNOFF {verdict}**. Only SIGNOFF PASS is signed off; rows that are missed are on
+signoff/pending and are marked below.
+
+## Block diagram
+
+```
+            VCC -- rail: 30 pH + 0.2 ohm per segment, 2 pF at the pad
+               |                    | R1, Rcm-C1          | R1, Rcm-C1
+ in_p -+--[ stage 1: input  ]--[ stage 2: gain     ]--[ stage 3: gain     ]--+- out_p
+ in_n -+  [ cascode Nx=2    ]  [ Lfb 8.8 pH        ]  [ (the same cell)   ]  +- out_n
+               | CE bases: 2 kohm each from the bias line (iref pin)
+          [ lna_bias: half-size mirror, 4 kohm ] <-- iref
+          [ lna_cbdiv x3: divider 0.84 VCC, 2 x 300 fF, each fed through 400 ohm ]
+```
+
+## Pins
+
+| pin | what |
+|---|---|
+| in_p, in_n | RF input, 100 ohm differential; DC-blocked, each held at 0 V by 1.5 kohm |
+| out_p, out_n | RF output into 100 ohm differential; DC-blocked, each held at 0 V by 1.1 kohm |
+| vcc | supply, 2.375 to 2.625 V |
+| iref | bias reference current in, by the law below |
+| gnd | ground and substrate |
+
+## Interface
+
+**Bias reference.** A current into iref by iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4
+and 2.0 mA at -20, 27 and 85 C); every bench uses it, and it is the user's to build.
+Sdd21 at 140 GHz with iref 10% off its law (extraction, `make iref-sens`, the sparam
+bench with ireffac 0.9, 1, 1.1):
+
+{iref}
+
+{iref_words}
+
+**Supply feed.** Every bench feeds vcc through 0.3 nH and 0.3 ohm to the 2 pF pad
+capacitor. The whole amplifier, its feed swept over {nfeeds} nH in series with 0.3 ohm,
+least mu from 1 to 300 GHz at fast, 2.625 V, -20 C (extraction, `make supply-sweep`):
+{feed_words}.
+
+**Views.** `make views` writes the four-port Touchstone (ports in_p, in_n, out_p, out_n,
+50 ohm each) of the extracted amplifier at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and
+fast (2.625 V, -20 C) into build/views/.
+
+## Figures
+
+Every row of the specification and the project's own rows. Worst: the worst of the row's
+points (hogdband.corners.worst), from {run}; the 12 points are tt, slow and fast at 2.375
+and 2.625 V and -20 and 85 C. Typical: tt, 2.5 V, 27 C, from the runs the model bench made
+there in the same sign-off run (the whole amplifier's and each stage's .sp and .noise).
+
+{table}
+
+## Gain mask
+
+The mask (Sdd21 >= 16 dB at 140 GHz, >= 13 dB from 132 to 148 GHz; hogdband.masks) on
+each point's Touchstone of the sparam bench ({run}, extraction) and at typical:
+
+{masks}
+
+## Supply power
+
+Supply power (core, bias reference and dividers) from a transient after a supply ramp,
+extraction, `make power-corners`:
+
+{power}
+
+## Without the gain-enhancing strips
+
+"Lfb removed": the gain stages' strips out, their drawn loops (5 pH) kept (design review
+R14); extraction, tt, 2.5 V, 27 C, `make nofb` (the nofb bench). Least mu from 100 to
+300 GHz.
+
+| | Sdd21 at 140 GHz | least mu dd, 100 to 300 GHz | least mu cc, 100 to 300 GHz |
+|---|---|---|---|
+| whole amplifier, strips out | {nofb_amp[s21_140_db]:.2f} dB | {nofb_amp[mu_dd_hf_min]:.3f} | {nofb_amp[mu_cc_hf_min]:.3f} |
+| whole amplifier, with the strips | {fb_amp[s21_140_db]:.2f} dB | {fb_amp[mu_dd_hf_min]:.3f} | {fb_amp[mu_cc_hf_min]:.3f} |
+| gain stage alone, strip out | {nofb_gain[s21_140_db]:.2f} dB | {nofb_gain[mu_dd_hf_min]:.3f} | {nofb_gain[mu_cc_hf_min]:.3f} |
+| gain stage alone, with the strip | {fb_gain[s21_140_db]:.2f} dB | {fb_gain[mu_dd_hf_min]:.3f} | {fb_gain[mu_cc_hf_min]:.3f} |
+
+## Model
+
+hogdband/model.py cascades the stages' own runs at each corner (the model bench in {run}):
+four-port transfer matrices for gain, noise correlation matrices for noise, and Rapp's law
+fitted to each stage's 140 GHz transient for compression. Its docstring states what it
+neglects. Its OP1dB is checked against the whole amplifier's own transient by `make
+model-check`: {op1_words}.
+
+{model}
+
+## Curves
+
+![Sdd21, Sdd11 and Sdd22](datasheet_sparam.png)
+
+Sdd21, Sdd11 and Sdd22 against frequency at tt (2.5 V, 27 C, solid), slow (2.375 V, 85 C,
+dashed) and fast (2.625 V, -20 C, dotted): extraction, the whole amplifier's sparam run
+inside the model bench of {run}.
+
+![mu](datasheet_mu.png)
+
+mu (Edwards-Sinsky) of each stage alone and of the chain, differential and common mode,
+at tt (solid) and fast (dashed): extraction, the same runs.
+
+![NF](datasheet_nf.png)
+
+Noise figure at 140 GHz at the 12 points: extraction, the noise bench of {run}.
+
+![Pout against Pin](datasheet_compression.png)
+
+Output power against input power at 140 GHz, with OP1dB: model (lines; each stage's
+transient fitted by Rapp's law, cascaded), the model bench of {run}; the whole
+amplifier's own transient at nine levels (crosses), extraction, `make model-check`.
+
+![Gain with and without Lfb](datasheet_nofb.png)
+
+Sdd21 with and without the gain stages' strips: extraction, `make nofb`.
+"""
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+"""The datasheet generator's reading of a sign-off run's values (tests/cases, written here
+in the layout of signoff's spec/values.csv) and its worst-point pick."""
+from pathlib import Path
+
+import pytest
+
+from hogdband import datasheet
+from hogdband.corners import worst
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = {"tt": {"vdd": 2.5, "temp": 27}, "slow": {"vdd": 2.375, "temp": 85}, "fast": {"vdd": 2.625, "temp": -20}}
+
+
+def test_values_reads_points_samples_and_swept_parameters():
+    v = datasheet.values(CASES / "signoff_values.csv", CORNERS)
+    assert {r["where"] for r in v["s21_140"]} >= {"slow temp=85 vdd=2.375"}
+    slow = next(r for r in v["s21_140"] if r["corner"] == "slow")
+    assert (slow["vdd"], slow["temp"], slow["value"]) == (2.375, 85.0, 16.0894)
+    assert [r["sample"] for r in v["imbalance"]] == [1, 4]
+    assert v["power"][0]["vdd"] == 2.5 and v["power"][0]["temp"] == 27     # the corner's own point
+    assert next(r for r in v["s21_140"] if "ireffac" in r)["ireffac"] == 0.9
+
+
+def test_worst_point_and_its_words():
+    v = datasheet.values(CASES / "signoff_values.csv", CORNERS)
+    pick = worst(v["s21_140"], "value", "min")
+    assert datasheet.where(pick) == "slow, 2.375 V, 85 C"
+    assert datasheet.where(worst(v["imbalance"], "value", "max")) == "tt, sample 4"
+
+
+def test_values_refuses_an_unknown_corner():
+    with pytest.raises(ValueError, match="unreadable point"):
+        datasheet.values(CASES / "signoff_values_garbled.csv", CORNERS)
+
+
+def test_a_missing_run_fails():
+    with pytest.raises(FileNotFoundError):
+        datasheet.values(CASES / "no_such_run.csv", CORNERS)

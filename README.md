@@ -36,7 +36,7 @@ plate is its own port, and its drawn return (7 pH) is a lumped element of the st
 - Bias: a current into iref by the law iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4 and
   2.0 mA at -20, 27 and 85 C). This is the interface's requirement; every bench uses it.
   Sdd21 at 140 GHz for iref 10% low / nominal / 10% high (`make iref-sens`, extracted):
-  27.0 / 27.9 / 28.6 dB at tt, 2.5 V, 27 C, and 15.7 / 16.1 / 16.2 dB at slow, 2.375 V,
+  27.0 / 27.8 / 28.6 dB at tt, 2.5 V, 27 C, and 15.7 / 16.1 / 16.2 dB at slow, 2.375 V,
   85 C. At slow, 85 C a reference 10% low takes the gain under the 16 dB row: the law
   must hold within a few percent there.
 - Supply power (`make power-corners`, extracted, mW): 47.1 at tt, 2.5 V, 27 C (limit 50
@@ -46,7 +46,8 @@ plate is its own port, and its drawn return (7 pH) is a lumped element of the st
 
 ## Results
 
-Every figure names its run; none comes from a model (the model is not built yet).
+Every figure names its run and its source: extraction, the schematic, or the model
+(hogdband/model.py on the stages' own extracted runs at the same corner; the model bench).
 "Extracted" is the drawn core (capacitance only) with the stage levels' lumped elements;
 "schematic" is the same netlists with `--schematic`. The networks are tuned on the
 extracted core: the schematic lacks the wiring capacitance, sits higher in frequency and
@@ -58,6 +59,10 @@ so reads lower at slow, 85 C.
 - Worst of 12 points (tt, slow, fast, each at 2.375 and 2.625 V and -20 and 85 C).
   Extracted from `signoff run signoff/hogdband.toml` (build/signoff/hogdband/spec/
   values.csv); schematic from `signoff sim signoff/hogdband.toml BENCH --schematic`.
+- Model rows: tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C), the model
+  bench of the same sign-off run (build/signoff/hogdband/spec/model/CORNER/model.json),
+  with the whole amplifier's transistors run beside it. docs/datasheet.md has every row's
+  typical and worst with its run, and the curves.
 
 | figure | limit | typical, extracted | typical, schematic | worst of 12 points, extracted | worst of 12 points, schematic | run |
 |---|---|---|---|---|---|---|
@@ -74,8 +79,11 @@ so reads lower at slow, 85 C.
 | gain imbalance, 30 mismatch samples at tt | <= 1 dB | 1.19 dB worst, 1 over, sigma 0.29 (missed) | 2.18 dB worst (missed) | (typical only) | | imbalance |
 | supply power | <= 50 mW | 47.1 mW | 47.1 mW | (typical only; 12 points above) | | power |
 | VCE(Q2) largest / VCE(Q1) least (project rows) | <= 1.6 V / >= 0.6 V | 1.25 V / 1.11 V | 1.25 V / 1.11 V | 1.32 V / 0.90 V | 1.32 V / 0.90 V | sparam |
-| model against transistors, Sdd21 at 140 GHz | <= 0.5 dB | not built yet | | | | model |
-| OP1dB on the model (stretch) | >= -12 dBm | not built yet | | | | model |
+| Sdd21 at 140 GHz, model / whole amplifier (extracted) | | 27.96 / 27.84 dB | | 16.24 / 16.09 dB at slow; 28.89 / 28.84 dB at fast | | model |
+| model against transistors, Sdd21 at 140 GHz | <= 0.5 dB | 0.12 dB | | 0.15 dB, slow 2.375 V 85 C (of tt, slow, fast) | | model |
+| model's own Sdd21 at 140 GHz (project row, the model fault's) | >= 13 dB | 27.96 dB | | 16.24 dB, slow | | model |
+| NF at 140 GHz, model / whole amplifier (extracted) | | 7.03 / 7.03 dB | | 10.51 / 10.49 dB at slow | | model |
+| OP1dB on the model (stretch) | >= -12 dBm | 1.18 dBm | | -0.47 dBm, slow 2.375 V 85 C | | model |
 
 The aims of the plan (architecture, budgets) for the schematic were 17.5 dB, 14.5 dB,
 -8 dB and 9.5 dB at every point; on the extracted core the gain spread from fast, -20 C
@@ -87,11 +95,14 @@ three recorded attempts in docs/failures.md (items 15 to 18).
 
     make          # draw the core, then every bench at typical on the extracted core, and the table
     make check    # pytest, make layout, the whole sign-off of both configurations, signoff/pending (CI)
+    make datasheet  # docs/datasheet.md and its plots, from the last `make signoff` and the design runs
+    make views    # four-port Touchstone of the extracted amplifier at tt, slow, fast in build/views/
 
 Design runs, recorded in docs/review.md: `make core-k` (the core's k against Lfb),
 `make core-mag` (core and stage MAG at three corners), `make returns-up` (drawn loop and
 returns 50% up), `make iref-sens`, `make power-corners`, `make area-sens`, `make
-lfb-sweep`, `make supply-sweep`; `make layout-png` redraws the layout pictures in docs/.
+lfb-sweep`, `make supply-sweep`, `make nofb` (no-feedback figures), `make model-check` (the model's OP1dB against the whole
+amplifier's own transient); `make layout-png` redraws the layout pictures in docs/.
 
 ## Tools the project needs
 
@@ -112,8 +123,12 @@ lfb-sweep`, `make supply-sweep`; `make layout-png` redraws the layout pictures i
 - benches/: plain ngspice decks; the post step (`python3 -m hogdband.post`) turns their
   data into figures.
 - hogdband/: Touchstone, mixed-mode conversion, k and mu, gain masks, worst-corner pick,
-  NF, the area-sensitivity command bench.
+  NF; the model (model.py) and its command bench (model_bench.py); the area-sensitivity
+  command bench (sensitivity.py); the datasheet's generator (datasheet.py).
+- docs/datasheet.md: the datasheet, written by `make datasheet` with its plots
+  (docs/datasheet_*.png); every figure in it names its source and run.
 - signoff/: the locked limits, hogdband.toml (the locked rows, kind models), core.toml
   (the drawn cells: DRC, LVS, extraction, one row a block, the layout fault) and the
   pending list.
-- docs/: review.md (the project's review table), failures.md (design failures).
+- docs/: review.md (the project's review table), failures.md (design failures), the
+  datasheet.

@@ -232,3 +232,13 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Status: open, on signoff/pending with 1.19 dB. Split devices on their own nodes
   (design review R6) remain untried in the gain stages; stage 1's input device stays one
   Nx=2 by the specification, so its CB device stays one device too.
+
+## 19. The model's power sweep stopped short of compression at slow, 85 C (model bench)
+- Seen: the model bench failed at slow, 2.375 V, 85 C: "the sweep compresses by 0.85 dB
+  at most". Its levels (up to -4 dBm into the gain stage) had been chosen at tt and fast.
+- Cause: the bias law gives 4.0 mA a half at 85 C, against 2.8 mA at 27 C, so the stages
+  compress later there.
+- Fix: levels up to +5 dBm into the input stage and +2 dBm into the gain stage; every
+  corner now passes 1 dB of compression (slow: 2.2 and 4.2 dB at the top levels). The
+  fit still refuses a sweep that does not reach 1 dB, so a short sweep fails the bench
+  rather than being extrapolated.

@@ -2,7 +2,7 @@
 
 One line for each finding of the design review of the plan (design review, table of
 findings), for each case of the second review of the plan (issue 4), and for each
-finding of the review of the first cut (R1 to R9, R11 to R14; R10 comes with the model).
+finding of the review of the first cut (R1 to R14).
 Each line names the test or run that shows the finding and gives its status.
 
 The four leaf cells are drawn; "sign-off run" means `signoff run signoff/hogdband.toml`
@@ -39,7 +39,7 @@ keep the first cut's schematic figures, which the re-sized core replaced.
 | 3 | band-edge budget leaves out the slow-corner loss | Held, and the sign-off run shows it: s21_band is 12.06 dB at slow, 85 C on the extracted core (first cut 11.1 dB) | still open: s21_band on signoff/pending |
 | 4 | no supply source impedance | Held for the plan. Every bench now feeds vcc through 0.3 nH and 0.3 ohm. `make supply-sweep` (benches/supply_sweep.sp, the whole amplifier) at fast, 2.625 V, -20 C on the extracted core, for 0.001 to 3 nH: least mu_dd 1.085 and mu_cc 1.106 at every value (first cut: 1.124). The least mu lies at low frequency, where the port shunts set it. On the first cut, Scc21 at 3.6 GHz rose from -69 dB (no feed) to -49 dB (1 nH) | fixed; the datasheet will state the allowed feed (datasheet not built yet) |
 
-## Review of the first cut (R1 to R9, R11 to R14)
+## Review of the first cut (R1 to R14)
 
 | # | finding | test or run that shows it | status |
 |---|---|---|---|
@@ -50,12 +50,13 @@ keep the first cut's schematic figures, which the re-sized core replaced.
 | R5 | Sdd22 at fast cold on an 8 fF MIM | Lfb by R1; 4 kohm collector loads; the output MIM is 2.5 um (9 fF), under 20 fF, so its +-10% corner (bcs, wcs) and mismatch are in every run. s22_140 -3.62 dB at fast, 2.625 V, -20 C, extracted | open: s22_140 on signoff/pending (docs/failures.md, 16) |
 | R6 | extraction merges parallel devices | One Nx=2 device at every CE and CB position; none in parallel. The extracted netlists list Xq1p, Xq1n, Xq2p, Xq2n apart in each core (run folders of the sign-off run, cells.spice); the imbalance row runs on the extraction: worst 1.19 dB, sigma 0.29 | R6 closed; imbalance open (docs/failures.md, 18) |
 | R7 | bypass MIMs return to an ideal ground | Stated returns on the stage level from the drawn geometry (layout/draw.py; straight-bar partial inductance, Rosa/Grover): each emitter bypass 7 pH (4.4 pH emitter side, 2.2 pH plate return on TopMetal2), C1 7 pH; each 300 fF unit's tap in the CB loop. `make returns-up` with all of them 50% up at fast cold: least mu 1.057 (finding 10's line) | closed on the extracted core |
-| R8 | the bias law and power at 85 C | Law kept: iref = 1.4 mA (T / 300.15 K)^2, in the README. `make iref-sens`: Sdd21(140) for iref -10% / 0 / +10%: 27.0 / 27.9 / 28.6 dB at tt, 15.7 / 16.1 / 16.2 dB at slow, 85 C (band 11.8 / 12.1 / 12.1). `make power-corners`: 31.7 to 37.4 mW at -20 C, 59.3 to 70.9 mW at 85 C; 47.1 mW at tt, 2.5 V, 27 C | closed (figures in the README; the datasheet is not built yet) |
-| R9 | mask and worst-corner pick used only by tests; the sensitivity run copies the model header | `make area-sens` is the command bench area_sens (hogdband/sensitivity.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it writes no header of its own and runs on the extraction. The gain mask and the worst-corner pick on the sign-off run's figures and Touchstone come with the datasheet's generator | area-sens closed; the datasheet part open (datasheet on signoff/pending) |
+| R8 | the bias law and power at 85 C | Law kept: iref = 1.4 mA (T / 300.15 K)^2, in the README and the datasheet (Interface). `make iref-sens`: Sdd21(140) for iref -10% / 0 / +10%: 27.0 / 27.8 / 28.6 dB at tt, 15.7 / 16.1 / 16.2 dB at slow, 85 C (band 11.8 / 12.1 / 12.1). `make power-corners`: 31.7 to 37.4 mW at -20 C, 59.3 to 70.9 mW at 85 C; 47.1 mW at tt, 2.5 V, 27 C. `make datasheet` prints both tables from those runs | closed |
+| R9 | mask and worst-corner pick used only by tests; the sensitivity run copies the model header | `make area-sens` is the command bench area_sens (hogdband/sensitivity.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it writes no header of its own and runs on the extraction. hogdband/datasheet.py (`make datasheet`) picks every row's worst point of the sign-off run's values.csv with hogdband.corners.worst, and applies hogdband.masks.AMPLIFIER_MASK to the sparam bench's Touchstone at each of the 12 points and at typical (the datasheet's Gain mask table) | closed |
+| R10 | the planned model fault moved only the transistor side of s21_error_db | The model (hogdband/model.py) and its command bench (model, hogdband/model_bench.py) take every figure from the stages' own runs at the corner. Faults, each caught by `signoff run` on a copy: gain_feed_20k (tests/faults/gain_feed_20k.patch: lna_gain's 2 kohm feeds written and drawn as 20 kohm, build = "make layout") on the project row model_gain, model.s21_140_db >= 13 dB: the model reads 25.45 / 12.93 / 27.46 dB at tt / slow / fast (clean 27.96 / 16.24 / 28.89); top_strip_out (tests/faults/top_strip_out.patch: the top level leaves both gain stages at strip = 0) on model_s21: 0.66 / 0.64 / 0.24 dB (clean 0.12 / 0.15 / 0.05) | closed; the feed fault is caught at slow by 0.07 dB only: a design that gains 0.1 dB at slow, 85 C lets it through, and the sign-off's fault check then fails, loudly |
 | R11 | stage 3 a cell no mu row judges | One stage_gain cell, instantiated twice in cells/hogdband.spice; the collector loads and every network size are in lna_gain and stage_gain, so both gain stages carry them | closed |
 | R12 | the emitter bypass's return has no place | Each bypass MIM's ground plate is its own port (eg_p, eg_n, vg), drawn as a separately labelled Metal5 piece; the stage level joins each to gnd through its stated inductance. LVS passes (core run) | closed |
 | R13 | core.toml's rows judge the resistor, or nothing | core.toml: bias_ic_ratio, a replica Nx=2 branch with its 20 ohm and 2 kohm, current through a 0 V source, against 2 x iref: 0.987 to 1.048 (0.95 to 1.05); cbdiv_vcb_ratio under two CB loads at slow, 85 C: 0.809 (0.805 to 0.855); cbdiv_zcb_p, _n, each unit at 140 GHz: 3.40 to 4.13 ohm (5 at most); and each stage's hf mu, dd and cc | closed (the bias row's margin at fast is 0.2%) |
-| R14 | "Lfb removed" and the GDS as build output | Stage levels take l_loop (drawn, stated) and l_strip; `make check` runs `make layout` before the sign-off, and the layout fault has build = "make layout" (caught by lvs). The nofb figures come with the datasheet | closed here; nofb open with the datasheet |
+| R14 | "Lfb removed" and the GDS as build output | Stage levels take l_loop (drawn, stated) and l_strip; strip = 0 (stage_gain, passed on by hogdband) takes the strip out and keeps the loop. `make check` runs `make layout` before the sign-off, and the layout fault has build = "make layout" (caught by lvs). `make nofb` (benches/nofb.sp, tt, 2.5 V, 27 C, extracted): whole amplifier 27.30 dB without the strips, 27.84 dB with them, least hf mu dd 1.112 / 1.106, cc 1.234 / 1.220; gain stage alone 8.19 / 8.41 dB, hf mu dd 1.106 / 1.103, cc 1.145 / 1.135; in the datasheet | closed |
 
 ### Core k against the loop (R1, `make core-k`, extracted core)
 
@@ -147,3 +148,26 @@ row on the same extraction gives sigma 0.29 dB (worst 1.19 dB, 1 of 30 over). Th
 estimate adds each device's share at 10% alone; why the sampled sigma is half of it was
 not run down. Attempts are in
 docs/failures.md, 18.
+
+## The model against the transistors (R10)
+
+The model bench (hogdband/model_bench.py, in the sign-off run) and `make model-check`
+(the same with the whole amplifier's own 140 GHz transient at nine levels), extracted
+core. Model / whole amplifier; the noise fit's and the compression fit's largest misfit
+over their points; the stage transients' small-signal gain against their .sp.
+
+| point | Sdd21 at 140 GHz, dB (error) | NF at 140 GHz, dB | OP1dB, dBm | noise fit misfit, dB | Rapp misfit, input / gain stage, dB | transient against .sp, dB |
+|---|---|---|---|---|---|---|
+| tt, 2.5 V, 27 C | 27.96 / 27.84 (0.12) | 7.03 / 7.03 | 1.18 / 0.85 | 1.2e-05 | 0.18 / 0.06 | 0.014 |
+| slow, 2.375 V, 85 C | 16.24 / 16.09 (0.15) | 10.51 / 10.49 | -0.47 / -1.33 | 1.2e-05 | 0.06 / 0.09 | 0.028 |
+| fast, 2.625 V, -20 C | 28.89 / 28.84 (0.05) | 5.04 / 5.04 | 0.46 / -0.52 | 1.2e-05 | 0.39 / 0.36 | 0.019 |
+
+Sdd21 and NF agree within 0.16 and 0.02 dB: the stages see the same extracted cells, and
+the four-port transfer matrices keep the interstage mismatch. The model's OP1dB reads
+0.3 to 1.0 dB above the whole amplifier's. At tt the chain's gain against Pin follows
+the whole amplifier's within 0.11 dB from -50 to -18 dBm in, about 6 dB into compression
+(the model bench's json records, amplifier_power against chain). Two likely causes of the
+gap, not separated by a run: at slow the model starts 0.2 dB above the whole amplifier's
+transient at -50 dBm; and each stage's Rapp law is taken into 100 ohm, while in the chain
+a gain stage drives the next one's input (Sdd11 about -4 dB at tt). The stretch row
+op1db (at least -12 dBm) is met with 11 dB to spare by either figure.
