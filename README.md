@@ -127,7 +127,9 @@ amplifier's own transient); `make layout-png` redraws the layout pictures in doc
   command bench (sensitivity.py); the datasheet's generator (datasheet.py).
 - docs/datasheet.md: the datasheet, written by `make datasheet` with its plots
   (docs/datasheet_*.png); every figure in it names its source and run.
-- signoff/: the locked limits, hogdband.toml (the locked rows, kind models), core.toml
+- signoff/: the locked limits, hogdband.toml (the locked rows, kind models; the project's
+  rows and the circuit faults: the strip ten times too large, and the model's two, the
+  gain stage's feeds at 20 kohm and the top level's strips left out), core.toml
   (the drawn cells: DRC, LVS, extraction, one row a block, the layout fault) and the
   pending list.
 - docs/: review.md (the project's review table), failures.md (design failures), the

@@ -37,7 +37,7 @@ keep the first cut's schematic figures, which the re-sized core replaced.
 | 1 | splitting the 600 fF breaks the virtual ground | Held, and worse than the case said: with the strap stated from the drawing (4 pH a half), each 300 fF unit and its strap to the virtual ground at vcb resonated at 145 GHz, and each stage alone fell to mu_dd 0.67 at fast cold on the extraction (docs/failures.md, 12). lna_cbdiv now feeds each unit from vcb through its own 400 ohm, with no strap; core.toml holds each unit's impedance at 140 GHz at 5 ohm or less (3.40 to 4.13 ohm). Each unit's ground tap is counted in the CB base loop | fixed |
 | 2 | port mu is the only stability check | Held for the plan. benches/kick.sp: the whole amplifier, the input stage alone and a gain stage alone, side by side, ports terminated in 50 ohm, from a supply ramp, kicked differentially, in common mode and on the supply pad. Project rows ring_dd, ring_cc and ring_supply compare the swing 1.8 ns after each kick with its first swing, at most 0.05, at the 12 points, for each circuit. Sign-off run: at most 4.4e-8 (dd), 1.1e-4 (cc), 2.1e-4 (supply). With the Lfb fault on a copy the whole amplifier rings on differentially (ring_dd about 0.5 at slow, 85 C); the fault lfb_ten_times_kick holds this on ring_dd. The first cut's fault rang in common mode; Rcm now damps that mode | fixed. A loop slower than the 2 ns window (below about 1 GHz) would not show; mu is judged from 1 GHz up |
 | 3 | band-edge budget leaves out the slow-corner loss | Held, and the sign-off run shows it: s21_band is 12.06 dB at slow, 85 C on the extracted core (first cut 11.1 dB) | still open: s21_band on signoff/pending |
-| 4 | no supply source impedance | Held for the plan. Every bench now feeds vcc through 0.3 nH and 0.3 ohm. `make supply-sweep` (benches/supply_sweep.sp, the whole amplifier) at fast, 2.625 V, -20 C on the extracted core, for 0.001 to 3 nH: least mu_dd 1.085 and mu_cc 1.106 at every value (first cut: 1.124). The least mu lies at low frequency, where the port shunts set it. On the first cut, Scc21 at 3.6 GHz rose from -69 dB (no feed) to -49 dB (1 nH) | fixed; the datasheet will state the allowed feed (datasheet not built yet) |
+| 4 | no supply source impedance | Held for the plan. Every bench now feeds vcc through 0.3 nH and 0.3 ohm. `make supply-sweep` (benches/supply_sweep.sp, the whole amplifier) at fast, 2.625 V, -20 C on the extracted core, for 0.001 to 3 nH: least mu_dd 1.085 and mu_cc 1.106 at every value (first cut: 1.124). The least mu lies at low frequency, where the port shunts set it. On the first cut, Scc21 at 3.6 GHz rose from -69 dB (no feed) to -49 dB (1 nH) | fixed; the datasheet states the allowed feed (up to 3 nH, the largest run) |
 
 ## Review of the first cut (R1 to R14)
 
