@@ -83,12 +83,12 @@ def values(path, corners):
             c = corners[words[0]]
             rec = {"corner": words[0], "vdd": float(c["vdd"]), "temp": float(c["temp"]), "sample": 0,
                    "where": r["where"], "unit": r["unit"]}
-            rest = words[1:]
-            if rest[:1] == ["sample"]:
-                rec["sample"] = int(rest[1])
-                rest = rest[2:]
+            rest = iter(words[1:])
             for w in rest:
-                name, value = w.split("=")
+                if w == "sample":
+                    rec["sample"] = int(next(rest, "none"))
+                    continue
+                name, _, value = w.partition("=")
                 rec[name] = float(value)
             try:
                 rec["value"] = float(r["value"])

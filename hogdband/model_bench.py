@@ -21,8 +21,9 @@ It prints, as `name = value`: s21_140_db (the model's Sdd21 at 140 GHz), s21_amp
 whole amplifier's transistors), s21_error_db (the magnitude of their difference),
 nf_140_db (the model), nf_amp_db and nf_error_db, op1db_dbm and ip1db_dbm (the model's
 chain), and per stage (s1, s2) s21_140_db, nf_140_db, fmin_db, rn_ohm, op1db_dbm, the noise
-fit's and the compression fit's largest misfit (dB) and ss_error_db, the transient's
-small-signal gain against the .sp's. It writes model.json (every figure, the stages'
+fit's and the compression fit's largest misfit (dB), ss_error_db (the transient's
+small-signal gain against the .sp's) and settle_db (the fundamental over the last 10
+cycles against the last 20, the largest over the levels). It writes model.json (every figure, the stages'
 noise parameters, compression laws and power sweeps, and the chain's Pout against Pin),
 model.s4p (the cascade) and, from the runs, stage_input.s4p, stage_gain.s4p and
 hogdband.s4p (the whole amplifier). Exits non-zero when a run fails or a fit is undecided.
@@ -82,6 +83,7 @@ def fundamental(path):
     n = CYCLES * POINTS + 1
     if len(t) != n or not np.allclose(np.diff(t), t[1] - t[0], rtol=1e-6, atol=1e-18):
         raise RuntimeError(f"{path}: expected {n} uniform points, got {len(t)}")
+
     def amplitude(cycles):
         w = vd[(CYCLES - cycles) * POINTS:CYCLES * POINTS]
         return 2 * abs(np.sum(w * np.exp(-2j * np.pi * np.arange(len(w)) / POINTS))) / len(w)

@@ -16,7 +16,7 @@ def test_values_reads_points_samples_and_swept_parameters():
     assert {r["where"] for r in v["s21_140"]} >= {"slow temp=85 vdd=2.375"}
     slow = next(r for r in v["s21_140"] if r["corner"] == "slow")
     assert (slow["vdd"], slow["temp"], slow["value"]) == (2.375, 85.0, 16.0894)
-    assert [r["sample"] for r in v["imbalance"]] == [1, 4]
+    assert [r["sample"] for r in v["imbalance"]] == [1, 4, 7]     # after the point's words too
     assert v["power"][0]["vdd"] == 2.5 and v["power"][0]["temp"] == 27     # the corner's own point
     assert next(r for r in v["s21_140"] if "ireffac" in r)["ireffac"] == 0.9
 

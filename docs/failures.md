@@ -239,6 +239,6 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Cause: the bias law gives 4.0 mA a half at 85 C, against 2.8 mA at 27 C, so the stages
   compress later there.
 - Fix: levels up to +5 dBm into the input stage and +2 dBm into the gain stage; every
-  corner now passes 1 dB of compression (slow: 2.2 and 4.2 dB at the top levels). The
+  corner now passes 1 dB of compression (slow: 6.2 and 4.2 dB at the top levels). The
   fit still refuses a sweep that does not reach 1 dB, so a short sweep fails the bench
   rather than being extrapolated.
