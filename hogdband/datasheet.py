@@ -31,7 +31,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .corners import worst  # noqa: E402
-from .figures import _at, db, sparam_figures  # noqa: E402
+from .figures import db, sparam_figures  # noqa: E402
 from .masks import AMPLIFIER_MASK, mask_violations  # noqa: E402
 from .mixedmode import mixed_mode  # noqa: E402
 from .post import headroom  # noqa: E402
@@ -112,12 +112,10 @@ def point_words(folder, corners):
     m = re.fullmatch(r"(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)", folder)
     if not m or m[1] not in corners:
         raise ValueError(f"unreadable run folder {folder!r}")
-    return f"{m[1]}, {float(m[3]):g} V, {float(m[2]):g} C"
+    return where({"corner": m[1], "vdd": float(m[3]), "temp": float(m[2])})
 
 
 def fmt(x, unit=""):
-    if x is None:
-        return "not run"
     digits = 3 if abs(x) < 10 else 2
     text = f"{x:.{digits}f}" if abs(x) >= 0.01 or x == 0 else f"{x:.2g}"
     return f"{text} {unit}".strip()
@@ -222,12 +220,11 @@ def mask_table(corners):
     out = ["| point | least Sdd21, 132 to 148 GHz | mask misses (GHz: dB) |", "|---|---|---|"]
     for path in files:
         f, S, _ = read_touchstone(path)
-        g = db(mixed_mode(S)["dd"][:, 1, 0])
-        misses = mask_violations(f, g, AMPLIFIER_MASK)
-        band = [_at(f, ghz * 1e9) for ghz in range(132, 149)]
+        misses = mask_violations(f, db(mixed_mode(S)["dd"][:, 1, 0]), AMPLIFIER_MASK)
+        band_min = sparam_figures(f, S)["s21_band_min_db"]
         point = point_words(path.parent.name, corners) if path.parent.name != "tt" else "tt, 2.5 V, 27 C (typical)"
         text = ", ".join(f"{fk / 1e9:g}: {gk:.2f}" for fk, gk, _ in misses) or "none"
-        out.append(f"| {point} | {g[band].min():.2f} dB | {text} |")
+        out.append(f"| {point} | {band_min:.2f} dB | {text} |")
     return "\n".join(out)
 
 
@@ -243,7 +240,7 @@ def power_table(corners):
                 r = [x for x in recs if x["corner"] == c and x["vdd"] == vdd and x["temp"] == temp]
                 cells.append(fmt(r[0]["value"], "mW"))
         out.append(f"| {c} | {cells[0]} | {cells[1]} | {cells[2]} | {cells[3]} |")
-    return "\n".join(out), recs
+    return "\n".join(out)
 
 
 def nofb_runs():
@@ -278,22 +275,23 @@ def iref_table(corners):
 
 
 def supply_feed():
-    """(least mu {dd, cc} over the allowed feeds, swept feeds [nH], largest allowed feed [nH]
-    or None) of `make supply-sweep`: a feed is allowed where it and every smaller swept feed
-    keep mu >= 1.05, dd and cc."""
+    """(swept feeds [nH], sentence) of `make supply-sweep`: a feed is allowed where it and
+    every smaller swept feed keep mu >= 1.05, dd and cc; the sentence gives the largest
+    allowed feed and the least mu over those feeds."""
     folders = list(need(BUILD / "hogdband.sim.supply_sweep/spec/supply_sweep").glob("fast_*"))
     if len(folders) != 1:
         raise ValueError("supply-sweep: expected one run at fast")
     fig = printed(folders[0] / "post.log")
     feeds = sorted({float(k.split("lsupnh")[1]) for k in fig if "lsupnh" in k})
-    allowed = None
-    for x in feeds:
-        if min(fig[f"mu_{mode}_min_lsupnh{x:g}"] for mode in ("dd", "cc")) < 1.05:
-            break
-        allowed = x
-    kept = [x for x in feeds if allowed is not None and x <= allowed] or feeds
-    least = {mode: min(fig[f"mu_{mode}_min_lsupnh{x:g}"] for x in kept) for mode in ("dd", "cc")}
-    return least, feeds, allowed
+    least = {mode: [fig[f"mu_{mode}_min_lsupnh{x:g}"] for x in feeds] for mode in ("dd", "cc")}
+    allowed = 0
+    while allowed < len(feeds) and min(least["dd"][allowed], least["cc"][allowed]) >= 1.05:
+        allowed += 1
+    if allowed == 0:
+        return feeds, f"no swept feed keeps mu >= 1.05 (least {min(least['dd'] + least['cc']):.3f})"
+    words = (f"a feed of up to {feeds[allowed - 1]:g} nH keeps mu >= 1.05, least {min(least['dd'][:allowed]):.3f} "
+             f"(dd) and {min(least['cc'][:allowed]):.3f} (cc)")
+    return feeds, words + ("; more was not run" if allowed == len(feeds) else "")
 
 
 def save(fig, ax, path, xlabel, ylabel, title):
@@ -451,16 +449,11 @@ def main():
     typical = typical_figures()
     table = row_table(rows, vals, typical, pending)
     masks = mask_table(corners)
-    power, _ = power_table(corners)
+    power = power_table(corners)
     nofb = nofb_runs()
     iref, iref_words = iref_table(corners)
-    feed_mu, feeds, allowed = supply_feed()
+    feeds, feed_words = supply_feed()
     model, op1_words = model_table()
-    if allowed is None:
-        feed_words = f"no swept feed keeps mu >= 1.05 (least {min(feed_mu.values()):.3f})"
-    else:
-        feed_words = (f"a feed of up to {allowed:g} nH keeps mu >= 1.05, least {feed_mu['dd']:.3f} (dd) and "
-                      f"{feed_mu['cc']:.3f} (cc)" + ("; more was not run" if allowed == max(feeds) else ""))
     plot_sparams(out)
     plot_mu(out)
     plot_nf(out, vals["nf_140"], rows["nf_140"])

@@ -183,12 +183,6 @@ def chain_noise(stages):
     return NoiseParams.from_correlation(C)
 
 
-def rapp(pin, g, psat, p):
-    """Output power of Rapp's law in power: G Pin / (1 + (G Pin / Psat)^p)^(1/p) [W]."""
-    x = g * np.asarray(pin, float)
-    return x / (1 + (x / psat) ** p) ** (1 / p)
-
-
 class Compression:
     """A stage's AM-AM law: small-signal gain g (linear), Psat [W] and Rapp's p."""
 
@@ -196,13 +190,20 @@ class Compression:
         self.g, self.psat, self.p = float(g), float(psat), float(p)
 
     def factor(self, pout_linear):
-        """c(P): the gain's fall (linear) at the output the stage would give were it linear."""
+        """c(P) = (1 + (P / Psat)^p)^(-1/p): the gain's fall (linear) at the output P the
+        stage would give were it linear."""
         return (1 + (np.asarray(pout_linear, float) / self.psat) ** self.p) ** (-1 / self.p)
 
     def op1db_w(self):
         """Output power [W] at 1 dB compression: (1 + x^p)^(1/p) = 10^0.1, x = G Pin / Psat."""
         x = (10 ** (0.1 * self.p) - 1) ** (1 / self.p)
         return x * self.psat / 10 ** 0.1
+
+
+def rapp(pin, g, psat, p):
+    """Output power of Rapp's law in power: G Pin / (1 + (G Pin / Psat)^p)^(1/p) [W]."""
+    x = g * np.asarray(pin, float)
+    return x * Compression(g, psat, p).factor(x)
 
 
 def fit_compression(pin_w, pout_w, min_db=1.0):

@@ -141,15 +141,15 @@ def prepare(netlist, work, nx):
 
 def deck(work, header, bench, devices, nx, changed, delta):
     """The bench with the header, the leaf cells, and the areas; the changed device at 1 + delta."""
-    title, body = bench.read_text().split("\n", 1)
-    body = body.replace(".include cells/", f".include {work}/cells/")
     params = []
     for name, (n, _) in devices.items():
         scale = 1 + delta if name == changed else 1
         params.append(f".param nx_{name}={n * scale:g}" if nx else f".param qa_{name}={scale:g}")
-    models = [f".include {header}"] + ([] if nx else [f".include {work}/npn_area.lib"])
-    cells = [f".include {work}/cells/leaves.spice", f".include {work}/cells/stage_gain_s3.spice"]
-    body = "\n".join([title, *models, *params, *cells, body])
+    models = [] if nx else [f".include {work}/npn_area.lib"]
+    # The deck as every command bench builds it, on this run's copies of the cells, with the
+    # area model, the areas and stage 3's copy after its title line.
+    title, rest = spice.deck(bench, header, work / "cells/leaves.spice", cells=work / "cells").split("\n", 1)
+    body = "\n".join([title, *models, *params, f".include {work}/cells/stage_gain_s3.spice", rest])
     # Each half's collector current from the operating point, before the .sp, through the
     # stage level's 0 V sources.
     ic = [f"i(v.xdut.x{half[:2]}.vic_{half[2]})" for half in HALVES]
