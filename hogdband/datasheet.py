@@ -157,7 +157,7 @@ def typical_figures():
                       ("stage_gain.s4p", "stage_gain")):
         f, S, _ = read_touchstone(need(folder / name))
         fig.update({f"{key}.{k}": v for k, v in sparam_figures(f, S).items()})
-    vce_q2, vce_q1, _ = headroom(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
+    vce_q2, vce_q1, *_ = headroom(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
     fig["sparam.vce_q2_max_v"] = max(vce_q2.values())
     fig["sparam.vce_q1_min_v"] = min(vce_q1.values())
     fig["noise.nf_140_db"] = rec["figures"]["nf_amp_db"]

@@ -38,29 +38,35 @@ def four_port(folder, files=("sp_log.txt", "sp_band.txt")):
 
 
 def headroom(v):
-    """VCE of every common-base (Q2) and common-emitter (Q1) device, and VBE of every
-    common-emitter device (emitter on its bypassed resistor), from the op vectors v.
-    The cascode node's two pieces, x (Q1's collector) and xe (Q2's emitter), and the
-    emitter e are ports of the core (cuts, design review R22), so nodes of the stage level."""
-    vce_q2, vce_q1, vbe_q1 = {}, {}, {}
+    """VCE of every common-base (Q2) and common-emitter (Q1) device, VBE of every
+    common-emitter device (emitter on its bypassed resistor), and VCB of every Q1 and Q2
+    (collector to base: how far each runs from saturation, design review R27), from the
+    op vectors v. The cascode node's two pieces, x (Q1's collector) and xe (Q2's emitter),
+    the emitter e and the CB base cb are ports of the core (cuts, design review R22), so
+    nodes of the stage level. Returns dicts keyed by stage and half (xs1p ...):
+    vce_q2, vce_q1, vbe_q1, vcb_q1, vcb_q2."""
+    vce_q2, vce_q1, vbe_q1, vcb_q1, vcb_q2 = {}, {}, {}, {}, {}
     for stage in STAGES:
         for half in ("p", "n"):
-            c = v[f"v(xdut.{stage}.c_{half})"]
-            x, xe = v[f"v(xdut.{stage}.x_{half})"], v[f"v(xdut.{stage}.xe_{half})"]
-            vce_q2[f"{stage}{half}"] = float(c[0] - xe[0])
-            e = v[f"v(xdut.{stage}.e_{half})"]
-            vce_q1[f"{stage}{half}"] = float(x[0] - e[0])
-            vbe_q1[f"{stage}{half}"] = float(v[f"v(xdut.{stage}.b_{half})"][0] - e[0])
-    return vce_q2, vce_q1, vbe_q1
+            node = lambda name: float(v[f"v(xdut.{stage}.{name}_{half})"][0])
+            key = f"{stage}{half}"
+            vce_q2[key] = node("c") - node("xe")
+            vce_q1[key] = node("x") - node("e")
+            vbe_q1[key] = node("b") - node("e")
+            vcb_q1[key] = node("x") - node("b")
+            vcb_q2[key] = node("c") - node("cb")
+    return vce_q2, vce_q1, vbe_q1, vcb_q1, vcb_q2
 
 
 def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
     v = read_wrdata_vectors(folder / "op.txt")
-    vce_q2, vce_q1, vbe_q1 = headroom(v)
+    vce_q2, vce_q1, vbe_q1, vcb_q1, vcb_q2 = headroom(v)
     figures["vce_q2_max_v"] = max(vce_q2.values())
     figures["vce_q1_min_v"] = min(vce_q1.values())
+    figures["vcb_q1_min_v"] = min(vcb_q1.values())
+    figures["vcb_q2_min_v"] = min(vcb_q2.values())
     figures.update({f"vbe_q1_{name}_v": value for name, value in vbe_q1.items()})
     figures["v_interstage_max_v"] = max(abs(float(v[f"v(xdut.{node})"][0])) for node in ("a_p", "a_n", "b_p", "b_n"))
     print_figures(figures)
@@ -72,8 +78,13 @@ def stage(folder):
 
 
 def imbalance(folder):
+    """imbalance_db, the row's figure |dB S31 - dB S42| at 140 GHz, and beside it the
+    signed difference imbalance_signed_db = dB S31 - dB S42, whose RMS over the samples is
+    the imbalance's spread (design review R29: the spread of the absolute values is not)."""
     f, S = four_port(folder, ("sp_band.txt",))
-    print_figures({"imbalance_db": imbalance_db(f, S)})
+    k = _at(f, 140e9)
+    print_figures({"imbalance_db": imbalance_db(f, S),
+                   "imbalance_signed_db": float(db(S[k, 2, 0]) - db(S[k, 3, 1]))})
 
 
 def noise(folder):
