@@ -87,6 +87,29 @@ core-mag: venv
 	    > build/core_mag.$$n.log 2>&1; cat build/core_mag.$$n.log; ! grep -q "not measured" build/core_mag.$$n.log; } \
 	  || exit 1; done
 
+# Design review R17: the per-stage gain budget at 140 GHz at slow, 2.375 V, 85 C and at fast,
+# 2.625 V, -20 C (the command bench budget, hogdband/budget.py): each corner's table in its
+# run folder (budget.md), both joined in build/budget.md and printed.
+.PHONY: budget
+budget: venv layout
+	@mkdir -p build
+	for c in "slow $(SLOWHOT)" "fast $(FASTCOLD)"; do set -- $$c; n=$$1; shift; \
+	  signoff sim $(CONFIG) budget "$$@" --out build/signoff/budget.$$n > build/budget.$$n.log 2>&1 \
+	    || { cat build/budget.$$n.log; exit 1; }; done
+	cat build/signoff/budget.slow/spec/budget/*/budget.md build/signoff/budget.fast/spec/budget/*/budget.md > build/budget.md
+	@cat build/budget.md
+
+# Design review R18: the bound of any lossless output network on Sdd22 at 140 GHz over the
+# 12 points, on this design's Touchstone (the sparam bench at the 12 points, then
+# hogdband/output_bound.py). signoff sim exits 1 where a row is missed; the target fails
+# only where a point gave no Touchstone or the bound could not be computed.
+.PHONY: output-bound
+output-bound: venv layout
+	@mkdir -p build
+	-signoff sim $(CONFIG) sparam -j 4 --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
+	  --out build/signoff/output_bound > build/output_bound.log 2>&1
+	$(VENV)/bin/python -m hogdband.output_bound build/signoff/output_bound | tee build/output_bound.txt
+
 # Design review R9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
 # alone, at tt, 2.5 V, 27 C: the command bench area_sens (hogdband/sensitivity.py, models
 # and leaf cells from the sign-off run); recorded in docs/review.md.

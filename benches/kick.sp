@@ -7,6 +7,17 @@
 * largest output swing 1.8 to 2.0 ns after its kick over the largest 0.02 to 0.22 ns
 * after it: a growing or lasting oscillation keeps it near or above 1, a stable circuit
 * decays to nothing. ring_dd, ring_cc and ring_supply are printed once for each circuit.
+* An oscillating circuit ends the run early (design review R31): the transient stops as
+* soon as any output passes +-vbound (0.1 V, single-ended). A passing circuit never comes
+* near it: its largest output over the whole run (printed as out_vmax_v) is a few mV at
+* every one of the 12 points, its first swing after a kick under 20 mV differential, its
+* ringing under 1e-3 of that. An oscillation, which can take minutes of tiny steps to
+* 28 ns, then takes seconds, and the run prints for the circuit that passed the bound the
+* figure it reached: ring_dd = its largest differential swing over vbound and ring_cc =
+* its largest common-mode swing over vbound/2 (whichever is over 1; one must be, since
+* |v| > vbound on one output means |dd| > vbound or |cc| > vbound/2), never an old or an
+* empty value. The other circuits of an ended run print nothing: they were not run to
+* their windows. kick_ended_early (0 or 1) and kick_end_ns say which way the run went.
 .include cells/lines.spice
 .include cells/cuts.spice
 .include cells/stage_input.spice
@@ -64,29 +75,58 @@ xl_g sg_op sg_on loads
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(si_op) v(si_on) v(sg_op) v(sg_on)
+let vbound = 0.1
+foreach n out_p out_n si_op si_on sg_op sg_on
+  stop when v($n) > 0.1
+  stop when v($n) < -0.1
+end
 tran 0.5p 28.1n 0 0.5p
+let tend = time[length(time) - 1]
+let tend_ns = tend * 1e9
+echo "kick_end_ns = $&tend_ns"
 let dd_chain = abs(v(out_p) - v(out_n))
 let cc_chain = abs(v(out_p) + v(out_n)) / 2
 let dd_input = abs(v(si_op) - v(si_on))
 let cc_input = abs(v(si_op) + v(si_on)) / 2
 let dd_gain = abs(v(sg_op) - v(sg_on))
 let cc_gain = abs(v(sg_op) + v(sg_on)) / 2
-foreach c chain input gain
-  meas tran dd_early max dd_{$c} from=20.02n to=20.22n
-  meas tran dd_late max dd_{$c} from=21.8n to=22n
-  meas tran cc_early max cc_{$c} from=23.02n to=23.22n
-  meas tran cc_late max cc_{$c} from=24.8n to=25n
-  meas tran sup_early max cc_{$c} from=26.02n to=26.22n
-  meas tran sup_late max cc_{$c} from=27.8n to=28n
-  let ring_dd = dd_late / dd_early
-  let ring_cc = cc_late / cc_early
-  let ring_supply = sup_late / sup_early
-  echo "ring_dd = $&ring_dd"
-  echo "ring_cc = $&ring_cc"
-  echo "ring_supply = $&ring_supply"
-  echo "ring_dd_$c = $&ring_dd"
-  echo "ring_cc_$c = $&ring_cc"
-  echo "ring_supply_$c = $&ring_supply"
+let vmax = max(vecmax(abs(v(out_p))), vecmax(abs(v(out_n))))
+let vmax = max(vmax, max(vecmax(abs(v(si_op))), vecmax(abs(v(si_on)))))
+let vmax = max(vmax, max(vecmax(abs(v(sg_op))), vecmax(abs(v(sg_on)))))
+echo "out_vmax_v = $&vmax"
+if tend > 28.09e-9
+  echo "kick_ended_early = 0"
+  foreach c chain input gain
+    meas tran dd_early max dd_{$c} from=20.02n to=20.22n
+    meas tran dd_late max dd_{$c} from=21.8n to=22n
+    meas tran cc_early max cc_{$c} from=23.02n to=23.22n
+    meas tran cc_late max cc_{$c} from=24.8n to=25n
+    meas tran sup_early max cc_{$c} from=26.02n to=26.22n
+    meas tran sup_late max cc_{$c} from=27.8n to=28n
+    let ring_dd = dd_late / dd_early
+    let ring_cc = cc_late / cc_early
+    let ring_supply = sup_late / sup_early
+    echo "ring_dd = $&ring_dd"
+    echo "ring_cc = $&ring_cc"
+    echo "ring_supply = $&ring_supply"
+    echo "ring_dd_$c = $&ring_dd"
+    echo "ring_cc_$c = $&ring_cc"
+    echo "ring_supply_$c = $&ring_supply"
+  end
+else
+  echo "kick_ended_early = 1"
+  foreach c chain input gain
+    let ring_dd = vecmax(dd_{$c}) / vbound
+    let ring_cc = vecmax(cc_{$c}) / (vbound / 2)
+    if ring_dd > 1
+      echo "ring_dd = $&ring_dd"
+      echo "ring_dd_$c = $&ring_dd"
+    end
+    if ring_cc > 1
+      echo "ring_cc = $&ring_cc"
+      echo "ring_cc_$c = $&ring_cc"
+    end
+  end
 end
 .endc
 .end
