@@ -65,6 +65,23 @@ returns-up: venv
 	  --out build/signoff/returns_up > build/returns_up.log 2>&1
 	@cat build/returns_up.log; ! grep -q "not measured" build/returns_up.log
 
+# Design review R27: the divider sweep. Every stage's CB bases moved by dvcb volts from
+# the divider's tap (a DC source in each 300 fF unit's feed, 0 V in the product) at slow,
+# 2.375 V, 85 C (gain, band and NF least; Q1 nearest saturation) and at fast, 2.625 V,
+# -20 C (VCE(Q2) largest; stability, Sdd11, Sdd22): sparam, noise and both stages alone,
+# each corner in its own run folder; hogdband/dividersweep.py prints the table of each.
+# signoff sim exits 1 where a row is missed; the target fails where a figure is not
+# measured (in the log or in the table).
+DVCB := -0.05,0,0.05,0.1,0.15,0.2,0.25
+.PHONY: divider-sweep
+divider-sweep: venv
+	@mkdir -p build
+	for c in "slow $(SLOWHOT)" "fast $(FASTCOLD)"; do set -- $$c; n=$$1; shift; \
+	  signoff sim $(CONFIG) sparam noise stage_input stage_gain -j 2 "$$@" --at dvcb=$(DVCB) \
+	    --out build/signoff/divider_sweep.$$n > build/divider_sweep.$$n.log 2>&1; \
+	  ! grep -q "not measured" build/divider_sweep.$$n.log || { cat build/divider_sweep.$$n.log; exit 1; }; done
+	$(VENV)/bin/python -m hogdband.dividersweep build/signoff/divider_sweep.slow build/signoff/divider_sweep.fast
+
 # Design review R1: each core alone (the gain core, incore = 0, and the input core, 1; no
 # matching lines, the cuts' put-back inductances kept) against its whole loop Lfb = l_loop + strip (the strip swept from 0),
 # Rollet k dd and cc at 132 and 140 GHz and the largest Lfb with k >= 1 with the strip

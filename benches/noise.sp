@@ -8,7 +8,9 @@
 .include cells/stage_gain.spice
 .include cells/hogdband.spice
 
-.param lsup=0.3n rsup=0.3
+.param lsup=0.3n rsup=0.3 dvcb=0
+* dvcb moves the CB bases by dvcb volts from the divider's tap (0 here; `make divider-sweep`
+* runs this bench with --at dvcb=..., design review R27).
 vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
@@ -16,7 +18,7 @@ rsup sr vcc {rsup}
 * at -20, 27, 85 C), every bench alike.
 .param iref27=1.4m
 biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
-xdut in_p in_n out_p out_n vcc iref 0 hogdband
+xdut in_p in_n out_p out_n vcc iref 0 hogdband dvcb={dvcb}
 * Differential source, 50 ohm a side; the port shunts give its nodes their DC path.
 vin s_p s_n dc 0 ac 1
 rsp s_p in_p 50 noisy=0

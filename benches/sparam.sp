@@ -9,11 +9,12 @@
 
 * Supply feed: the pad reached through a stated series L and R (bump or short bond),
 * so the 2 pF pad capacitor is not shorted by an ideal source (second review, case 4).
-.param lsup=0.3n rsup=0.3 kret=1
+.param lsup=0.3n rsup=0.3 kret=1 dvcb=0
 * kret scales every put-back inductance of the stage levels (the cuts of cells/cuts.spice:
 * the CB base links, the emitter links, the returns of the units, bypass plates and C1;
 * not the strip); 1 here. `make returns-up` runs this bench with --at kret=1.5 (design
-* review 10, R7, R22).
+* review 10, R7, R22). dvcb moves the CB bases by dvcb volts from the divider's tap (0 here;
+* `make divider-sweep` runs this bench with --at dvcb=..., design review R27).
 vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
@@ -22,7 +23,7 @@ rsup sr vcc {rsup}
 * with --at ireffac=0.9,1,1.1, the reference 10% off its law (design review R8).
 .param iref27=1.4m ireffac=1
 biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
-xdut in_p in_n out_p out_n vcc iref 0 hogdband kret={kret}
+xdut in_p in_n out_p out_n vcc iref 0 hogdband kret={kret} dvcb={dvcb}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

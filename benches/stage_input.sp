@@ -5,11 +5,12 @@
 .include cells/cuts.spice
 .include cells/stage_input.spice
 
-.param lsup=0.3n rsup=0.3 kret=1
+.param lsup=0.3n rsup=0.3 kret=1 dvcb=0
 * kret scales every put-back inductance of the stage levels (the cuts of cells/cuts.spice:
 * the CB base links, the emitter links, the returns of the units, bypass plates and C1;
 * not the strip); 1 here. `make returns-up` runs this bench with --at kret=1.5 (design
-* review 10, R7, R22).
+* review 10, R7, R22). dvcb moves the CB bases by dvcb volts from the divider's tap (0 here;
+* `make divider-sweep` runs this bench with --at dvcb=..., design review R27).
 vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
@@ -20,7 +21,7 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 .param iref27=1.4m
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb 0 stage_input kret={kret}
+xdut in_p in_n out_p out_n vcc vb 0 stage_input kret={kret} dvcb={dvcb}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

@@ -6,11 +6,13 @@
 * kret scales the stated drawn inductances of all three stages (cells/stage_gain.spice):
 * 1 in the product, 1.5 in the recorded run of design review 10 and R7. strip = 0 takes
 * the gain stages' strips out and keeps their drawn loops (the nofb bench, "Lfb removed").
-.subckt hogdband in_p in_n out_p out_n vcc iref gnd kret=1 strip=1
+* dvcb moves every stage's CB bases by dvcb volts from the divider's tap (a DC source in
+* each unit's feed, cells/stage_gain.spice): 0 in the product; `make divider-sweep` steps it.
+.subckt hogdband in_p in_n out_p out_n vcc iref gnd kret=1 strip=1 dvcb=0
 xbias iref gnd lna_bias
-xs1 in_p in_n a_p a_n v1 iref gnd stage_input kret={kret}
-xs2 a_p a_n b_p b_n v2 iref gnd stage_gain kret={kret} strip={strip}
-xs3 b_p b_n out_p out_n v3 iref gnd stage_gain kret={kret} strip={strip}
+xs1 in_p in_n a_p a_n v1 iref gnd stage_input kret={kret} dvcb={dvcb}
+xs2 a_p a_n b_p b_n v2 iref gnd stage_gain kret={kret} strip={strip} dvcb={dvcb}
+xs3 b_p b_n out_p out_n v3 iref gnd stage_gain kret={kret} strip={strip} dvcb={dvcb}
 * Supply rail: 30 pH + 0.2 ohm between the pad and each stage tap (architecture, Cells
 * and files), and 2 pF of cap_cmim at the pad; the R1-C1 filters are judged against it.
 lr1 vcc r1 30p

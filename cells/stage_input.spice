@@ -6,12 +6,18 @@
 * stage is noise-matched, not gain-enhanced). The paper's rule on this core allows a loop
 * of up to 3.12 pH (k = 1 at 132 GHz at tt, `make core-k`); the drawn loop of 2.14 pH
 * gives k 1.095 there.
-.subckt stage_input in_p in_n out_p out_n vcc vb gnd l_strip=0 kret=1
+.subckt stage_input in_p in_n out_p out_n vcc vb gnd l_strip=0 kret=1 dvcb=0
 + l_cb={input_cb*kret} l_cg={input_cg*kret} l_et={input_et*kret} l_eg={input_eg*kret}
 + l_xe={input_xe*kret} l_vg={input_vg*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg gnd lna_input
-xdiv vcc vcb cu_p cu_n gnd lna_cbdiv
+xdiv vcc vcb fd_p fd_n gnd lna_cbdiv
+* DC sources of dvcb volts in series with each unit's feed (the divider's vcb_p, vcb_n to
+* the unit's top plate cu, so the CB base sits dvcb above the divider's tap): 0 V in the
+* product, like vic_p below; `make divider-sweep` steps it (design review R27). A DC
+* source is a short at RF: only the CB bases' DC level moves.
+vdcbp cu_p fd_p {dvcb}
+vdcbn cu_n fd_n {dvcb}
 * Input series lines, 73 pH (60 ohm), from the input block's ground plate m to the base:
 * with the 60 fF block, between the noise match and the power match (tuned on the
 * extraction at the 12 points).
