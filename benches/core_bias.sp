@@ -3,7 +3,7 @@
 * a stage, an npn13G2 Nx=2 with one 20 ohm emitter resistor (rsil w=2u l=5.33u, as in
 * cells/lna_gain.spice) to ground, its base fed from vb through 2 kohm of rppd
 * (w=0.5u l=3.665u). Its collector is fed from the supply through a 0 V source and a
-* common-base npn13G2 Nx=2 whose base sits at 0.83 VCC, as in a stage: with the collector
+* common-base npn13G2 Nx=2 whose base sits at 0.856 VCC, as in a stage: with the collector
 * on the supply itself (VCE 2.4 to 2.6 V, over the kit's vce_max of 1.6 V) the 2 kohm
 * base feed lets avalanche current run out of the base, and IC read 1.83 x (tt) to
 * 3.6 x (fast) 2 iref. The mirror is half size (Nx=1, 40 ohm, 4 kohm), so the replica
@@ -20,8 +20,9 @@ xrbr vb br 0 rppd w=0.5u l=3.665u
 xqr cr br er 0 npn13G2 Nx=2
 xrer er 0 0 rsil w=2u l=5.33u
 vic x cr dc 0
-* Cascode device above it, as in the stage: CB npn13G2 Nx=2, base at 0.83 VCC.
-vcbb cb 0 pwl(0 0 20n {0.83*vdd})
+* Cascode device above it, as in the stage: CB npn13G2 Nx=2, base at 0.856 VCC (the
+* divider's loaded ratio at slow, 85 C, cells/lna_cbdiv.spice).
+vcbb cb 0 pwl(0 0 20n {0.856*vdd})
 xq2 vcc cb x 0 npn13G2 Nx=2
 
 .control

@@ -1,8 +1,10 @@
 * lna_cbdiv: resistive divider for the common-base bases of one stage, and the feeds of
 * its two 300 fF units (the units themselves are drawn in the core, beside the CB bases,
-* design review R15). vcb sits at about 0.84 VCC unloaded (2.10 V at 2.5 V): VCE(Q1) =
-* vcb - VBE - the emitter resistor's drop stays above 0.6 V at 2.375 V, 85 C, and VCE(Q2)
-* stays within the kit's 1.6 V (vce_max) at 2.625 V, -20 C (design review 5). Port order:
+* design review R15). vcb sits at about 0.88 VCC unloaded (2.20 V at 2.5 V), set by the
+* divider sweep (design review R27, `make divider-sweep`): Q1's VCB about 0.11 V at slow,
+* 2.375 V, 85 C (it was 0.005 V at 0.84, Q1 at the edge of saturation), Q2's VCB about
+* 0.24 V there, and VCE(Q2) within the kit's 1.6 V (vce_max) with room at every point
+* (design review 5). Port order:
 * vcc vcb vcb_p vcb_n gnd; the stage level joins vcb_p and vcb_n to the units' top plates
 * (the core's cu_p, cu_n). Each unit is fed from the tap vcb through its own 400 ohm
 * (second review, case 1): a plain strap between the units would be, in differential
@@ -11,12 +13,26 @@
 * the stages' differential mu to 0.67 on the extraction (docs/failures.md). The resistors
 * leave each unit alone at RF and drop under 10 mV of DC.
 .subckt lna_cbdiv vcc vcb vcb_p vcb_n gnd
-* About 1.8 and 9.5 kohm of rppd: 0.22 mA from 2.5 V. The Thevenin source (1.5 kohm)
-* moves the tap by about 17 mV at 27 C under the two CB base currents, and by 70 to
-* 80 mV at slow, 85 C (4 mA branches, beta about 170); core.toml's divider row holds
-* vcb/vcc there within 3% of 0.83.
-xrt vcc vcb gnd rppd w=0.5u l=3.27u
-xrb vcb gnd gnd rppd w=0.5u l=18.3u
+* About 1.35 and 9.9 kohm of rppd (rppd at tt: 140 ohm of heads and 508 ohm/um at
+* w 0.5 um): 0.22 mA from 2.5 V as before, ratio 0.880 unloaded. The ratio is the
+* divider sweep's choice (design review R27; the CB bases moved by a DC source dvcb from
+* the old tap at 0.84, extracted, slow 2.375 V 85 C against fast 2.625 V -20 C):
+*   dvcb   s21_140  band   NF    VCB(Q1) VCB(Q2)  slow hot;  VCE(Q2) fast cold
+*   0      16.40    12.76  10.27 0.005   0.353              1.293
+*   +0.10  16.63    12.91  10.19 0.105   0.252              1.194
+*   +0.125 16.66    12.90  10.18 0.13    0.23
+*   +0.20  16.70    12.82  10.15 0.204   0.151              1.095
+*   +0.25  16.67    12.70  10.13 0.254   0.100              1.046
+* The band (the row missed at slow hot) is flat within 0.01 dB from +0.075 to +0.14 V
+* and falls beyond as Q2 nears saturation; the middle of that plateau, +0.11 V at slow,
+* 2.375 V, 85 C, splits the room between Q1 and Q2 (VCB about 0.11 and 0.24 V) and keeps
+* mu (least 1.076, gain stage dd, fast cold) unchanged; VCE(Q2) only falls (largest
+* 1.32 V before, at slow 2.625 V -20 C). Loaded shift = VCC x 0.040 plus the smaller
+* Thevenin source's drop: 1.19 kohm (it was 1.51) moves the tap about 55 mV at
+* slow 85 C under the two CB base currents (4 mA branches, beta about 170), so the loaded
+* tap rises by about 0.11 V at 2.375 V; core.toml's divider row holds vcb/vcc there.
+xrt vcc vcb gnd rppd w=0.5u l=2.39u
+xrb vcb gnd gnd rppd w=0.5u l=19.18u
 * Feeds of the two units, about 400 ohm of rppd each: the CB base current (at most
 * about 25 uA) drops under 10 mV.
 xrfp vcb vcb_p gnd rppd w=0.5u l=0.5u

@@ -29,8 +29,8 @@ SIZES = {
         "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim, 600 fF bias-line decoupling
     },
     "lna_cbdiv": {
-        "rt": {"w": 0.5, "l": 3.27},            # xrt rppd vcc -> vcb, about 1.8 kohm
-        "rb": {"w": 0.5, "l": 18.3},            # xrb rppd vcb -> gnd, about 9.4 kohm
+        "rt": {"w": 0.5, "l": 2.39},            # xrt rppd vcc -> vcb, about 1.35 kohm (ratio 0.88, R27)
+        "rb": {"w": 0.5, "l": 19.18},           # xrb rppd vcb -> gnd, about 9.9 kohm (0.22 mA)
         "rf": {"w": 0.5, "l": 0.5},             # xrfp, xrfn rppd vcb -> vcb_p / vcb_n, 400 ohm
     },
     # The two cores, per half (p and n alike) and shared (r1, c1).

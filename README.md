@@ -24,7 +24,7 @@ signoff/pending with their figures.
           [ no strip        ]  [ 9.2; 4 kohm loads ]  [                   ]
                │ CE bases: 2 kohm each from the bias line (iref pin)
           [ lna_bias: half-size mirror, 4 kohm ] <── iref 1.4 mA (T/300.15 K)^2
-          [ lna_cbdiv x3: divider 0.84 VCC, a 400 ohm feed to each of the core's 300 fF units ]
+          [ lna_cbdiv x3: divider 0.88 VCC, a 400 ohm feed to each of the core's 300 fF units ]
 ```
 
 One network joins each collector to the next base: a shunt line to vloc (the
