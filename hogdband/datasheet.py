@@ -157,9 +157,11 @@ def typical_figures():
                       ("stage_gain.s4p", "stage_gain")):
         f, S, _ = read_touchstone(need(folder / name))
         fig.update({f"{key}.{k}": v for k, v in sparam_figures(f, S).items()})
-    vce_q2, vce_q1, *_ = headroom(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
+    vce_q2, vce_q1, _, vcb_q1, vcb_q2 = headroom(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
     fig["sparam.vce_q2_max_v"] = max(vce_q2.values())
     fig["sparam.vce_q1_min_v"] = min(vce_q1.values())
+    fig["sparam.vcb_q1_min_v"] = min(vcb_q1.values())
+    fig["sparam.vcb_q2_min_v"] = min(vcb_q2.values())
     fig["noise.nf_140_db"] = rec["figures"]["nf_amp_db"]
     return fig
 
@@ -540,7 +542,7 @@ signoff/pending and are marked below.
                                [ + strip {fb[strip]:4.2f} pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
           [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.84 VCC, two 400 ohm feeds to each core's 2 x 300 fF ]
+          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF ]
 ```
 
 ## Pins
