@@ -59,8 +59,11 @@ xrpn c_n vloc gnd rppd w=0.5u l=7.58u
 * collector to vloc it is the one network to the next stage's base, or to the 50 ohm
 * half-port (the mixer, and stage 3). Under 20 fF: its +-10% corner and mismatch move the
 * match, and every run carries them (cap corners, the 30 mismatch samples).
-xcop c_p out_p cap_cmim w=2.5u l=2.5u
-xcon c_n out_n cap_cmim w=2.5u l=2.5u
+* Its TopMetal1 top plate (the first pin) on out, its Metal5 bottom plate on c: the
+* collector node then carries no TopMetal1 feed, which costs more than the plate's rim
+* (design review R17, R23; layout/draw.py core_half).
+xcop out_p c_p cap_cmim w=2.5u l=2.5u
+xcon out_n c_n cap_cmim w=2.5u l=2.5u
 * Port shunts, about 1.1 kohm of rppd a half on the port side of the output block: the
 * DC path of the node between two stages (design review 2), and |S22| <= 0.913 at 1 GHz,
 * where the block is kilohms, so mu reads the circuit (design review 1): mu <= 1.095.

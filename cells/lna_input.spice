@@ -42,8 +42,11 @@ xcup cu_p cg_p cap_cmim w=14u l=14u
 xcun cu_n cg_n cap_cmim w=14u l=14u
 * Output series MIM, 2.9 um square, about 12.6 fF, with the collector shunt line: the one
 * network to the first gain stage's base (whose 300 fF input block is nearly a short).
-xcop c_p out_p cap_cmim w=2.9u l=2.9u
-xcon c_n out_n cap_cmim w=2.9u l=2.9u
+* Its TopMetal1 top plate (the first pin) on out, its Metal5 bottom plate on c: the
+* collector node then carries no TopMetal1 feed, which costs more than the plate's rim
+* (design review R17, R23; layout/draw.py core_half).
+xcop out_p c_p cap_cmim w=2.9u l=2.9u
+xcon out_n c_n cap_cmim w=2.9u l=2.9u
 * Output port shunts, about 1.1 kohm a half: DC path of the interstage node, and
 * |S22| <= 0.913 at 1 GHz for the stage's mu (design review 1, 2).
 xrsop out_p gnd gnd rppd w=0.5u l=1.87u

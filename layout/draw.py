@@ -41,7 +41,7 @@ SIZES = {
         "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
         "ce": {"w": 25.0, "l": 25.0},           # xcep e -> eg cap_cmim, about 0.96 pF
         "q2": {"Nx": 2},                        # xq2p npn13G2 Nx=2, CB
-        "cout": {"w": 2.5, "l": 2.5},           # xcop c -> out cap_cmim, about 9 fF
+        "cout": {"w": 2.5, "l": 2.5},           # xcop out -> c cap_cmim, about 9 fF (c on its bottom plate)
         "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
         "rsi": None,                            # no input port shunt in the gain stage
         "rpp": {"w": 0.5, "l": 7.58},           # xrpp c -> vloc rppd, about 4 kohm load
@@ -58,7 +58,7 @@ SIZES = {
         "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
         "ce": {"w": 25.0, "l": 25.0},           # xcep e -> eg cap_cmim, about 0.96 pF
         "q2": {"Nx": 2},                        # xq2p npn13G2 Nx=2, CB
-        "cout": {"w": 2.9, "l": 2.9},           # xcop c -> out cap_cmim, about 12.6 fF
+        "cout": {"w": 2.9, "l": 2.9},           # xcop out -> c cap_cmim, about 12.6 fF (c on its bottom plate)
         "rso": {"w": 0.5, "l": 1.87},           # xrsop out -> gnd rppd, about 1.1 kohm
         "rsi": {"w": 0.5, "l": 2.65},           # xrsip in -> gnd rppd, about 1.5 kohm
         "rpp": None,                            # no collector load resistor here
@@ -337,20 +337,29 @@ def core_half(c, s, t, h, plane, keepout, gnd, links, prefix):
     plane += [(Q - 11.5, 0, xce + ce["w"] + 1.2, Y1 + PSD[1] - KEEP),          # under xci, xce
               (q + 5.5, 0, xce + ce["w"] + 1.2, yce + ce["l"] + MIM_M5),
               (q + 5.5, yce + ce["l"] + MIM_M5, xu + cu["w"] + 1.2, yu + cu["l"] + 1.2)]  # unit
-    # Collector c: Q2's collector bar, a Metal1 riser to a Metal1-TopMetal1 stack, and the
-    # TopMetal1 feed over xco's top plate; xrpp (c -> vloc) beside the riser. No plane near.
+    # Collector c (design review R17, R23: its capacitance sets the slow-hot gain): Q2's
+    # collector bar, a Metal1 riser to a single-via Metal1-Metal5 stack, and a short Metal5
+    # strap into xco's Metal5 bottom plate; xrpp (c -> vloc) beside the riser. xco's
+    # TopMetal1 top plate is out: on c, a TopMetal1 feed (1.64 um at least, about 0.15 fF
+    # a um on the extraction) and the taller stack cost more than the bottom plate's rim
+    # (extracted c_p per half, lna_gain: 2.495 fF with the top plate on c, 2.329 flipped,
+    # 2.204 with the single-via stack, 2.094 with xrpp at q + 1.5 instead of q + 3.0).
+    # No plane near.
     yc = Y2 + 4.3
     c.box(M1, q + 0.575, Y2 + 1.02, q + 1.275, yc, t)
-    c.via("TopMetal1", q + 0.925, yc, t=t)
     c.label(M1, "c_" + h, q + 0.925, Y2 + 2.8, t)
     xo, yo = q + 0.925 - co["w"] / 2, Y2 + 5.5
     plate = c.dev("cmim", co, xo, yo, t).dbbox_per_layer(c.ly.layer(*TM1))
-    c.box(TM1, min(q + 0.105, xo + plate.left), yc - 0.82, max(q + 1.745, xo + plate.right),
-          yo + plate.top, t)
-    c.label(M5, "out_" + h, xo + co["w"] / 2, yo + co["l"] / 2, t)
+    c.via("Metal5", q + 0.925, yc, cols=1, rows=1, t=t)
+    for layer in (M2, M3, M4):      # the single via's landings brought to the least area (0.144 um^2)
+        c.box(layer, q + 0.725, yc - 0.2, q + 1.125, yc + 0.2, t)
+    c.box(M5, q + 0.765, yc - 0.16, q + 1.085, yo - MIM_M5 + 0.1, t)        # strap to the plate
+    c.label(TM1, "out_" + h, xo + co["w"] / 2, yo + co["l"] / 2, t)
     top = yo + co["l"] + MIM_M5
     if s["rpp"]:
-        rpp, xp = s["rpp"], q + 3.0
+        # xrpp as near the riser as its contact allows (0.23 um of Metal1 from the riser),
+        # its body partly under xco's bottom plate.
+        rpp, xp = s["rpp"], q + 1.5
         c.dev("rppd", rpp, xp, yc, t)
         c.box(M1, q + 1.275, yc - 0.43, xp + rpp["w"] - 0.02, yc - 0.13, t)
         yl = yc + rpp["l"] + 0.6
@@ -358,14 +367,15 @@ def core_half(c, s, t, h, plane, keepout, gnd, links, prefix):
         c.via("Metal4", xp + rpp["w"] / 2, yl, t=t)
         c.box(M4, 0, yl - 0.305, xp + rpp["w"] / 2 + 0.35, yl + 0.305, t)       # vloc bus
         top = yl + 0.31
-    # xrso rppd (out -> gnd) towards the axis: out from xco's plate on Metal5.
+    # xrso rppd (out -> gnd) towards the axis: out from xco's top plate on TopMetal1, a bar
+    # level with the top of the plate's TopMetal1 (no notch under 1.64 um).
     rso, xs = s["rso"], q - 2.5
     ys = Y2 + 5.0
     c.dev("rppd", rso, xs, ys, t)
-    yv = ys + rso["l"] + 1.0
+    yv = yo + plate.top - 0.82
     c.box(M1, xs + 0.02, ys + rso["l"] + 0.13, xs + rso["w"] - 0.02, yv + 0.31, t)
-    c.via("Metal5", xs + rso["w"] / 2, yv, t=t)
-    c.box(M5, xs + rso["w"] / 2 - 0.35, yv - 0.31, xo, yv + 0.31, t)
+    c.via("TopMetal1", xs + rso["w"] / 2, yv, t=t)
+    c.box(TM1, xs + rso["w"] / 2 - 0.82, yv - 0.82, xo + plate.left + 0.5, yv + 0.82, t)
     # Its gnd end to the spine: Metal1, then Metal2 over xrb's column, then Metal1.
     c.box(M1, XR + 0.9, ys - 0.43, xs + rso["w"] - 0.02, ys - 0.13, t)
     c.via("Metal2", XR + 1.25, ys - 0.28, t=t)
