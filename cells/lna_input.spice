@@ -12,11 +12,15 @@
 * the review's feasibility run found 900 ohm cost 0.07 dB more NF at slow, 85 C.
 xrsip in_p gnd gnd rppd w=0.5u l=2.65u
 xrsin in_n gnd gnd rppd w=0.5u l=2.65u
-* Input DC block, 6.35 um square cap_cmim, about 60 fF, at the CE base: with the series
-* line from m to the base it brings the 50 ohm half-port to Q1's base, between its noise
-* match and its power match.
-xcip in_p m_p cap_cmim w=6.35u l=6.35u
-xcin in_n m_n cap_cmim w=6.35u l=6.35u
+* Input DC block, 8 x 15 um cap_cmim, about 180 fF (-6 ohm at 140 GHz), at the CE base:
+* large, so that little of the series line from m to the base (its loss is the NF's
+* excess at slow, 85 C) is spent cancelling the block; with the line it brings the 50 ohm
+* half-port to Q1's base, between its noise match and its power match. 8 um wide is the
+* most that keeps its Metal5 plate 0.6 um from xce's (M5.f), 15 um long stays clear of
+* the rail. The 60 fF block (-19 ohm) with its best 70 ohm line (76 pH) read 0.06 dB more
+* NF at slow, 2.375 V, 85 C at the same Sdd11 at fast, -20 C.
+xcip in_p m_p cap_cmim w=8u l=15u
+xcin in_n m_n cap_cmim w=8u l=15u
 * Base feeds, 2 kohm from the bias line: twice the mirror's 4 kohm for twice the
 * emitter area. 2 kohm against the 50 ohm source adds about 0.1 dB of noise.
 xrbp vb b_p gnd rppd w=0.5u l=3.665u

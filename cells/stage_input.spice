@@ -12,11 +12,20 @@
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg gnd lna_input
 xdiv vcc vcb cu_p cu_n gnd lna_cbdiv
-* Input series lines, 73 pH (60 ohm), from the input block's ground plate m to the base:
-* with the 60 fF block, between the noise match and the power match (tuned on the
-* extraction at the 12 points).
-xlip m_p b_p gnd tline l=73p
-xlin m_n b_n gnd tline l=73p
+* Input series lines, 72 pH at 70 ohm, from the input block's ground plate m to the base:
+* with the 180 fF block, between the noise match and the power match (tuned on the
+* extraction at the 12 points). 70 ohm, the top of the architecture's 60 to 70 ohm range
+* (qline holds there): the line's own shunt capacitance (l/z0^2, half at each end) raises
+* the real part of the source the base sees (away from Sdd11's match) and lowers its
+* reactance (away from the noise match too); at 70 ohm it is 27% less than at 60 ohm. The
+* length trades NF at slow, 85 C (the line's loss, qline 15 there; NF is least, 10.10 dB,
+* at 66 to 70 pH) against Sdd11 at fast, 2.625 V, -20 C: 66 pH reads NF 10.10 dB and Sdd11
+* -6.8 dB, 72 pH NF 10.11 dB and Sdd11 -7.72 dB (below the 60 fF, 73 pH, 60 ohm network's
+* worst, -7.55 dB).
+* A shunt element (a capacitance at the port, at m or at the base; an inductance at the
+* port) only moves along that trade or loses on both: tried, none kept.
+xlip m_p b_p gnd tline l=72p z0=70
+xlin m_n b_n gnd tline l=72p z0=70
 * Collector shunt lines, 50.3 pH, to vloc: with the 12.6 fF series MIM, the network to the
 * first gain stage's base.
 xlop c_p lop_p gnd tline l=50.3p

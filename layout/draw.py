@@ -52,7 +52,7 @@ SIZES = {
         "abut": True,                           # the input block's plate drawn onto the base
     },
     "lna_input": {
-        "cin": {"w": 6.35, "l": 6.35},          # xcip in -> m cap_cmim, about 60 fF
+        "cin": {"w": 8.0, "l": 15.0},           # xcip in -> m cap_cmim, about 180 fF (8 um: M5.f to xce)
         "rb": {"w": 0.5, "l": 3.665},           # xrbp vb -> b rppd, 2 kohm
         "q1": {"Nx": 2},                        # xq1p npn13G2 Nx=2, CE (input device)
         "re": {"w": 2.0, "l": 5.33},            # xrep e -> gnd rsil, 20 ohm
