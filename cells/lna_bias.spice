@@ -6,10 +6,15 @@
 .subckt lna_bias vb gnd
 * Half size: one emitter against the stages' two.
 xqr vb bq eq gnd npn13G2 Nx=1
-* Twice the stages' emitter resistor (two of their 20 ohm units in series) for half
-* the current.
-xre1 eq er gnd rsil w=2u l=5.33u
-xre2 er gnd gnd rsil w=2u l=5.33u
+* Twice the stages' emitter resistor for half the current (two units in series), each unit
+* a little shorter than the stages' 20 ohm (l 5.0 um, about 19 ohm): the mirror is centred
+* over the corners. With equal drops the replica branch of core.toml read 0.990 at slow,
+* 1.022 at tt and 1.057 at fast once the divider put Q1 0.1 V further from saturation
+* (design review R27): Q1 runs at VCE 1.0 to 1.3 V, Qref at its VBE, and only the stages'
+* devices carry the Early effect. About 2 mV less on Qref's emitter takes every branch
+* about 3% down: 0.969 (slow), 1.000 (tt), 1.035 (fast), within the row's 5%.
+xre1 eq er gnd rsil w=2u l=5.0u
+xre2 er gnd gnd rsil w=2u l=5.0u
 * 4 kohm to its base, twice the 2 kohm feeds in the stages for half their base current,
 * so the base-current drops (and so the VBE) match.
 xrb vb bq gnd rppd w=0.5u l=7.6u

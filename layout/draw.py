@@ -24,7 +24,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
 SIZES = {
     "lna_bias": {
         "qr": {"Nx": 1},                        # xqr npn13G2 Nx=1 (half size)
-        "re": {"w": 2.0, "l": 5.33},            # xre1, xre2 rsil, 20 ohm each, in series
+        "re": {"w": 2.0, "l": 5.0},            # xre1, xre2 rsil, 19 ohm each, in series
         "rb": {"w": 0.5, "l": 7.6},             # xrb rppd, 4 kohm mirror base resistor
         "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim, 600 fF bias-line decoupling
     },
