@@ -37,15 +37,17 @@ xdiv vcc vcb fd_p fd_n gnd lna_cbdiv
 * source is a short at RF: only the CB bases' DC level moves.
 vdcbp cu_p fd_p {dvcb}
 vdcbn cu_n fd_n {dvcb}
-* Collector shunt lines, 52.3 pH (60 ohm), to vloc (the differential AC ground): with the
+* Collector shunt lines, 51.9 pH (60 ohm), to vloc (the differential AC ground): with the
 * 9 fF series MIM and the 4 kohm collector loads, the one network to the next base (or to
-* the 50 ohm half-port), its centre set so that the slow, 85 C response peaks near
-* 139 to 140 GHz on the extracted core (tuned on the extraction at the 12 points). 51.9 pH
-* before the collector node lost 0.40 fF a half (design review R17, R23: 2.495 to
-* 2.094 fF extracted); 52.3 pH with the input stage's 50.7 pH gives the best slow, 85 C
-* band of a sweep of both (52.1 to 52.5 by 50.4 to 50.8 pH: 13.05 dB at best, a ridge).
-xlop c_p lop_p gnd tline l=52.3p
-xlon c_n lop_n gnd tline l=52.3p
+* the 50 ohm half-port), its centre set on the extracted core with the input stage's
+* collector line (cells/stage_input.spice) for the design point at slow, 2.375 V, 85 C: a
+* sweep of both (51.0 to 52.3 pH here by 49.5 to 52.8 pH there, build/signoff/g2 and g3 of
+* the design runs recorded in docs/review.md) trades the band against the noise figure,
+* and 51.9 with 51.3 pH holds NF 9.96 dB, the band 13.12 dB and s21_140 16.71 dB there.
+* The collector node lost 0.40 fF a half in the redraw of design review R17, R23 (2.495 to
+* 2.094 fF extracted).
+xlop c_p lop_p gnd tline l=51.9p
+xlon c_n lop_n gnd tline l=51.9p
 * 0 V sources in series with the shunt lines at vloc: each half's collector current
 * (the output MIM blocks DC), read as i(v.xdut...vic_p) by the power bench; a DC short, no RF effect.
 vic_p vloc lop_p 0

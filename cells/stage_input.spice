@@ -32,12 +32,13 @@ vdcbn cu_n fd_n {dvcb}
 * port) only moves along that trade or loses on both: tried, none kept.
 xlip m_p b_p gnd tline l=72p z0=70
 xlin m_n b_n gnd tline l=72p z0=70
-* Collector shunt lines, 50.7 pH, to vloc: with the 12.6 fF series MIM, the network to the
-* first gain stage's base. 50.3 pH before the collector node lost 0.25 fF a half (design
-* review R17, R23: 2.280 to 2.034 fF extracted); retuned with the gain stage's lines for
-* the slow, 85 C band (cells/stage_gain.spice).
-xlop c_p lop_p gnd tline l=50.7p
-xlon c_n lop_n gnd tline l=50.7p
+* Collector shunt lines, 51.3 pH, to vloc: with the 12.6 fF series MIM, the network to the
+* first gain stage's base. Its centre, a little under the gain stages', puts the input
+* stage's own gain at slow, 85 C nearer 140 GHz, where the noise figure is judged: 51.3
+* against 50.7 pH takes NF there from 10.00 to 9.96 dB for 0.02 dB of band (with the gain
+* stages' 51.9 pH; cells/stage_gain.spice).
+xlop c_p lop_p gnd tline l=51.3p
+xlon c_n lop_n gnd tline l=51.3p
 * 0 V sources in series with the shunt lines at vloc: each half's collector current
 * (the output MIM blocks DC), read as i(v.xdut...vic_p) by the power bench; a DC short, no RF effect.
 vic_p vloc lop_p 0
