@@ -171,7 +171,7 @@ network sizes (lines, series MIMs, the input block) with every row in the cost, 
 scratch copies of the project; their end points went into the cells, and the figures
 below are from `signoff sim` or `signoff run` on those cells.
 
-## 15. Band at slow, 85 C (s21_band, open)
+## 15. Band at slow, 85 C (s21_band, closed)
 - Seen: least Sdd21 from 132 to 148 GHz 12.06 dB at slow, 2.375 V, 85 C, extracted
   (limit 13).
 - Cause: at slow, 85 C the cores keep little gain (core MAG 11.7 dB in the gain stage,
@@ -184,10 +184,15 @@ below are from `signoff sim` or `signoff run` on those cells.
      12.5 dB with Sdd22 -5.8 to -7.7 dB at fast cold.
   3. The networks searched again on the extracted core (the wiring capacitance moves
      every centre down by about 5%): 12.06 dB, with s21_140 at 16.09 dB.
-- Status: open, on signoff/pending with 12.06 dB on the landed drawing. On the drawn-true
-  core (items 20 to 25; the gain stage's input line gone, Lfb re-found) the sign-off run
-  gives 12.76 dB there, still under 13 dB; its design point is the next work's (design
-  review R17, R18).
+- Status: closed on the drawn-true core at this issue's design point (13.12 dB at slow,
+  2.375 V, 85 C; README, "Design point"). The landed drawing gave 12.06 dB; the drawn-true
+  core 12.76 dB. What gained it, each on the extraction at slow hot: the CB bases' divider
+  from 0.84 to 0.88 VCC (design review R27; +0.15 dB), 0.40 fF less on the gain cores'
+  collector node and 0.25 fF less on the input core's with the collector lines retuned
+  (R17, R23; +0.13 dB), the input network with a 180 fF block and a 72 pH 70 ohm line
+  (+0.16 dB); then the mirror centred over the corners (item 27; -0.06 dB) and the collector
+  lines re-centred for the noise figure (-0.02 dB). Figures from the design runs m1 and m2
+  and the helpers' runs named in docs/review.md.
 
 ## 16. Output match at fast, -20 C (s22_140, open)
 - Seen: Sdd22 -3.62 dB at fast, 2.625 V, -20 C, extracted (limit -7); -5.6 to -5.8 dB at
@@ -202,11 +207,35 @@ below are from `signoff sim` or `signoff run` on those cells.
      schematic: -7.7 dB on the schematic, with the slow, hot gain at 16.1 dB and the band
      at 11.9 dB. A 2 kohm load gained 0.5 dB of Sdd22 for 0.8 dB of slow, hot gain.
   3. Searched on the extracted core with s21_140 held: -3.62 dB.
-- Status: open, on signoff/pending with -3.62 dB on the landed drawing; -3.40 dB on the
-  drawn-true core (sign-off run), 6 of 12 points still outside. The lever left is gain at slow, 85 C,
-  so that the output network can be centred lower.
+- Status: open, on signoff/pending. -3.62 dB on the landed drawing; -3.40 dB on the
+  drawn-true core; -3.13 dB at this issue's design point (fast, 2.625 V, -20 C; 6 of 12
+  points outside: fast at all four, tt at -20 C).
+- Attempts on this design (design point of this issue; scratch copies of the stage and top
+  levels, the extracted core, the 12 points of the sparam bench):
+  4. A network after stage 3 for the bound's centre (`make output-bound`: a = -0.30 - 0.25j,
+     a 24 + 14j ohm load a half for stage 3): 20 fF to ground at each output pin and a 45 pH
+     line (qline) from stage 3's output. Sdd22 -7.51 dB worst of the 12 points: met. But
+     s21_140 falls to 15.68 dB and the band to 11.06 dB at slow, 2.375 V, 85 C (two rows
+     lost for one), chain mu 1.071. 24 and 28 fF, 40 and 50 pH: -5.56 to -6.89 dB, 14.65 to
+     15.88 dB.
+  5. A series line alone after stage 3 (30, 40 pH): -3.62 and -3.64 dB, slow, hot gain 16.34
+     and 16.17 dB; a shunt resistor at each output pin (100, 150, 300 ohm, with no line
+     and with 15 pH): -3.28 to -4.05 dB for 14.65 to 16.10 dB. Resistance at the port does
+     not move the fast, cold collector's reflection; it only loses gain.
+  6. The gain stages' collector loads at 2 kohm (from 4 kohm; cell and drawing), their
+     collector lines swept 50.5 to 53.5 pH: best -5.09 dB at 53.5 pH, with s21_140 16.11 dB
+     and the band 11.43 dB at slow hot (at 52.5 pH: -4.31 dB, 16.05 and 12.06 dB).
+- Why it does not reach: the bound of any lossless network after stage 3 over the 12
+  points is -7.37 dB on this design (`make output-bound`, docs/review.md): the best
+  network can only just meet -7 dB, and it does so by moving slow, 85 C from -14.66 to
+  -7.37 dB, a mismatch of about 0.7 dB there, plus its line's loss, where the band has
+  0.12 dB and s21_140 0.71 dB. The spread of the output reflection over the corners comes
+  from stage 3's collector (its capacitance moves the network's centre: the fast, cold
+  peak lies at 150 GHz; design review R30), and stage 3 is the gain stages' one cell. The
+  design point keeps s21_140, the band and NF (README, "Design point"); this row carries
+  the trade.
 
-## 17. Noise figure at slow, 85 C (nf_140, open)
+## 17. Noise figure at slow, 85 C (nf_140, closed)
 - Seen: 10.49 dB at slow, 2.375 V, 85 C, extracted (limit 10).
 - Cause: the input line (73 pH at qline 15 there) loses about 0.8 dB of NF by itself (the
   same run with a lossless input line gave 9.36 dB on the schematic); the input stage's
@@ -218,8 +247,17 @@ below are from `signoff sim` or `signoff run` on those cells.
   3. On the extracted core, a 60 fF block with a 73 pH line: 10.49 dB (Sdd11 -7.99 dB at
      fast cold); a 3 pH strip in the input stage's loop: 10.44 dB with its stage mu at
      1.055.
-- Status: open, on signoff/pending with 10.49 dB on the landed drawing; 10.27 dB on the
-  drawn-true core (sign-off run).
+- Status: closed at this issue's design point: 9.96 dB at slow, 2.375 V, 85 C (landed
+  drawing 10.49 dB, drawn-true core 10.27 dB). What moved it there: the input network (a
+  180 fF block, so a 72 pH line at 70 ohm; -0.16 dB), the divider at 0.88 VCC (-0.08 dB),
+  the lighter collector node (-0.02 dB), the mirror's 3% less current (-0.01 dB), and the
+  input stage's collector line at 51.3 pH, which puts its own gain nearer 140 GHz at slow,
+  85 C (-0.04 dB). A shunt element at the input (a capacitance at the port, at m or
+  at the base; a shunt line at the port) only moved along the trade between NF and Sdd11
+  or lost on both; a shunt line at the port also took |Sdd11| at 1 GHz to 0.98, against
+  finding 1's 0.93. With ideal lossless networks at the base the chain's least NF there is
+  about 9.27 dB: the lines' loss at qline 15 costs about 0.5 dB of it, the port shunt
+  0.13 dB.
 
 ## 18. Gain imbalance under mismatch (imbalance, open)
 - Seen: 1.19 dB at sample 4 of the 30 seeded samples at tt, extracted; 1 of 30 over 1 dB;
@@ -234,12 +272,35 @@ below are from `signoff sim` or `signoff run` on those cells.
      (not kept).
   3. Extracted core with the networks tuned on it (140 GHz nearer each network's peak,
      where the gain is least sensitive to a shift): sigma 0.29, worst 1.19 dB, 1 over.
-- Status: open, on signoff/pending with 1.19 dB on the landed drawing. On the drawn-true
-  core the sign-off run gives 1.55 dB (sample 8), 3 of 30 over, sigma 0.37: worse, with
-  the networks not retuned for it (the row was missed before; its design point is the
-  next work's, design review R19). Split devices on their own nodes
-  (design review R6) remain untried in the gain stages; stage 1's input device stays one
-  Nx=2 by the specification, so its CB device stays one device too.
+- Status: open, on signoff/pending. Landed drawing 1.19 dB; drawn-true core 1.55 dB
+  (sample 8), 3 of 30 over, signed RMS 0.58 dB; this issue's design point 1.43 dB (sample
+  8), 3 over, signed RMS 0.57 dB (design review R29: the RMS of the signed difference, not
+  the spread of its absolute values that the sign-off tool prints as sigma).
+- Sensitivity (`make area-sens`, docs/review.md "Imbalance sensitivity"): on the drawn-true
+  core stage 1 carries 60% of the variance (its CB device Q2 alone 36%), stage 2 26%,
+  stage 3 14%; the linear estimate from HBT area alone, 0.56 dB, matches the sampled
+  0.58 dB. With the gain stages perfectly matched the floor is about 0.44 dB, over finding
+  9's 0.35 dB target. Stage 1's input device is one two-emitter npn13G2 by the
+  specification, so its CB device, on the same cascode node, cannot be split either.
+- Attempts on this design (the design point's extracted netlist edited for the estimate,
+  each half's devices re-drawn in the netlist; every sample of the 30 rerun):
+  4. The gain stages split into two half cascodes a half (Q1a, Q1b and Q2a, Q2b npn13G2
+     Nx=1, each Q1 with its own 40 ohm emitter resistor and half bypass, each pair on its
+     own cascode node; each sub-half's links twice the half's): signed RMS 0.519 dB, worst
+     1.20 dB, 2 over; s21_140 16.42 dB and the band 12.40 dB at slow hot (the band lost:
+     two Nx=1 devices make a weaker core, the gain stage's MAG at slow hot 0.18 dB less).
+  5. The same with each sub-half's links at the half's value: RMS 0.521 dB, worst 1.21 dB,
+     2 over; 16.58 and 12.49 dB at slow hot.
+  6. The strip out of the gain stages (farther from k = 1): RMS 0.560 dB, worst 1.40 dB, 3
+     over; 15.65 and 12.24 dB at slow hot. Being near k = 1 costs the imbalance about
+     0.01 dB of RMS; the strip is no lever.
+  On the drawn-true core before this issue's changes: a collector load in stage 1 to lower
+  its network's loaded Q (4 and 2 kohm, ideal, on the stage level): RMS 0.577 and
+  0.574 dB, slow, hot gain 15.87 and 15.38 dB; the split with the gain stages' lines
+  retuned (49 to 53.5 pH): RMS 0.519 to 0.556 dB, 2 or 3 over, the band 9.8 to 11.5 dB.
+- Why it does not reach: 30 samples all under 1 dB need a signed RMS of about 0.4 dB or
+  less; splitting the gain stages reaches 0.52 dB at the cost of the band, and stage 1,
+  which cannot be split, alone sets about 0.44 dB.
 
 ## 19. The model's power sweep stopped short of compression at slow, 85 C (model bench)
 - Seen: the model bench failed at slow, 2.375 V, 85 C: "the sweep compresses by 0.85 dB
@@ -316,3 +377,44 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Fix: a 1 Gohm DC path from each top plate to ground (|Z| of a few ohms moves by less
   than 1e-8); the operating point converges directly, and the rows read as before
   (3.79 ohm at tt).
+
+## The design point of the drawn-true core (design review R27 to R31)
+
+## 27. The mirror ran 5.7% high at fast once the CB bases were raised
+- Seen: with the divider at 0.88 VCC (design review R27) core.toml's replica branch read
+  1.057 x 2 iref at fast (limit 1.05); 0.990 at slow, 1.022 at tt.
+- Cause: Q1 now runs 0.1 V further from saturation (VCE 1.0 to 1.3 V) while Qref sits at
+  its VBE: the stages' devices carry about 1% more Early-effect current than the mirror
+  implies, on a ratio that already read 1.048 at fast.
+- Fix: Qref's two emitter units from l 5.33 to 5.0 um (about 19 ohm each, 2 mV less on its
+  emitter): 0.969, 1.000 and 1.035 at slow, tt and fast; the slow, hot band lost 0.06 dB.
+  A larger mirror base resistor (4.9 kohm) centred it with no loss at slow hot, but the
+  specification names 4 kohm at the mirror, so it was not kept.
+
+## 28. The model fault passed on the new design point
+- Seen: the fault gain_feed_20k (lna_gain's feeds written and drawn as 20 kohm) read
+  model_gain 13.06 dB at slow, 2.375 V, 85 C on this design (model bench on a copy): over
+  the 13 dB floor, so the sign-off's fault check would fail. Feeds at 200 kohm turn the
+  gain stages off, and the model bench then stops ("the sweep compresses by 0.00 dB"):
+  a crash, no catch.
+- Cause: the design's gain at slow, 85 C rose by 0.31 dB; the fault was caught by 0.04 dB
+  on the drawn-true core.
+- Fix: the fault re-aimed at a slip of the same kind, a resistor of lna_gain written and
+  drawn ten times off: the 4 kohm collector loads as 400 ohm (gain_load_tenth): 11.87 dB at
+  slow, 85 C. No design change.
+
+## 29. Two fault patches no longer applied
+- Seen: lfb_ten_times.patch and top_strip_out.patch failed `patch --dry-run` after the
+  divider sweep's parameter dvcb was added to the stage levels' and the top level's lines.
+- Cause: each patch's context is the line it changes.
+- Fix: both rebased onto the new lines (the same slips); every patch is tried on a clean
+  copy before a sign-off run.
+
+## 30. The kick fault took most of CI
+- Seen: CI on a clean clone took 43 min 45 s; the kick fault (the strip ten times too
+  large, on ring_dd) took 130 to 600 s a point, oscillating from about 5 ns.
+- Cause: an oscillation at 140 GHz holds ngspice at its 0.5 ps steps for the whole 28 ns.
+- Fix: the kick bench stops the transient once an output passes 0.1 V (a passing run's
+  largest output is under 3 mV) and prints the swing reached over that bound as the
+  circuit's ring figure; the oscillating run at fast, 2.625 V, -20 C ends at 5.3 ns in
+  15 s. Passing runs give the same figures at the 12 points.
