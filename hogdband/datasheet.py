@@ -166,6 +166,24 @@ def typical_figures():
     return fig
 
 
+def signed_values(bench, fig, n):
+    """The signed figure FIG without its _db and with _signed_db (imbalance_db ->
+    imbalance_signed_db) that each of the n mismatch samples of the sign-off run printed:
+    the row judges the absolute value, whose spread is not the imbalance's (design review
+    R29)."""
+    name = fig.replace("_db", "_signed_db")
+    logs = sorted((SIGNOFF / "spec" / bench).glob("*sample_*/post.log"))
+    if len(logs) != n:
+        raise ValueError(f"{SIGNOFF / 'spec' / bench}: {len(logs)} sample runs, the row has {n}")
+    values = []
+    for log in logs:
+        found = printed(log)
+        if name not in found:
+            raise ValueError(f"{log}: no {name}")
+        values.append(found[name])
+    return values
+
+
 def pending_keys():
     keys = set()
     for line in need(ROOT / "signoff/pending").read_text().splitlines():
@@ -191,9 +209,10 @@ def row_table(rows, vals, typical, pending, compact=False):
         sense = "min" if "min" in spec else "max"
         pick = worst(recs, "value", sense)
         if spec.get("samples"):
-            xs = [r["value"] for r in recs]
-            typ = f"mean {fmt(float(np.mean(xs)), unit)}, sigma {fmt(float(np.std(xs, ddof=1)), unit)}"
-            typ_run = f"{len(xs)} samples"
+            signed = signed_values(bench, fig, len(recs))
+            typ = (f"signed RMS {fmt(float(np.sqrt(np.mean(np.square(signed)))), unit)}, "
+                   f"mean {fmt(float(np.mean(signed)), unit)}")
+            typ_run = f"{len(recs)} samples, the signed figure of each"
         elif spec["figure"] in typical:
             typ = fmt(typical[spec["figure"]], unit)
             typ_run = "model bench's run at tt"
