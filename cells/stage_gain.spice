@@ -23,7 +23,7 @@
 * bench, design review R14; hogdband passes it on). Lfb is the paper's rule on the core:
 * the largest loop with the core's k >= 1 at 132 GHz at typical (`make core-k`, recorded
 * in docs/runs.md). On this drawing the gain core reaches k = 1 at 132 GHz at tt at
-* 11.40 pH (cc; 11.43 pH dd), so Lfb = 11.34 pH: the drawn loop of 2.14 pH and a 9.2 pH
+* 11.40 pH (cc; 11.42 pH dd), so Lfb = 11.34 pH: the drawn loop of 2.14 pH and a 9.2 pH
 * strip (k 1.01).
 .subckt stage_gain in_p in_n out_p out_n vcc vb gnd l_strip=9.2p kret=1 strip=1 dvcb=0
 + l_cb={gain_cb*kret} l_cg={gain_cg*kret} l_et={gain_et*kret} l_eg={gain_eg*kret}

@@ -4,8 +4,8 @@
 * cells/cuts.spice, computed from the drawing by `make inductances`). No strip here:
 * l_strip = 0, so the CB base reaches its 300 fF unit through the drawn loop alone (this
 * stage is noise-matched, not gain-enhanced). The paper's rule on this core allows a loop
-* of up to 3.12 pH (k = 1 at 132 GHz at tt, `make core-k`); the drawn loop of 2.14 pH
-* gives k 1.095 there.
+* of up to 3.17 pH (k = 1 at 132 GHz at tt, `make core-k`); the drawn loop of 2.14 pH
+* gives k 1.100 there.
 .subckt stage_input in_p in_n out_p out_n vcc vb gnd l_strip=0 kret=1 dvcb=0
 + l_cb={input_cb*kret} l_cg={input_cg*kret} l_et={input_et*kret} l_eg={input_eg*kret}
 + l_xe={input_xe*kret} l_vg={input_vg*kret}

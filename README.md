@@ -11,7 +11,9 @@ stages, and resistive dividers feed the common-base bases. Supply 2.5 V (2.375 t
 The four leaf cells are drawn (layout/draw.py) and pass DRC, LVS and extraction
 (`signoff run signoff/core.toml`). Every locked row is judged on the extracted core
 (capacitance only) with the stage levels' lumped lines and strips and the inductances of
-the core's cuts put back. Some rows are still missed at the corners; they are listed in
+the core's cuts put back. Two rows are still missed: the output match at the fast and
+cold points, which this design point gives up for the gain, the band and the noise at
+slow, 85 C, and the gain imbalance under mismatch ("Design point" below); both are on
 signoff/pending with their figures.
 
 ```
@@ -49,6 +51,53 @@ and the drawing differ by more than 10%, or when the two ends of a cut are one n
 the extraction. The drawn loop at each CB base is the first two in series; docs/runs.md has
 every value with its segments.
 
+## Design point
+
+The figures here are from the sign-off run (`signoff run signoff/hogdband.toml`,
+extraction) unless a design run is named; docs/review.md has each run's tables.
+
+What the design point is, against the drawn-true core before it:
+- The CB bases' divider at 0.88 VCC (was 0.84), from the recorded divider sweep at slow,
+  2.375 V, 85 C and fast, 2.625 V, -20 C (`make divider-sweep`, design review R27). At
+  0.84 the CE device Q1 ran at VCB 0.005 V at slow, 85 C, at the edge of saturation at its
+  peak-fT current; raising the bases gains band until the CB device Q2 nears saturation
+  (the band's plateau lies 0.075 to 0.14 V up, and falls once VCB(Q2) drops under about
+  0.2 V), and lowers VCE(Q2) (1.21 V largest, kit 1.6 V). The headroom rows bound VCB of
+  Q1 (>= 0.08 V) and Q2 (>= 0.20 V) at the 12 points: least 0.121 and 0.221 V.
+- The mirror centred: Qref's emitter units about 19 ohm (from 20), because the raised CB
+  bases took the branches 5.7% over 2 x iref at fast through Q1's Early effect
+  (docs/failures.md, 27); the reference law is unchanged.
+- Less capacitance on the collector node (design review R17, R23): the series MIM turned
+  (its TopMetal1 plate on the output, no TopMetal1 feed on the collector), the collector's
+  via stack reduced, the load resistor beside the riser: 2.49 to 2.09 fF a half in the
+  gain core, 2.28 to 2.03 fF in the input core (extracted).
+- The input network: a 180 fF block (8 x 15 um) and a 72 pH line at 70 ohm, in place of
+  60 fF and 73 pH at 60 ohm: less line for the same match, and the line's own capacitance
+  27% less. A shunt element at the input was tried and only moved along the trade
+  between NF and Sdd11 (docs/failures.md, 17).
+- The collector lines re-centred together: the input stage's at 51.3 pH, a little under
+  the gain stages' 51.9 pH, which puts the input stage's own gain nearer 140 GHz at slow,
+  85 C, where the noise figure is judged.
+
+The trade: every missed row of the drawn-true core lay at slow, 2.375 V, 85 C (gain, band,
+noise) except the output match, which misses at the fast and cold points. This design
+point meets s21_140 (16.71 dB least, target 16.5), the band (13.12 dB, limit 13; the
+budget's 13.3 dB target is not reached), the noise figure (9.96 dB), Sdd11 (-7.55 dB at
+fast, 2.625 V, -20 C) and every mu row, and gives up Sdd22 (-3.13 dB at fast, 2.625 V,
+-20 C; six of 12 points outside -7 dB). The output match has a bound: the best lossless
+network after stage 3 reaches -7.37 dB over the 12 points (`make output-bound`), and only
+by moving slow, 85 C from -14.66 to -7.37 dB. Built and run, a network for that bound (20 fF
+at each output pin, a 45 pH line from stage 3) met Sdd22 at -7.51 dB and took s21_140 to
+15.68 dB and the band to 11.06 dB at slow, 85 C: two rows lost for one. The 4 kohm
+collector loads stay: at 2 kohm Sdd22 reached -5.09 dB at best while the band fell to
+11.43 dB; without them the output match is worse still (design review R18). So the design
+point meets the most rows at every point, and the output match is the row it spends.
+
+The imbalance is the other missed row (1.42 dB worst of 30 samples, 3 over 1 dB, signed RMS
+0.57 dB): stage 1, whose two-emitter input device the specification fixes, carries 60% of
+its variance, and splitting the gain stages into half cascodes (0.52 dB RMS, 2 over) lost
+the band (docs/failures.md, 18).
+
 ## Interface
 
 - Ports: in_p, in_n, out_p, out_n (100 ohm differential each side), vcc, iref, gnd.
@@ -80,32 +129,33 @@ From `signoff run signoff/hogdband.toml`, whose last line was **SIGNOFF OPEN**; 
 
 | row | limit | typical | worst | where | status |
 |---|---|---|---|---|---|
-| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.30 dB | 16.40 dB | slow, 2.375 V, 85 C | met |
-| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.19 dB | 12.76 dB | slow, 2.375 V, 85 C | missed, on signoff/pending |
-| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -11.08 dB | -7.548 dB | fast, 2.625 V, -20 C | met |
-| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.772 dB | -3.402 dB | fast, 2.625 V, -20 C | missed, on signoff/pending |
-| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.861 dB | 10.27 dB | slow, 2.375 V, 85 C | missed, on signoff/pending |
-| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.375 V, -20 C | met |
+| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.42 dB | 16.71 dB | slow, 2.375 V, 85 C | met |
+| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.28 dB | 13.12 dB | slow, 2.375 V, 85 C | met |
+| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.547 dB | fast, 2.625 V, -20 C | met |
+| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.392 dB | -3.130 dB | fast, 2.625 V, -20 C | missed, on signoff/pending |
+| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.962 dB | slow, 2.375 V, 85 C | met |
+| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
 | Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.093 | 1.086 | slow, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
-| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.076 | fast, 2.625 V, -20 C | met |
+| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | mean 0.450 dB, sigma 0.374 dB | 1.547 dB | tt, sample 8 | missed, on signoff/pending |
-| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 47.07 mW | 47.07 mW | tt, 2.5 V, 27 C | met |
-| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.131 dB | 0.163 dB | slow, 2.375 V, 85 C | met |
-| Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.861 dB | 6.861 dB | tt, 2.5 V, 27 C | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.996 dBm | -0.533 dBm | slow, 2.375 V, 85 C | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.254 V | 1.319 V | slow, 2.625 V, -20 C | met |
-| Least VCE of a common-emitter device, from the operating point that .sp uses | >= 0.6 V | 1.115 V | 0.903 V | slow, 2.375 V, 85 C | met |
-| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.3e-08 | slow, 2.375 V, 85 C | met |
-| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00013 | slow, 2.375 V, 85 C | met |
-| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00022 | slow, 2.375 V, 85 C | met |
-| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.43 dB | 16.56 dB | slow, 2.375 V, 85 C | met |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.568 dB, mean -0.124 dB | 1.425 dB | tt, sample 8 | missed, on signoff/pending |
+| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.51 mW | 46.51 mW | tt, 2.5 V, 27 C | met |
+| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.130 dB | 0.195 dB | slow, 2.375 V, 85 C | met |
+| Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | met (stretch) |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.564 dBm | -0.667 dBm | slow, 2.375 V, 85 C | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.212 V | slow, 2.625 V, -20 C | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.121 V | slow, 2.375 V, 85 C | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.221 V | fast, 2.375 V, 85 C | met |
+| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.5e-08 | slow, 2.375 V, 85 C | met |
+| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00011 | slow, 2.375 V, 85 C | met |
+| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | met |
+| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | met |
 <!-- results: end -->
 
 Rows missed are on signoff/pending with their figures and where; their attempts are in
-docs/failures.md (items 15 to 18). The drawn core's own design runs (put-back
+docs/failures.md (items 16 and 18; 15 and 17 are closed at this design point). The drawn core's own design runs (put-back
 inductances, collector node capacitance, core k against the loop, every put-back
 inductance 50% up) are in docs/runs.md, written by `make runs-doc` from those runs.
 
@@ -121,8 +171,12 @@ extract` (build/extracted, for the tests of the cuts), `make inductances` (cells
 from the drawing), `make runs-doc` (docs/runs.md from the design runs below).
 
 Design runs, recorded in docs/review.md: `make core-k` (the core's k against Lfb),
-`make core-mag` (core and stage MAG at three corners), `make returns-up` (every put-back
-inductance 50% up), `make iref-sens`, `make power-corners`, `make area-sens`, `make
+`make core-mag` (core and stage MAG at three corners), `make budget` (the per-stage
+gain budget at slow hot and fast cold: MAG, in-chain gains, what each line, the port
+shunts, the loads and the strips cost, the collector node's capacitance), `make
+divider-sweep` (the CB bases' DC level against gain, band, NF, mu and headroom), `make
+output-bound` (the best any lossless output network can do for Sdd22 over the 12
+points), `make returns-up` (every put-back inductance 50% up), `make iref-sens`, `make power-corners`, `make area-sens`, `make
 lfb-sweep`, `make supply-sweep`, `make nofb` (no-feedback figures), `make model-check` (the model's OP1dB against the whole
 amplifier's own transient); `make layout-png` redraws the layout pictures in docs/.
 
@@ -150,12 +204,14 @@ amplifier's own transient); `make layout-png` redraws the layout pictures in doc
   NF; the model (model.py) and its command bench (model_bench.py); the area-sensitivity
   command bench (sensitivity.py); the datasheet's generator (datasheet.py, which also
   writes the README's results table); the inductance model (inductance.py); the reader of
-  extracted netlists (extracted.py); the generator of docs/runs.md (runs.py).
+  extracted netlists (extracted.py); the generator of docs/runs.md (runs.py); the budget
+  (budget.py), the divider sweep's table (dividersweep.py) and the output bound
+  (output_bound.py).
 - docs/datasheet.md: the datasheet, written by `make datasheet` with its plots
   (docs/datasheet_*.png); every figure in it names its source and run.
 - signoff/: the locked limits, hogdband.toml (the locked rows, kind models; the project's
   rows and the circuit faults: the strip ten times too large, and the model's two, the
-  gain stage's feeds at 20 kohm and the top level's strips left out), core.toml
+  gain stage's collector loads at 400 ohm and the top level's strips left out), core.toml
   (the drawn cells: DRC, LVS, extraction, one row a block, the layout fault) and the
   pending list.
 - docs/: review.md (the project's review table), runs.md (the drawn core's design runs,

@@ -29,7 +29,7 @@ signoff/pending and are marked below.
                                [ + strip 9.20 pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
           [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.84 VCC, two 400 ohm feeds to each core's 2 x 300 fF ]
+          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF ]
 ```
 
 ## Pins
@@ -51,15 +51,15 @@ bench with ireffac 0.9, 1, 1.1):
 
 | point | iref 10% low | iref nominal | iref 10% high |
 |---|---|---|---|
-| tt, 2.5 V, 27 C | 26.37 dB | 27.30 dB | 28.08 dB |
-| slow, 2.375 V, 85 C | 15.98 dB | 16.40 dB | 16.57 dB |
+| tt, 2.5 V, 27 C | 26.49 dB | 27.42 dB | 28.21 dB |
+| slow, 2.375 V, 85 C | 16.21 dB | 16.71 dB | 17.04 dB |
 
-At slow, 2.375 V, 85 C a reference 10% low takes Sdd21 under the 16 dB row: hold the law within a few percent there.
+A reference 10% low keeps Sdd21 at 16 dB or more at both points.
 
 **Supply feed.** Every bench feeds vcc through 0.3 nH and 0.3 ohm to the 2 pF pad
 capacitor. The whole amplifier, its feed swept over 0.001, 0.1, 0.3, 1, 2, 3 nH in series with 0.3 ohm,
 least mu from 1 to 300 GHz at fast, 2.625 V, -20 C (extraction, `make supply-sweep`):
-a feed of up to 3 nH keeps mu >= 1.05, least 1.096 (dd) and 1.106 (cc); more was not run.
+a feed of up to 3 nH keeps mu >= 1.05, least 1.098 (dd) and 1.106 (cc); more was not run.
 
 **Views.** `make views` writes the four-port Touchstone (ports in_p, in_n, out_p, out_n,
 50 ohm each) of the extracted amplifier at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and
@@ -74,28 +74,29 @@ there in the same sign-off run (the whole amplifier's and each stage's .sp and .
 
 | row | limit | typical | worst | where | source | run | status |
 |---|---|---|---|---|---|---|---|
-| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.30 dB | 16.40 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.19 dB | 12.76 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
-| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -11.08 dB | -7.548 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.772 dB | -3.402 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
-| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.861 dB | 10.27 dB | slow, 2.375 V, 85 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
-| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.375 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.42 dB | 16.71 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.28 dB | 13.12 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.547 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.392 dB | -3.130 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.962 dB | slow, 2.375 V, 85 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.093 | 1.086 | slow, 2.625 V, -20 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.076 | fast, 2.625 V, -20 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | mean 0.450 dB, sigma 0.374 dB | 1.547 dB | tt, sample 8 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples | missed, on signoff/pending |
-| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 47.07 mW | 47.07 mW | tt, 2.5 V, 27 C | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
-| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.131 dB | 0.163 dB | slow, 2.375 V, 85 C | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
-| Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.861 dB | 6.861 dB | tt, 2.5 V, 27 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 1 point; typical: model bench's run at tt | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.996 dBm | -0.533 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.254 V | 1.319 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCE of a common-emitter device, from the operating point that .sp uses | >= 0.6 V | 1.115 V | 0.903 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.3e-08 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00013 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00022 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.43 dB | 16.56 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.568 dB, mean -0.124 dB | 1.425 dB | tt, sample 8 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | missed, on signoff/pending |
+| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.51 mW | 46.51 mW | tt, 2.5 V, 27 C | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
+| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.130 dB | 0.195 dB | slow, 2.375 V, 85 C | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
+| Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 1 point; typical: model bench's run at tt | met (stretch) |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.564 dBm | -0.667 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.212 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.121 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.221 V | fast, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.5e-08 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00011 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
 
 ## Gain mask
 
@@ -104,19 +105,19 @@ each point's Touchstone of the sparam bench (`signoff run signoff/hogdband.toml`
 
 | point | least Sdd21, 132 to 148 GHz | mask misses (GHz: dB) |
 |---|---|---|
-| fast, 2.375 V, -20 C | 17.32 dB | none |
+| fast, 2.375 V, -20 C | 17.29 dB | none |
 | fast, 2.625 V, -20 C | 17.48 dB | none |
-| fast, 2.375 V, 85 C | 19.16 dB | none |
-| fast, 2.625 V, 85 C | 19.23 dB | none |
-| slow, 2.375 V, -20 C | 13.98 dB | none |
-| slow, 2.625 V, -20 C | 14.13 dB | none |
-| slow, 2.375 V, 85 C | 12.76 dB | 132: 12.76, 148: 12.78 |
-| slow, 2.625 V, 85 C | 13.17 dB | none |
-| tt, 2.375 V, -20 C | 16.29 dB | none |
-| tt, 2.625 V, -20 C | 16.41 dB | none |
-| tt, 2.375 V, 85 C | 17.28 dB | none |
-| tt, 2.625 V, 85 C | 17.41 dB | none |
-| tt, 2.5 V, 27 C (typical) | 17.19 dB | none |
+| fast, 2.375 V, 85 C | 19.13 dB | none |
+| fast, 2.625 V, 85 C | 19.19 dB | none |
+| slow, 2.375 V, -20 C | 14.17 dB | none |
+| slow, 2.625 V, -20 C | 14.32 dB | none |
+| slow, 2.375 V, 85 C | 13.12 dB | none |
+| slow, 2.625 V, 85 C | 13.40 dB | none |
+| tt, 2.375 V, -20 C | 16.37 dB | none |
+| tt, 2.625 V, -20 C | 16.51 dB | none |
+| tt, 2.375 V, 85 C | 17.45 dB | none |
+| tt, 2.625 V, 85 C | 17.54 dB | none |
+| tt, 2.5 V, 27 C (typical) | 17.28 dB | none |
 
 ## Supply power
 
@@ -125,9 +126,9 @@ extraction, `make power-corners`:
 
 | corner | 2.375 V, -20 C | 2.625 V, -20 C | 2.375 V, 85 C | 2.625 V, 85 C |
 |---|---|---|---|---|
-| tt | 32.32 mW | 36.53 mW | 61.30 mW | 68.66 mW |
-| slow | 31.71 mW | 35.68 mW | 59.31 mW | 66.08 mW |
-| fast | 32.90 mW | 37.37 mW | 62.98 mW | 70.94 mW |
+| tt | 32.01 mW | 36.24 mW | 60.42 mW | 67.72 mW |
+| slow | 31.38 mW | 35.34 mW | 58.48 mW | 65.18 mW |
+| fast | 32.62 mW | 37.14 mW | 62.10 mW | 70.02 mW |
 
 ## Without the gain-enhancing strips
 
@@ -137,10 +138,10 @@ R14); extraction, tt, 2.5 V, 27 C, `make nofb` (the nofb bench). Least mu from 1
 
 | | Sdd21 at 140 GHz | least mu dd, 100 to 300 GHz | least mu cc, 100 to 300 GHz |
 |---|---|---|---|
-| whole amplifier, strips out | 26.27 dB | 1.113 | 1.221 |
-| whole amplifier, with the strips | 27.30 dB | 1.113 | 1.199 |
-| gain stage alone, strip out | 7.80 dB | 1.108 | 1.165 |
-| gain stage alone, with the strip | 8.25 dB | 1.105 | 1.143 |
+| whole amplifier, strips out | 26.42 dB | 1.112 | 1.226 |
+| whole amplifier, with the strips | 27.42 dB | 1.111 | 1.204 |
+| gain stage alone, strip out | 7.66 dB | 1.107 | 1.168 |
+| gain stage alone, with the strip | 8.11 dB | 1.104 | 1.147 |
 
 ## Model
 
@@ -148,21 +149,21 @@ hogdband/model.py cascades the stages' own runs at each corner (the model bench 
 four-port transfer matrices for gain, noise correlation matrices for noise, and Rapp's law
 fitted to each stage's 140 GHz transient for compression. Its docstring states what it
 neglects. Its OP1dB is checked against the whole amplifier's own transient by `make
-model-check`: the model's OP1dB less the whole amplifier's is +0.59 to +1.04 dB over tt, slow and fast.
+model-check`: the model's OP1dB less the whole amplifier's is +0.35 to +1.25 dB over tt, slow and fast.
 
 | figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |
 |---|---|---|---|---|
-| Sdd21 at 140 GHz, model (cascade of the stages) | 27.43 dB | 16.56 dB | 28.38 dB | model |
-| Sdd21 at 140 GHz, whole amplifier | 27.30 dB | 16.40 dB | 28.32 dB | extraction |
-| NF at 140 GHz, model (noise correlation matrices) | 6.86 dB | 10.29 dB | 4.90 dB | model |
-| NF at 140 GHz, whole amplifier | 6.86 dB | 10.27 dB | 4.91 dB | extraction |
-| OP1dB, model chain | 1.00 dBm | -0.53 dBm | -0.17 dBm | model |
-| input-referred P1dB, model chain | -25.43 dBm | -16.09 dBm | -27.55 dBm | model |
-| OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.40 dBm | -1.41 dBm | -1.22 dBm | extraction (nine levels, PCHIP through the gain's fall) |
-| input stage: Sdd21 / NF / Fmin at 140 GHz | 9.04 / 6.28 / 5.96 dB | 4.50 / 9.08 / 8.94 dB | 12.17 / 4.44 / 3.95 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| input stage: OP1dB (Rapp fit) | 0.81 dBm | -0.29 dBm | 0.68 dBm | model of the stage's transient |
-| gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.25 / 7.22 / 5.36 dB | 4.45 / 9.70 / 8.09 dB | 10.13 / 5.40 / 3.51 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| gain stage: OP1dB (Rapp fit) | 1.16 dBm | -0.17 dBm | 0.41 dBm | model of the stage's transient |
+| Sdd21 at 140 GHz, model (cascade of the stages) | 27.55 dB | 16.91 dB | 28.40 dB | model |
+| Sdd21 at 140 GHz, whole amplifier | 27.42 dB | 16.71 dB | 28.34 dB | extraction |
+| NF at 140 GHz, model (noise correlation matrices) | 6.61 dB | 9.97 dB | 4.66 dB | model |
+| NF at 140 GHz, whole amplifier | 6.61 dB | 9.96 dB | 4.67 dB | extraction |
+| OP1dB, model chain | 0.56 dBm | -0.67 dBm | -0.39 dBm | model |
+| input-referred P1dB, model chain | -25.99 dBm | -16.57 dBm | -27.79 dBm | model |
+| OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.21 dBm | -1.51 dBm | -1.63 dBm | extraction (nine levels, PCHIP through the gain's fall) |
+| input stage: Sdd21 / NF / Fmin at 140 GHz | 9.32 / 6.11 / 5.83 dB | 4.79 / 8.84 / 8.70 dB | 12.63 / 4.26 / 3.86 dB | extraction (stage alone; NF and Fmin from the noise fit) |
+| input stage: OP1dB (Rapp fit) | 0.82 dBm | -0.02 dBm | 0.90 dBm | model of the stage's transient |
+| gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.11 / 7.21 / 5.35 dB | 4.52 / 9.64 / 8.01 dB | 9.79 / 5.41 / 3.51 dB | extraction (stage alone; NF and Fmin from the noise fit) |
+| gain stage: OP1dB (Rapp fit) | 0.72 dBm | -0.37 dBm | 0.14 dBm | model of the stage's transient |
 
 ## Curves
 

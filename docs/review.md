@@ -3,34 +3,35 @@
 One line for each finding of the design review of the plan (design review, table of
 findings), for each case of the second review of the plan (issue 4), and for each
 finding of the review of the first cut (R1 to R14), and for each finding of the review
-of the drawn core (R15 to R26).
-Each line names the test or run that shows the finding and gives its status.
+of the drawn core (R15 to R26), and for each finding of the review of the drawn-true core
+(R27 to R31). Each line names the test or run that shows the finding and gives its status.
 
 The four leaf cells are drawn, the cores as the review of the drawn core asked (each
 300 fF unit beside its CB base, a ground plane, the input block at its CE base, Q2 on
-Q1, every put-back inductance at a cut). "Sign-off run" means `signoff run
-signoff/hogdband.toml` on this drawing, which simulates the extraction (capacitance only)
+Q1, every put-back inductance at a cut), at the design point chosen on the drawn-true
+core (README, "Design point"). "Sign-off run" means `signoff run
+signoff/hogdband.toml` on this design, which simulates the extraction (capacitance only)
 with the stage levels' lumped lines and strips and the cuts' inductances put back, at its
 12 points (tt, slow, fast, each at 2.375 and 2.625 V and at -20 and 85 C); "core run"
 means `signoff run signoff/core.toml`. docs/runs.md holds the tables of the drawn core's
 design runs, written by `make runs-doc` from the runs' files; the datasheet's tables are
-written by `make datasheet` from the runs it names. Lines that say "first cut" or "landed
-drawing" keep earlier figures, which this drawing replaced.
+written by `make datasheet` from the runs it names. Lines that say "first cut", "landed
+drawing" or "drawn-true core" keep earlier figures, which this design replaced.
 
 ## Design review of the plan
 
 | # | finding | test or run that shows it | status |
 |---|---|---|---|
-| 1 | mu tends to 1 behind a DC block | Port shunts on the port side of each DC block: 1.5 kohm at the antenna port, 1.1 kohm at each stage's output (one shunt serves the node between two stages). Stage benches print mu_dd_1g (1.088 to 1.106 over the 12 points) and the least mu over 1 to 300 GHz. In the sign-off run the six mu rows hold at all 12 points (least 1.076, gain stage dd at fast, 2.625 V, -20 C). The Lfb fault (tests/faults/lfb_ten_times.patch, the strip 92 pH for 9.2 pH) fails mu_dd_gain at all 12 points, least -0.709 (sign-off check faults) | closed on the extracted core |
+| 1 | mu tends to 1 behind a DC block | Port shunts on the port side of each DC block: 1.5 kohm at the antenna port, 1.1 kohm at each stage's output (one shunt serves the node between two stages). Stage benches print mu_dd_1g (least 1.088 over the 12 points) and the least mu over 1 to 300 GHz. In the sign-off run the six mu rows hold at all 12 points (least 1.077, gain stage dd at fast, 2.625 V, -20 C). The Lfb fault (tests/faults/lfb_ten_times.patch, the strip 92 pH for 9.2 pH) fails mu_dd_gain at all 12 points, least -0.719 (sign-off check faults) | closed on the extracted core |
 | 2 | interstage node with no DC path | The port shunts give it one. In the sign-off run every whole-amplifier operating point converged, with no note of a transient fallback. sparam prints v_interstage_max_v = 0 V at all 12 points | closed |
-| 3 | input series line with no node to land on | Port m at the DC block's inner plate; the line runs from m to b (stage_input, stage_gain). sparam prints vbe_q1_* (base to emitter), 0.897 V for all six at fast, 2.625 V, -20 C; power prints each stage's collector current, read through 0 V sources in series with the collector shunt lines on the stage level, which survive extraction | closed |
-| 4 | ports that must be one net | lna_bias has ports "vb gnd", with iref fed into vb. R1 sits between vcc and vloc in each core. The power bench prints branch_ratio_* = IC / (2 iref): 0.996 in all six at tt (sign-off run), within 5%; `make power-corners` prints them at the 12 points (the datasheet, Supply power). core.toml's bias row holds a replica branch within 5% of 2 x iref at the three corners (core run: 0.987 to 1.048) | closed at tt; at slow, 85 C the branches run low (landed drawing: 6.7%) |
-| 5 | VCE(Q2) above the kit's 1.6 V | Divider at 0.84 VCC unloaded (lna_cbdiv), R1 halved to 10 ohm. Project rows headroom_q2 and headroom_q1 in the sign-off run: VCE(Q2) 1.171 to 1.319 V (at most 1.6), VCE(Q1) 0.903 to 1.256 V (at least 0.6), at all 12 points. core.toml's divider row holds vcb/vcc at slow, 85 C under two CB loads: 0.809 (0.805 to 0.855; core run) | closed |
-| 6 | mu >= 1.08 and "k just short of 1" on one stage | Replaced by the paper's rule on the core (R1 below). `make lfb-sweep` runs the gain stage alone at fast, 2.625 V, -20 C against its strip (this drawing; the drawn loop of 2.14 pH stays): least mu dd / cc for a strip of 0, 2, 4, 5, 6, 8, 10, 12, 15, 20, 30 pH: 1.101/1.106, 1.101/1.106, 1.097/1.106, 1.094/1.106, 1.090/1.106, 1.081/1.103, 1.072/1.093, 1.061/1.082, 1.043/1.062, 0.876/1.023, 0.516/0.911. The product's strip is 9.2 pH; mu_dd falls under 1.05 between 12 and 15 pH. Landed drawing: strip 3.8 pH on a stated 5 pH loop. First cut: Lfb 28 pH with a 10 pH strap and Q 15 lines | closed (run recorded) |
-| 7 | 30 GHz of band near k = 1 | sparam prints peak_ghz at every point. Sign-off run: the peak is at 140 GHz at slow, 85 C, 143 to 144 GHz at slow, -20 C and tt, 85 C, 147 GHz at tt, -20 C and 149 to 150 GHz at fast. s21_band is missed at slow, 2.375 V, 85 C: 12.76 dB (landed drawing 12.06 dB; docs/failures.md, 15); its typical figure is in the README's results table | open: s21_band on signoff/pending |
-| 8 | gain at slow, 85 C | s21_140 in the sign-off run: 16.40 dB at slow, 2.375 V, 85 C (the least of 12 points; the most, 29.70 dB, at fast, 2.625 V, 85 C). Landed drawing: 16.09 dB; first cut: 15.9 dB | closed, with 0.40 dB of margin |
-| 9 | gain imbalance under mismatch | The imbalance row, 30 seeded samples at tt, sign-off run: worst 1.55 dB (sample 8), 3 over 1 dB, sigma 0.37 (target 0.35; landed drawing 1.19 dB, 1 over, sigma 0.29). `make area-sens` records dS21/d(area) for each HBT on the landed drawing: see "Imbalance sensitivity" below; attempts in docs/failures.md, 18; the design point is the next issue's (R19) | open: imbalance on signoff/pending |
-| 10 | capacitance-only extraction drops the loop inductance | Every inductance that the C-only extraction drops sits at a cut of the drawn core and is put back on the stage level with the value computed from the drawing (R22): the CB base to its unit and the unit's return (the drawn loop, 2.14 pH), each emitter to its bypass plate and the plate's return, the cascode node, C1's return (docs/runs.md, "Put-back inductances"); kret scales them all. `make returns-up` runs the chain and both stages alone with all of them 50% up (kret = 1.5) at fast, 2.625 V, -20 C: least mu dd / cc 1.093/1.106 (chain), 1.095/1.106 (input stage), 1.071/1.092 (gain stage) (docs/runs.md) | closed |
+| 3 | input series line with no node to land on | Port m at the DC block's inner plate; the line runs from m to b (stage_input, stage_gain). sparam prints vbe_q1_* (base to emitter) and vcb_q1_min_v, vcb_q2_min_v (R27); power prints each stage's collector current, read through 0 V sources in series with the collector shunt lines on the stage level, which survive extraction | closed |
+| 4 | ports that must be one net | lna_bias has ports "vb gnd", with iref fed into vb. R1 sits between vcc and vloc in each core. The power bench prints branch_ratio_* = IC / (2 iref): 0.983 in all six at tt (sign-off run), within 5%; `make power-corners` prints them at the 12 points (the datasheet, Supply power). core.toml's bias row holds a replica branch within 5% of 2 x iref at the three corners (core run: 0.969 to 1.035, with the mirror centred after the divider's change, docs/failures.md 27) | closed |
+| 5 | VCE(Q2) above the kit's 1.6 V | Divider at 0.88 VCC unloaded (lna_cbdiv; 0.84 before R27), R1 halved to 10 ohm. Project row headroom_q2 in the sign-off run: VCE(Q2) 1.074 to 1.212 V (at most 1.6) at all 12 points; VCE(Q1)'s 0.6 V floor gave way to rows on VCB of Q1 and Q2 (R27). core.toml's divider row holds vcb/vcc at slow, 85 C under two CB loads: 0.856 (0.831 to 0.882; core run) | closed |
+| 6 | mu >= 1.08 and "k just short of 1" on one stage | Replaced by the paper's rule on the core (R1 below). `make lfb-sweep` runs the gain stage alone at fast, 2.625 V, -20 C against its strip (this design; the drawn loop of 2.14 pH stays): least mu dd / cc for a strip of 0, 2, 4, 5, 6, 8, 10, 12, 15, 20, 30 pH: 1.101/1.106, 1.101/1.106, 1.099/1.106, 1.095/1.106, 1.091/1.106, 1.082/1.105, 1.073/1.095, 1.062/1.083, 1.044/1.063, 0.860/1.023, 0.496/0.911. The product's strip is 9.2 pH; mu_dd falls under 1.05 between 12 and 15 pH. Landed drawing: strip 3.8 pH on a stated 5 pH loop. First cut: Lfb 28 pH with a 10 pH strap and Q 15 lines | closed (run recorded) |
+| 7 | 30 GHz of band near k = 1 | sparam prints peak_ghz at every point. Sign-off run: the peak is at 140 GHz at slow, 85 C, 143 to 144 GHz at slow, -20 C and tt, 85 C, 147 GHz at tt, -20 C and 149 to 150 GHz at fast. s21_band is met: 13.12 dB least, at slow, 2.375 V, 85 C (drawn-true core 12.76 dB, landed drawing 12.06 dB; docs/failures.md, 15) | closed |
+| 8 | gain at slow, 85 C | s21_140 in the sign-off run: 16.71 dB at slow, 2.375 V, 85 C (the least of 12 points; the most, 29.74 dB, at fast, 2.625 V, 85 C). Drawn-true core: 16.40 dB; landed drawing: 16.09 dB; first cut: 15.9 dB | closed, with 0.71 dB of margin |
+| 9 | gain imbalance under mismatch | The imbalance row, 30 seeded samples at tt, sign-off run: worst 1.42 dB (sample 8), 3 over 1 dB, signed RMS 0.57 dB (target 0.35; drawn-true core 1.55 dB, RMS 0.58; landed drawing 1.19 dB, 1 over). `make area-sens` records dS21/d(area) for each HBT before and after this design point: see "Imbalance sensitivity" below; attempts in docs/failures.md, 18 | open: imbalance on signoff/pending |
+| 10 | capacitance-only extraction drops the loop inductance | Every inductance that the C-only extraction drops sits at a cut of the drawn core and is put back on the stage level with the value computed from the drawing (R22): the CB base to its unit and the unit's return (the drawn loop, 2.14 pH), each emitter to its bypass plate and the plate's return, the cascode node, C1's return (docs/runs.md, "Put-back inductances"); kret scales them all. `make returns-up` runs the chain and both stages alone with all of them 50% up (kret = 1.5) at fast, 2.625 V, -20 C: least mu dd / cc 1.095/1.106 (chain), 1.095/1.106 (input stage), 1.072/1.093 (gain stage) (docs/runs.md) | closed |
 | 11 | a fixed R = wL/Q over-damps | cells/lines.spice: an R-L ladder of three branches; R follows sqrt(f) within 2.5% from 1 to 300 GHz, with tc1 = 3.9e-3 on every branch. tests/test_lines.py checks R at 14, 140 and 280 GHz, at 27 and -20 C, against the formula (and at 1 and 300 GHz) | closed |
 | 12 | the layout fault named lvs, which kind models never runs | The four cells are drawn and judged in signoff/core.toml (kind analog): drc, lvs, pex pass (core run). Its fault layout_mirror_resistor (lna_bias's 4 kohm drawn at 2 kohm, build = "make layout") is caught (core run: faults 1 of 1). hogdband.toml gives each cell its layout, so the locked rows simulate the extraction | closed |
 | 13 | ngspice's input-referred noise used unsquared | hogdband.noise.nf_db squares it. tests/test_noise.py: a lone 100 ohm series resistor gives sqrt(4kT 100 ohm) and NF 3.01 dB; matched 100 ohm attenuators give their loss | closed |
@@ -40,27 +41,27 @@ drawing" keep earlier figures, which this drawing replaced.
 | # | case | test or run that shows it | status |
 |---|---|---|---|
 | 1 | splitting the 600 fF breaks the virtual ground | Held, and worse than the case said: with the strap stated from the drawing (4 pH a half), each 300 fF unit and its strap to the virtual ground at vcb resonated at 145 GHz, and each stage alone fell to mu_dd 0.67 at fast cold on the extraction (docs/failures.md, 12). lna_cbdiv feeds each unit from vcb through its own 400 ohm, with no strap; the units are drawn in the cores beside their CB bases (R15), and core.toml's rows gain_zcu_p, _n and input_zcu_p, _n hold each unit's impedance at 140 GHz at 5 ohm or less (core run: 3.45 to 4.21 ohm). Each unit's return to the plane is a cut, part of the drawn loop | fixed |
-| 2 | port mu is the only stability check | Held for the plan. benches/kick.sp: the whole amplifier, the input stage alone and a gain stage alone, side by side, ports terminated in 50 ohm, from a supply ramp, kicked differentially, in common mode and on the supply pad. Project rows ring_dd, ring_cc and ring_supply compare the swing 1.8 ns after each kick with its first swing, at most 0.05, at the 12 points, for each circuit. Sign-off run: at most 4.3e-8 (dd), 1.3e-4 (cc), 2.2e-4 (supply). With the Lfb fault on a copy the whole amplifier rings on differentially; the fault lfb_ten_times_kick holds this on ring_dd (sign-off run: 1.01 at fast, 2.625 V, 85 C; 10 of 36 over 0.05). The first cut's fault rang in common mode; Rcm now damps that mode | fixed. A loop slower than the 2 ns window (below about 1 GHz) would not show; mu is judged from 1 GHz up |
-| 3 | band-edge budget leaves out the slow-corner loss | Held, and the sign-off run shows it: s21_band is 12.76 dB at slow, 2.375 V, 85 C (landed drawing 12.06 dB, first cut 11.1 dB) | still open: s21_band on signoff/pending |
+| 2 | port mu is the only stability check | Held for the plan. benches/kick.sp: the whole amplifier, the input stage alone and a gain stage alone, side by side, ports terminated in 50 ohm, from a supply ramp, kicked differentially, in common mode and on the supply pad. Project rows ring_dd, ring_cc and ring_supply compare the swing 1.8 ns after each kick with its first swing, at most 0.05, at the 12 points, for each circuit. Sign-off run: at most 4.5e-8 (dd), 1.1e-4 (cc), 2.1e-4 (supply). With the Lfb fault on a copy the whole amplifier oscillates differentially; the fault lfb_ten_times_kick holds this on ring_dd (sign-off run: 2.09 at fast, 2.375 V, 85 C, the swing reached over the kick bench's 0.1 V bound, where the run ended early (R31); 10 of its 16 values over 0.05). The first cut's fault rang in common mode; Rcm now damps that mode | fixed. A loop slower than the 2 ns window (below about 1 GHz) would not show; mu is judged from 1 GHz up |
+| 3 | band-edge budget leaves out the slow-corner loss | Held: s21_band was 12.76 dB at slow, 2.375 V, 85 C on the drawn-true core (landed drawing 12.06 dB, first cut 11.1 dB); at this design point the sign-off run gives 13.12 dB there (README, "Design point"; the budget, R17) | closed |
 | 4 | no supply source impedance | Held for the plan. Every bench now feeds vcc through 0.3 nH and 0.3 ohm. `make supply-sweep` (benches/supply_sweep.sp, the whole amplifier) at fast, 2.625 V, -20 C, for 0.001 to 3 nH: the datasheet (Interface, Supply feed) gives the least mu from that run. The least mu lies at low frequency, where the port shunts set it. On the first cut, Scc21 at 3.6 GHz rose from -69 dB (no feed) to -49 dB (1 nH) | fixed; the datasheet states the allowed feed (up to 3 nH, the largest run) |
 
 ## Review of the first cut (R1 to R14)
 
 | # | finding | test or run that shows it | status |
 |---|---|---|---|
-| R1 | Lfb sized against the lossy stage, not the core | `make core-k` (benches/core_k.sp): each core alone (Q1, Q2, emitter bypasses, the 300 fF units and divider, every cut's put-back inductance; no matching lines), k of Sdd and Scc at 132 and 140 GHz against the whole loop Lfb = drawn loop + strip (docs/runs.md, "Core k against the loop"). Gain core at tt, 2.5 V, 27 C: k = 1 at 132 GHz at 11.43 pH (dd) and 11.40 pH (cc); so Lfb = 11.34 pH, the drawn loop of 2.14 pH and a 9.2 pH strip (k dd 1.009). At fast, 2.625 V, -20 C k = 1 lies at 3.84 pH. Input core at tt: k = 1 at 3.12 pH (dd), above its drawn loop of 2.14 pH (k 1.095), so it takes no strip. The mu rows then hold at the 12 points with qline from the corner (sign-off run; least 1.076, gain stage dd at fast, 2.625 V, -20 C) | closed |
+| R1 | Lfb sized against the lossy stage, not the core | `make core-k` (benches/core_k.sp): each core alone (Q1, Q2, emitter bypasses, the 300 fF units and divider, every cut's put-back inductance; no matching lines), k of Sdd and Scc at 132 and 140 GHz against the whole loop Lfb = drawn loop + strip (docs/runs.md, "Core k against the loop"). Gain core at tt, 2.5 V, 27 C, re-run at this design point (the divider moved the cores' operating points): k = 1 at 132 GHz at 11.42 pH (dd) and 11.40 pH (cc); so Lfb = 11.34 pH, the drawn loop of 2.14 pH and a 9.2 pH strip, still holds the rule (k dd 1.008). At fast, 2.625 V, -20 C k = 1 lies at 3.71 pH. Input core at tt: k = 1 at 3.17 pH (dd), above its drawn loop of 2.14 pH (k 1.100), so it takes no strip. The mu rows then hold at the 12 points with qline from the corner (sign-off run; least 1.077, gain stage dd at fast, 2.625 V, -20 C) | closed |
 | R2 | line Q stated as 15 at every corner | cells/lines.spice: tline takes q = {qline}, lfb q = {qstrip}, the corner's parameters from the lock; no cell or deck states a Q (the line-model test deck states its own .param). Sign-off run at the 12 points | closed |
-| R3 | least mu pinned by the port shunts | sparam and the stage benches print mu_dd_hf_min and mu_cc_hf_min (100 to 300 GHz). Sign-off run, least of the 12 points (all at fast, -20 C): chain 1.096 dd (2.625 V) / 1.162 cc (2.375 V); input stage 1.095 / 1.153, gain stage 1.076 / 1.097 (2.625 V). core.toml holds each stage's hf mu at 1.05 or more at the three corners (core run: least 1.076, gain stage dd at fast) | closed |
-| R4 | gain at slow hot: network loss and core MAG | `make core-mag`: docs/runs.md, "Core MAG and network loss per stage". s21_140 16.40 dB at slow, 2.375 V, 85 C (limit 16, target 17.5: met with 0.40 dB); the spread from 16.40 to 29.70 dB over the 12 points is 13.3 dB (target 12); s21_band 12.76 dB (limit 13). The per-stage budget (R17) is the next issue's | s21_140 closed; s21_band open (docs/failures.md, 15) |
-| R5 | Sdd22 at fast cold on an 8 fF MIM | Lfb by R1; 4 kohm collector loads; the output MIM is 2.5 um (9 fF), under 20 fF, so its +-10% corner (bcs, wcs) and mismatch are in every run. s22_140 -3.40 dB at fast, 2.625 V, -20 C (sign-off run; landed drawing -3.62 dB). The bound and the design point (R18) are the next issue's | open: s22_140 on signoff/pending (docs/failures.md, 16) |
-| R6 | extraction merges parallel devices | One Nx=2 device at every CE and CB position; none in parallel. The extracted netlists list Xq1p, Xq1n, Xq2p, Xq2n apart in each core (run folders of the sign-off run, cells.spice); the imbalance row runs on the extraction: worst 1.55 dB, sigma 0.37 | R6 closed; imbalance open (docs/failures.md, 18) |
-| R7 | bypass MIMs return to an ideal ground | Each bypass plate's return, each unit's and C1's is a cut to the core's ground plane, its inductance computed from the drawing (hogdband/inductance.py) and put back on the stage level (R16, R22; docs/runs.md). `make returns-up` with all of them 50% up at fast cold: least mu 1.071 (finding 10's line) | closed |
-| R8 | the bias law and power at 85 C | Law kept: iref = 1.4 mA (T / 300.15 K)^2, in the README and the datasheet (Interface). `make iref-sens` (Sdd21 at 140 GHz and the band for iref -10% / 0 / +10% at tt and at slow, 85 C) and `make power-corners` (the 12 points): the datasheet prints both tables from those runs (Interface; Supply power). The power row at tt: 47.07 mW (sign-off run; limit 50) | closed |
+| R3 | least mu pinned by the port shunts | sparam and the stage benches print mu_dd_hf_min and mu_cc_hf_min (100 to 300 GHz). Sign-off run, least of the 12 points: chain 1.098 dd / 1.165 cc; input stage 1.095 / 1.151, gain stage 1.077 / 1.099. core.toml holds each stage's hf mu at 1.05 or more at the three corners (core run: least 1.077, gain stage dd at fast) | closed |
+| R4 | gain at slow hot: network loss and core MAG | `make core-mag`: docs/runs.md, "Core MAG and network loss per stage". s21_140 16.71 dB at slow, 2.375 V, 85 C (limit 16, target 17.5: met with 0.71 dB); the spread from 16.71 to 29.74 dB over the 12 points is 13.0 dB (target 12); s21_band 13.12 dB (limit 13). The per-stage budget is R17's (`make budget`, below) | closed |
+| R5 | Sdd22 at fast cold on an 8 fF MIM | Lfb by R1; 4 kohm collector loads; the output MIM is 2.5 um (9 fF), under 20 fF, so its +-10% corner (bcs, wcs) and mismatch are in every run. s22_140 -3.13 dB at fast, 2.625 V, -20 C (sign-off run; drawn-true core -3.40 dB, landed drawing -3.62 dB). The bound and the design point: R18 below | open: s22_140 on signoff/pending (docs/failures.md, 16) |
+| R6 | extraction merges parallel devices | One Nx=2 device at every CE and CB position; none in parallel. The extracted netlists list Xq1p, Xq1n, Xq2p, Xq2n apart in each core (run folders of the sign-off run, cells.spice); the imbalance row runs on the extraction: worst 1.42 dB, signed RMS 0.57 dB | R6 closed; imbalance open (docs/failures.md, 18) |
+| R7 | bypass MIMs return to an ideal ground | Each bypass plate's return, each unit's and C1's is a cut to the core's ground plane, its inductance computed from the drawing (hogdband/inductance.py) and put back on the stage level (R16, R22; docs/runs.md). `make returns-up` with all of them 50% up at fast cold: least mu 1.072 (finding 10's line) | closed |
+| R8 | the bias law and power at 85 C | Law kept: iref = 1.4 mA (T / 300.15 K)^2, in the README and the datasheet (Interface). `make iref-sens` (Sdd21 at 140 GHz and the band for iref -10% / 0 / +10% at tt and at slow, 85 C) and `make power-corners` (the 12 points): the datasheet prints both tables from those runs (Interface; Supply power). The power row at tt: 46.51 mW (sign-off run; limit 50) | closed |
 | R9 | mask and worst-corner pick used only by tests; the sensitivity run copies the model header | `make area-sens` is the command bench area_sens (hogdband/sensitivity.py) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it writes no header of its own and runs on the extraction. hogdband/datasheet.py (`make datasheet`) picks every row's worst point of the sign-off run's values.csv with hogdband.corners.worst, and applies hogdband.masks.AMPLIFIER_MASK to the sparam bench's Touchstone at each of the 12 points and at typical (the datasheet's Gain mask table) | closed |
-| R10 | the planned model fault moved only the transistor side of s21_error_db | The model (hogdband/model.py) and its command bench (model, hogdband/model_bench.py) take every figure from the stages' own runs at the corner. Faults, each caught by `signoff run` on a copy (sign-off run): gain_feed_20k (tests/faults/gain_feed_20k.patch: lna_gain's 2 kohm feeds written and drawn as 20 kohm, build = "make layout") on the project row model_gain, model.s21_140_db >= 13 dB: 12.96 dB at slow (clean 16.56 dB); top_strip_out (tests/faults/top_strip_out.patch: the top level leaves both gain stages at strip = 0) on model_s21: 1.21 dB at slow, 2 of 3 points over 0.5 dB (clean 0.16 dB at most) | closed; the feed fault is caught at slow by 0.04 dB only: a design that gains 0.05 dB at slow, 85 C lets it through, and the sign-off's fault check then fails, loudly |
+| R10 | the planned model fault moved only the transistor side of s21_error_db | The model (hogdband/model.py) and its command bench (model, hogdband/model_bench.py) take every figure from the stages' own runs at the corner. Faults, each caught by `signoff run` on a copy (sign-off run): gain_load_tenth (tests/faults/gain_load_tenth.patch: lna_gain's 4 kohm collector loads written and drawn as 400 ohm, build = "make layout") on the project row model_gain, model.s21_140_db >= 13 dB: 11.87 dB at slow (clean 16.91 dB); top_strip_out (tests/faults/top_strip_out.patch: the top level leaves both gain stages at strip = 0) on model_s21: 1.25 dB at slow, 2 of 3 points over 0.5 dB (clean 0.19 dB at most). The earlier feed fault (lna_gain's feeds at 20 kohm, caught by 0.04 dB on the drawn-true core) read 13.06 dB at this design point and was re-aimed (docs/failures.md, 28) | closed |
 | R11 | stage 3 a cell no mu row judges | One stage_gain cell, instantiated twice in cells/hogdband.spice; the collector loads and every network size are in lna_gain and stage_gain, so both gain stages carry them | closed |
 | R12 | the emitter bypass's return has no place | Each bypass MIM's ground plate is its own port (eg_p, eg_n; C1's vg), a labelled piece beside the core's ground plane; the stage level joins each to gnd through the cut's inductance computed from the drawing (R22). LVS passes (core run) | closed |
-| R13 | core.toml's rows judge the resistor, or nothing | core.toml: bias_ic_ratio, a replica Nx=2 branch with its 20 ohm and 2 kohm, current through a 0 V source, against 2 x iref: 0.987 to 1.048 (0.95 to 1.05); cbdiv_vcb_ratio under two CB loads at slow, 85 C: 0.809 (0.805 to 0.855); the units' rows moved to the cores that draw them, gain_zcu_p, _n and input_zcu_p, _n, each unit at 140 GHz: 3.45 to 4.21 ohm (5 at most); and each stage's hf mu, dd and cc (core run) | closed (the bias row's margin at fast is 0.2%) |
+| R13 | core.toml's rows judge the resistor, or nothing | core.toml: bias_ic_ratio, a replica Nx=2 branch with its 20 ohm and 2 kohm, current through a 0 V source, against 2 x iref: 0.969 to 1.035 (0.95 to 1.05); cbdiv_vcb_ratio under two CB loads at slow, 85 C: 0.856 (0.831 to 0.882, the divider of R27); the units' rows moved to the cores that draw them, gain_zcu_p, _n and input_zcu_p, _n, each unit at 140 GHz: 3.45 to 4.21 ohm (5 at most); and each stage's hf mu, dd and cc (core run) | closed (the bias row's margin is 1.5% at fast, 1.9% at slow) |
 | R14 | "Lfb removed" and the GDS as build output | Stage levels take the drawn loop (two cuts, put back) and l_strip; strip = 0 (stage_gain, passed on by hogdband) takes the strip out and keeps the loop. `make check` runs `make layout` before the sign-off, and the layout fault has build = "make layout". `make nofb` (benches/nofb.sp, tt, 2.5 V, 27 C): the whole amplifier and the gain stage alone with the strips out and in, Sdd21 at 140 GHz and least hf mu; the datasheet (Without the gain-enhancing strips) prints them from that run | closed |
 
 The core-k run's tables and the core-MAG table are in docs/runs.md ("Core k against the
@@ -74,9 +75,62 @@ is the next issue's).
 
 ## Imbalance sensitivity (design review 9)
 
-Every figure in this section is from the landed drawing (before the cores were redrawn);
-`make area-sens` was not re-run on this drawing: the imbalance's design point is the
-next issue's (R19).
+`make area-sens` on the drawn-true core before this issue's design point (commit 42e4c76)
+and at this design point, as the command bench prints it (dB per 10% area; the p and n
+devices of a position are mirror images). The linear estimate from HBT area alone, 0.562
+and then 0.556 dB, matches the signed imbalance's RMS over the 30 samples, 0.581 and then
+0.568 dB (R29). Shares of the variance at this design point (the mean of the + and - slopes,
+squared): stage 1 58% (its CB devices alone 40%), stage 2 27%, stage 3 14%; with the gain
+stages perfectly matched the floor is about 0.43 dB (0.44 dB on the drawn-true core), over
+finding 9's target of 0.35 dB.
+
+Before (drawn-true core):
+
+```
+# hogdband area sensitivity at 140 GHz, corner tt, 2.5 V, 27.0 C: one device at +-10% (VBIC area, as the mismatch model), changes in dB per 10% area
+# nominal: dB S31 21.0192, dB S42 21.0192, imbalance (S31 - S42) +0.0000 dB
+# dImb-: the change for -10%, sign flipped (equal to dImb+ if linear); dIC: the device's half (Qref: mean of the six)
+# device      Nx  IC0 mA  dIC+ %   dS31+   dS42+   dImb+   dImb-
+# ref_qr       1   2.789   -4.25  -0.389  -0.389  -0.000   0.000
+# s1_q1p       2   2.790    4.46   0.186   0.030   0.156   0.233
+# s1_q2n       2   2.790    0.06   0.507   0.261   0.247   0.232
+# s1_q2p       2   2.790    0.06   0.261   0.507  -0.247  -0.232
+# s1_q1n       2   2.790    4.46   0.030   0.186  -0.156  -0.233
+# s2_q1p       2   2.789    4.46   0.289   0.391  -0.103  -0.107
+# s2_q2n       2   2.789    0.06   0.532   0.356   0.177   0.170
+# s2_q2p       2   2.789    0.06   0.356   0.532  -0.177  -0.170
+# s2_q1n       2   2.789    4.46   0.391   0.289   0.103   0.107
+# s3_q1p       2   2.789    4.46   0.251   0.273  -0.022  -0.016
+# s3_q2n       2   2.789    0.06   0.152   0.002   0.150   0.140
+# s3_q2p       2   2.789    0.06   0.002   0.152  -0.150  -0.140
+# s3_q1n       2   2.789    4.46   0.273   0.251   0.022   0.016
+# linear estimate of sigma(S31 - S42) from HBT area alone (10% sigma a device), root-sum-square of dImb: + 0.548, - 0.581, mean slope 0.562 dB
+```
+
+At this design point:
+
+```
+# hogdband area sensitivity at 140 GHz, corner tt, 2.5 V, 27.0 C: one device at +-10% (VBIC area, as the mismatch model), changes in dB per 10% area
+# nominal: dB S31 21.1443, dB S42 21.1443, imbalance (S31 - S42) +0.0000 dB
+# dImb-: the change for -10%, sign flipped (equal to dImb+ if linear); dIC: the device's half (Qref: mean of the six)
+# device      Nx  IC0 mA  dIC+ %   dS31+   dS42+   dImb+   dImb-
+# ref_qr       1   2.752   -4.33  -0.398  -0.398   0.000   0.000
+# s1_q1p       2   2.753    4.43   0.155   0.024   0.131   0.207
+# s1_q2n       2   2.753    0.06   0.481   0.226   0.255   0.242
+# s1_q2p       2   2.753    0.06   0.226   0.481  -0.255  -0.242
+# s1_q1n       2   2.753    4.43   0.024   0.155  -0.131  -0.207
+# s2_q1p       2   2.752    4.44   0.282   0.383  -0.101  -0.105
+# s2_q2n       2   2.752    0.06   0.547   0.366   0.181   0.175
+# s2_q2p       2   2.752    0.06   0.366   0.547  -0.181  -0.175
+# s2_q1n       2   2.752    4.44   0.383   0.282   0.101   0.105
+# s3_q1p       2   2.752    4.44   0.249   0.271  -0.022  -0.015
+# s3_q2n       2   2.752    0.06   0.176   0.022   0.153   0.143
+# s3_q2p       2   2.752    0.06   0.022   0.176  -0.153  -0.143
+# s3_q1n       2   2.752    4.44   0.271   0.249   0.022   0.015
+# linear estimate of sigma(S31 - S42) from HBT area alone (10% sigma a device), root-sum-square of dImb: + 0.546, - 0.572, mean slope 0.556 dB
+```
+
+The figures below are older: from the landed drawing and before.
 
 `make area-sens` (hogdband/sensitivity.py) runs the whole amplifier at tt, 2.5 V, 27 C,
 once with every HBT at nominal and once for each HBT with its area alone 10% larger
@@ -125,10 +179,10 @@ Re-sized core (one Nx=2 device a position, 20 ohm emitter resistors, Rcm, 4 kohm
 loads), extracted, dB of imbalance per +10% area (`make area-sens`, tt, 2.5 V, 27 C):
 stage-1 Q2 0.27, stage-1 Q1 0.15, stage-2 Q1 and Q2 0.14 each, stage-3 Q2 0.17, stage-3 Q1
 0.03, Qref 0. The linear estimate of sigma from HBT area alone is 0.59 dB; the 30-sample
-row on the same extraction gives sigma 0.29 dB (worst 1.19 dB, 1 of 30 over). The
-estimate adds each device's share at 10% alone; why the sampled sigma is half of it was
-not run down. Attempts are in
-docs/failures.md, 18.
+row on the same extraction gives sigma 0.29 dB (worst 1.19 dB, 1 of 30 over). That sigma
+is the spread of the absolute values, which the sign-off tool prints for the row; the
+signed difference's RMS, which the estimate predicts, was not printed then (R29). Attempts
+are in docs/failures.md, 18.
 
 ## The model against the transistors (R10)
 
@@ -136,10 +190,11 @@ The model bench (hogdband/model_bench.py, in the sign-off run) and `make model-c
 (the same with the whole amplifier's own 140 GHz transient at nine levels): the
 datasheet's Model section prints the model against the whole amplifier at tt, slow and
 fast (Sdd21 and its error, NF, OP1dB, the fits' misfits) from those runs. Sign-off run:
-the model's Sdd21 at 140 GHz differs from the whole amplifier's by 0.16 dB at most (row
-model_s21, at slow); its OP1dB is -0.53 dBm at slow (stretch row op1db, at least -12
-dBm). `make model-check` on this drawing: the model's OP1dB reads 0.59 to 1.04 dB above
-the whole amplifier's own transient over tt, slow and fast. Two likely causes, not
+the model's Sdd21 at 140 GHz differs from the whole amplifier's by 0.19 dB at most (row
+model_s21, at slow); its OP1dB is -0.67 dBm at slow (stretch row op1db, at least -12
+dBm). `make model-check` at this design point: the model's OP1dB reads 0.35 (tt), 0.84
+(slow) and 1.25 dB (fast) above the whole amplifier's own transient (drawn-true core:
+0.59 to 1.04 dB). Two likely causes, not
 separated by a run: on the landed drawing the model started 0.2 dB above the whole
 amplifier's transient at -50 dBm at slow, and each stage's Rapp law is taken into 100 ohm,
 while in the chain a gain stage drives the next one's input.
@@ -154,15 +209,211 @@ runs-doc` from the runs' own files.
 
 | # | finding | test or run that shows it | status |
 |---|---|---|---|
-| R15 | the CB base loop was stated, not drawn: the units sat in lna_cbdiv, 22 um or more from the CB stubs | Each 300 fF unit is drawn in its core beside its CB base (layout/draw.py), its ground plate on the core's plane; lna_cbdiv keeps the divider and the units' 400 ohm feeds. The drawn loop is two cuts, the CB base to the unit's top plate and the unit's ground plate to the plane: 2.14 pH computed from the drawing (docs/runs.md, "Put-back inductances"); only the gain stage's strip is lumped. `make core-k` re-run on this extraction (docs/runs.md, "Core k against the loop"): Lfb 11.34 pH in the gain stage (loop 2.14 + strip 9.2 pH, k dd 1.009 at 132 GHz at tt); the input core's rule lies at 3.12 pH, above its drawn loop, so it has no strip. Sign-off run: the six mu rows hold at the 12 points, least 1.076 (gain stage dd, fast, 2.625 V, -20 C). `make returns-up` (kret 1.5) at fast, 2.625 V, -20 C: least mu dd / cc 1.093 / 1.106 (chain), 1.095 / 1.106 (input stage), 1.071 / 1.092 (gain stage), docs/runs.md | closed |
+| R15 | the CB base loop was stated, not drawn: the units sat in lna_cbdiv, 22 um or more from the CB stubs | Each 300 fF unit is drawn in its core beside its CB base (layout/draw.py), its ground plate on the core's plane; lna_cbdiv keeps the divider and the units' 400 ohm feeds. The drawn loop is two cuts, the CB base to the unit's top plate and the unit's ground plate to the plane: 2.14 pH computed from the drawing (docs/runs.md, "Put-back inductances"); only the gain stage's strip is lumped. `make core-k` re-run on this extraction (docs/runs.md, "Core k against the loop"): Lfb 11.34 pH in the gain stage (loop 2.14 + strip 9.2 pH, k dd 1.008 at 132 GHz at tt, re-run at this design point); the input core's rule lies at 3.17 pH, above its drawn loop, so it has no strip. Sign-off run: the six mu rows hold at the 12 points, least 1.077 (gain stage dd, fast, 2.625 V, -20 C). `make returns-up` (kret 1.5) at fast, 2.625 V, -20 C: least mu dd / cc 1.095 / 1.106 (chain), 1.095 / 1.106 (input stage), 1.072 / 1.093 (gain stage), docs/runs.md | closed |
 | R16 | stated inductances were typed: bypass plates joined to nothing, no plane, a 4.5 pH input line over 27 um, the cascode strap neither short nor stated | A Metal1 ground plane in each core (Cell.ground_plane) beside every bypass plate; the bypass plates, the units and C1 reach it through cuts (eg, cg, vg). The input block sits at Q1's base: abutted in lna_gain, so the gain stage's 4.5 pH input line is gone; Q2 stands on Q1, and the cascode node is a cut (x - xe, 2.14 pH). hogdband/inductance.py computes every put-back inductance from the link geometry that layout/draw.py exports (`make inductances` writes cells/cuts.spice). tests/test_inductance.py: the microstrip against Pozar's design example (the numbers as recalled; no copy of the book was read), the bar against Neumann's integral, Rosa's and Grover's long-bar forms; no tabulated bar value was read, so that part of the finding's test is not done; zero, negative, NaN, infinite and non-numeric dimensions are refused, naming the dimension. tests/test_cuts.py fails where cells/ and the drawing differ by more than 10% | closed, except the tabulated bar value (not read) |
-| R17 | the slow, hot gain is eaten by the collector shunt lines | The per-stage budget run (`make budget`) is the next issue's. The collector node's extracted capacitance per half is recorded before and after the redraw (R23) | open: next issue |
-| R18 | Sdd22 at fast cold has a bound; the loads trade it against the band | The bound run and the design point are the next issue's. Sign-off run on this drawing: s22_140 -3.40 dB at fast, 2.625 V, -20 C; s21_band 12.76 dB at slow, 2.375 V, 85 C | open: next issue; both rows on signoff/pending |
-| R19 | the imbalance's worst sample comes from three CB devices' area draws | Split positions on the extraction are the next issue's. Sign-off run on this drawing: worst 1.55 dB (sample 8), 3 of 30 over 1 dB, sigma 0.37 (landed drawing: 1.19 dB, 1 over, sigma 0.29) | open: next issue; on signoff/pending |
+| R17 | the slow, hot gain is eaten by the collector shunt lines | `make budget` (hogdband/budget.py): at slow, 2.375 V, 85 C and fast, 2.625 V, -20 C, each core's and stage's MAG, the in-chain gains, what each line, the port shunts, the loads and the strips cost, and the collector node's extracted capacitance; the tables before and after this design point are under "The budget" below. At slow hot the collector lines still cost 5.1 dB (stage 1) and 7.8 dB (both gain stages) of the 16.71 dB | closed (run recorded) |
+| R18 | Sdd22 at fast cold has a bound; the loads trade it against the band | `make output-bound` (hogdband/output_bound.py, tests/test_output_bound.py) on this design's 12 Touchstones: -7.37 dB ("The output bound" below). The design point (README, "Design point") keeps s21_140, the band and NF and spends the output match: a network built for the bound met Sdd22 (-7.51 dB) and lost s21_140 (15.68 dB) and the band (11.06 dB) at slow hot; 2 kohm loads reached -5.09 dB and lost the band (docs/failures.md, 16). Sign-off run: s22_140 -3.13 dB at fast, 2.625 V, -20 C; s21_band 13.12 dB at slow, 2.375 V, 85 C | band closed; s22_140 open on signoff/pending |
+| R19 | the imbalance's worst sample comes from three CB devices' area draws | `make area-sens` before and after ("Imbalance sensitivity" below): stage 1 carries 60% of the variance, its CB device 36%. The gain stages split into two half cascodes a half, on the extracted netlist of this design point (each instance on its own nodes): signed RMS 0.52 dB, worst 1.20 dB, 2 over, and the band at slow hot 12.40 dB; stage 1's devices cannot be split (the specification's two-emitter input device and its cascode node). docs/failures.md, 18. Sign-off run: worst 1.42 dB (sample 8), 3 of 30 over 1 dB, signed RMS 0.57 dB | open: on signoff/pending |
 | R20 | no figure states the peak and the 3 dB bandwidth | The datasheet's peak, frequency and 3 dB bandwidth at the 12 points come with the views (a later issue). The sparam bench prints peak_ghz at every point (line 7 above) | open: later issue |
 | R21 | README figures retyped, some at the wrong point | The README's results table is written by `make datasheet` (hogdband/datasheet.py) from the sign-off run's values.csv, each row's worst point picked by hogdband.corners.worst; docs/runs.md likewise from the design runs. The prose figures of this table are copied from the named runs | closed for the README's table and docs/runs.md |
 | R22 | a drawn strap cannot also be the gap where an inductance is put back | One cut for each put-back inductance: two labelled pieces, a port each (LVS clean, core run), the link's geometry exported to build/gds/links.json. tests/test_cuts.py: each stage-level inductance's two nodes are distinct nets in the extracted netlist (build/extracted, `make extract`), every cut is put back, and the stated values agree with the drawing within 10%. `make returns-up` scales them all (kret 1.5, R15's line) | closed |
-| R23 | a plane under the collector node would cost the slow, hot gain | The plane keeps out of Q2's collector, the load resistors, the series MIM and the collector wiring (layout/draw.py's keepouts). Collector node c_p per half, extracted (docs/runs.md): lna_gain 3.03 fF before the redraw (tests/fixtures/landed_extraction/), 2.49 fF after; lna_input 2.54 fF before, 2.28 fF after | closed; `make budget` is the next issue's |
+| R23 | a plane under the collector node would cost the slow, hot gain | The plane keeps out of Q2's collector, the load resistors, the series MIM and the collector wiring (layout/draw.py's keepouts). Collector node c_p per half, extracted (docs/runs.md; `make budget`): lna_gain 3.03 fF on the landed drawing (tests/fixtures/landed_extraction/), 2.49 fF on the drawn-true core, 2.09 fF at this design point (the series MIM turned, a lighter via stack, the load beside the riser); lna_input 2.54, 2.28 and 2.03 fF | closed |
 | R24 | an xschem view of the hand-written leaf cells is not the signed-off amplifier | The delivered netlist and the symbol are a later issue's. `make views` writes the extracted amplifier's Touchstone at three corners | open: later issue |
 | R25 | noise parameters cannot come from the noise bench | The noise two-port view is a later issue's | open: later issue |
 | R26 | a wake-up row on 2% settling measures the thermal pole | The standby mode and its wake-up row are a later issue's | open: later issue |
+
+## Review of the drawn-true core (R27 to R31)
+
+"Sign-off run" and "core run" as above, on this design point; "drawn-true core" is the
+landing before it (commit 5f6a310 and the figures of the review). The design point and its
+trade are in the README ("Design point").
+
+| # | finding | test or run that shows it | status |
+|---|---|---|---|
+| R27 | Q1 at VCB about 0 at slow, 2.375 V, 85 C; the 0.6 V VCE floor is the wrong test | `make divider-sweep` (a DC source of dvcb volts in each 300 fF unit's feed on the stage levels, 0 V in the product; hogdband/dividersweep.py), at slow, 85 C and fast, -20 C, before and after (tables below): the band's plateau lay 0.075 to 0.14 V above the 0.84 tap, and falls once VCB(Q2) is under about 0.2 V; VCE(Q2) falls as the bases rise, so the kit's 1.6 V does not bind. The divider is 0.88 VCC (lna_cbdiv, 0.22 mA as before); at this design point the band peaks at dvcb 0 to +0.05 V. Project rows headroom_vcb_q1 (VCB(Q1) >= 0.08 V) and headroom_vcb_q2 (VCB(Q2) >= 0.20 V) replace headroom_q1 at the 12 points: sign-off run, least 0.121 V (slow, 2.375 V, 85 C) and 0.221 V (fast, 2.375 V, 85 C); headroom_q2 (VCE(Q2) <= 1.6 V) stays, largest 1.212 V. core.toml's divider row: 0.856 at slow, 85 C (0.831 to 0.882). The raised bases took the mirror's replica to 1.057 at fast; Qref's emitter units were shortened to centre it (docs/failures.md, 27) | closed |
+| R28 | the reference's law sits at the slow-hot gain peak | Recorded from the review's probes (not re-run here): iref 20% up +0.01 dB at 140 GHz (band -0.21 dB), 20% down -1.06 dB (NF 0.02 dB lower). The current was not searched; the mirror's centring (3% less current everywhere) cost the band 0.06 dB at slow hot, as that slope says | recorded |
+| R29 | "sigma 0.374" is the spread of absolute differences | The imbalance bench prints imbalance_signed_db beside the row's figure; the datasheet and the README give the signed RMS over the 30 samples (the typical column of the imbalance row). Drawn-true core: RMS 0.581 dB, worst 1.547 dB; this design point: RMS 0.568 dB, worst 1.425 dB (sign-off run). `make area-sens` before and after ("Imbalance sensitivity" above); splits and their cost in docs/failures.md, 18 | open: imbalance on signoff/pending |
+| R30 | changes at the input or output judged at one corner | Every change of this design point was judged at slow, 2.375 V, 85 C and at fast, 2.625 V, -20 C, then at the 12 points (the design runs m1, m2 and the helpers' runs), and the sign-off run judges all 12: Sdd11 -7.55 dB at fast, 2.625 V, -20 C (the input network kept its 0.55 dB margin), the fast-cold peak still at 150 GHz | closed |
+| R31 | CI time: the kick fault oscillates for minutes | benches/kick.sp stops the transient once any output passes 0.1 V and prints the swing reached over that bound (ring_dd, ring_cc of the circuit that passed it; docs/failures.md, 30). A passing run is unchanged: the 12 points gave the same ring figures before and after (out_vmax_v, the largest output of a passing run, 2.5 to 2.7 mV). Sign-off run: the faults took 184 s (drawn-true core's CI: 2253 s); CI time below | closed |
+
+## The budget (R17; `make budget`)
+
+Before: the drawn-true core (commit 42e4c76, the command bench of this issue run on it).
+
+Budget at 140 GHz at slow, 2.375 V, 85.0 C (extraction; `make budget`, hogdband/budget.py). dB.
+
+| stage | core MAG (MSG where k < 1) | stage MAG | in-chain gain | core less stage |
+|---|---|---|---|---|
+| 1, input | 11.85 (MAG) | 5.17 | 4.50 | 6.68 |
+| 2, gain | 11.85 (MAG) | 6.62 | 6.55 | 5.23 |
+| 3, gain | 11.85 (MAG) | 6.62 | 5.51 | 5.23 |
+
+Whole amplifier Sdd21: 16.40 dB; the cascade of the stages' own runs: 16.56 dB.
+
+| element made ideal alone | Sdd21 change, dB |
+|---|---|
+| every line lossless | +14.29 |
+| stage 1's series input lines lossless | +0.93 |
+| stage 1's collector shunt lines lossless | +4.75 |
+| the gain stages' collector shunt lines lossless (stages 2 and 3) | +8.23 |
+| every port shunt out (input port, each stage's output) | +0.73 |
+| the gain stages' collector loads out | +0.78 |
+| the gain stages' CB loops (link and strip) lossless | +0.16 |
+| the gain stages' strips out (strip = 0, the drawn loop kept) | -1.05 |
+
+Collector node c_p, extracted wiring capacitance per half: input core 2.28 fF, gain core 2.49 fF.
+Budget at 140 GHz at fast, 2.625 V, -20.0 C (extraction; `make budget`, hogdband/budget.py). dB.
+
+| stage | core MAG (MSG where k < 1) | stage MAG | in-chain gain | core less stage |
+|---|---|---|---|---|
+| 1, input | 24.89 (MSG) | 16.47 | 12.17 | 8.42 |
+| 2, gain | 24.35 (MSG) | 17.67 | 8.98 | 6.69 |
+| 3, gain | 24.35 (MSG) | 17.67 | 7.22 | 6.69 |
+
+Whole amplifier Sdd21: 28.32 dB; the cascade of the stages' own runs: 28.38 dB.
+
+| element made ideal alone | Sdd21 change, dB |
+|---|---|
+| every line lossless | +3.16 |
+| stage 1's series input lines lossless | +0.49 |
+| stage 1's collector shunt lines lossless | +0.71 |
+| the gain stages' collector shunt lines lossless (stages 2 and 3) | +1.97 |
+| every port shunt out (input port, each stage's output) | +0.34 |
+| the gain stages' collector loads out | -0.49 |
+| the gain stages' CB loops (link and strip) lossless | -0.06 |
+| the gain stages' strips out (strip = 0, the drawn loop kept) | -0.41 |
+
+Collector node c_p, extracted wiring capacitance per half: input core 2.28 fF, gain core 2.49 fF.
+
+At this design point:
+
+Budget at 140 GHz at slow, 2.375 V, 85.0 C (extraction; `make budget`, hogdband/budget.py). dB.
+
+| stage | core MAG (MSG where k < 1) | stage MAG | in-chain gain | core less stage |
+|---|---|---|---|---|
+| 1, input | 11.89 (MAG) | 5.45 | 4.79 | 6.44 |
+| 2, gain | 11.89 (MAG) | 6.74 | 6.72 | 5.16 |
+| 3, gain | 11.89 (MAG) | 6.74 | 5.40 | 5.16 |
+
+Whole amplifier Sdd21: 16.71 dB; the cascade of the stages' own runs: 16.91 dB.
+
+| element made ideal alone | Sdd21 change, dB |
+|---|---|
+| every line lossless | +14.05 |
+| stage 1's series input lines lossless | +0.80 |
+| stage 1's collector shunt lines lossless | +5.08 |
+| the gain stages' collector shunt lines lossless (stages 2 and 3) | +7.82 |
+| every port shunt out (input port, each stage's output) | +0.73 |
+| the gain stages' collector loads out | +0.68 |
+| the gain stages' CB loops (link and strip) lossless | +0.15 |
+| the gain stages' strips out (strip = 0, the drawn loop kept) | -1.06 |
+
+Collector node c_p, extracted wiring capacitance per half: input core 2.03 fF, gain core 2.09 fF.
+Budget at 140 GHz at fast, 2.625 V, -20.0 C (extraction; `make budget`, hogdband/budget.py). dB.
+
+| stage | core MAG (MSG where k < 1) | stage MAG | in-chain gain | core less stage |
+|---|---|---|---|---|
+| 1, input | 24.89 (MSG) | 16.67 | 12.63 | 8.21 |
+| 2, gain | 24.32 (MSG) | 17.62 | 9.23 | 6.70 |
+| 3, gain | 24.32 (MSG) | 17.62 | 6.54 | 6.70 |
+
+Whole amplifier Sdd21: 28.34 dB; the cascade of the stages' own runs: 28.40 dB.
+
+| element made ideal alone | Sdd21 change, dB |
+|---|---|
+| every line lossless | +3.05 |
+| stage 1's series input lines lossless | +0.41 |
+| stage 1's collector shunt lines lossless | +0.85 |
+| the gain stages' collector shunt lines lossless (stages 2 and 3) | +1.80 |
+| every port shunt out (input port, each stage's output) | +0.36 |
+| the gain stages' collector loads out | -0.53 |
+| the gain stages' CB loops (link and strip) lossless | -0.05 |
+| the gain stages' strips out (strip = 0, the drawn loop kept) | -0.38 |
+
+Collector node c_p, extracted wiring capacitance per half: input core 2.03 fF, gain core 2.09 fF.
+
+## The divider sweep (R27; `make divider-sweep`)
+
+dvcb is added to the divider's tap at every stage's CB bases. Before: the drawn-true core
+with its 0.84 VCC divider (the sweep run on it).
+
+At slow, 2.375 V, 85 C (0.84 VCC, drawn-true core):
+| dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -0.05 | 16.18 | 12.53 | 10.33 | -20.14 | -14.27 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 0.854 | 1.294 | -0.045 | 0.403 |
+| +0.00 | 16.40 | 12.76 | 10.27 | -20.02 | -14.33 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 0.903 | 1.245 | 0.005 | 0.353 |
+| +0.05 | 16.54 | 12.87 | 10.23 | -19.93 | -14.40 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 0.952 | 1.196 | 0.055 | 0.302 |
+| +0.10 | 16.63 | 12.91 | 10.19 | -19.86 | -14.49 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 1.001 | 1.146 | 0.105 | 0.252 |
+| +0.15 | 16.68 | 12.89 | 10.17 | -19.81 | -14.59 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 1.050 | 1.097 | 0.155 | 0.201 |
+| +0.20 | 16.70 | 12.82 | 10.15 | -19.78 | -14.70 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 1.099 | 1.047 | 0.204 | 0.151 |
+| +0.25 | 16.67 | 12.70 | 10.13 | -19.76 | -14.83 | 1.088 | 1.088 | 1.087 | 1.088 | 1.088 | 1.088 | 1.087 | 1.149 | 0.998 | 0.254 | 0.100 |
+
+At fast, 2.625 V, -20 C (0.84 VCC, drawn-true core):
+| dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -0.05 | 28.20 | 17.37 | 4.91 | -7.57 | -3.39 | 1.096 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.207 | 1.342 | 0.310 | 0.446 |
+| +0.00 | 28.32 | 17.48 | 4.91 | -7.55 | -3.40 | 1.096 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.256 | 1.293 | 0.359 | 0.396 |
+| +0.05 | 28.45 | 17.59 | 4.90 | -7.52 | -3.42 | 1.096 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.305 | 1.244 | 0.408 | 0.346 |
+| +0.10 | 28.57 | 17.70 | 4.89 | -7.50 | -3.44 | 1.096 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.354 | 1.194 | 0.457 | 0.296 |
+| +0.15 | 28.71 | 17.82 | 4.89 | -7.48 | -3.46 | 1.096 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.403 | 1.145 | 0.506 | 0.245 |
+| +0.20 | 28.85 | 17.94 | 4.88 | -7.46 | -3.48 | 1.097 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.452 | 1.095 | 0.555 | 0.195 |
+| +0.25 | 29.01 | 18.08 | 4.87 | -7.44 | -3.51 | 1.097 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.500 | 1.046 | 0.604 | 0.145 |
+
+At this design point (0.88 VCC):
+
+At slow, 2.375 V, 85 C (0.88 VCC, this design point):
+| dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -0.05 | 16.63 | 12.97 | 9.99 | -19.43 | -14.52 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 0.966 | 1.185 | 0.072 | 0.294 |
+| +0.00 | 16.71 | 13.12 | 9.96 | -19.42 | -14.66 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.016 | 1.136 | 0.121 | 0.243 |
+| +0.05 | 16.76 | 13.11 | 9.94 | -19.41 | -14.83 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.065 | 1.086 | 0.171 | 0.193 |
+| +0.10 | 16.77 | 13.03 | 9.92 | -19.42 | -15.02 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.114 | 1.037 | 0.221 | 0.143 |
+| +0.15 | 16.74 | 12.90 | 9.91 | -19.44 | -15.24 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.163 | 0.987 | 0.270 | 0.092 |
+| +0.20 | 16.66 | 12.71 | 9.90 | -19.47 | -15.51 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.212 | 0.938 | 0.320 | 0.042 |
+| +0.25 | 16.53 | 12.43 | 9.90 | -19.53 | -15.82 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.261 | 0.889 | 0.370 | -0.009 |
+
+At fast, 2.625 V, -20 C (0.88 VCC, this design point):
+| dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -0.05 | 28.21 | 17.36 | 4.67 | -7.57 | -3.11 | 1.097 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.311 | 1.239 | 0.415 | 0.342 |
+| +0.00 | 28.34 | 17.48 | 4.67 | -7.55 | -3.13 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.360 | 1.190 | 0.464 | 0.292 |
+| +0.05 | 28.48 | 17.60 | 4.66 | -7.52 | -3.15 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.409 | 1.140 | 0.513 | 0.242 |
+| +0.10 | 28.63 | 17.73 | 4.65 | -7.50 | -3.17 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.458 | 1.091 | 0.562 | 0.191 |
+| +0.15 | 28.79 | 17.87 | 4.64 | -7.48 | -3.19 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.506 | 1.041 | 0.611 | 0.141 |
+| +0.20 | 28.97 | 18.02 | 4.64 | -7.45 | -3.22 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.555 | 0.992 | 0.660 | 0.091 |
+| +0.25 | 29.17 | 18.19 | 4.63 | -7.43 | -3.24 | 1.099 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.604 | 0.943 | 0.709 | 0.041 |
+
+## The output bound (R18; `make output-bound`)
+
+The best any lossless network after stage 3 can do for Sdd22 at 140 GHz at once over the
+12 points, on the sparam bench's Touchstones, as hogdband/output_bound.py prints it. At
+this design point:
+
+```
+# Sdd22 at 140 GHz at 12 points (build/signoff/output_bound), now and behind the best lossless output network (centre a = -0.3035-0.2517j)
+# point                              now dB  behind dB
+# fast_temp_-20.0_vdd_2.375           -3.17      -7.50
+# fast_temp_-20.0_vdd_2.625           -3.13      -7.37
+# fast_temp_85.0_vdd_2.375            -4.94     -13.09
+# fast_temp_85.0_vdd_2.625            -4.85     -12.75
+# slow_temp_-20.0_vdd_2.375           -8.27      -7.40
+# slow_temp_-20.0_vdd_2.625           -8.12      -7.47
+# slow_temp_85.0_vdd_2.375           -14.66      -7.37
+# slow_temp_85.0_vdd_2.625           -14.33      -7.48
+# tt_temp_-20.0_vdd_2.375             -5.10      -9.71
+# tt_temp_-20.0_vdd_2.625             -5.02      -9.74
+# tt_temp_85.0_vdd_2.375              -8.67     -10.94
+# tt_temp_85.0_vdd_2.625              -8.45     -11.19
+s22_now_worst_db = -3.13023
+s22_bound_db = -7.36827
+```
+
+On the drawn-true core (the sparam bench's 12 Touchstones, run on it at the start of this issue): s22_bound_db = -7.49278 (its worst point -3.40 dB).
+The bound's network (20 fF at each output pin, a 45 pH line from stage 3's output) was
+built and run at the 12 points: docs/failures.md, 16.
+
+## CI time (R31)
+
+The drawn-true core's CI on a clean clone: 43 min 45 s on 8 cores, 2253 s of it the four
+faults. This design point's CI: see the line below, written after the run.
+
