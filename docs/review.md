@@ -217,7 +217,7 @@ runs-doc` from the runs' own files.
 | R20 | no figure states the peak and the 3 dB bandwidth | The datasheet's peak, frequency and 3 dB bandwidth at the 12 points come with the views (a later issue). The sparam bench prints peak_ghz at every point (line 7 above) | open: later issue |
 | R21 | README figures retyped, some at the wrong point | The README's results table is written by `make datasheet` (hogdband/datasheet.py) from the sign-off run's values.csv, each row's worst point picked by hogdband.corners.worst; docs/runs.md likewise from the design runs. The prose figures of this table are copied from the named runs | closed for the README's table and docs/runs.md |
 | R22 | a drawn strap cannot also be the gap where an inductance is put back | One cut for each put-back inductance: two labelled pieces, a port each (LVS clean, core run), the link's geometry exported to build/gds/links.json. tests/test_cuts.py: each stage-level inductance's two nodes are distinct nets in the extracted netlist (build/extracted, `make extract`), every cut is put back, and the stated values agree with the drawing within 10%. `make returns-up` scales them all (kret 1.5, R15's line) | closed |
-| R23 | a plane under the collector node would cost the slow, hot gain | The plane keeps out of Q2's collector, the load resistors, the series MIM and the collector wiring (layout/draw.py's keepouts). Collector node c_p per half, extracted (docs/runs.md; `make budget`): lna_gain 3.03 fF on the landed drawing (tests/fixtures/landed_extraction/), 2.49 fF on the drawn-true core, 2.09 fF at this design point (the series MIM turned, a lighter via stack, the load beside the riser); lna_input 2.54, 2.28 and 2.03 fF | closed |
+| R23 | a plane under the collector node would cost the slow, hot gain | The plane keeps out of Q2's collector, the load resistors, the series MIM and the collector wiring (layout/draw.py's keepouts). Collector node c_p per half, extracted (docs/runs.md; `make budget`): lna_gain 3.03 fF on the landed drawing (tests/fixtures/landed_extraction/), 2.49 fF on the drawn-true core, 2.09 fF at this design point; lna_input 2.54, 2.28 and 2.03 fF. Steps on lna_gain (extracted c_p per half): 2.495 fF; the series MIM turned, 2.329 fF; a single-via stack to Metal5, 2.204 fF; the load resistor beside the riser, 2.094 fF. The issue asked for the MIM's Metal5 bottom plate away from the collector; measured, the top plate on the collector cost more, through the 1.64 um TopMetal1 feed that it needs (about 0.15 fF a um), so the bottom plate is on the collector. The load's body now lies partly under that plate; the extraction draws a resistor body as its own node and counts no capacitance to it, so that coupling (under 1 um^2 of overlap, to a body whose far end is vloc) is not in the figure | closed |
 | R24 | an xschem view of the hand-written leaf cells is not the signed-off amplifier | The delivered netlist and the symbol are a later issue's. `make views` writes the extracted amplifier's Touchstone at three corners | open: later issue |
 | R25 | noise parameters cannot come from the noise bench | The noise two-port view is a later issue's | open: later issue |
 | R26 | a wake-up row on 2% settling measures the thermal pole | The standby mode and its wake-up row are a later issue's | open: later issue |
