@@ -234,7 +234,7 @@ trade are in the README ("Design point").
 | R28 | the reference's law sits at the slow-hot gain peak | Recorded from the review's probes (not re-run here): iref 20% up +0.01 dB at 140 GHz (band -0.21 dB), 20% down -1.06 dB (NF 0.02 dB lower). The current was not searched; the mirror's centring (3% less current everywhere) cost the band 0.06 dB at slow hot, as that slope says | recorded |
 | R29 | "sigma 0.374" is the spread of absolute differences | The imbalance bench prints imbalance_signed_db beside the row's figure; the datasheet and the README give the signed RMS over the 30 samples (the typical column of the imbalance row). Drawn-true core: RMS 0.581 dB, worst 1.547 dB; this design point: RMS 0.568 dB, worst 1.425 dB (sign-off run). `make area-sens` before and after ("Imbalance sensitivity" above); splits and their cost in docs/failures.md, 18 | open: imbalance on signoff/pending |
 | R30 | changes at the input or output judged at one corner | Every change of this design point was judged at slow, 2.375 V, 85 C and at fast, 2.625 V, -20 C, then at the 12 points (the design runs m1, m2 and the helpers' runs), and the sign-off run judges all 12: Sdd11 -7.55 dB at fast, 2.625 V, -20 C (the input network kept its 0.55 dB margin), the fast-cold peak still at 150 GHz | closed |
-| R31 | CI time: the kick fault oscillates for minutes | benches/kick.sp stops the transient once any output passes 0.1 V and prints the swing reached over that bound (ring_dd, ring_cc of the circuit that passed it; docs/failures.md, 30). A passing run is unchanged: the 12 points gave the same ring figures before and after (out_vmax_v, the largest output of a passing run, 2.5 to 2.7 mV). Sign-off run: the faults took 184 s (drawn-true core's CI: 2253 s); CI time below | closed |
+| R31 | CI time: the kick fault oscillates for minutes | benches/kick.sp stops the transient once any output passes 0.1 V and prints the swing reached over that bound (ring_dd, ring_cc of the circuit that passed it; docs/failures.md, 30). A passing run is unchanged: the 12 points gave the same ring figures before and after (out_vmax_v, the largest output of a passing run, 2.5 to 2.7 mV). Sign-off run: the faults took 184 s (drawn-true core's CI: 2253 s); CI on a clean clone 8 min 26 s on 8 cores, from 43 min 45 s (below) | closed |
 
 ## The budget (R17; `make budget`)
 
@@ -415,5 +415,7 @@ built and run at the 12 points: docs/failures.md, 16.
 ## CI time (R31)
 
 The drawn-true core's CI on a clean clone: 43 min 45 s on 8 cores, 2253 s of it the four
-faults. This design point's CI: see the line below, written after the run.
+faults. This design point's CI, `.ci/run` on a clean clone of main beside the project with an
+empty HOME (commit fd892f9): 8 min 26 s on 8 cores, exit 0; pytest 234 passed;
+hogdband SIGNOFF OPEN (spec 243 s, the four faults 212 s), core SIGNOFF PASS.
 
