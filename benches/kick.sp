@@ -77,8 +77,8 @@ set num_threads=1
 save v(out_p) v(out_n) v(si_op) v(si_on) v(sg_op) v(sg_on)
 let vbound = 0.1
 foreach n out_p out_n si_op si_on sg_op sg_on
-  stop when v($n) > 0.1
-  stop when v($n) < -0.1
+  stop when v($n) > $&vbound
+  stop when v($n) < -$&vbound
 end
 tran 0.5p 28.1n 0 0.5p
 let tend = time[length(time) - 1]

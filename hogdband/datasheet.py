@@ -35,7 +35,7 @@ from .figures import db, sparam_figures  # noqa: E402
 from .inductance import read_spice_params  # noqa: E402
 from .masks import AMPLIFIER_MASK, mask_violations  # noqa: E402
 from .mixedmode import mixed_mode  # noqa: E402
-from .post import headroom  # noqa: E402
+from .post import headroom_figures  # noqa: E402
 from .stability import mu  # noqa: E402
 from .touchstone import read_touchstone, read_wrdata_vectors  # noqa: E402
 
@@ -157,11 +157,8 @@ def typical_figures():
                       ("stage_gain.s4p", "stage_gain")):
         f, S, _ = read_touchstone(need(folder / name))
         fig.update({f"{key}.{k}": v for k, v in sparam_figures(f, S).items()})
-    vce_q2, vce_q1, _, vcb_q1, vcb_q2 = headroom(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
-    fig["sparam.vce_q2_max_v"] = max(vce_q2.values())
-    fig["sparam.vce_q1_min_v"] = min(vce_q1.values())
-    fig["sparam.vcb_q1_min_v"] = min(vcb_q1.values())
-    fig["sparam.vcb_q2_min_v"] = min(vcb_q2.values())
+    op = headroom_figures(read_wrdata_vectors(need(folder / "sparam" / "op.txt")))
+    fig.update({f"sparam.{k}": value for k, value in op.items()})
     fig["noise.nf_140_db"] = rec["figures"]["nf_amp_db"]
     return fig
 

@@ -93,11 +93,16 @@ def gmax_db(S2, k):
     return float(msg_db(S2[k:k + 1])[0]), False
 
 
-def imbalance_db(f, S4):
-    """|dB|S31| - dB|S42|| at 140 GHz: gain of the p half against the n half."""
+def imbalance_signed_db(f, S4):
+    """dB|S31| - dB|S42| at 140 GHz: gain of the p half against the n half, signed."""
     f, S4 = _check(f, S4)
     k = _at(f, 140e9)
-    return float(abs(db(S4[k, 2, 0]) - db(S4[k, 3, 1])))
+    return float(db(S4[k, 2, 0]) - db(S4[k, 3, 1]))
+
+
+def imbalance_db(f, S4):
+    """|dB|S31| - dB|S42|| at 140 GHz, the imbalance row's figure."""
+    return abs(imbalance_signed_db(f, S4))
 
 
 def print_figures(d):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import _at, db, gmax_db, imbalance_db, print_figures, sparam_figures
+from .figures import _at, db, gmax_db, imbalance_db, imbalance_signed_db, print_figures, sparam_figures
 from .mixedmode import mixed_mode
 from .stability import delta, msg_db, mu, rollet_k
 from .noise import nf_db
@@ -58,16 +58,20 @@ def headroom(v):
     return vce_q2, vce_q1, vbe_q1, vcb_q1, vcb_q2
 
 
+def headroom_figures(v):
+    """The headroom rows' figures from the op vectors v: the largest VCE of a Q2, the least
+    VCE of a Q1 and the least VCB of a Q1 and of a Q2, over the three stages."""
+    vce_q2, vce_q1, _, vcb_q1, vcb_q2 = headroom(v)
+    return {"vce_q2_max_v": max(vce_q2.values()), "vce_q1_min_v": min(vce_q1.values()),
+            "vcb_q1_min_v": min(vcb_q1.values()), "vcb_q2_min_v": min(vcb_q2.values())}
+
+
 def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
     v = read_wrdata_vectors(folder / "op.txt")
-    vce_q2, vce_q1, vbe_q1, vcb_q1, vcb_q2 = headroom(v)
-    figures["vce_q2_max_v"] = max(vce_q2.values())
-    figures["vce_q1_min_v"] = min(vce_q1.values())
-    figures["vcb_q1_min_v"] = min(vcb_q1.values())
-    figures["vcb_q2_min_v"] = min(vcb_q2.values())
-    figures.update({f"vbe_q1_{name}_v": value for name, value in vbe_q1.items()})
+    figures.update(headroom_figures(v))
+    figures.update({f"vbe_q1_{name}_v": value for name, value in headroom(v)[2].items()})
     figures["v_interstage_max_v"] = max(abs(float(v[f"v(xdut.{node})"][0])) for node in ("a_p", "a_n", "b_p", "b_n"))
     print_figures(figures)
 
@@ -82,9 +86,7 @@ def imbalance(folder):
     signed difference imbalance_signed_db = dB S31 - dB S42, whose RMS over the samples is
     the imbalance's spread (design review R29: the spread of the absolute values is not)."""
     f, S = four_port(folder, ("sp_band.txt",))
-    k = _at(f, 140e9)
-    print_figures({"imbalance_db": imbalance_db(f, S),
-                   "imbalance_signed_db": float(db(S[k, 2, 0]) - db(S[k, 3, 1]))})
+    print_figures({"imbalance_db": imbalance_db(f, S), "imbalance_signed_db": imbalance_signed_db(f, S)})
 
 
 def noise(folder):
