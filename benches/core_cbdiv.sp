@@ -12,11 +12,12 @@
 * .op would become a transient silently).
 .param iref27=1.4m
 vsup vcc 0 pwl(0 0 20n {vdd})
-xdut vcc vcb vcb_p vcb_n 0 lna_cbdiv
+* en (the divider's enable) tied to the supply: on.
+xdut vcc vcb vcb_p vcb_n vcc 0 lna_cbdiv
 xq2p vcc vcb_p ep 0 npn13G2 Nx=2
-xq2n vcc vcb_n en 0 npn13G2 Nx=2
+xq2n vcc vcb_n eq 0 npn13G2 Nx=2
 bsp ep 0 i=2*{iref27}*((temper+273.15)/300.15)**2*max(0,min((time-20n)/20n,1))
-bsn en 0 i=2*{iref27}*((temper+273.15)/300.15)**2*max(0,min((time-20n)/20n,1))
+bsn eq 0 i=2*{iref27}*((temper+273.15)/300.15)**2*max(0,min((time-20n)/20n,1))
 
 .control
 set num_threads=1

@@ -61,7 +61,8 @@ rmn m_n 0 1G
 xcore in_p in_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg 0 lna_gain
 .endif
-xdiv vcc vcb cu_p cu_n 0 lna_cbdiv
+* en (the divider's enable) tied to the supply: on.
+xdiv vcc vcb cu_p cu_n vcc 0 lna_cbdiv
 * The gain-enhancing loop: the CB base's link to its unit with the strip in series, and
 * the unit's return to the plane.
 xlfp cb_p cu_p lfb l={cut_cb+lstrip+1e-15}

@@ -15,7 +15,8 @@ rsup sr vcc {rsup}
 * at -20, 27, 85 C), every bench alike.
 .param iref27=1.4m
 biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
-xdut in_p in_n out_p out_n vcc iref 0 hogdband
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

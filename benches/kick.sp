@@ -52,7 +52,8 @@ xsup_c vcc_c supply
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped over 5 ns.
 .param iref27=1.4m
 biref_c 0 iref_c i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
-xdut in_p in_n out_p out_n vcc_c iref_c 0 hogdband
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc_c iref_c vcc_c 0 hogdband
 xk_c in_p in_n kicked
 xl_c out_p out_n loads
 * The input stage alone.
@@ -60,7 +61,7 @@ xsup_i vcc_i supply
 xpad_i vcc_i 0 cap_cmim w=36u l=36u
 biref_i 0 vb_i i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
 xbias_i vb_i 0 lna_bias
-xsi si_ip si_in si_op si_on vcc_i vb_i 0 stage_input
+xsi si_ip si_in si_op si_on vcc_i vb_i vcc_i 0 stage_input
 xk_i si_ip si_in kicked
 xl_i si_op si_on loads
 * A gain stage alone.
@@ -68,7 +69,7 @@ xsup_g vcc_g supply
 xpad_g vcc_g 0 cap_cmim w=36u l=36u
 biref_g 0 vb_g i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
 xbias_g vb_g 0 lna_bias
-xsg sg_ip sg_in sg_op sg_on vcc_g vb_g 0 stage_gain
+xsg sg_ip sg_in sg_op sg_on vcc_g vb_g vcc_g 0 stage_gain
 xk_g sg_ip sg_in kicked
 xl_g sg_op sg_on loads
 

@@ -23,9 +23,10 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
 .if (stage == 1)
-xdut in_p in_n out_p out_n vcc vb 0 stage_input
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc vb vcc 0 stage_input
 .else
-xdut in_p in_n out_p out_n vcc vb 0 stage_gain
+xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain
 .endif
 * Differential source: rsrc, lsrc and csrc split between the halves (each half's series
 * capacitor is 2 csrc). 1 Gohm, noiseless, gives the floating source and the gain

@@ -26,16 +26,17 @@ biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 * stage = 0 is the whole amplifier (its own mirror and pad capacitor), for the model's
 * check against the transistors (`make model-check`).
 .if (stage == 0)
-xdut in_p in_n out_p out_n vcc vb 0 hogdband
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc vb vcc 0 hogdband
 .elseif (stage == 1)
 * The stage's local supply: a 2 pF pad capacitor as on the top level.
 xcpad vcc 0 cap_cmim w=36u l=36u
 xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb 0 stage_input
+xdut in_p in_n out_p out_n vcc vb vcc 0 stage_input
 .else
 xcpad vcc 0 cap_cmim w=36u l=36u
 xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb 0 stage_gain
+xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain
 .endif
 vsp s_p 0 dc 0 sin(0 {vs/2} {fin})
 vsn s_n 0 dc 0 sin(0 {-vs/2} {fin})

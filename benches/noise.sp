@@ -18,7 +18,8 @@ rsup sr vcc {rsup}
 * at -20, 27, 85 C), every bench alike.
 .param iref27=1.4m
 biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
-xdut in_p in_n out_p out_n vcc iref 0 hogdband dvcb={dvcb}
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband dvcb={dvcb}
 * Differential source, 50 ohm a side; the port shunts give its nodes their DC path.
 vin s_p s_n dc 0 ac 1
 rsp s_p in_p 50 noisy=0

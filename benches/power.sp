@@ -21,7 +21,8 @@ lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped with the supply.
 biref 0 iref i={iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
-xdut in_p in_n out_p out_n vcc iref 0 hogdband
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband
 r1 in_p 0 50
 r2 in_n 0 50
 r3 out_p 0 50

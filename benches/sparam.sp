@@ -23,7 +23,8 @@ rsup sr vcc {rsup}
 * with --at ireffac=0.9,1,1.1, the reference 10% off its law (design review R8).
 .param iref27=1.4m ireffac=1
 biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
-xdut in_p in_n out_p out_n vcc iref 0 hogdband kret={kret} dvcb={dvcb}
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband kret={kret} dvcb={dvcb}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

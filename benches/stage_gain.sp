@@ -21,7 +21,8 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 .param iref27=1.4m
 biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb 0 stage_gain kret={kret} dvcb={dvcb}
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
+xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain kret={kret} dvcb={dvcb}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

@@ -34,6 +34,7 @@ PINS = {
     "cap_rfcmim": ("plus", "minus", "bn"),
     "ptap1": ("1", "2"),
     "ntap1": ("1", "2"),
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
 }
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}

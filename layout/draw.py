@@ -30,7 +30,8 @@ SIZES = {
     },
     "lna_cbdiv": {
         "rt": {"w": 0.5, "l": 2.39},            # xrt rppd vcc -> vcb, about 1.35 kohm (ratio 0.88, R27)
-        "rb": {"w": 0.5, "l": 19.18},           # xrb rppd vcb -> gnd, about 9.9 kohm (0.22 mA)
+        "rb": {"w": 0.5, "l": 18.83},           # xrb rppd vcb -> sw, about 9.7 kohm (0.22 mA)
+        "sw": {"w": 10.0, "l": 0.45, "ng": 2},  # xsw sg13_hv_nmos sw -> gnd, gate en, about 177 ohm
         "rf": {"w": 0.5, "l": 0.5},             # xrfp, xrfn rppd vcb -> vcb_p / vcb_n, 400 ohm
     },
     # The two cores, per half (p and n alike) and shared (r1, c1).
@@ -71,6 +72,7 @@ SIZES = {
 }
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+POLY = (5, 0)       # GatPoly
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M5: (67, 25), TM1: (126, 25)}
 NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1"}
 RAIL = 2.0          # gnd rail: Metal1, y = 0 .. 2 um
@@ -191,12 +193,26 @@ def lna_bias():
 def lna_cbdiv():
     s = SIZES["lna_cbdiv"]
     c = Cell("lna_cbdiv")
-    rt, rb, rf = s["rt"], s["rb"], s["rf"]
-    # Divider on the axis: xrb (vcb -> gnd) above the rail, xrt (vcc -> vcb) above it.
+    rt, rb, rf, sw = s["rt"], s["rb"], s["rf"], s["sw"]
+    # The enable switch xsw (nmosHV, two fingers: source, drain, source; Activ 1.96 um wide,
+    # w / ng high) on the axis above the rail: its drain (the middle Metal1 strip) on x = 0,
+    # its sources down to the rail, its two gates joined by a GatPoly bar below the Activ
+    # and taken to the en port through a GatPoly-Metal1 stack left of it.
+    fh = sw["w"] / sw["ng"]                     # finger height
+    xm, ym = -0.98, 3.2
+    c.dev("nmosHV", sw, xm, ym)
+    for x in (0.07, 1.73):                      # source strips to the rail
+        c.box(M1, xm + x, RAIL - 0.1, xm + x + 0.16, ym + 0.1)
+    for x in (0.34, 1.17):                      # each gate down to the bar
+        c.box(POLY, xm + x, 2.55, xm + x + 0.45, ym)
+    c.box(POLY, -3.32, 2.55, xm + 1.62, 2.85)   # gate bar
+    c.via("Metal1", -3.0, 2.7, cols=2, rows=1, bottom="GatPoly")
+    c.label(M1, "en", -3.0, 2.7)
+    # Divider on the axis: xrb (vcb -> sw) above the switch, xrt (vcc -> vcb) above it.
     x0 = -rb["w"] / 2
-    yb = 3.2
-    c.dev("rppd", rb, x0, yb)                   # xrb rppd: vcb -> gnd
-    c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + rb["w"] - 0.02, yb - 0.13)
+    yb = ym + fh + 1.8                          # 1.3 um above the switch's ThickGateOx
+    c.dev("rppd", rb, x0, yb)                   # xrb rppd: vcb -> sw
+    c.box(M1, x0 + 0.02, ym + fh - 0.2, x0 + rb["w"] - 0.02, yb - 0.13)   # sw: drain to xrb
     yt = yb + rb["l"] + 1.6                     # 0.38 um between pSD/EXTBlock (pSD.b 0.31)
     c.dev("rppd", rt, -rt["w"] / 2, yt)         # xrt rppd: vcc -> vcb
     yg = yb + rb["l"] + 0.13                    # vcb tap: Metal1, yg .. yg + 1.34
