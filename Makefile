@@ -157,6 +157,17 @@ power-corners: venv
 	@test $$(grep -c '^power,.*,mW,' build/signoff/power_corners/spec/values.csv) -eq 12 || \
 	  { echo "power-corners: not every one of the 12 points gave pdc_mw"; exit 1; }
 
+# Design review R26: the wake-up's time constants, each resistor and capacitor of the leaf
+# cells doubled in turn (the command bench wake_sens, hogdband/wakesens.py), on the schematic
+# at tt, 2.5 V, 27 C (it needs the schematic's instance names); the table in
+# build/wake_sens.md.
+.PHONY: wake-sens
+wake-sens: venv
+	signoff sim $(CONFIG) wake_sens --schematic $(TYP) --out build/signoff/wake_sens > build/wake_sens.log 2>&1 \
+	  || { cat build/wake_sens.log; exit 1; }
+	cp build/signoff/wake_sens/spec/wake_sens/*/wake_sens.md build/wake_sens.md
+	@cat build/wake_sens.md
+
 # Layout (architecture, Layout): layout/draw.py draws the leaf cells from the kit's PCells
 # into build/gds (build output, never committed); layout-png renders the small PNGs in
 # docs/ that are committed. Both need KLayout's Python ($PYTHON_EXE).
@@ -205,7 +216,7 @@ views: venv layout
 # table, from the last whole sign-off run (`make signoff`, which it does not rerun) and
 # the design runs it names.
 .PHONY: datasheet
-datasheet: venv nofb power-corners iref-sens supply-sweep model-check
+datasheet: venv nofb power-corners iref-sens supply-sweep model-check wake-sens wake-tone
 	$(VENV)/bin/python -m hogdband.datasheet --out docs
 
 # The model's OP1dB against the whole amplifier's own transient (design run, recorded in

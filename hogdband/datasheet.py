@@ -284,6 +284,48 @@ def power_table(corners):
     return "\n".join(out)
 
 
+def standby_table(corners):
+    """(table, figures at typical-free worst) of the standby bench at the 12 points of the
+    sign-off run: the enable pin's states, each point's run.log."""
+    folders = sorted(need(SIGNOFF / "spec" / "standby").glob("*_temp_*"))
+    if len(folders) != 12:
+        raise ValueError(f"expected the standby bench at 12 points, found {len(folders)}")
+    cols = (("standby_ua", "standby, en 0 V, iref 0", "uA"), ("wake_ns", "wake-up", "ns"),
+            ("drift_10ns_pct", "10 ns after, off settled", "%"), ("on_ma", "on", "mA"),
+            ("en_mid_on_ma", "en VCC/2, iref on", "mA"), ("en_mid_off_ua", "en VCC/2, iref 0", "uA"),
+            ("en_low_iref_on_ma", "en 0 V, iref on", "mA"))
+    out = ["| point | " + " | ".join(f"{what}, {unit}" for _, what, unit in cols) + " |",
+           "|---|" + "---|" * len(cols)]
+    every = {}
+    for folder in folders:
+        fig = printed(folder / "run.log")
+        missing = [name for name, _, _ in cols if name not in fig]
+        if missing:
+            raise ValueError(f"{folder / 'run.log'}: no {', '.join(missing)}")
+        out.append(f"| {point_words(folder.name, corners)} | " + " | ".join(fmt(fig[name]) for name, _, _ in cols) + " |")
+        for name, _, _ in cols:
+            every.setdefault(name, []).append(fig[name])
+    return "\n".join(out), {name: (min(v), max(v)) for name, v in every.items()}
+
+
+def wake_design_runs():
+    """The figures of the wake-up's design runs at tt, 2.5 V, 27 C: `make wake-sens` (its
+    table, wake_sens.md, is in docs/review.md) and `make wake-tone` (tone.NAME)."""
+    folders = list(need(BUILD / "wake_sens/spec/wake_sens").glob("tt_*"))
+    if len(folders) != 1:
+        raise ValueError("wake-sens: expected one run at tt")
+    fig = printed(folders[0] / "command.log")
+    for name in ("wake_ns_nominal", "wake_ns_no_self_heating", "drift_10ns_pct_nominal",
+                 "drift_10ns_pct_no_self_heating"):
+        if name not in fig:
+            raise ValueError(f"{folders[0] / 'command.log'}: no {name}")
+    tone = list(need(BUILD / "wake_tone/spec/wake_tone").glob("tt_*"))
+    if len(tone) != 1:
+        raise ValueError("wake-tone: expected one run at tt")
+    fig.update({f"tone.{k}": v for k, v in printed(tone[0] / "post.log").items()})
+    return fig
+
+
 def nofb_runs():
     """{(part, strip): (figures, folder)} of `make nofb` (tt, 2.5 V, 27 C)."""
     runs = {}
@@ -509,6 +551,33 @@ def main():
     nofb = nofb_runs()
     iref, iref_words = iref_table(corners)
     feeds, feed_words = supply_feed()
+    standby, span = standby_table(corners)
+    wk = wake_design_runs()
+    standby_words = (
+        f"Over the 12 points: standby {fmt(span['standby_ua'][0])} to {fmt(span['standby_ua'][1])} uA "
+        f"(limit 10 uA), wake-up {fmt(span['wake_ns'][0])} to {fmt(span['wake_ns'][1])} ns (limit 10 ns). "
+        f"en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs "
+        f"({fmt(span['en_mid_on_ma'][0])} to {fmt(span['en_mid_on_ma'][1])} mA from the supply, the switches "
+        f"part on), with iref at 0 the dividers still draw {fmt(span['en_mid_off_ua'][0])} to "
+        f"{fmt(span['en_mid_off_ua'][1])} uA. en at 0 V with iref on is no standby either: the CE devices run "
+        f"from the mirror and draw {fmt(span['en_low_iref_on_ma'][0])} to {fmt(span['en_low_iref_on_ma'][1])} mA "
+        f"with the CB bases at VCC.")
+    wake_words = (
+        f"The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each "
+        f"resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through "
+        f"the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from "
+        f"{wk['wake_ns_nominal']:.2f} to {wk['wake_ns_nominal'] + wk['dwake_ns_lna_gain_xci']:.2f} ns, doubling "
+        f"the feed to {wk['wake_ns_nominal'] + wk['dwake_ns_lna_gain_xrb']:.2f} ns. "
+        f"**Thermal drift, apart from the wake-up:** after the electrical settling the branch currents "
+        f"still move with the HBTs' self-heating (npn13G2's rth x cth, one pole of about 5 ns for Nx = 2 "
+        f"in the kit's model, design review R26): 10 ns after en rises the branch furthest from its settled "
+        f"value is {fmt(span['drift_10ns_pct'][0])} to {fmt(span['drift_10ns_pct'][1])}% off it over the 12 points "
+        f"(the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) "
+        f"{wk['drift_10ns_pct_no_self_heating']:.2f}% against {wk['drift_10ns_pct_nominal']:.2f}% with it. "
+        f"**Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en "
+        f"and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB "
+        f"of its settled value {wk['tone.gain_settle_ns']:.2f} ns after en rises (within 0.5 dB: "
+        f"{wk['tone.gain_settle_05db_ns']:.2f} ns).")
     model, op1_words = model_table()
     plot_sparams(out)
     plot_mu(out)
@@ -520,7 +589,8 @@ def main():
         run=RUN_SIGNOFF, verdict=verdict, table=table, masks=masks, power=power, iref=iref, model=model,
         op1_words=op1_words,
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
-        iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds))
+        iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
+        standby=standby, standby_words=standby_words, wake_words=wake_words)
     (out / "datasheet.md").write_text(text)
     if a.readme:
         readme_results(Path(a.readme), row_table(rows, vals, typical, pending, compact=True), verdict)
@@ -558,7 +628,8 @@ signoff/pending and are marked below.
                                [ + strip {fb[strip]:4.2f} pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
           [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF ]
+          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF,
+            its foot switched by en (sg13_hv_nmos) ]
 ```
 
 ## Pins
@@ -569,6 +640,7 @@ signoff/pending and are marked below.
 | out_p, out_n | RF output into 100 ohm differential; DC-blocked, each held at 0 V by 1.1 kohm |
 | vcc | supply, 2.375 to 2.625 V |
 | iref | bias reference current in, by the law below |
+| en | enable, a MOS gate (the three dividers' switches): VCC on, 0 V off; tie to vcc to leave the amplifier on |
 | gnd | ground and substrate |
 
 ## Interface
@@ -581,6 +653,22 @@ bench with ireffac 0.9, 1, 1.1):
 {iref}
 
 {iref_words}
+
+**Enable and standby.** en at VCC turns the amplifier on; en at 0 V with iref at 0 turns
+every branch off, the dividers included (standby). The enable does not switch iref: the
+user's bias block turns the reference off with en. The standby bench (extraction, {run};
+benches/standby.sp) takes every figure from one transient with no RF: the supply ramps
+with en and iref off, then en and iref rise together (0.1 ns edges), then en sits at VCC/2
+with iref on and with iref off, then at 0 V with iref on. Wake-up is the time from that
+rise to every branch current (the six collector currents and the three dividers')
+within 10% of its settled value and every vcb within 1% (design review R26). The
+standby and wake-up rows are the project's own, judged at the 12 points:
+
+{standby}
+
+{standby_words}
+
+{wake_words}
 
 **Supply feed.** Every bench feeds vcc through 0.3 nH and 0.3 ohm to the 2 pF pad
 capacitor. The whole amplifier, its feed swept over {nfeeds} nH in series with 0.3 ohm,

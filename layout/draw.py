@@ -11,12 +11,20 @@ by hogdband/inductance.py (`make inductances`). Conventions (shared/tool-notes.m
   gnd: a Metal1 rail at y = 0..2 with a row of ptap1 under it (substrate tie).
   Ports: text on the metal's own layer, datatype 25, over that metal, in the top cell.
 """
+import atexit
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
+# The kit's PCell library writes and deletes fixed file names in the temporary folder as it
+# loads (via_stack_code_pre.py, ...): two drawings at once (the sign-off's fault builds run
+# side by side) remove each other's files. A folder of this run's own keeps them apart.
+tempfile.tempdir = tempfile.mkdtemp(prefix="hogdband-draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
 

@@ -100,7 +100,17 @@ the band (docs/failures.md, 18).
 
 ## Interface
 
-- Ports: in_p, in_n, out_p, out_n (100 ohm differential each side), vcc, iref, gnd.
+- Ports: in_p, in_n, out_p, out_n (100 ohm differential each side), vcc, iref, en, gnd
+  (subcircuit `hogdband in_p in_n out_p out_n vcc iref en gnd`).
+- Enable: en is a MOS gate (the sg13_hv_nmos switch at the foot of each stage's divider).
+  en at VCC: on; en at 0 V with iref at 0: standby, every branch off, the dividers
+  included. en does not switch iref: the user's bias block turns the reference off with
+  en. Tie en to vcc for an amplifier that is always on. The project's rows standby_current
+  (at most 10 uA) and wakeup (at most 10 ns from en and iref rising to every branch within
+  10% and every vcb within 1%) are judged at the 12 points (benches/standby.sp). en at
+  VCC/2, and en at 0 V with iref on, are measured states, not standby: the datasheet
+  (Interface, Enable and standby) gives their supply current, the HBTs' thermal drift after
+  the wake-up, and the time for the gain to come within 1 dB (`make wake-tone`).
 - Bias: a current into iref by the law iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4 and
   2.0 mA at -20, 27 and 85 C). This is the interface's requirement; every bench uses it.
   The datasheet (Interface) gives Sdd21 at 140 GHz with iref 10% off its law (`make
@@ -178,7 +188,10 @@ divider-sweep` (the CB bases' DC level against gain, band, NF, mu and headroom),
 output-bound` (the best any lossless output network can do for Sdd22 over the 12
 points), `make returns-up` (every put-back inductance 50% up), `make iref-sens`, `make power-corners`, `make area-sens`, `make
 lfb-sweep`, `make supply-sweep`, `make nofb` (no-feedback figures), `make model-check` (the model's OP1dB against the whole
-amplifier's own transient); `make layout-png` redraws the layout pictures in docs/.
+amplifier's own transient), `make wake-sens` (the wake-up with each resistor and
+capacitor doubled in turn, and with the HBTs' self-heating off), `make wake-tone` (a 140 GHz
+tone through the amplifier from en and iref rising: when the gain is within 1 dB); `make
+layout-png` redraws the layout pictures in docs/.
 
 ## Tools the project needs
 

@@ -418,3 +418,24 @@ below are from `signoff sim` or `signoff run` on those cells.
   largest output is under 3 mV) and prints the swing reached over that bound as the
   circuit's ring figure; the oscillating run at fast, 2.625 V, -20 C ends at 5.3 ns in
   15 s. Passing runs give the same figures at the 12 points.
+
+## The standby mode (issue 13, design review R26)
+
+## 31. The same fault patches stopped applying again
+- Seen: lfb_ten_times.patch and top_strip_out.patch failed `patch --dry-run` once en was
+  added to the stage levels' and the top level's subcircuit lines (as in 29).
+- Cause: each patch's context is the line that the new port changed.
+- Fix: both rebased (the same slips); the patches on layout/draw.py re-diffed to drop their
+  offsets. Every patch tried on a clean copy before the sign-off run.
+
+## 32. Two fault builds drew the layout at once and one failed
+- Seen: in `signoff run --only faults`, the mode fault's build (`make layout`) stopped in
+  the kit's PCell library: FileNotFoundError for /tmp/via_stack_code_pre.py. The fault
+  check failed as a build that could not run.
+- Cause: the kit's sg13g2_pycell_lib writes each preprocessed PCell module to a fixed name
+  in the temporary folder and deletes it after loading; the two fault builds with `build =
+  "make layout"` (gain_load_tenth and gain_block_ten_times) ran side by side and removed
+  each other's files.
+- Fix: layout/draw.py sets a temporary folder of its own (tempfile.mkdtemp) before it
+  imports the kit's library, and removes it on exit. Two `make layout` at once then both
+  draw (run: two at once, both wrote the GDS; DRC and LVS clean).
