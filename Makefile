@@ -188,6 +188,19 @@ inductances: venv layout
 nofb: venv
 	signoff sim $(CONFIG) nofb -j 4 $(TYP) --at part=0,1 --at strip=0,1 --out build/signoff/nofb
 
+# The gain's wake-up (a design run, recorded in docs/review.md): a 140 GHz tone at -40 dBm
+# through the whole amplifier while en and iref rise together from standby
+# (benches/wake_tone.sp, hogdband/waketone.py), at tt, 2.5 V, 27 C, extracted; about 9 min
+# on one thread. The envelope is in the run folder (wake_tone_envelope.csv). No row uses
+# the bench, so the target judges the log: it fails where gain_settle_ns was not printed
+# (a run that could not be read, was too short or never settled prints no figure).
+.PHONY: wake-tone
+wake-tone: venv
+	@mkdir -p build
+	-signoff sim $(CONFIG) wake_tone $(TYP) --out build/signoff/wake_tone > build/wake_tone.log 2>&1
+	@cat build/wake_tone.log; grep -Eq '(^|[ ,:])gain_settle_ns=[-+0-9.]' build/wake_tone.log || \
+	  { echo "wake-tone: gain_settle_ns was not printed"; exit 1; }
+
 # Views for the user: the four-port Touchstone of the extracted amplifier at tt (2.5 V,
 # 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C), in build/views/ (not committed).
 # signoff sim exits 1 where a row is missed (some are, on signoff/pending); the target
