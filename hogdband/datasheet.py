@@ -500,6 +500,23 @@ def plot_nofb(out, runs, fb):
          "Gain with and without Lfb's strip, tt, 2.5 V, 27 C (extraction)")
 
 
+def plot_wake(out):
+    """Sdd21 against time after en and iref rise, relative to its settled value: the tone
+    run of `make wake-tone` (hogdband.waketone's envelope)."""
+    folders = list(need(BUILD / "wake_tone/spec/wake_tone").glob("tt_*"))
+    if len(folders) != 1:
+        raise ValueError("wake-tone: expected one run at tt")
+    data = np.loadtxt(need(folders[0] / "wake_tone_envelope.csv"), delimiter=",", skiprows=1, ndmin=2)
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.plot(data[:, 0], data[:, 1], label="Sdd21 at 140 GHz, relative to settled")
+    for level in (-1, 1):
+        ax.axhline(level, color="k", lw=0.5, ls=":")
+    ax.set_xlim(0, 20)
+    ax.set_ylim(-10, 2)
+    save(fig, ax, out / "datasheet_wake.png", "ns after en and iref rise", "dB",
+         "Gain after wake-up, tt, 2.5 V, 27 C (extraction, make wake-tone)")
+
+
 def model_table():
     out = ["| figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |", "|---|---|---|---|---|"]
     recs = {c: dict(model_run(c)[1]["figures"], op1db_amp_dbm=check_run(c)["figures"]["op1db_amp_dbm"])
@@ -585,6 +602,7 @@ def main():
     plot_compression(out)
     fb = feedback()
     plot_nofb(out, nofb, fb)
+    plot_wake(out)
     text = TEMPLATE.format(
         run=RUN_SIGNOFF, verdict=verdict, table=table, masks=masks, power=power, iref=iref, model=model,
         op1_words=op1_words,
@@ -751,6 +769,12 @@ amplifier's own transient at nine levels (crosses), extraction, `make model-chec
 ![Gain with and without Lfb](datasheet_nofb.png)
 
 Sdd21 with and without the gain stages' strips: extraction, `make nofb`.
+
+![Gain after wake-up](datasheet_wake.png)
+
+Sdd21 at 140 GHz against time after en and iref rise together from standby, relative to
+its settled value (dotted: within 1 dB): extraction, tt, 2.5 V, 27 C, `make wake-tone` (a
+-40 dBm tone, read over four-cycle windows).
 """
 
 if __name__ == "__main__":

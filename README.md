@@ -11,10 +11,12 @@ stages, and resistive dividers feed the common-base bases. Supply 2.5 V (2.375 t
 The four leaf cells are drawn (layout/draw.py) and pass DRC, LVS and extraction
 (`signoff run signoff/core.toml`). Every locked row is judged on the extracted core
 (capacitance only) with the stage levels' lumped lines and strips and the inductances of
-the core's cuts put back. Two rows are still missed: the output match at the fast and
+the core's cuts put back. One row is still missed: the output match at the fast and
 cold points, which this design point gives up for the gain, the band and the noise at
-slow, 85 C, and the gain imbalance under mismatch ("Design point" below); both are on
-signoff/pending with their figures.
+slow, 85 C ("Design point" below); it is on signoff/pending with its figures. The gain
+imbalance under mismatch is met at the specification's 30 samples since the enable
+switches were added, by another draw of the same seeds, not by a change to the HBTs: at
+120 samples 4 are over 1 dB ("Design point" below).
 
 ```
             VCC ── rail: 30 pH + 0.2 ohm per segment, 2 pF at the pad
@@ -93,10 +95,14 @@ collector loads stay: at 2 kohm Sdd22 reached -5.09 dB at best while the band fe
 11.43 dB; without them the output match is worse still (design review R18). So the design
 point meets the most rows at every point, and the output match is the row it spends.
 
-The imbalance is the other missed row (1.42 dB worst of 30 samples, 3 over 1 dB, signed RMS
-0.57 dB): stage 1, whose two-emitter input device the specification fixes, carries 60% of
-its variance, and splitting the gain stages into half cascodes (0.52 dB RMS, 2 over) lost
-the band (docs/failures.md, 18).
+The imbalance was the other missed row at this design point (1.42 dB worst of 30 samples,
+3 over 1 dB, signed RMS 0.57 dB): stage 1, whose two-emitter input device the specification
+fixes, carries 60% of its variance, and splitting the gain stages into half cascodes
+(0.52 dB RMS, 2 over) lost the band (docs/failures.md, 18). With the enable switches the
+30 seeded samples draw other numbers for the HBTs (each switch draws its own mismatch
+first): 0.87 dB worst, none over, signed RMS 0.47 dB, and the row is met. Nothing in the
+HBTs or their networks changed; at 120 samples (a design run) 4 are over 1 dB with the
+switches and 12 without them (docs/failures.md, 18 and 33; docs/review.md, R29).
 
 ## Interface
 
@@ -150,17 +156,19 @@ From `signoff run signoff/hogdband.toml`, whose last line was **SIGNOFF OPEN**; 
 | Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
 | Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.568 dB, mean -0.124 dB | 1.425 dB | tt, sample 8 | missed, on signoff/pending |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.469 dB, mean -0.107 dB | 0.875 dB | tt, sample 11 | met |
 | Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.51 mW | 46.51 mW | tt, 2.5 V, 27 C | met |
 | Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.130 dB | 0.195 dB | slow, 2.375 V, 85 C | met |
 | Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.564 dBm | -0.667 dBm | slow, 2.375 V, 85 C | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.212 V | slow, 2.625 V, -20 C | met |
-| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.121 V | slow, 2.375 V, 85 C | met |
-| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.221 V | fast, 2.375 V, 85 C | met |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.565 dBm | -0.670 dBm | slow, 2.375 V, 85 C | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.213 V | slow, 2.625 V, -20 C | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.122 V | slow, 2.375 V, 85 C | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.220 V | fast, 2.375 V, 85 C | met |
 | Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.5e-08 | slow, 2.375 V, 85 C | met |
 | Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00011 | slow, 2.375 V, 85 C | met |
 | Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | met |
+| Supply current with en at 0 V and iref at 0 (standby), from a transient | <= 10 uA | not run at typical | 0.096 uA | slow, 2.375 V, 85 C | met |
+| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.166 ns | slow, 2.625 V, -20 C | met |
 | The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | met |
 <!-- results: end -->
 

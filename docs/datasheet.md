@@ -29,7 +29,8 @@ signoff/pending and are marked below.
                                [ + strip 9.20 pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
           [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF ]
+          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF,
+            its foot switched by en (sg13_hv_nmos) ]
 ```
 
 ## Pins
@@ -40,6 +41,7 @@ signoff/pending and are marked below.
 | out_p, out_n | RF output into 100 ohm differential; DC-blocked, each held at 0 V by 1.1 kohm |
 | vcc | supply, 2.375 to 2.625 V |
 | iref | bias reference current in, by the law below |
+| en | enable, a MOS gate (the three dividers' switches): VCC on, 0 V off; tie to vcc to leave the amplifier on |
 | gnd | ground and substrate |
 
 ## Interface
@@ -55,6 +57,35 @@ bench with ireffac 0.9, 1, 1.1):
 | slow, 2.375 V, 85 C | 16.21 dB | 16.71 dB | 17.04 dB |
 
 A reference 10% low keeps Sdd21 at 16 dB or more at both points.
+
+**Enable and standby.** en at VCC turns the amplifier on; en at 0 V with iref at 0 turns
+every branch off, the dividers included (standby). The enable does not switch iref: the
+user's bias block turns the reference off with en. The standby bench (extraction, `signoff run signoff/hogdband.toml`;
+benches/standby.sp) takes every figure from one transient with no RF: the supply ramps
+with en and iref off, then en and iref rise together (0.1 ns edges), then en sits at VCC/2
+with iref on and with iref off, then at 0 V with iref on. Wake-up is the time from that
+rise to every branch current (the six collector currents and the three dividers')
+within 10% of its settled value and every vcb within 1% (design review R26). The
+standby and wake-up rows are the project's own, judged at the 12 points:
+
+| point | standby, en 0 V, iref 0, uA | wake-up, ns | 10 ns after, off settled, % | on, mA | en VCC/2, iref on, mA | en VCC/2, iref 0, uA | en 0 V, iref on, mA |
+|---|---|---|---|---|---|---|---|
+| fast, 2.375 V, -20 C | 0.056 | 4.699 | 0.923 | 12.74 | 12.73 | 708.40 | 12.55 |
+| fast, 2.625 V, -20 C | 0.055 | 4.906 | 0.599 | 13.16 | 13.15 | 786.64 | 13.21 |
+| fast, 2.375 V, 85 C | 0.079 | 3.512 | 0.869 | 24.16 | 24.15 | 691.64 | 24.12 |
+| fast, 2.625 V, 85 C | 0.079 | 3.636 | 0.332 | 24.69 | 24.68 | 770.72 | 24.87 |
+| slow, 2.375 V, -20 C | 0.069 | 6.052 | 0.844 | 12.22 | 12.21 | 583.81 | 11.92 |
+| slow, 2.625 V, -20 C | 0.069 | 6.166 | 0.435 | 12.47 | 12.46 | 651.49 | 12.25 |
+| slow, 2.375 V, 85 C | 0.096 | 4.804 | 0.963 | 22.63 | 22.61 | 570.06 | 22.29 |
+| slow, 2.625 V, 85 C | 0.096 | 4.684 | 0.813 | 22.84 | 22.82 | 639.50 | 22.48 |
+| tt, 2.375 V, -20 C | 0.061 | 5.373 | 0.909 | 12.49 | 12.48 | 640.73 | 12.24 |
+| tt, 2.625 V, -20 C | 0.061 | 5.533 | 0.422 | 12.81 | 12.80 | 712.64 | 12.71 |
+| tt, 2.375 V, 85 C | 0.086 | 3.944 | 0.983 | 23.45 | 23.43 | 625.87 | 23.25 |
+| tt, 2.625 V, 85 C | 0.086 | 4.020 | 0.645 | 23.81 | 23.80 | 698.99 | 23.67 |
+
+Over the 12 points: standby 0.055 to 0.096 uA (limit 10 uA), wake-up 3.512 to 6.166 ns (limit 10 ns). en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs (12.21 to 24.68 mA from the supply, the switches part on), with iref at 0 the dividers still draw 570.06 to 786.64 uA. en at 0 V with iref on is no standby either: the CE devices run from the mirror and draw 11.92 to 24.87 mA with the CB bases at VCC.
+
+The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from 4.59 to 8.43 ns, doubling the feed to 6.72 ns. **Thermal drift, apart from the wake-up:** after the electrical settling the branch currents still move with the HBTs' self-heating (npn13G2's rth x cth, one pole of about 5 ns for Nx = 2 in the kit's model, design review R26): 10 ns after en rises the branch furthest from its settled value is 0.332 to 0.983% off it over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) 0.13% against 0.73% with it. **Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB of its settled value 4.04 ns after en rises (within 0.5 dB: 4.48 ns).
 
 **Supply feed.** Every bench feeds vcc through 0.3 nH and 0.3 ohm to the 2 pF pad
 capacitor. The whole amplifier, its feed swept over 0.001, 0.1, 0.3, 1, 2, 3 nH in series with 0.3 ohm,
@@ -85,17 +116,19 @@ there in the same sign-off run (the whole amplifier's and each stage's .sp and .
 | Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.568 dB, mean -0.124 dB | 1.425 dB | tt, sample 8 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | missed, on signoff/pending |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.469 dB, mean -0.107 dB | 0.875 dB | tt, sample 11 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | met |
 | Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.51 mW | 46.51 mW | tt, 2.5 V, 27 C | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
 | Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.130 dB | 0.195 dB | slow, 2.375 V, 85 C | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
 | Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 1 point; typical: model bench's run at tt | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.564 dBm | -0.667 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.212 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.121 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.221 V | fast, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.565 dBm | -0.670 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.213 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.122 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.220 V | fast, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.5e-08 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
 | Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00011 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
 | Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| Supply current with en at 0 V and iref at 0 (standby), from a transient | <= 10 uA | not run at typical | 0.096 uA | slow, 2.375 V, 85 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.166 ns | slow, 2.625 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
 | The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
 
 ## Gain mask
@@ -107,15 +140,15 @@ each point's Touchstone of the sparam bench (`signoff run signoff/hogdband.toml`
 |---|---|---|
 | fast, 2.375 V, -20 C | 17.29 dB | none |
 | fast, 2.625 V, -20 C | 17.48 dB | none |
-| fast, 2.375 V, 85 C | 19.13 dB | none |
+| fast, 2.375 V, 85 C | 19.14 dB | none |
 | fast, 2.625 V, 85 C | 19.19 dB | none |
 | slow, 2.375 V, -20 C | 14.17 dB | none |
 | slow, 2.625 V, -20 C | 14.32 dB | none |
 | slow, 2.375 V, 85 C | 13.12 dB | none |
 | slow, 2.625 V, 85 C | 13.40 dB | none |
 | tt, 2.375 V, -20 C | 16.37 dB | none |
-| tt, 2.625 V, -20 C | 16.51 dB | none |
-| tt, 2.375 V, 85 C | 17.45 dB | none |
+| tt, 2.625 V, -20 C | 16.50 dB | none |
+| tt, 2.375 V, 85 C | 17.46 dB | none |
 | tt, 2.625 V, 85 C | 17.54 dB | none |
 | tt, 2.5 V, 27 C (typical) | 17.28 dB | none |
 
@@ -126,8 +159,8 @@ extraction, `make power-corners`:
 
 | corner | 2.375 V, -20 C | 2.625 V, -20 C | 2.375 V, 85 C | 2.625 V, 85 C |
 |---|---|---|---|---|
-| tt | 32.01 mW | 36.24 mW | 60.42 mW | 67.72 mW |
-| slow | 31.38 mW | 35.34 mW | 58.48 mW | 65.18 mW |
+| tt | 32.01 mW | 36.24 mW | 60.41 mW | 67.72 mW |
+| slow | 31.38 mW | 35.34 mW | 58.47 mW | 65.18 mW |
 | fast | 32.62 mW | 37.14 mW | 62.10 mW | 70.02 mW |
 
 ## Without the gain-enhancing strips
@@ -149,21 +182,21 @@ hogdband/model.py cascades the stages' own runs at each corner (the model bench 
 four-port transfer matrices for gain, noise correlation matrices for noise, and Rapp's law
 fitted to each stage's 140 GHz transient for compression. Its docstring states what it
 neglects. Its OP1dB is checked against the whole amplifier's own transient by `make
-model-check`: the model's OP1dB less the whole amplifier's is +0.35 to +1.25 dB over tt, slow and fast.
+model-check`: the model's OP1dB less the whole amplifier's is +0.35 to +1.24 dB over tt, slow and fast.
 
 | figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |
 |---|---|---|---|---|
-| Sdd21 at 140 GHz, model (cascade of the stages) | 27.55 dB | 16.91 dB | 28.40 dB | model |
+| Sdd21 at 140 GHz, model (cascade of the stages) | 27.55 dB | 16.91 dB | 28.39 dB | model |
 | Sdd21 at 140 GHz, whole amplifier | 27.42 dB | 16.71 dB | 28.34 dB | extraction |
 | NF at 140 GHz, model (noise correlation matrices) | 6.61 dB | 9.97 dB | 4.66 dB | model |
 | NF at 140 GHz, whole amplifier | 6.61 dB | 9.96 dB | 4.67 dB | extraction |
-| OP1dB, model chain | 0.56 dBm | -0.67 dBm | -0.39 dBm | model |
-| input-referred P1dB, model chain | -25.99 dBm | -16.57 dBm | -27.79 dBm | model |
+| OP1dB, model chain | 0.57 dBm | -0.67 dBm | -0.40 dBm | model |
+| input-referred P1dB, model chain | -25.99 dBm | -16.58 dBm | -27.79 dBm | model |
 | OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.21 dBm | -1.51 dBm | -1.63 dBm | extraction (nine levels, PCHIP through the gain's fall) |
 | input stage: Sdd21 / NF / Fmin at 140 GHz | 9.32 / 6.11 / 5.83 dB | 4.79 / 8.84 / 8.70 dB | 12.63 / 4.26 / 3.86 dB | extraction (stage alone; NF and Fmin from the noise fit) |
 | input stage: OP1dB (Rapp fit) | 0.82 dBm | -0.02 dBm | 0.90 dBm | model of the stage's transient |
 | gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.11 / 7.21 / 5.35 dB | 4.52 / 9.64 / 8.01 dB | 9.79 / 5.41 / 3.51 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| gain stage: OP1dB (Rapp fit) | 0.72 dBm | -0.37 dBm | 0.14 dBm | model of the stage's transient |
+| gain stage: OP1dB (Rapp fit) | 0.72 dBm | -0.38 dBm | 0.14 dBm | model of the stage's transient |
 
 ## Curves
 
@@ -191,3 +224,9 @@ amplifier's own transient at nine levels (crosses), extraction, `make model-chec
 ![Gain with and without Lfb](datasheet_nofb.png)
 
 Sdd21 with and without the gain stages' strips: extraction, `make nofb`.
+
+![Gain after wake-up](datasheet_wake.png)
+
+Sdd21 at 140 GHz against time after en and iref rise together from standby, relative to
+its settled value (dotted: within 1 dB): extraction, tt, 2.5 V, 27 C, `make wake-tone` (a
+-40 dBm tone, read over four-cycle windows).

@@ -259,7 +259,7 @@ below are from `signoff sim` or `signoff run` on those cells.
   about 9.27 dB: the lines' loss at qline 15 costs about 0.5 dB of it, the port shunt
   0.13 dB.
 
-## 18. Gain imbalance under mismatch (imbalance, open)
+## 18. Gain imbalance under mismatch (imbalance: met at the locked samples since the standby issue; see the end)
 - Seen: 1.19 dB at sample 4 of the 30 seeded samples at tt, extracted; 1 of 30 over 1 dB;
   sigma 0.29 dB (the plan's target 0.35).
 - Cause: each Nx=2 device draws its own area; the CB devices' capacitance moves the
@@ -301,6 +301,15 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Why it does not reach: 30 samples all under 1 dB need a signed RMS of about 0.4 dB or
   less; splitting the gain stages reaches 0.52 dB at the cost of the band, and stage 1,
   which cannot be split, alone sets about 0.44 dB.
+- The standby issue (en pin, item 33 below): the row is met at the locked 30 samples,
+  worst 0.87 dB, signed RMS 0.47 dB, none over; its pending row was removed because the
+  sign-off tool refuses a pending row under which nothing fails. No HBT and no network
+  changed: the six enable switches draw their own mismatch numbers (the kit's hv nmos
+  mismatch model) and the HBTs then draw other numbers from the same seeds. At 120 samples
+  (`signoff sim ... imbalance --samples 120`, a design run) the design with the switches
+  reads worst 1.39 dB, 4 of 120 over 1 dB, signed RMS 0.49 dB; the design before them
+  (commit cf31295, same command) worst 1.44 dB, 12 of 120 over, RMS 0.54 dB. The tail
+  over 1 dB is still there: the analysis above stands.
 
 ## 19. The model's power sweep stopped short of compression at slow, 85 C (model bench)
 - Seen: the model bench failed at slow, 2.375 V, 85 C: "the sweep compresses by 0.85 dB
@@ -439,3 +448,14 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Fix: layout/draw.py sets a temporary folder of its own (tempfile.mkdtemp) before it
   imports the kit's library, and removes it on exit. Two `make layout` at once then both
   draw (run: two at once, both wrote the GDS; DRC and LVS clean).
+
+## 33. The imbalance row passed with no change to the HBTs
+- Seen: the sign-off run after the enable switches were added printed the imbalance row
+  met (0.87 dB worst of 30, from 1.42 dB) and failed its pending row as having nothing
+  under it.
+- Cause: the seeded samples' draws: the switches (sg13_hv_nmos, with the kit's mismatch
+  model) draw numbers of their own, so each HBT's area draw is another number than before.
+  Not a design change.
+- Done: the pending row removed (the tool refuses it), the 120-sample design runs of both
+  designs recorded in 18 above and in docs/review.md (R29): the tail over 1 dB remains
+  (4 of 120 with the switches).

@@ -4,7 +4,7 @@ One line for each finding of the design review of the plan (design review, table
 findings), for each case of the second review of the plan (issue 4), and for each
 finding of the review of the first cut (R1 to R14), and for each finding of the review
 of the drawn core (R15 to R26), and for each finding of the review of the drawn-true core
-(R27 to R31). Each line names the test or run that shows the finding and gives its status.
+(R27 to R31). The standby mode (R26) has its own section at the end. Each line names the test or run that shows the finding and gives its status.
 
 The four leaf cells are drawn, the cores as the review of the drawn core asked (each
 300 fF unit beside its CB base, a ground plane, the input block at its CE base, Q2 on
@@ -220,7 +220,7 @@ runs-doc` from the runs' own files.
 | R23 | a plane under the collector node would cost the slow, hot gain | The plane keeps out of Q2's collector, the load resistors, the series MIM and the collector wiring (layout/draw.py's keepouts). Collector node c_p per half, extracted (docs/runs.md; `make budget`): lna_gain 3.03 fF on the landed drawing (tests/fixtures/landed_extraction/), 2.49 fF on the drawn-true core, 2.09 fF at this design point; lna_input 2.54, 2.28 and 2.03 fF. Steps on lna_gain (extracted c_p per half): 2.495 fF; the series MIM turned, 2.329 fF; a single-via stack to Metal5, 2.204 fF; the load resistor beside the riser, 2.094 fF. The issue asked for the MIM's Metal5 bottom plate away from the collector; measured, the top plate on the collector cost more, through the 1.64 um TopMetal1 feed that it needs (about 0.15 fF a um), so the bottom plate is on the collector. The load's body now lies partly under that plate; the extraction draws a resistor body as its own node and counts no capacitance to it, so that coupling (under 1 um^2 of overlap, to a body whose far end is vloc) is not in the figure | closed |
 | R24 | an xschem view of the hand-written leaf cells is not the signed-off amplifier | The delivered netlist and the symbol are a later issue's. `make views` writes the extracted amplifier's Touchstone at three corners | open: later issue |
 | R25 | noise parameters cannot come from the noise bench | The noise two-port view is a later issue's | open: later issue |
-| R26 | a wake-up row on 2% settling measures the thermal pole | The standby mode and its wake-up row are a later issue's | open: later issue |
+| R26 | a wake-up row on 2% settling measures the thermal pole | The standby issue: an enable pin en (an sg13_hv_nmos switch at the foot of each divider, drawn in lna_cbdiv, DRC and LVS clean, core run PASS). The project's rows standby_current (<= 10 uA) and wakeup (<= 10 ns to every branch current within 10% and every vcb within 1%) at the 12 points, from one transient with no RF (benches/standby.sp). Sign-off run: standby 0.055 to 0.096 uA; wake-up 3.51 (fast, 2.375 V, 85 C) to 6.17 ns (slow, 2.625 V, -20 C). The dominant electrical time constant found by doubling each resistor and capacitor in turn (`make wake-sens`, table below): the gain stages' 300 fF input block with its 2 kohm base feed. The thermal drift, stated apart: 10 ns after en rises the furthest branch is 0.33 to 0.98% from its settled value over the 12 points; with the model's self-heating off 0.13% against 0.73% (tt). The mode fault gain_block_ten_times (that block drawn and written 140 um for 14 um) fails wakeup at all 12 points, 29.8 to 49.2 ns. Tone run (`make wake-tone`, tt): Sdd21 within 1 dB 4.04 ns after en rises | closed |
 
 ## Review of the drawn-true core (R27 to R31)
 
@@ -232,7 +232,7 @@ trade are in the README ("Design point").
 |---|---|---|---|
 | R27 | Q1 at VCB about 0 at slow, 2.375 V, 85 C; the 0.6 V VCE floor is the wrong test | `make divider-sweep` (a DC source of dvcb volts in each 300 fF unit's feed on the stage levels, 0 V in the product; hogdband/dividersweep.py), at slow, 85 C and fast, -20 C, before and after (tables below): the band's plateau lay 0.075 to 0.14 V above the 0.84 tap, and falls once VCB(Q2) is under about 0.2 V; VCE(Q2) falls as the bases rise, so the kit's 1.6 V does not bind. The divider is 0.88 VCC (lna_cbdiv, 0.22 mA as before); at this design point the band peaks at dvcb 0 to +0.05 V. Project rows headroom_vcb_q1 (VCB(Q1) >= 0.08 V) and headroom_vcb_q2 (VCB(Q2) >= 0.20 V) replace headroom_q1 at the 12 points: sign-off run, least 0.121 V (slow, 2.375 V, 85 C) and 0.221 V (fast, 2.375 V, 85 C); headroom_q2 (VCE(Q2) <= 1.6 V) stays, largest 1.212 V. core.toml's divider row: 0.856 at slow, 85 C (0.831 to 0.882). The raised bases took the mirror's replica to 1.057 at fast; Qref's emitter units were shortened to centre it (docs/failures.md, 27) | closed |
 | R28 | the reference's law sits at the slow-hot gain peak | Recorded from the review's probes (not re-run here): iref 20% up +0.01 dB at 140 GHz (band -0.21 dB), 20% down -1.06 dB (NF 0.02 dB lower). The current was not searched; the mirror's centring (3% less current everywhere) cost the band 0.06 dB at slow hot, as that slope says | recorded |
-| R29 | "sigma 0.374" is the spread of absolute differences | The imbalance bench prints imbalance_signed_db beside the row's figure; the datasheet and the README give the signed RMS over the 30 samples (the typical column of the imbalance row). Drawn-true core: RMS 0.581 dB, worst 1.547 dB; this design point: RMS 0.568 dB, worst 1.425 dB (sign-off run). `make area-sens` before and after ("Imbalance sensitivity" above); splits and their cost in docs/failures.md, 18 | open: imbalance on signoff/pending |
+| R29 | "sigma 0.374" is the spread of absolute differences | The imbalance bench prints imbalance_signed_db beside the row's figure; the datasheet and the README give the signed RMS over the 30 samples (the typical column of the imbalance row). Drawn-true core: RMS 0.581 dB, worst 1.547 dB; this design point: RMS 0.568 dB, worst 1.425 dB (sign-off run). `make area-sens` before and after ("Imbalance sensitivity" above); splits and their cost in docs/failures.md, 18 With the enable switches (standby issue) the sign-off run's 30 samples read worst 0.87 dB, RMS 0.47 dB, none over: the switches' own mismatch draws changed the HBTs' draws, no HBT or network changed (docs/failures.md, 18 and 33). 120 samples (`signoff sim ... imbalance --samples 120`): with the switches worst 1.39 dB, 4 over 1 dB, RMS 0.49 dB; the design before them worst 1.44 dB, 12 over, RMS 0.54 dB | met at the locked 30 samples; the tail over 1 dB remains at 120 |
 | R30 | changes at the input or output judged at one corner | Every change of this design point was judged at slow, 2.375 V, 85 C and at fast, 2.625 V, -20 C, then at the 12 points (the design runs m1, m2 and the helpers' runs), and the sign-off run judges all 12: Sdd11 -7.55 dB at fast, 2.625 V, -20 C (the input network kept its 0.55 dB margin), the fast-cold peak still at 150 GHz | closed |
 | R31 | CI time: the kick fault oscillates for minutes | benches/kick.sp stops the transient once any output passes 0.1 V and prints the swing reached over that bound (ring_dd, ring_cc of the circuit that passed it; docs/failures.md, 30). A passing run is unchanged: the 12 points gave the same ring figures before and after (out_vmax_v, the largest output of a passing run, 2.5 to 2.7 mV). Sign-off run: the faults took 184 s (drawn-true core's CI: 2253 s); CI on a clean clone 8 min 26 s on 8 cores, from 43 min 45 s (below) | closed |
 
@@ -418,4 +418,64 @@ The drawn-true core's CI on a clean clone: 43 min 45 s on 8 cores, 2253 s of it 
 faults. This design point's CI, `.ci/run` on a clean clone of main beside the project with an
 empty HOME (commit fd892f9): 8 min 26 s on 8 cores, exit 0; pytest 234 passed;
 hogdband SIGNOFF OPEN (spec 243 s, the four faults 212 s), core SIGNOFF PASS.
+
+## The standby mode (R26; `make wake-sens`, `make wake-tone`)
+
+The enable pin en switches each divider's foot (sg13_hv_nmos, w 10 um in two fingers,
+l 0.45 um, about 177 ohm at tt, 27 C against the divider's 9.9 kohm lower leg, which was
+shortened by as much). With en tied to the supply (every bench but the standby bench),
+the locked rows read as before in the sign-off run: s21_140 16.71 dB, the band 13.12 dB,
+nf_140 9.96 dB, s11_140 -7.55 dB, s22_140 -3.13 dB, least mu 1.077 (gain stage dd), power
+46.51 mW; the imbalance row is the exception above (R29: another draw, not another
+design).
+
+The standby bench at the 12 points (sign-off run): standby current 0.055 to 0.096 uA;
+wake-up 3.51 to 6.17 ns; en at VCC/2 with iref on draws what the amplifier draws on (12.2
+to 24.7 mA, stage 1's vcb 5 to 13 mV up: the switches part on), with iref at 0 570 to 787 uA (the
+dividers); en at 0 V with iref on 11.9 to 24.9 mA (the CE devices run from the mirror,
+the CB bases at VCC): neither is a standby. The datasheet (Interface, Enable and
+standby) has the table.
+
+The wake-up's time constants, each resistor and capacitor of the leaf cells doubled in
+turn (schematic, tt; the rest of the table changes the wake-up by under 0.2 ns):
+
+Wake-up with each element doubled, at tt, 2.5 V, 27.0 C (schematic; `make wake-sens`, hogdband/wakesens.py, benches/standby.sp). Nominal: 4.59 ns, last to settle s3p.
+
+| element doubled | wake-up, ns | change, ns | last to settle |
+|---|---|---|---|
+| lna_gain xcip/xcin (cap_cmim w=14u l=14u) | 8.43 | +3.84 | s2p |
+| lna_gain xrbp/xrbn (rppd w=0.5u l=3.665u) | 6.72 | +2.14 | s2p |
+| lna_input xrsop/xrson (rppd w=0.5u l=1.87u) | 5.34 | +0.76 | s2p |
+| lna_gain xrsop/xrson (rppd w=0.5u l=1.87u) | 5.34 | +0.75 | s3p |
+| lna_cbdiv xrt (rppd w=0.5u l=2.39u) | 5.31 | +0.72 | vcb3 |
+| lna_bias xcd (cap_cmim w=20u l=20u) | 4.93 | +0.34 | s2p |
+| lna_gain xcup/xcun (cap_cmim w=14u l=14u) | 4.84 | +0.26 | vcb3 |
+| lna_input xcip/xcin (cap_cmim w=8u l=15u) | 4.80 | +0.21 | s3p |
+| ... (the other 23 elements) | | -0.19 to +0.07 | |
+
+The gain stages' input block (300 fF between the previous stage's output and the CE
+base) charges through the 2 kohm base feed and, on its other plate, the previous stage's
+1.1 kohm output shunt: about 3.1 kohm x 0.3 pF, 0.9 ns, and a 10% current step needs the
+base within about 2.5 mV of its final VBE, several time constants. The mode fault ten
+times that block (gain_block_ten_times, tests/faults): wakeup 29.8 to 49.2 ns at the 12
+points in the fault run of the sign-off. Self-heating off in the model (selft = 0 on
+every npn13G2): wake-up 4.46 ns against 4.59 ns; the furthest branch 10 ns after en rises
+0.13% from settled against 0.73% with it: the thermal pole (npn13G2 Nx = 2: rth about
+6.1 kohm, cth about 0.83 pF in the kit's model card, about 5 ns) moves the currents under
+1% after the electrical wake-up (the mirror's own device heats too; the two were not
+separated).
+
+The tone run (`make wake-tone`, benches/wake_tone.sp, hogdband/waketone.py; extraction,
+tt, 2.5 V, 27 C; a -40 dBm 140 GHz tone from t = 0, en and iref rising at 25 ns): Sdd21
+within 1 dB of its settled value 4.04 ns after en rises, within 0.5 dB 4.48 ns; it
+overshoots by about 0.27 dB near 8 ns and settles with a tail of about 12 ns. The settled
+gain, 27.59 dB, reads 0.17 dB over the sparam bench's 27.42 dB there: 0.13 dB is the
+trapezoidal rule's frequency warp at 64 steps a cycle (runs at 32, 64 and 128 steps a
+cycle: 28.11, 27.75, 27.64 dB at 15 ns), 0.03 dB the tail left at 35 ns; the settle times
+moved under 15 ps between those runs. Run time 9 min 10 s on one thread.
+
+The kit's resistor model (r3_cmc) prints "voltage is greater than specified by vmax" for
+resistors at the start of many transient runs; the same warnings are in the previous
+design's CI runs (38 run logs), so they do not come from the switch. Not looked into
+further.
 
