@@ -7,7 +7,8 @@
 * (design review 5). Port order:
 * vcc vcb vcb_p vcb_n en gnd; the stage level joins vcb_p and vcb_n to the units' top plates
 * (the core's cu_p, cu_n). en is the amplifier's enable: VCC on, 0 V off (standby, with
-* iref off: the divider draws nothing and vcb rises to VCC through xrt). Each unit is fed from the tap vcb through its own 400 ohm
+* iref off: the divider draws nothing and vcb rises to VCC through xrt). Each unit is fed
+* from the tap vcb through its own 400 ohm
 * (second review, case 1): a plain strap between the units would be, in differential
 * mode, an inductance from each unit to the virtual ground at vcb, in parallel with the
 * unit: 300 fF with 4 pH resonates at 145 GHz, which put a pole at each CB base and took

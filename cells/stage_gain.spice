@@ -32,7 +32,7 @@ xcore in_p in_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg gnd lna_gain
 xdiv vdiv vcb fd_p fd_n en gnd lna_cbdiv
 * 0 V source in series with the divider's supply: its current, read by the standby bench
-* (i(v.xdut.xs1.vdiv)); a DC short, no RF effect.
+* (i(v.xdut.xsN.vdiv), N the stage); a DC short, no RF effect.
 vdiv vcc vdiv 0
 * DC sources of dvcb volts in series with each unit's feed (the divider's vcb_p, vcb_n to
 * the unit's top plate cu, so the CB base sits dvcb above the divider's tap): 0 V in the
