@@ -42,11 +42,10 @@ from .datasheet import feedback
 from .figures import _at, db, gmax_db, print_figures
 from .mixedmode import mixed_mode
 from .post import four_port
-from .sensitivity import LEAVES, subcircuits
+from .sensitivity import LEAVES, LEVELS, subcircuits
 from .touchstone import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("lines", "cuts", "stage_input", "stage_gain", "hogdband")
 LOSSLESS = "q=1e6"
 OPEN = "1e9"
 

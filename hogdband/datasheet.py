@@ -54,6 +54,15 @@ def need(path):
     return path
 
 
+def one_run(folder, pattern, what):
+    """The one run folder of a design run that matches pattern in folder (what names the
+    run in the error)."""
+    found = list(need(folder).glob(pattern))
+    if len(found) != 1:
+        raise ValueError(f"{what}: expected one run {pattern} in {folder}, found {len(found)}")
+    return found[0]
+
+
 def printed(path):
     """{name: value} of the `name = value` lines a bench printed into path."""
     found = {m[1]: float(m[2]) for m in FIGURE.finditer(need(path).read_text())}
@@ -285,8 +294,8 @@ def power_table(corners):
 
 
 def standby_table(corners):
-    """(table, figures at typical-free worst) of the standby bench at the 12 points of the
-    sign-off run: the enable pin's states, each point's run.log."""
+    """(table, {figure: (least, largest)} over the 12 points) of the standby bench in the
+    sign-off run: the enable pin's states, from each point's run.log."""
     folders = sorted(need(SIGNOFF / "spec" / "standby").glob("*_temp_*"))
     if len(folders) != 12:
         raise ValueError(f"expected the standby bench at 12 points, found {len(folders)}")
@@ -311,18 +320,14 @@ def standby_table(corners):
 def wake_design_runs():
     """The figures of the wake-up's design runs at tt, 2.5 V, 27 C: `make wake-sens` (its
     table, wake_sens.md, is in docs/review.md) and `make wake-tone` (tone.NAME)."""
-    folders = list(need(BUILD / "wake_sens/spec/wake_sens").glob("tt_*"))
-    if len(folders) != 1:
-        raise ValueError("wake-sens: expected one run at tt")
-    fig = printed(folders[0] / "command.log")
+    log = one_run(BUILD / "wake_sens/spec/wake_sens", "tt_*", "wake-sens") / "command.log"
+    fig = printed(log)
     for name in ("wake_ns_nominal", "wake_ns_no_self_heating", "drift_10ns_pct_nominal",
                  "drift_10ns_pct_no_self_heating"):
         if name not in fig:
-            raise ValueError(f"{folders[0] / 'command.log'}: no {name}")
-    tone = list(need(BUILD / "wake_tone/spec/wake_tone").glob("tt_*"))
-    if len(tone) != 1:
-        raise ValueError("wake-tone: expected one run at tt")
-    fig.update({f"tone.{k}": v for k, v in printed(tone[0] / "post.log").items()})
+            raise ValueError(f"{log}: no {name}")
+    tone = one_run(BUILD / "wake_tone/spec/wake_tone", "tt_*", "wake-tone")
+    fig.update({f"tone.{k}": v for k, v in printed(tone / "post.log").items()})
     return fig
 
 
@@ -361,10 +366,7 @@ def supply_feed():
     """(swept feeds [nH], sentence) of `make supply-sweep`: a feed is allowed where it and
     every smaller swept feed keep mu >= 1.05, dd and cc; the sentence gives the largest
     allowed feed and the least mu over those feeds."""
-    folders = list(need(BUILD / "hogdband.sim.supply_sweep/spec/supply_sweep").glob("fast_*"))
-    if len(folders) != 1:
-        raise ValueError("supply-sweep: expected one run at fast")
-    fig = printed(folders[0] / "post.log")
+    fig = printed(one_run(BUILD / "hogdband.sim.supply_sweep/spec/supply_sweep", "fast_*", "supply-sweep") / "post.log")
     feeds = sorted({float(k.split("lsupnh")[1]) for k in fig if "lsupnh" in k})
     least = {mode: [fig[f"mu_{mode}_min_lsupnh{x:g}"] for x in feeds] for mode in ("dd", "cc")}
     allowed = 0
@@ -503,10 +505,8 @@ def plot_nofb(out, runs, fb):
 def plot_wake(out):
     """Sdd21 against time after en and iref rise, relative to its settled value: the tone
     run of `make wake-tone` (hogdband.waketone's envelope)."""
-    folders = list(need(BUILD / "wake_tone/spec/wake_tone").glob("tt_*"))
-    if len(folders) != 1:
-        raise ValueError("wake-tone: expected one run at tt")
-    data = np.loadtxt(need(folders[0] / "wake_tone_envelope.csv"), delimiter=",", skiprows=1, ndmin=2)
+    tone = one_run(BUILD / "wake_tone/spec/wake_tone", "tt_*", "wake-tone")
+    data = np.loadtxt(need(tone / "wake_tone_envelope.csv"), delimiter=",", skiprows=1, ndmin=2)
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot(data[:, 0], data[:, 1], label="Sdd21 at 140 GHz, relative to settled")
     for level in (-1, 1):
@@ -572,7 +572,8 @@ def main():
     wk = wake_design_runs()
     standby_words = (
         f"Over the 12 points: standby {fmt(span['standby_ua'][0])} to {fmt(span['standby_ua'][1])} uA "
-        f"(limit 10 uA), wake-up {fmt(span['wake_ns'][0])} to {fmt(span['wake_ns'][1])} ns (limit 10 ns). "
+        f"(limit {limit_text(rows['standby_current'])}), wake-up {fmt(span['wake_ns'][0])} to "
+        f"{fmt(span['wake_ns'][1])} ns (limit {limit_text(rows['wakeup'])}). "
         f"en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs "
         f"({fmt(span['en_mid_on_ma'][0])} to {fmt(span['en_mid_on_ma'][1])} mA from the supply, the switches "
         f"part on), with iref at 0 the dividers still draw {fmt(span['en_mid_off_ua'][0])} to "

@@ -34,13 +34,13 @@ from pathlib import Path
 
 from . import spice
 from .figures import print_figures
-from .sensitivity import LEAVES, subcircuits
+from .sensitivity import LEAVES, LEVELS, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("lines", "cuts", "stage_input", "stage_gain", "hogdband")
 DOUBLED = ("rppd", "rsil", "cap_cmim", "sg13_hv_nmos")
-# An instance line: name, nodes, model, parameters (no continuation lines in the leaves).
-INSTANCE = re.compile(r"^(x\S+)\s+(.*?)\s+(rppd|rsil|cap_cmim|sg13_hv_nmos)\b(.*)$", re.I | re.M)
+# An instance line of one of DOUBLED: name, nodes, model, parameters (no continuation lines
+# in the leaves).
+INSTANCE = re.compile(rf"^(x\S+)\s+(.*?)\s+({'|'.join(DOUBLED)})\b(.*)$", re.I | re.M)
 FIGURE = re.compile(r"^(wake_ns\w*|drift_10ns_pct\w*|standby_ua) = (\S+)$", re.M)
 HBT = re.compile(r"^(x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+npn13G2\b.*)$", re.I | re.M)
 

@@ -83,7 +83,7 @@ standby and wake-up rows are the project's own, judged at the 12 points:
 | tt, 2.375 V, 85 C | 0.086 | 3.944 | 0.983 | 23.45 | 23.43 | 625.87 | 23.25 |
 | tt, 2.625 V, 85 C | 0.086 | 4.020 | 0.645 | 23.81 | 23.80 | 698.99 | 23.67 |
 
-Over the 12 points: standby 0.055 to 0.096 uA (limit 10 uA), wake-up 3.512 to 6.166 ns (limit 10 ns). en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs (12.21 to 24.68 mA from the supply, the switches part on), with iref at 0 the dividers still draw 570.06 to 786.64 uA. en at 0 V with iref on is no standby either: the CE devices run from the mirror and draw 11.92 to 24.87 mA with the CB bases at VCC.
+Over the 12 points: standby 0.055 to 0.096 uA (limit <= 10 uA), wake-up 3.512 to 6.166 ns (limit <= 10 ns). en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs (12.21 to 24.68 mA from the supply, the switches part on), with iref at 0 the dividers still draw 570.06 to 786.64 uA. en at 0 V with iref on is no standby either: the CE devices run from the mirror and draw 11.92 to 24.87 mA with the CB bases at VCC.
 
 The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from 4.59 to 8.43 ns, doubling the feed to 6.72 ns. **Thermal drift, apart from the wake-up:** after the electrical settling the branch currents still move with the HBTs' self-heating (npn13G2's rth x cth, one pole of about 5 ns for Nx = 2 in the kit's model, design review R26): 10 ns after en rises the branch furthest from its settled value is 0.332 to 0.983% off it over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) 0.13% against 0.73% with it. **Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB of its settled value 4.04 ns after en rises (within 0.5 dB: 4.48 ns).
 
