@@ -459,3 +459,10 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Done: the pending row removed (the tool refuses it), the 120-sample design runs of both
   designs recorded in 18 above and in docs/review.md (R29): the tail over 1 dB remains
   (4 of 120 with the switches).
+
+## 34. The standby bench's vcb searches read no vector
+- Seen: the first standby run at tt printed "s.vcb: no such variable" and no wake-up of
+  the three vcb; the rows were not measured.
+- Cause: in an ngspice control loop `$s.vcb` is read as a variable named s.vcb.
+- Fix: the loop variable is written `{$s}` (v(xdut.xs{$s}.vcb)), and every figure name the
+  loop prints is free of dots (wake_ns_vcb1 ...).
