@@ -146,6 +146,21 @@ iref-sens: venv
 	    > build/iref_sens.$$n.log 2>&1; cat build/iref_sens.$$n.log; \
 	  ! grep -q "not measured" build/iref_sens.$$n.log || exit 1; done
 
+# Gain set by iref (architecture, "Beyond the specification: modes and views"): the model
+# bench (the whole amplifier's Sdd21 and NF, the model's OP1dB) and the power bench with the
+# reference at 0.25, 0.5, 0.75 and 1 times its law, at tt, 2.5 V, 27 C. The mu at each step
+# is the project's rows bias_mu_fast_cold and bias_mu_slow_hot (bias_steps bench), run by
+# `make signoff`. No row bounds these figures at typical; the target fails where a step
+# gave no figure.
+IREF_STEPS := 0.25,0.5,0.75,1
+.PHONY: iref-steps
+iref-steps: venv
+	@mkdir -p build
+	-signoff sim $(CONFIG) model power $(TYP) --at ireffac=$(IREF_STEPS) --out build/signoff/iref_steps \
+	  > build/iref_steps.log 2>&1
+	@cat build/iref_steps.log; ! grep -q "not measured" build/iref_steps.log
+	$(VENV)/bin/python -m hogdband.irefsteps build/signoff/iref_steps --steps $(IREF_STEPS)
+
 # Supply power (pdc_mw) and the branch ratios at the 12 points, for the datasheet (design
 # review R8). The power row bounds tt only, so signoff reports it missed at the 85 C
 # points; the target fails only if any of the 12 points gave no pdc_mw.

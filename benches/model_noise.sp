@@ -19,8 +19,10 @@ rsup sr vcc {rsup}
 * The stage's local supply: a 2 pF pad capacitor as on the top level.
 xcpad vcc 0 cap_cmim w=36u l=36u
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, every bench alike.
-.param iref27=1.4m
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
+* ireffac scales the reference from its law: 1 here; the bias steps (`make iref-steps`,
+* the bias_steps bench) run this bench at 0.25, 0.5, 0.75 and 1.
+.param iref27=1.4m ireffac=1
+biref 0 vb i={ireffac*iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
 .if (stage == 1)
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).

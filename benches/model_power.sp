@@ -21,8 +21,10 @@ vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, every bench alike.
-.param iref27=1.4m
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
+* ireffac scales the reference from its law: 1 here; the bias steps (`make iref-steps`,
+* the bias_steps bench) run this bench at 0.25, 0.5, 0.75 and 1.
+.param iref27=1.4m ireffac=1
+biref 0 vb i={ireffac*iref27}*((temper+273.15)/300.15)**2
 * stage = 0 is the whole amplifier (its own mirror and pad capacitor), for the model's
 * check against the transistors (`make model-check`).
 .if (stage == 0)

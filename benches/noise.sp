@@ -16,8 +16,10 @@ lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
 * at -20, 27, 85 C), every bench alike.
-.param iref27=1.4m
-biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
+* ireffac scales the reference from its law: 1 here; the bias steps (`make iref-steps`,
+* the bias_steps bench) run this bench at 0.25, 0.5, 0.75 and 1.
+.param iref27=1.4m ireffac=1
+biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
 xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband dvcb={dvcb}
 * Differential source, 50 ohm a side; the port shunts give its nodes their DC path.

@@ -15,12 +15,13 @@
 .include cells/stage_gain.spice
 .include cells/hogdband.spice
 
-.param lsup=0.3n rsup=0.3 iref27=1.4m
+.param lsup=0.3n rsup=0.3 iref27=1.4m ireffac=1
 vsup src 0 pwl(0 0 20n {vdd})
 lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped with the supply.
-biref 0 iref i={iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
+* ireffac scales it from its law: 1 here; `make iref-steps` runs this bench at 0.25, 0.5, 0.75, 1.
+biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
 xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband
 r1 in_p 0 50

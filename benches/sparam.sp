@@ -1,5 +1,6 @@
 * sparam: hogdband whole amplifier, four 50 ohm ports (100 ohm differential at both ends)
-* .sp from 1 to 300 GHz (log) and 130 to 150 GHz (1 GHz steps); headroom from the same
+* .sp from 1 to 300 GHz (log) and 100 to 200 GHz (0.5 GHz steps: the peak, its frequency
+* and the 3 dB bandwidth, design review R20, resolve on it); headroom from the same
 * operating point. Figures are printed by hogdband.post (sparam).
 .include cells/lines.spice
 .include cells/cuts.spice
@@ -20,7 +21,8 @@ lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
 * at -20, 27, 85 C), every bench alike. ireffac is 1 here; `make iref-sens` runs this bench
-* with --at ireffac=0.9,1,1.1, the reference 10% off its law (design review R8).
+* with --at ireffac=0.9,1,1.1, the reference 10% off its law (design review R8), and the
+* bias steps (the bias_steps bench, `make iref-steps`) at 0.25, 0.5, 0.75 and 1.
 .param iref27=1.4m ireffac=1
 biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
@@ -41,7 +43,7 @@ op
 wrdata op.txt v(xdut.xs1.c_p) v(xdut.xs1.c_n) v(xdut.xs2.c_p) v(xdut.xs2.c_n) v(xdut.xs3.c_p) v(xdut.xs3.c_n) v(xdut.xs1.x_p) v(xdut.xs1.x_n) v(xdut.xs2.x_p) v(xdut.xs2.x_n) v(xdut.xs3.x_p) v(xdut.xs3.x_n) v(xdut.xs1.xe_p) v(xdut.xs1.xe_n) v(xdut.xs2.xe_p) v(xdut.xs2.xe_n) v(xdut.xs3.xe_p) v(xdut.xs3.xe_n) v(xdut.xs1.b_p) v(xdut.xs1.b_n) v(xdut.xs2.b_p) v(xdut.xs2.b_n) v(xdut.xs3.b_p) v(xdut.xs3.b_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xs1.e_p) v(xdut.xs1.e_n) v(xdut.xs2.e_p) v(xdut.xs2.e_n) v(xdut.xs3.e_p) v(xdut.xs3.e_n) v(xdut.xs1.cb_p) v(xdut.xs1.cb_n) v(xdut.xs2.cb_p) v(xdut.xs2.cb_n) v(xdut.xs3.cb_p) v(xdut.xs3.cb_n)
 sp dec 40 1G 300G
 wrdata sp_log.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
-sp lin 21 130G 150G
+sp lin 201 100G 200G
 wrdata sp_band.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
 .endc
 .end

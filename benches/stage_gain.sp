@@ -18,8 +18,10 @@ rsup sr vcc {rsup}
 xcpad vcc 0 cap_cmim w=36u l=36u
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
 * at -20, 27, 85 C), every bench alike.
-.param iref27=1.4m
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
+* ireffac scales the reference from its law: 1 here; the bias steps (`make iref-steps`,
+* the bias_steps bench) run this bench at 0.25, 0.5, 0.75 and 1.
+.param iref27=1.4m ireffac=1
+biref 0 vb i={ireffac*iref27}*((temper+273.15)/300.15)**2
 xbias vb 0 lna_bias
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
 xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain kret={kret} dvcb={dvcb}

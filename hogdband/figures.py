@@ -83,6 +83,41 @@ def sparam_figures(f, S4):
     }
 
 
+def response_figures(f, S4, lo=100e9, hi=200e9, step=0.5e9):
+    """The gain's response over lo..hi (design review R20), from a sweep that holds every
+    point of lo..hi at step (the sparam bench's 0.5 GHz sweep):
+
+    peak_db          the largest dB|Sdd21| over lo..hi (a grid point)
+    peak_ghz         its frequency [GHz]
+    bw3_lo_ghz       where dB|Sdd21| last rises through peak - 3 dB below the peak [GHz]
+    bw3_hi_ghz       where it first falls through peak - 3 dB above the peak [GHz]
+    bw3_ghz          bw3_hi_ghz - bw3_lo_ghz
+
+    Each edge is interpolated linearly in dB between the two grid points around it. A peak
+    at either end of lo..hi, or a gain that does not fall 3 dB on a side within lo..hi,
+    raises ValueError: the response is not resolved by the sweep."""
+    f, S4 = _check(f, S4)
+    grid = [_at(f, x) for x in np.arange(lo, hi + step / 2, step)]
+    fg = f[grid]
+    g = db(mixed_mode(S4[grid])["dd"][:, 1, 0])
+    k = int(np.argmax(g))
+    if k in (0, len(g) - 1):
+        raise ValueError(f"the gain peaks at {fg[k] / 1e9:g} GHz, the end of the sweep")
+    level = g[k] - 3.0
+    below = np.flatnonzero(g < level)
+    left, right = below[below < k], below[below > k]
+    if len(left) == 0 or len(right) == 0:
+        raise ValueError(f"the gain does not fall 3 dB under its peak ({g[k]:.2f} dB at "
+                         f"{fg[k] / 1e9:g} GHz) on both sides within {lo / 1e9:g} to {hi / 1e9:g} GHz")
+
+    def edge(a, b):
+        """Frequency where g crosses level between grid points a and b."""
+        return fg[a] + (level - g[a]) / (g[b] - g[a]) * (fg[b] - fg[a])
+    f_lo, f_hi = edge(left[-1], left[-1] + 1), edge(right[0] - 1, right[0])
+    return {"peak_db": float(g[k]), "peak_ghz": float(fg[k] / 1e9), "bw3_lo_ghz": float(f_lo / 1e9),
+            "bw3_hi_ghz": float(f_hi / 1e9), "bw3_ghz": float((f_hi - f_lo) / 1e9)}
+
+
 def gmax_db(S2, k):
     """(Gmax, is_mag) of the two-port S2 at index k: its MAG where that exists (stable
     there), else its MSG."""

@@ -125,9 +125,14 @@ def main():
     jobs["sparam"] = (benches / "sparam.sp", {})
     jobs["noise"] = (benches / "noise.sp", {})
 
+    # A run with --at ireffac=X (`make iref-steps`) runs every deck with the reference at X
+    # times its law; each deck defines ireffac once (1, the law).
+    ireffac = os.environ.get("SIGNOFF_IREFFAC")
+    bias = {"ireffac": ireffac} if ireffac is not None else {}
+
     def one(name):
         bench, params = jobs[name]
-        spice.run(work / name, spice.deck(bench, header, netlist, params))
+        spice.run(work / name, spice.deck(bench, header, netlist, {**params, **bias}))
 
     # The longest first (the transients), so the pool ends together.
     order = sorted(jobs, key=lambda n: not n.startswith("power"))
@@ -153,7 +158,7 @@ def main():
 
     # Noise: each stage's parameters from its five sources, then the chain.
     noise, record = {}, {"corner": os.environ.get("SIGNOFF_CORNER"), "vdd": os.environ.get("SIGNOFF_VDD"),
-                         "temp": os.environ.get("SIGNOFF_TEMP"), "stages": {}}
+                         "temp": os.environ.get("SIGNOFF_TEMP"), "ireffac": float(ireffac or 1), "stages": {}}
     for s in STAGE_BENCH:
         F = []
         for kz, zs in enumerate(SOURCES):

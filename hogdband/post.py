@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import _at, db, gmax_db, imbalance_db, imbalance_signed_db, print_figures, sparam_figures
+from .figures import (_at, db, gmax_db, imbalance_db, imbalance_signed_db, print_figures, response_figures,
+                      sparam_figures)
 from .mixedmode import mixed_mode
 from .stability import delta, msg_db, mu, rollet_k
 from .noise import nf_db
@@ -69,6 +70,7 @@ def headroom_figures(v):
 def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
+    figures.update(response_figures(f, S))
     v = read_wrdata_vectors(folder / "op.txt")
     figures.update(headroom_figures(v))
     figures.update({f"vbe_q1_{name}_v": value for name, value in headroom(v)[2].items()})
