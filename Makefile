@@ -169,13 +169,17 @@ wake-sens: venv
 	@cat build/wake_sens.md
 
 # Layout (architecture, Layout): layout/draw.py draws the leaf cells from the kit's PCells
-# into build/gds (build output, never committed); layout-png renders the small PNGs in
-# docs/ that are committed. Both need KLayout's Python ($PYTHON_EXE).
+# into build/gds/CELL.gds (and build/gds/links.json); layout/lef.py then writes each one's
+# LEF abstract, build/lef/CELL.lef (CLASS BLOCK, a PIN per port of cells/CELL.spice on its
+# labelled metal, OBS over the rest), judged by the lef check of $(CORE). Both are build
+# output, never committed. layout-png renders the small PNGs in docs/ that are committed.
+# All need KLayout's Python ($PYTHON_EXE).
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN      := lna_bias lna_cbdiv lna_input lna_gain
 .PHONY: layout layout-png
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+	$(PYTHON_EXE) layout/lef.py build/gds cells build/lef $(DRAWN)
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds docs $(DRAWN)
