@@ -5,11 +5,14 @@
 Reads, and fails on any that is missing or garbled:
 - the last sign-off run, `signoff run signoff/hogdband.toml` (build/signoff/hogdband/): its
   spec/values.csv (every row's value at every point), report.json (the verdict), each
-  point's Touchstone of the whole amplifier (spec/sparam/POINT/hogdband.s4p) and the model
-  bench's run at tt, slow and fast (spec/model/CORNER/: model.json, the Touchstone of the
-  whole amplifier, of each stage and of the model's cascade, and the runs' folders);
+  point's Touchstone of the whole amplifier (spec/sparam/POINT/hogdband.s4p) and the
+  figures its post step printed (post.log: the peak, its frequency, the 3 dB edges), the
+  model bench's run at tt, slow and fast (spec/model/CORNER/: model.json, the Touchstone of
+  the whole amplifier, of each stage and of the model's cascade, and the runs' folders),
+  the standby bench's and the bias_steps bench's logs;
 - the design runs of `make nofb`, `make power-corners`, `make iref-sens`, `make
-  supply-sweep` and `make model-check` (build/signoff/...);
+  iref-steps`, `make supply-sweep`, `make model-check`, `make wake-sens` and `make
+  wake-tone` (build/signoff/...);
 - the rows' limits and words from signoff/hogdband.toml and the locked limits it includes,
   and signoff/pending.
 
@@ -30,9 +33,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from .biassteps import PARTS, STEPS, tag  # noqa: E402
 from .corners import worst  # noqa: E402
 from .figures import db, sparam_figures  # noqa: E402
 from .inductance import read_spice_params  # noqa: E402
+from .irefsteps import read_steps, table as iref_steps_table  # noqa: E402
 from .masks import AMPLIFIER_MASK, mask_violations  # noqa: E402
 from .mixedmode import mixed_mode  # noqa: E402
 from .post import headroom_figures  # noqa: E402
@@ -362,6 +367,62 @@ def iref_table(corners):
     return "\n".join(out), sentence
 
 
+def iref_steps():
+    """(table, recs) of `make iref-steps` at typical: the whole amplifier's Sdd21 and NF, the
+    model's OP1dB and the supply power at each step of hogdband.biassteps.STEPS."""
+    recs = read_steps(BUILD / "iref_steps", list(STEPS), "tt")
+    return iref_steps_table(recs), recs
+
+
+def bias_mu_table(rows):
+    """The sign-off run's bias_steps bench at its points (the rows bias_mu_fast_cold and
+    bias_mu_slow_hot): the least mu, dd and cc, of the chain and each stage at each step,
+    from each point's command.log. Returns (table, least over all)."""
+    folders = sorted(need(SIGNOFF / "spec" / "bias_steps").glob("*_temp_*"))
+    names = [r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"]
+    if len(folders) != len(names):
+        raise ValueError(f"expected the bias_steps bench at {len(names)} points (rows {names}), found {len(folders)}")
+    parts = {"chain": "chain", "input": "input stage", "gain": "gain stage"}
+    out = ["| point | iref / law | " + " | ".join(f"{parts[p]} dd / cc" for p in PARTS) + " |",
+           "|---|---|" + "---|" * len(PARTS)]
+    least = []
+    for folder in folders:
+        fig = printed(folder / "command.log")
+        for s in STEPS:
+            keys = [f"mu_{m}_{p}_s{tag(s)}" for p in PARTS for m in ("dd", "cc")]
+            missing = [k for k in keys if k not in fig]
+            if missing:
+                raise ValueError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+            cells = [f"{fig[f'mu_dd_{p}_s{tag(s)}']:.3f} / {fig[f'mu_cc_{p}_s{tag(s)}']:.3f}" for p in PARTS]
+            out.append(f"| {point_words(folder.name, CORNERS)} | {s:g} | " + " | ".join(cells) + " |")
+            least += [fig[k] for k in keys]
+    return "\n".join(out), min(least)
+
+
+def response_table(corners):
+    """The gain's peak, its frequency and the 3 dB bandwidth at the 12 points (design review
+    R20): the sparam bench's figures in the sign-off run (its 0.5 GHz sweep, 100 to 200 GHz),
+    from each point's post.log. Returns (table, {figure: (least, largest)})."""
+    folders = sorted(need(SIGNOFF / "spec" / "sparam").glob("*_temp_*"))
+    if len(folders) != 12:
+        raise ValueError(f"expected the sparam bench at 12 points, found {len(folders)}")
+    cols = (("s21_140_db", "Sdd21 at 140 GHz", "dB"), ("peak_db", "peak Sdd21", "dB"),
+            ("peak_ghz", "at", "GHz"), ("bw3_lo_ghz", "3 dB from", "GHz"), ("bw3_hi_ghz", "to", "GHz"),
+            ("bw3_ghz", "3 dB bandwidth", "GHz"))
+    out = ["| point | " + " | ".join(f"{what}, {unit}" for _, what, unit in cols) + " |",
+           "|---|" + "---|" * len(cols)]
+    every = {}
+    for folder in folders:
+        fig = printed(folder / "post.log")
+        missing = [name for name, _, _ in cols if name not in fig]
+        if missing:
+            raise ValueError(f"{folder / 'post.log'}: no {', '.join(missing)}")
+        out.append(f"| {point_words(folder.name, corners)} | " + " | ".join(f"{fig[n]:.2f}" for n, _, _ in cols) + " |")
+        for name, _, _ in cols:
+            every.setdefault(name, []).append(fig[name])
+    return "\n".join(out), {name: (min(v), max(v)) for name, v in every.items()}
+
+
 def supply_feed():
     """(swept feeds [nH], sentence) of `make supply-sweep`: a feed is allowed where it and
     every smaller swept feed keep mu >= 1.05, dd and cc; the sentence gives the largest
@@ -488,6 +549,19 @@ def plot_compression(out):
          "Pout at 140 GHz, dBm", "Pout against Pin: model (lines), extraction (crosses)")
 
 
+def plot_iref(out, recs):
+    """Sdd21 and NF at 140 GHz against iref at typical (`make iref-steps`)."""
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    x = [r["iref_ma"] for r in recs]
+    ax.plot(x, [r["s21_db"] for r in recs], "C0o-", label="Sdd21 at 140 GHz")
+    ax2 = ax.twinx()
+    ax2.plot(x, [r["nf_db"] for r in recs], "C3s--", label="NF at 140 GHz")
+    ax2.set_ylabel("NF, dB")
+    ax2.legend(fontsize=6, loc="lower right")
+    save(fig, ax, out / "datasheet_iref.png", "iref at 27 C, mA", "Sdd21, dB",
+         "Gain and NF against iref, tt, 2.5 V, 27 C (extraction, make iref-steps)")
+
+
 def plot_nofb(out, runs, fb):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for (part, strip), (_, folder) in runs.items():
@@ -568,6 +642,9 @@ def main():
     nofb = nofb_runs()
     iref, iref_words = iref_table(corners)
     feeds, feed_words = supply_feed()
+    steps, step_recs = iref_steps()
+    bias_mu, bias_least = bias_mu_table(rows)
+    response, resp = response_table(corners)
     standby, span = standby_table(corners)
     wk = wake_design_runs()
     standby_words = (
@@ -604,12 +681,15 @@ def main():
     fb = feedback()
     plot_nofb(out, nofb, fb)
     plot_wake(out)
+    plot_iref(out, step_recs)
     text = TEMPLATE.format(
         run=RUN_SIGNOFF, verdict=verdict, table=table, masks=masks, power=power, iref=iref, model=model,
         op1_words=op1_words,
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
-        standby=standby, standby_words=standby_words, wake_words=wake_words)
+        standby=standby, standby_words=standby_words, wake_words=wake_words, steps=steps, bias_mu=bias_mu,
+        bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
+        bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp)
     (out / "datasheet.md").write_text(text)
     if a.readme:
         readme_results(Path(a.readme), row_table(rows, vals, typical, pending, compact=True), verdict)
@@ -673,6 +753,26 @@ bench with ireffac 0.9, 1, 1.1):
 
 {iref_words}
 
+**Gain set by iref.** The gain follows the reference: a user's bias block may drive iref
+at a fraction of its law for less gain and supply power. At tt, 2.5 V, 27 C, extraction
+(`make iref-steps`: the model bench, whose whole-amplifier .sp and .noise give Sdd21 and NF
+and whose chain gives OP1dB and input P1dB, and the power bench, each with the reference
+at the step):
+
+{steps}
+
+The model's OP1dB rests on Rapp's law fitted to each stage's transient; its largest misfit
+grows as the current falls (the column above), so the OP1dB at the lower steps is looser
+than at the law's.
+
+![Gain and NF against iref](datasheet_iref.png)
+
+No bias state oscillates: the least mu, dd and cc over 1 to 300 GHz, of the chain and of
+each stage alone, at every step (the bias_steps bench of {run}, the project's rows
+{bias_rows}, limit {bias_limit}; least {bias_least:.3f}):
+
+{bias_mu}
+
 **Enable and standby.** en at VCC turns the amplifier on; en at 0 V with iref at 0 turns
 every branch off, the dividers included (standby). The enable does not switch iref: the
 user's bias block turns the reference off with en. The standby bench (extraction, {run};
@@ -713,6 +813,18 @@ The mask (Sdd21 >= 16 dB at 140 GHz, >= 13 dB from 132 to 148 GHz; hogdband.mask
 each point's Touchstone of the sparam bench ({run}, extraction) and at typical:
 
 {masks}
+
+## Response
+
+The gain's peak, its frequency and the 3 dB bandwidth (where Sdd21 is within 3 dB of its
+peak) at the 12 points (design review R20): extraction, the sparam bench of {run} (its
+0.5 GHz sweep from 100 to 200 GHz; each edge interpolated linearly in dB between two
+points). The response is sharp and moves with the corner: the peak is {resp[peak_db][0]:.2f}
+to {resp[peak_db][1]:.2f} dB at {resp[peak_ghz][0]:.1f} to {resp[peak_ghz][1]:.1f} GHz, the 3 dB
+bandwidth {resp[bw3_ghz][0]:.2f} to {resp[bw3_ghz][1]:.2f} GHz. A mixer after the amplifier, and a
+user's margin, must allow for the gain above the 140 GHz figure near the peak.
+
+{response}
 
 ## Supply power
 

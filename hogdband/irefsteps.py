@@ -5,7 +5,7 @@
 RUN is the folder of `signoff sim signoff/hogdband.toml model power --at ireffac=...`
 (build/signoff/iref_steps). At each step it reads the model bench's record (model.json:
 the whole amplifier's Sdd21 at 140 GHz and NF at 140 GHz from its own .sp and .noise, the
-model chain's OP1dB) and the power bench's figures (its run.log: the supply power pdc_mw and
+model chain's OP1dB and input P1dB, and its stages' compression fits' largest misfit) and the power bench's figures (its run.log: the supply power pdc_mw and
 the reference current iref_a it drove). Prints the table. Stops with an error, having
 written nothing, where the run lacks a step or a corner, a step is asked twice, or a
 corner is not one of the locked corners (signoff/hogdband.limits.toml).
@@ -40,7 +40,8 @@ def _folders(bench_dir, corner):
 
 
 def read_steps(run, steps, corner="tt"):
-    """[{step, iref_ma, s21_db, nf_db, op1db_dbm, ip1db_dbm, pdc_mw}] in the order of steps."""
+    """[{step, iref_ma, s21_db, nf_db, op1db_dbm, ip1db_dbm, misfit_db, pdc_mw}] in the order
+    of steps; misfit_db is the larger of the two stages' compression fits' largest misfit."""
     if corner not in locked_corners():
         raise ValueError(f"corner {corner!r} is not one of the locked corners {locked_corners()}")
     if len(set(steps)) != len(steps):
@@ -60,16 +61,17 @@ def read_steps(run, steps, corner="tt"):
             raise ValueError(f"{power[s] / 'run.log'}: no {', '.join(missing)}")
         out.append({"step": s, "iref_ma": pw["iref_a"] * 1e3, "s21_db": fig["s21_amp_db"],
                     "nf_db": fig["nf_amp_db"], "op1db_dbm": fig["op1db_dbm"], "ip1db_dbm": fig["ip1db_dbm"],
+                    "misfit_db": max(fig["s1_compression_misfit_db"], fig["s2_compression_misfit_db"]),
                     "pdc_mw": pw["pdc_mw"]})
     return out
 
 
 def table(recs):
-    out = ["| iref / law | iref at 27 C | Sdd21 at 140 GHz | NF at 140 GHz | OP1dB, model | input P1dB, model | supply power |",
-           "|---|---|---|---|---|---|---|"]
+    out = ["| iref / law | iref at 27 C | Sdd21 at 140 GHz | NF at 140 GHz | OP1dB, model | input P1dB, model "
+           "| model's compression fit, largest misfit | supply power |", "|---|---|---|---|---|---|---|---|"]
     for r in recs:
         out.append(f"| {r['step']:g} | {r['iref_ma']:.3f} mA | {r['s21_db']:.2f} dB | {r['nf_db']:.2f} dB | "
-                   f"{r['op1db_dbm']:.2f} dBm | {r['ip1db_dbm']:.2f} dBm | {r['pdc_mw']:.2f} mW |")
+                   f"{r['op1db_dbm']:.2f} dBm | {r['ip1db_dbm']:.2f} dBm | {r['misfit_db']:.2f} dB | {r['pdc_mw']:.2f} mW |")
     return "\n".join(out)
 
 
