@@ -225,6 +225,22 @@ views: venv layout
 	  cp build/signoff/views.$$n/spec/sparam/*/hogdband.s4p build/views/hogdband_$$n.s4p || exit 1; done
 	@ls -l build/views
 
+# The noise two-port view (design review R25): the command bench noise_view
+# (hogdband/noiseview.py) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V,
+# -20 C), extracted, one run folder; each corner's differential two-port with its noise
+# parameters, checked and copied by hogdband.noiseview --from to
+# build/views/hogdband_noise_CORNER.s2p and .json. No row uses the bench, so signoff sim
+# exits 0; the target fails where a corner gave no view.
+.PHONY: noise-view
+noise-view: venv layout
+	@mkdir -p build/views
+	rm -rf build/signoff/noise_view
+	signoff sim $(CONFIG) noise_view --corner tt,slow,fast -j 1 \
+	  --out build/signoff/noise_view > build/noise_view.log 2>&1 || { cat build/noise_view.log; exit 1; }
+	@cat build/noise_view.log
+	for c in tt slow fast; do rm -f build/views/hogdband_noise_$$c.s2p build/views/hogdband_noise_$$c.json; \
+	  $(VENV)/bin/python -m hogdband.noiseview --from build/signoff/noise_view --corner $$c --out build/views || exit 1; done
+
 # The datasheet (docs/datasheet.md and docs/datasheet_*.png) and the README's results
 # table, from the last whole sign-off run (`make signoff`, which it does not rerun) and
 # the design runs it names.

@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hogdband.touchstone import (TouchstoneError, read_touchstone, read_wrdata,
+import skrf
+
+from hogdband.touchstone import (NoiseBlock, TouchstoneError, read_touchstone, read_wrdata,
                                  read_wrdata_vectors, write_touchstone)
 
 CASES = Path(__file__).parent / "cases"
@@ -109,10 +111,117 @@ def test_every_garbled_wrdata_file_is_listed():
 GARBLED_TOUCHSTONE = sorted((CASES / "garbled_touchstone").iterdir())
 
 
+@pytest.mark.parametrize("noise", [False, True])
 @pytest.mark.parametrize("path", GARBLED_TOUCHSTONE, ids=lambda p: p.name)
-def test_garbled_touchstone_fails(path):
+def test_garbled_touchstone_fails(path, noise):
     with pytest.raises(TouchstoneError, match=re.escape(str(path))):
-        read_touchstone(path)
+        read_touchstone(path, noise=noise)
+
+
+# Each garbled noise block and what its error must say (read with noise=True).
+GARBLED_NOISE = {
+    "noise_wrong_columns.s2p": "line 7: noise block: 6 numbers, a noise line wants 5",
+    "noise_non_numeric.s2p": "line 7: non-numeric value 'O.28'",
+    "noise_falling_frequency.s2p": "line 8: noise block: frequency 120 does not increase",
+    "noise_repeated_frequency.s2p": "line 7: noise block: frequency 110 does not increase",
+    "noise_equal_start.s2p": "line 6: noise block: its first frequency equals the last S frequency",
+    "noise_nan.s2p": "line 7: noise block: a value is not finite",
+    "noise_negative_rn.s2p": "line 7: noise block: |Gamma_opt| and Rn must not be negative",
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED_NOISE))
+def test_garbled_noise_block_fails(name):
+    path = CASES / "garbled_touchstone" / name
+    with pytest.raises(TouchstoneError, match=re.escape(f"{path}, {GARBLED_NOISE[name]}")):
+        read_touchstone(path, noise=True)
+
+
+def test_every_garbled_noise_file_is_listed():
+    assert sorted(p.name for p in (CASES / "garbled_touchstone").glob("noise_*")) \
+        == sorted(GARBLED_NOISE)
+
+
+def test_noise_block_of_known_values():
+    """tests/cases/noise_known.s2p (GHz, S in MA, R 50): the noise block as written,
+    Rn back in ohm, Gamma_opt from magnitude and angle; scikit-rf reads the same."""
+    path = CASES / "noise_known.s2p"
+    f, S, z0, noise = read_touchstone(path, noise=True)
+    assert z0 == 50 and list(f) == [110e9, 125e9, 140e9]
+    assert S[0, 1, 0] == pytest.approx(3.16 * np.exp(1j * np.radians(120)))
+    assert list(noise.f) == [110e9, 125e9, 140e9]
+    assert noise.nfmin_db == pytest.approx([3.0, 3.2, 3.5])
+    assert noise.gamma_opt == pytest.approx(np.array([0.30, 0.25, 0.20])
+                                            * np.exp(1j * np.radians([45, -30, -120])))
+    assert noise.rn == pytest.approx([40.0, 42.5, 45.0])
+    ntwk = skrf.Network(str(path))       # the S frequencies are the noise frequencies here
+    assert ntwk.nfmin_db == pytest.approx(noise.nfmin_db)
+    assert ntwk.g_opt == pytest.approx(noise.gamma_opt)
+    assert ntwk.rn == pytest.approx(noise.rn)
+
+
+def test_noise_block_refused_unless_asked():
+    with pytest.raises(TouchstoneError, match="line 10: a noise block starts here"):
+        read_touchstone(CASES / "noise_known.s2p")
+
+
+def test_file_without_noise_block_gives_none(tmp_path):
+    path = tmp_path / "x.s2p"
+    write_touchstone(path, [1e9, 2e9], np.full((2, 2, 2), 0.1 + 0.2j))
+    assert read_touchstone(path, noise=True)[3] is None
+
+
+def noise_case():
+    """S on 1 to 300 GHz and a noise block on 120 to 160 GHz (a view's layout)."""
+    rng = np.random.default_rng(7)
+    f = np.linspace(1e9, 300e9, 11)
+    S = rng.normal(size=(11, 2, 2)) + 1j * rng.normal(size=(11, 2, 2))
+    fn = np.linspace(120e9, 160e9, 5)
+    noise = NoiseBlock(f=fn, nfmin_db=np.linspace(4.0, 6.0, 5),
+                       gamma_opt=0.3 * np.exp(1j * np.radians([150, 100, 20, -60, -170])),
+                       rn=np.linspace(50.0, 90.0, 5))
+    return f, S, noise
+
+
+def test_noise_round_trip(tmp_path):
+    f, S, noise = noise_case()
+    path = tmp_path / "x.s2p"
+    write_touchstone(path, f, S, z0=100, unit="GHz", noise=noise)
+    assert "\n# GHz S RI R 100\n" in path.read_text()
+    f2, S2, z0, back = read_touchstone(path, noise=True)
+    assert z0 == 100 and np.allclose(f2, f, rtol=1e-12) and np.allclose(S2, S, rtol=1e-11)
+    assert np.allclose(back.f, noise.f, rtol=1e-12)
+    assert back.nfmin_db == pytest.approx(noise.nfmin_db, rel=1e-11)
+    assert back.gamma_opt == pytest.approx(noise.gamma_opt, rel=1e-11)
+    assert back.rn == pytest.approx(noise.rn, rel=1e-11)
+    # scikit-rf puts the noise on the S frequencies; taken back onto the noise frequencies:
+    ntwk = skrf.Network(str(path)).interpolate(skrf.Frequency.from_f(noise.f, unit="hz"))
+    assert ntwk.nfmin_db == pytest.approx(noise.nfmin_db, rel=1e-9)
+    assert ntwk.g_opt == pytest.approx(noise.gamma_opt, rel=1e-9)
+    assert ntwk.rn == pytest.approx(noise.rn, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad, match", [
+    ({"f": np.linspace(300e9, 340e9, 5)}, "must lie below the last S frequency"),
+    ({"f": np.linspace(160e9, 120e9, 5)}, "frequencies must rise"),
+    ({"gamma_opt": np.full(5, 1.2)}, "under 1"),
+    ({"rn": -np.ones(5)}, "Rn >= 0"),
+    ({"nfmin_db": np.full(5, np.nan)}, "finite"),
+    ({"rn": np.ones(4)}, "one entry a frequency"),
+])
+def test_writer_refuses_bad_noise_and_writes_nothing(tmp_path, bad, match):
+    f, S, noise = noise_case()
+    path = tmp_path / "x.s2p"
+    with pytest.raises(ValueError, match=match):
+        write_touchstone(path, f, S, z0=100, noise=noise._replace(**bad))
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_writer_refuses_noise_on_a_four_port(tmp_path):
+    f, _, noise = noise_case()
+    with pytest.raises(ValueError, match="two-port"):
+        write_touchstone(tmp_path / "x.s4p", f, np.zeros((len(f), 4, 4)), noise=noise)
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_touchstone_error_is_value_error(tmp_path):
