@@ -33,8 +33,9 @@ results: venv layout
 	@grep -h "tt temp=27.0 vdd=2.5" build/sim.*.log | grep -v "^row" | tr -s ' '
 
 # The tests of the cuts (tests/test_cuts.py, design review R16, R22) read the drawing's
-# links (build/gds/links.json, `make layout`) and the extracted cores (`make extract`).
-test: venv layout extract
+# links (build/gds/links.json, `make layout`) and the extracted cores (`make extract`);
+# those of the noise view (tests/test_noiseview.py) its files (`make noise-view`).
+test: venv layout extract noise-view
 	$(VENV)/bin/python -m pytest -q
 
 # Both configurations run whole, one after the other; either failing fails the target.
