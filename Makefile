@@ -1,7 +1,7 @@
 # hogdband: `make` draws the core and runs every bench at typical (tt, 2.5 V, 27 C) on
-# the extracted core, then prints the results table; `make check` draws and extracts the
-# core and runs the tests, then the whole sign-off of both configurations, then the
-# pending list.
+# the extracted core, then prints the results table; `make check` draws the core, runs
+# the whole sign-off of both configurations and the pending list, then extracts the core,
+# writes the views and runs the tests (the symbol's test compares with the sign-off run).
 PYTHON  ?= python3
 VENV    := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -33,8 +33,11 @@ results: venv layout
 	@grep -h "tt temp=27.0 vdd=2.5" build/sim.*.log | grep -v "^row" | tr -s ' '
 
 # The tests of the cuts (tests/test_cuts.py, design review R16, R22) read the drawing's
-# links (build/gds/links.json, `make layout`) and the extracted cores (`make extract`).
-test: venv layout extract
+# links (build/gds/links.json, `make layout`) and the extracted cores (`make extract`);
+# the symbol's test (tests/test_symbol.py, design review R24) runs the delivered netlist
+# (`make views`) and compares it with the last sign-off run's model bench at tt (`make
+# signoff`), and fails where either is missing.
+test: venv layout extract views
 	$(VENV)/bin/python -m pytest -q
 
 # Both configurations run whole, one after the other; either failing fails the target.
@@ -42,7 +45,8 @@ signoff: venv layout
 	signoff run $(CONFIG); s1=$$?; signoff run $(CORE); s2=$$?; \
 	  echo "== signoff/pending"; cat signoff/pending; test $$s1 -eq 0 -a $$s2 -eq 0
 
-check: test signoff
+# The sign-off first: the symbol's test reads its run.
+check: signoff test
 
 # Design runs (recorded in docs/review.md): Lfb of the gain stage and the supply feed,
 # each at fast, 2.625 V, -20 C, where stability margin is least.
@@ -212,13 +216,17 @@ wake-tone: venv
 	@cat build/wake_tone.log; grep -Eq '(^|[ ,:])gain_settle_ns=[-+0-9.]' build/wake_tone.log || \
 	  { echo "wake-tone: gain_settle_ns was not printed"; exit 1; }
 
-# Views for the user: the four-port Touchstone of the extracted amplifier at tt (2.5 V,
-# 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C), in build/views/ (not committed).
-# signoff sim exits 1 where a row is missed (some are, on signoff/pending); the target
-# fails only where a corner gave no Touchstone.
+# Views for the user, in build/views/ (not committed): the delivered netlist (design review
+# R24), hogdband.spice, the stage levels with the extracted leaf cells of `make extract`
+# (hogdband/views.py; the xschem symbol xschem/hogdband.sym includes it); and the
+# four-port Touchstone of the extracted amplifier at tt (2.5 V, 27 C), slow (2.375 V,
+# 85 C) and fast (2.625 V, -20 C). signoff sim exits 1 where a row is missed (some are, on
+# signoff/pending); the target fails where the netlist could not be written or a corner
+# gave no Touchstone.
 .PHONY: views
-views: venv layout
+views: venv extract
 	@mkdir -p build/views
+	$(VENV)/bin/python -m hogdband.views netlist --out build/views/hogdband.spice
 	for c in "tt $(TYP)" "slow $(SLOWHOT)" "fast $(FASTCOLD)"; do set -- $$c; n=$$1; shift; \
 	  rm -rf build/signoff/views.$$n; \
 	  signoff sim $(CONFIG) sparam "$$@" --out build/signoff/views.$$n > build/views.$$n.log 2>&1; \

@@ -8,7 +8,7 @@
 * an amplifier that is always on.
 * kret scales the stated drawn inductances of all three stages (cells/stage_gain.spice):
 * 1 in the product, 1.5 in the recorded run of design review 10 and R7. strip = 0 takes
-* the gain stages' strips out and keeps their drawn loops (the nofb bench, "Lfb removed").
+* the gain stages' strips out and keeps their drawn loops (the nofb bench, 'Lfb removed').
 * dvcb moves every stage's CB bases by dvcb volts from the divider's tap (a DC source in
 * each unit's feed, cells/stage_gain.spice): 0 in the product; `make divider-sweep` steps it.
 .subckt hogdband in_p in_n out_p out_n vcc iref en gnd kret=1 strip=1 dvcb=0

@@ -16,10 +16,10 @@
 * kret scales every put-back inductance together: 1 in the product, 1.5 in the recorded
 * run of design review 10 and R7 (`make returns-up`).
 *
-* The gain-enhancing inductor Lfb = l_loop + l_strip (architecture, "The gain-enhancing
-* inductor"): l_loop = l_cb + l_cg, the drawn loop (the CB base's link to its unit, the
+* The gain-enhancing inductor Lfb = l_loop + l_strip (architecture, 'The gain-enhancing
+* inductor'): l_loop = l_cb + l_cg, the drawn loop (the CB base's link to its unit, the
 * unit, and the unit's return to the plane); l_strip the strip added to it, never
-* negative. "Lfb removed" takes the strip out and keeps the loop: strip = 0 (the nofb
+* negative. 'Lfb removed' takes the strip out and keeps the loop: strip = 0 (the nofb
 * bench, design review R14; hogdband passes it on). Lfb is the paper's rule on the core:
 * the largest loop with the core's k >= 1 at 132 GHz at typical (`make core-k`, recorded
 * in docs/runs.md). On this drawing the gain core reaches k = 1 at 132 GHz at tt at

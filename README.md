@@ -180,9 +180,24 @@ inductance 50% up) are in docs/runs.md, written by `make runs-doc` from those ru
 ## Commands
 
     make          # draw the core, then every bench at typical on the extracted core, and the table
-    make check    # make layout and extract, pytest, the whole sign-off of both configurations, signoff/pending (CI)
+    make check    # make layout, the whole sign-off of both configurations, signoff/pending, then extract, views and pytest (CI)
     make datasheet  # docs/datasheet.md and its plots, from the last `make signoff` and the design runs
-    make views    # four-port Touchstone of the extracted amplifier at tt, slow, fast in build/views/
+    make views    # the delivered netlist build/views/hogdband.spice, and four-port Touchstone at tt, slow, fast
+
+Using the amplifier in your own design: simulate the delivered netlist,
+build/views/hogdband.spice (`make views`: the stage levels with the extracted leaf cells,
+the netlists the sign-off runs simulate), not the hand-written leaf cells in cells/, whose
+networks read lower because they are tuned on the extraction (design review R24). In
+xschem, add the project's xschem/ folder to the library path (with the kit's xschemrc, set
+XSCHEM_USER_LIBRARY_PATH to it, or `append XSCHEM_LIBRARY_PATH :PATH/xschem` in your
+xschemrc) and place hogdband.sym; it includes the netlist from ../build/views/ beside
+itself, so a copy of the symbol elsewhere needs its spice_sym_def changed to the netlist's
+path. Your deck supplies the kit's corner libraries (.lib lines) and .temp, the kit's OSDI
+models (psp103 and r3_cmc; the kit's ngspice .spiceinit loads them), and `.param qline=...
+qstrip=...` at the corner; the netlist's header lists all three corners' lines and values.
+xschem/hogdband_tb.sch drives it as benches/sparam.sp does at typical and writes the
+S-parameters (tests/test_symbol.py runs it and compares Sdd21 at 140 GHz with the sign-off
+run's).
 
 Drawing: `make layout` (build/gds, with the cuts' links in build/gds/links.json), `make
 extract` (build/extracted, for the tests of the cuts), `make inductances` (cells/cuts.spice
