@@ -274,7 +274,7 @@ noise-view: venv layout
 # table, from the last whole sign-off run (`make signoff`, which it does not rerun) and
 # the design runs it names.
 .PHONY: datasheet
-datasheet: venv nofb power-corners iref-sens iref-steps supply-sweep model-check wake-sens wake-tone
+datasheet: venv nofb power-corners iref-sens iref-steps noise-view supply-sweep model-check wake-sens wake-tone
 	$(VENV)/bin/python -m hogdband.datasheet --out docs
 
 # The model's OP1dB against the whole amplifier's own transient (design run, recorded in

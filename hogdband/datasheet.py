@@ -399,6 +399,24 @@ def bias_mu_table(rows):
     return "\n".join(out), min(least)
 
 
+def noise_view_table():
+    """The noise two-port view at 140 GHz at tt, slow and fast (`make noise-view`): the
+    record beside each corner's view, build/views/hogdband_noise_CORNER.json."""
+    out = ["| corner | NF at 100 ohm: fit / noise bench | Fmin | Rn | Gamma_opt (100 ohm) | held-out source, largest error over 120 to 160 GHz |",
+           "|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        rec = json.loads(need(ROOT / "build" / "views" / f"hogdband_noise_{c}.json").read_text())
+        if rec.get("corner") != c:
+            raise ValueError(f"build/views/hogdband_noise_{c}.json: corner {rec.get('corner')!r}")
+        fig = rec["figures"]
+        k = rec["f_ghz"].index(140.0)
+        g = complex(*rec["fit"]["gopt"][k])
+        out.append(f"| {c}, {rec['vdd']:g} V, {rec['temp']:g} C | {fig['nf_100_fit_db']:.3f} / "
+                   f"{rec['noise_bench']['nf_140_db']:.3f} dB | {fig['fmin_140_db']:.2f} dB | {fig['rn_140_ohm']:.1f} ohm "
+                   f"| {abs(g):.3f} at {np.degrees(np.angle(g)):.1f} deg | {fig['heldout_error_db']:.1e} dB |")
+    return "\n".join(out)
+
+
 def response_table(corners):
     """The gain's peak, its frequency and the 3 dB bandwidth at the 12 points (design review
     R20): the sparam bench's figures in the sign-off run (its 0.5 GHz sweep, 100 to 200 GHz),
@@ -645,6 +663,7 @@ def main():
     steps, step_recs = iref_steps()
     bias_mu, bias_least = bias_mu_table(rows)
     response, resp = response_table(corners)
+    noise_view = noise_view_table()
     standby, span = standby_table(corners)
     wk = wake_design_runs()
     standby_words = (
@@ -689,7 +708,8 @@ def main():
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
         standby=standby, standby_words=standby_words, wake_words=wake_words, steps=steps, bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
-        bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp)
+        bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
+        noise_view=noise_view)
     (out / "datasheet.md").write_text(text)
     if a.readme:
         readme_results(Path(a.readme), row_table(rows, vals, typical, pending, compact=True), verdict)
@@ -794,9 +814,37 @@ capacitor. The whole amplifier, its feed swept over {nfeeds} nH in series with 0
 least mu from 1 to 300 GHz at fast, 2.625 V, -20 C (extraction, `make supply-sweep`):
 {feed_words}.
 
-**Views.** `make views` writes the four-port Touchstone (ports in_p, in_n, out_p, out_n,
-50 ohm each) of the extracted amplifier at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and
-fast (2.625 V, -20 C) into build/views/.
+**Views.** `make views` writes into build/views/:
+- hogdband.spice, the delivered netlist (design review R24): the stage levels with the
+  extracted leaf cells, the netlists every row of this sheet simulates. Simulate it, not
+  the hand-written leaf cells of cells/, whose networks read lower (they are tuned on the
+  extraction). Its header names its sources and commit, and what a deck supplies: the
+  kit's corner libraries, its OSDI models (psp103, r3_cmc) and the corner's qline and
+  qstrip (the loss of the lumped lines and strips).
+- The xschem symbol xschem/hogdband.sym (pins as the subcircuit's) includes that netlist;
+  xschem/hogdband_tb.sch drives it as the sparam bench does, and its test
+  (tests/test_symbol.py) holds its Sdd21 at 140 GHz at typical within 0.05 dB of the
+  sign-off run's.
+- hogdband_CORNER.s4p, the four-port Touchstone (ports in_p, in_n, out_p, out_n, 50 ohm
+  each) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C).
+- hogdband_noise_CORNER.s2p, the differential two-port (Sdd, 100 ohm) with its noise
+  parameters from 120 to 160 GHz (design review R25): at each frequency Fmin, Gamma_opt
+  and Rn fitted by least squares (the model's fit) to the whole amplifier's .noise from
+  eight differential source impedances, and a ninth left out as the check (extraction,
+  `make noise-view`, hogdband/noiseview.py).
+
+The noise view at 140 GHz (extraction, `make noise-view`):
+
+{noise_view}
+
+The fit is exact to rounding because .noise is linear: F of a linear noisy two-port has
+the four-parameter form. The view's test (tests/test_noiseview.py) holds the fit at
+100 ohm within 0.05 dB of the noise bench and the held-out source within 0.1 dB, and
+reads the file back with the project's reader and with scikit-rf.
+
+`make layout` also writes the LEF abstract of each drawn cell (build/lef/CELL.lef: size,
+a pin per port on its labelled metal, the rest of the metal under obstructions), judged
+by the lef check of signoff/core.toml.
 
 ## Figures
 

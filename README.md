@@ -169,6 +169,8 @@ From `signoff run signoff/hogdband.toml`, whose last line was **SIGNOFF OPEN**; 
 | Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | met |
 | Supply current with en at 0 V and iref at 0 (standby), from a transient | <= 10 uA | not run at typical | 0.096 uA | slow, 2.375 V, 85 C | met |
 | Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.166 ns | slow, 2.625 V, -20 C | met |
+| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.077 | fast, 2.625 V, -20 C | met |
+| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.087 | slow, 2.375 V, 85 C | met |
 | The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | met |
 <!-- results: end -->
 
@@ -182,7 +184,8 @@ inductance 50% up) are in docs/runs.md, written by `make runs-doc` from those ru
     make          # draw the core, then every bench at typical on the extracted core, and the table
     make check    # make layout, the whole sign-off of both configurations, signoff/pending, then extract, views and pytest (CI)
     make datasheet  # docs/datasheet.md and its plots, from the last `make signoff` and the design runs
-    make views    # the delivered netlist build/views/hogdband.spice, and four-port Touchstone at tt, slow, fast
+    make views    # build/views/: the delivered netlist hogdband.spice, the four-port Touchstone and the
+                  # noise two-port view (hogdband_noise_CORNER.s2p) at tt, slow, fast
 
 Using the amplifier in your own design: simulate the delivered netlist,
 build/views/hogdband.spice (`make views`: the stage levels with the extracted leaf cells,
@@ -199,7 +202,16 @@ xschem/hogdband_tb.sch drives it as benches/sparam.sp does at typical and writes
 S-parameters (tests/test_symbol.py runs it and compares Sdd21 at 140 GHz with the sign-off
 run's).
 
-Drawing: `make layout` (build/gds, with the cuts' links in build/gds/links.json), `make
+For a system simulator, build/views/hogdband_noise_CORNER.s2p is the differential two-port
+(Sdd, 100 ohm reference) with the noise parameters (Fmin, Gamma_opt, Rn) from 120 to
+160 GHz, fitted at each frequency to the whole amplifier's .noise from eight source
+impedances and checked on a ninth left out (design review R25; `make noise-view`,
+hogdband/noiseview.py; its .json beside it holds the runs). For a floorplan,
+build/lef/CELL.lef is each drawn cell's LEF abstract (`make layout`, layout/lef.py; the lef
+check of signoff/core.toml judges it).
+
+Drawing: `make layout` (build/gds, with the cuts' links in build/gds/links.json, and the
+LEF abstracts in build/lef), `make
 extract` (build/extracted, for the tests of the cuts), `make inductances` (cells/cuts.spice
 from the drawing), `make runs-doc` (docs/runs.md from the design runs below).
 
@@ -209,7 +221,8 @@ gain budget at slow hot and fast cold: MAG, in-chain gains, what each line, the 
 shunts, the loads and the strips cost, the collector node's capacitance), `make
 divider-sweep` (the CB bases' DC level against gain, band, NF, mu and headroom), `make
 output-bound` (the best any lossless output network can do for Sdd22 over the 12
-points), `make returns-up` (every put-back inductance 50% up), `make iref-sens`, `make power-corners`, `make area-sens`, `make
+points), `make returns-up` (every put-back inductance 50% up), `make iref-sens`, `make iref-steps`
+(the gain, NF, OP1dB and power with iref at 0.25 to 1 times its law), `make power-corners`, `make area-sens`, `make
 lfb-sweep`, `make supply-sweep`, `make nofb` (no-feedback figures), `make model-check` (the model's OP1dB against the whole
 amplifier's own transient), `make wake-sens` (the wake-up with each resistor and
 capacitor doubled in turn, and with the HBTs' self-heating off), `make wake-tone` (a 140 GHz
@@ -222,8 +235,10 @@ layout-png` redraws the layout pictures in docs/.
   means signed off. SIGNOFF OPEN means every failure is on signoff/pending.
 - ngspice 45, and the IHP SG13G2 kit under $PDK_ROOT (models compiled for ngspice, the
   KLayout PCells under libs.tech/klayout).
-- KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3) for layout/draw.py;
-  signoff runs KLayout's DRC, Magic and Netgen itself.
+- KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3) for layout/draw.py
+  and layout/lef.py; signoff runs KLayout's DRC, Magic and Netgen itself.
+- xschem 3.4 and the kit's xschem library (libs.tech/xschem) for the symbol's test
+  (tests/test_symbol.py netlists xschem/hogdband_tb.sch in batch mode).
 - Python 3.11 with the packages in requirements.txt (`make` builds .venv).
 
 ## Where things are
@@ -233,7 +248,10 @@ layout-png` redraws the layout pictures in docs/.
   The cuts' inductances: cuts.spice (generated by `make inductances` from the drawing).
   Levels above: stage_input, stage_gain, hogdband.
 - layout/: draw.py (klayout.db, the kit's PCells; it exports each cut's link to
-  build/gds/links.json) and png.py; docs/layout_*.png.
+  build/gds/links.json), lef.py (the LEF abstracts from the GDS) and png.py;
+  docs/layout_*.png.
+- xschem/: the amplifier's symbol hogdband.sym (it includes the delivered netlist) and a
+  testbench, hogdband_tb.sch.
 - benches/: plain ngspice decks; the post step (`python3 -m hogdband.post`) turns their
   data into figures.
 - hogdband/: Touchstone, mixed-mode conversion, k and mu, gain masks, worst-corner pick,
@@ -242,13 +260,15 @@ layout-png` redraws the layout pictures in docs/.
   writes the README's results table); the inductance model (inductance.py); the reader of
   extracted netlists (extracted.py); the generator of docs/runs.md (runs.py); the budget
   (budget.py), the divider sweep's table (dividersweep.py) and the output bound
-  (output_bound.py).
+  (output_bound.py); the bias steps' bench (biassteps.py) and the iref-steps table
+  (irefsteps.py); the views: the delivered netlist (views.py) and the noise two-port
+  (noiseview.py).
 - docs/datasheet.md: the datasheet, written by `make datasheet` with its plots
   (docs/datasheet_*.png); every figure in it names its source and run.
 - signoff/: the locked limits, hogdband.toml (the locked rows, kind models; the project's
   rows and the circuit faults: the strip ten times too large, and the model's two, the
   gain stage's collector loads at 400 ohm and the top level's strips left out), core.toml
-  (the drawn cells: DRC, LVS, extraction, one row a block, the layout fault) and the
+  (the drawn cells: DRC, LVS, extraction, LEF, one row a block, the layout fault) and the
   pending list.
 - docs/: review.md (the project's review table), runs.md (the drawn core's design runs,
   generated), failures.md (design failures), the datasheet.

@@ -58,6 +58,40 @@ bench with ireffac 0.9, 1, 1.1):
 
 A reference 10% low keeps Sdd21 at 16 dB or more at both points.
 
+**Gain set by iref.** The gain follows the reference: a user's bias block may drive iref
+at a fraction of its law for less gain and supply power. At tt, 2.5 V, 27 C, extraction
+(`make iref-steps`: the model bench, whose whole-amplifier .sp and .noise give Sdd21 and NF
+and whose chain gives OP1dB and input P1dB, and the power bench, each with the reference
+at the step):
+
+| iref / law | iref at 27 C | Sdd21 at 140 GHz | NF at 140 GHz | OP1dB, model | input P1dB, model | model's compression fit, largest misfit | supply power |
+|---|---|---|---|---|---|---|---|
+| 0.25 | 0.350 mA | 8.59 dB | 9.59 dB | -13.74 dBm | -21.54 dBm | 0.68 dB | 13.15 mW |
+| 0.5 | 0.700 mA | 19.99 dB | 7.21 dB | -6.77 dBm | -25.92 dBm | 0.48 dB | 24.46 mW |
+| 0.75 | 1.050 mA | 24.73 dB | 6.74 dB | -1.84 dBm | -25.71 dBm | 0.27 dB | 35.58 mW |
+| 1 | 1.400 mA | 27.42 dB | 6.61 dB | 0.57 dBm | -25.99 dBm | 0.11 dB | 46.51 mW |
+
+The model's OP1dB rests on Rapp's law fitted to each stage's transient; its largest misfit
+grows as the current falls (the column above), so the OP1dB at the lower steps is looser
+than at the law's.
+
+![Gain and NF against iref](datasheet_iref.png)
+
+No bias state oscillates: the least mu, dd and cc over 1 to 300 GHz, of the chain and of
+each stage alone, at every step (the bias_steps bench of `signoff run signoff/hogdband.toml`, the project's rows
+bias_mu_fast_cold, bias_mu_slow_hot, limit >= 1.05; least 1.077):
+
+| point | iref / law | chain dd / cc | input stage dd / cc | gain stage dd / cc |
+|---|---|---|---|---|
+| fast, 2.625 V, -20 C | 0.25 | 1.103 / 1.106 | 1.097 / 1.106 | 1.102 / 1.106 |
+| fast, 2.625 V, -20 C | 0.5 | 1.101 / 1.106 | 1.096 / 1.106 | 1.089 / 1.106 |
+| fast, 2.625 V, -20 C | 0.75 | 1.098 / 1.106 | 1.095 / 1.106 | 1.081 / 1.104 |
+| fast, 2.625 V, -20 C | 1 | 1.098 / 1.106 | 1.095 / 1.106 | 1.077 / 1.099 |
+| slow, 2.375 V, 85 C | 0.25 | 1.088 / 1.088 | 1.087 / 1.088 | 1.088 / 1.088 |
+| slow, 2.375 V, 85 C | 0.5 | 1.088 / 1.088 | 1.087 / 1.088 | 1.088 / 1.088 |
+| slow, 2.375 V, 85 C | 0.75 | 1.088 / 1.088 | 1.087 / 1.088 | 1.087 / 1.088 |
+| slow, 2.375 V, 85 C | 1 | 1.088 / 1.088 | 1.087 / 1.088 | 1.087 / 1.088 |
+
 **Enable and standby.** en at VCC turns the amplifier on; en at 0 V with iref at 0 turns
 every branch off, the dividers included (standby). The enable does not switch iref: the
 user's bias block turns the reference off with en. The standby bench (extraction, `signoff run signoff/hogdband.toml`;
@@ -92,9 +126,41 @@ capacitor. The whole amplifier, its feed swept over 0.001, 0.1, 0.3, 1, 2, 3 nH 
 least mu from 1 to 300 GHz at fast, 2.625 V, -20 C (extraction, `make supply-sweep`):
 a feed of up to 3 nH keeps mu >= 1.05, least 1.098 (dd) and 1.106 (cc); more was not run.
 
-**Views.** `make views` writes the four-port Touchstone (ports in_p, in_n, out_p, out_n,
-50 ohm each) of the extracted amplifier at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and
-fast (2.625 V, -20 C) into build/views/.
+**Views.** `make views` writes into build/views/:
+- hogdband.spice, the delivered netlist (design review R24): the stage levels with the
+  extracted leaf cells, the netlists every row of this sheet simulates. Simulate it, not
+  the hand-written leaf cells of cells/, whose networks read lower (they are tuned on the
+  extraction). Its header names its sources and commit, and what a deck supplies: the
+  kit's corner libraries, its OSDI models (psp103, r3_cmc) and the corner's qline and
+  qstrip (the loss of the lumped lines and strips).
+- The xschem symbol xschem/hogdband.sym (pins as the subcircuit's) includes that netlist;
+  xschem/hogdband_tb.sch drives it as the sparam bench does, and its test
+  (tests/test_symbol.py) holds its Sdd21 at 140 GHz at typical within 0.05 dB of the
+  sign-off run's.
+- hogdband_CORNER.s4p, the four-port Touchstone (ports in_p, in_n, out_p, out_n, 50 ohm
+  each) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C).
+- hogdband_noise_CORNER.s2p, the differential two-port (Sdd, 100 ohm) with its noise
+  parameters from 120 to 160 GHz (design review R25): at each frequency Fmin, Gamma_opt
+  and Rn fitted by least squares (the model's fit) to the whole amplifier's .noise from
+  eight differential source impedances, and a ninth left out as the check (extraction,
+  `make noise-view`, hogdband/noiseview.py).
+
+The noise view at 140 GHz (extraction, `make noise-view`):
+
+| corner | NF at 100 ohm: fit / noise bench | Fmin | Rn | Gamma_opt (100 ohm) | held-out source, largest error over 120 to 160 GHz |
+|---|---|---|---|---|---|
+| tt, 2.5 V, 27 C | 6.609 / 6.609 dB | 6.41 dB | 88.3 ohm | 0.212 at 129.9 deg | 2.7e-10 dB |
+| slow, 2.375 V, 85 C | 9.962 / 9.962 dB | 9.90 dB | 237.5 ohm | 0.114 at 115.1 deg | 1.6e-10 dB |
+| fast, 2.625 V, -20 C | 4.666 / 4.666 dB | 4.34 dB | 45.1 ohm | 0.285 at 132.7 deg | 2.6e-10 dB |
+
+The fit is exact to rounding because .noise is linear: F of a linear noisy two-port has
+the four-parameter form. The view's test (tests/test_noiseview.py) holds the fit at
+100 ohm within 0.05 dB of the noise bench and the held-out source within 0.1 dB, and
+reads the file back with the project's reader and with scikit-rf.
+
+`make layout` also writes the LEF abstract of each drawn cell (build/lef/CELL.lef: size,
+a pin per port on its labelled metal, the rest of the metal under obstructions), judged
+by the lef check of signoff/core.toml.
 
 ## Figures
 
@@ -129,6 +195,8 @@ there in the same sign-off run (the whole amplifier's and each stage's .sp and .
 | Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
 | Supply current with en at 0 V and iref at 0 (standby), from a transient | <= 10 uA | not run at typical | 0.096 uA | slow, 2.375 V, 85 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
 | Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.166 ns | slow, 2.625 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.077 | fast, 2.625 V, -20 C | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
+| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.087 | slow, 2.375 V, 85 C | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
 | The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
 
 ## Gain mask
@@ -151,6 +219,31 @@ each point's Touchstone of the sparam bench (`signoff run signoff/hogdband.toml`
 | tt, 2.375 V, 85 C | 17.46 dB | none |
 | tt, 2.625 V, 85 C | 17.54 dB | none |
 | tt, 2.5 V, 27 C (typical) | 17.28 dB | none |
+
+## Response
+
+The gain's peak, its frequency and the 3 dB bandwidth (where Sdd21 is within 3 dB of its
+peak) at the 12 points (design review R20): extraction, the sparam bench of `signoff run signoff/hogdband.toml` (its
+0.5 GHz sweep from 100 to 200 GHz; each edge interpolated linearly in dB between two
+points). The response is sharp and moves with the corner: the peak is 16.71
+to 45.59 dB at 140.0 to 151.5 GHz, the 3 dB
+bandwidth 6.11 to 14.45 GHz. A mixer after the amplifier, and a
+user's margin, must allow for the gain above the 140 GHz figure near the peak.
+
+| point | Sdd21 at 140 GHz, dB | peak Sdd21, dB | at, GHz | 3 dB from, GHz | to, GHz | 3 dB bandwidth, GHz |
+|---|---|---|---|---|---|---|
+| fast, 2.375 V, -20 C | 28.21 | 45.12 | 151.00 | 148.19 | 154.35 | 6.16 |
+| fast, 2.625 V, -20 C | 28.34 | 45.59 | 151.50 | 148.39 | 154.50 | 6.11 |
+| fast, 2.375 V, 85 C | 29.73 | 38.97 | 148.50 | 144.52 | 152.88 | 8.36 |
+| fast, 2.625 V, 85 C | 29.74 | 39.35 | 149.00 | 144.78 | 153.10 | 8.32 |
+| slow, 2.375 V, -20 C | 22.30 | 23.49 | 143.50 | 137.82 | 149.12 | 11.30 |
+| slow, 2.625 V, -20 C | 22.58 | 23.94 | 143.50 | 138.06 | 149.28 | 11.22 |
+| slow, 2.375 V, 85 C | 16.71 | 16.71 | 140.00 | 132.76 | 147.21 | 14.45 |
+| slow, 2.625 V, 85 C | 17.29 | 17.29 | 140.00 | 133.13 | 147.47 | 14.34 |
+| tt, 2.375 V, -20 C | 27.25 | 34.31 | 147.00 | 142.97 | 151.33 | 8.37 |
+| tt, 2.625 V, -20 C | 27.37 | 34.75 | 147.00 | 143.18 | 151.50 | 8.33 |
+| tt, 2.375 V, 85 C | 26.13 | 27.98 | 144.00 | 138.74 | 149.71 | 10.96 |
+| tt, 2.625 V, 85 C | 26.33 | 28.45 | 144.50 | 139.05 | 149.95 | 10.90 |
 
 ## Supply power
 

@@ -466,3 +466,20 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Cause: in an ngspice control loop `$s.vcb` is read as a variable named s.vcb.
 - Fix: the loop variable is written `{$s}` (v(xdut.xs{$s}.vcb)), and every figure name the
   loop prints is free of dots (wake_ns_vcb1 ...).
+
+## 35. xschem netlisted the symbol's pins in its own order
+- Seen: netlisting xschem/hogdband_tb.sch printed "unmatched open quote in list" and took
+  the pin order from the symbol rather than checking it against the delivered netlist's
+  .subckt line.
+- Cause: xschem 3.4.7 reads each line of an included netlist as a Tcl list to find the
+  subcircuit's ports; three comment lines in cells/stage_gain.spice and
+  cells/hogdband.spice quoted a title with double quotes.
+- Fix: those comments quote with single quotes; tests/test_symbol.py fails on any error
+  that xschem prints, so a quote of that kind comes back as a failing test.
+
+## 36. A fault patch that git could not apply
+- Seen: `git apply --check tests/faults/gain_load_tenth.patch` refused it ("patch with
+  only garbage at line 9"); `patch -p1` (which signoff's fault check uses: the fault was
+  caught in every sign-off run) applied it.
+- Cause: a blank line between the patch's index line and its --- line.
+- Fix: the blank line removed; both git apply and patch apply it on a clean copy.

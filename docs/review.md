@@ -214,12 +214,12 @@ runs-doc` from the runs' own files.
 | R17 | the slow, hot gain is eaten by the collector shunt lines | `make budget` (hogdband/budget.py): at slow, 2.375 V, 85 C and fast, 2.625 V, -20 C, each core's and stage's MAG, the in-chain gains, what each line, the port shunts, the loads and the strips cost, and the collector node's extracted capacitance; the tables before and after this design point are under "The budget" below. At slow hot the collector lines still cost 5.1 dB (stage 1) and 7.8 dB (both gain stages) of the 16.71 dB | closed (run recorded) |
 | R18 | Sdd22 at fast cold has a bound; the loads trade it against the band | `make output-bound` (hogdband/output_bound.py, tests/test_output_bound.py) on this design's 12 Touchstones: -7.37 dB ("The output bound" below). The design point (README, "Design point") keeps s21_140, the band and NF and spends the output match: a network built for the bound met Sdd22 (-7.51 dB) and lost s21_140 (15.68 dB) and the band (11.06 dB) at slow hot; 2 kohm loads reached -5.09 dB and lost the band (docs/failures.md, 16). Sign-off run: s22_140 -3.13 dB at fast, 2.625 V, -20 C; s21_band 13.12 dB at slow, 2.375 V, 85 C | band closed; s22_140 open on signoff/pending |
 | R19 | the imbalance's worst sample comes from three CB devices' area draws | `make area-sens` before and after ("Imbalance sensitivity" below): stage 1 carries 60% of the variance, its CB device 36%. The gain stages split into two half cascodes a half, on the extracted netlist of this design point (each instance on its own nodes): signed RMS 0.52 dB, worst 1.20 dB, 2 over, and the band at slow hot 12.40 dB; stage 1's devices cannot be split (the specification's two-emitter input device and its cascode node). docs/failures.md, 18. Sign-off run: worst 1.42 dB (sample 8), 3 of 30 over 1 dB, signed RMS 0.57 dB | open: on signoff/pending |
-| R20 | no figure states the peak and the 3 dB bandwidth | The datasheet's peak, frequency and 3 dB bandwidth at the 12 points come with the views (a later issue). The sparam bench prints peak_ghz at every point (line 7 above) | open: later issue |
+| R20 | no figure states the peak and the 3 dB bandwidth | The sparam bench sweeps 100 to 200 GHz at 0.5 GHz beside its log sweep and prints peak_db, peak_ghz and the 3 dB edges at every point (hogdband.figures.response_figures, tests/test_irefsteps.py on a tuned peak of known edges; a peak at the sweep's end or a gain that does not fall 3 dB on both sides is an error). The datasheet's Response table is written from the sign-off run's 12 points: peak 16.71 to 45.59 dB at 140.0 to 151.5 GHz, 3 dB bandwidth 6.11 (fast, 2.625 V, -20 C) to 14.45 GHz (slow, 2.375 V, 85 C) | closed |
 | R21 | README figures retyped, some at the wrong point | The README's results table is written by `make datasheet` (hogdband/datasheet.py) from the sign-off run's values.csv, each row's worst point picked by hogdband.corners.worst; docs/runs.md likewise from the design runs. The prose figures of this table are copied from the named runs | closed for the README's table and docs/runs.md |
 | R22 | a drawn strap cannot also be the gap where an inductance is put back | One cut for each put-back inductance: two labelled pieces, a port each (LVS clean, core run), the link's geometry exported to build/gds/links.json. tests/test_cuts.py: each stage-level inductance's two nodes are distinct nets in the extracted netlist (build/extracted, `make extract`), every cut is put back, and the stated values agree with the drawing within 10%. `make returns-up` scales them all (kret 1.5, R15's line) | closed |
 | R23 | a plane under the collector node would cost the slow, hot gain | The plane keeps out of Q2's collector, the load resistors, the series MIM and the collector wiring (layout/draw.py's keepouts). Collector node c_p per half, extracted (docs/runs.md; `make budget`): lna_gain 3.03 fF on the landed drawing (tests/fixtures/landed_extraction/), 2.49 fF on the drawn-true core, 2.09 fF at this design point; lna_input 2.54, 2.28 and 2.03 fF. Steps on lna_gain (extracted c_p per half): 2.495 fF; the series MIM turned, 2.329 fF; a single-via stack to Metal5, 2.204 fF; the load resistor beside the riser, 2.094 fF. The issue asked for the MIM's Metal5 bottom plate away from the collector; measured, the top plate on the collector cost more, through the 1.64 um TopMetal1 feed that it needs (about 0.15 fF a um), so the bottom plate is on the collector. The load's body now lies partly under that plate; the extraction draws a resistor body as its own node and counts no capacitance to it, so that coupling (under 1 um^2 of overlap, to a body whose far end is vloc) is not in the figure | closed |
-| R24 | an xschem view of the hand-written leaf cells is not the signed-off amplifier | The delivered netlist and the symbol are a later issue's. `make views` writes the extracted amplifier's Touchstone at three corners | open: later issue |
-| R25 | noise parameters cannot come from the noise bench | The noise two-port view is a later issue's | open: later issue |
+| R24 | an xschem view of the hand-written leaf cells is not the signed-off amplifier | `make views` writes the delivered netlist build/views/hogdband.spice (hogdband/views.py: lines, cuts, the extracted leaf cells of `make extract`, the stage levels and the top level, under a header naming sources, commit and what a deck supplies; qline and qstrip read from the locked corners, never set in it). xschem/hogdband.sym includes it; tests/test_symbol.py netlists xschem/hogdband_tb.sch with xschem in batch mode (empty HOME, the kit's xschemrc), runs it in ngspice at typical and holds Sdd21 at 140 GHz within 0.05 dB of the sign-off run's s21_amp_db at tt (27.4228 against 27.4228 dB in the helper's run); tests/test_views.py: a missing or non-Magic cell stops the generator with no file written. The README and the datasheet point users at it | closed |
+| R25 | noise parameters cannot come from the noise bench | The noise_view bench (hogdband/noiseview.py, benches/noise_view.sp; `make noise-view`, part of `make views`): the whole amplifier's .noise from 120 to 160 GHz at 1 GHz from eight differential source impedances (R plus a series L or C, so each moves with frequency; the fit takes zs(f) as written) and one held out, fitted at each frequency by the model's least squares; the view is Sdd at 100 ohm with the noise block (build/views/hogdband_noise_CORNER.s2p) at tt, slow, fast. tests/test_noiseview.py: the fit at 100 ohm against the noise bench within 0.05 dB and the held-out source within 0.1 dB at every frequency, each corner; read back by hogdband.touchstone and by scikit-rf. Both errors are under 1e-9 dB: .noise is linear, so F has the four-parameter form exactly; a fit that kept each source at its 140 GHz impedance missed its own points by 0.060 dB (the helper's check), which the held-out test would catch. At 140 GHz, tt: Fmin 6.41 dB, Rn 88.3 ohm, Gamma_opt 0.212 at 129.9 deg (datasheet, Views) | closed |
 | R26 | a wake-up row on 2% settling measures the thermal pole | The standby issue: an enable pin en (an sg13_hv_nmos switch at the foot of each divider, drawn in lna_cbdiv, DRC and LVS clean, core run PASS). The project's rows standby_current (<= 10 uA) and wakeup (<= 10 ns to every branch current within 10% and every vcb within 1%) at the 12 points, from one transient with no RF (benches/standby.sp). Sign-off run: standby 0.055 to 0.096 uA; wake-up 3.51 (fast, 2.375 V, 85 C) to 6.17 ns (slow, 2.625 V, -20 C). The dominant electrical time constant found by doubling each resistor and capacitor in turn (`make wake-sens`, table below): the gain stages' 300 fF input block with its 2 kohm base feed. The thermal drift, stated apart: 10 ns after en rises the furthest branch is 0.33 to 0.98% from its settled value over the 12 points; with the model's self-heating off 0.13% against 0.73% (tt). The mode fault gain_block_ten_times (that block drawn and written 140 um for 14 um) fails wakeup at all 12 points, 29.8 to 49.2 ns. Tone run (`make wake-tone`, tt): Sdd21 within 1 dB 4.04 ns after en rises | closed |
 
 ## Review of the drawn-true core (R27 to R31)
@@ -478,4 +478,28 @@ The kit's resistor model (r3_cmc) prints "voltage is greater than specified by v
 resistors at the start of many transient runs; the same warnings are in the previous
 design's CI runs (38 run logs), so they do not come from the switch. Not looked into
 further.
+
+## Gain set by iref and the views (issue 14)
+
+The gain against iref at tt, 2.5 V, 27 C (`make iref-steps`: the model bench and the power
+bench with ireffac 0.25, 0.5, 0.75, 1; extraction for Sdd21, NF and power, model for OP1dB):
+Sdd21 at 140 GHz 8.59, 19.99, 24.73, 27.42 dB; NF 9.59, 7.21, 6.74, 6.61 dB; OP1dB -13.74,
+-6.77, -1.84, 0.57 dBm; supply power 13.15, 24.46, 35.58, 46.51 mW. The model's Rapp fit
+misfits its stages' transients by up to 0.68 dB at 0.25 (0.11 dB at the law's step): the
+OP1dB of the lower steps is the looser figure, and no run of the whole amplifier's own
+transient was made at those steps (`make model-check` runs the law's step only).
+
+No bias state oscillates (the project's rows bias_mu_fast_cold and bias_mu_slow_hot, the
+bias_steps bench, hogdband/biassteps.py: mu dd and cc of the chain and each stage alone,
+1 to 300 GHz, at every step): least 1.077 at fast, 2.625 V, -20 C (the gain stage dd at the
+law's step; 1.102, 1.089, 1.081 at 0.25, 0.5, 0.75) and 1.087 at slow, 2.375 V, 85 C, in
+the sign-off run. The other ten points were not run with the steps; the locked mu rows
+hold the law's step there.
+
+The LEF abstracts (layout/lef.py, run by `make layout`): core.toml's lef check passes 12 of
+12 items (size, pins on their nets, all metal under a PIN or OBS, the four cells) in the
+sign-off run. The check was seen to fail on a hand-edited abstract with an OBS rectangle
+dropped and a pin moved off its metal (the helper's run). tests/test_lef.py tests the
+script's own refusals (a missing GDS, an unlabelled port, a label on no metal, no file
+written when any cell fails), not what the lef check judges.
 
