@@ -298,28 +298,34 @@ def power_table(corners):
     return "\n".join(out)
 
 
-def standby_table(corners):
-    """(table, {figure: (least, largest)} over the 12 points) of the standby bench in the
-    sign-off run: the enable pin's states, from each point's run.log."""
-    folders = sorted(need(SIGNOFF / "spec" / "standby").glob("*_temp_*"))
+def points_table(corners, bench, log, cols, cell=fmt):
+    """(table, {figure: (least, largest)} over the 12 points) of the figures cols (name,
+    words, unit) that the sign-off run's bench printed into each point's log."""
+    folders = sorted(need(SIGNOFF / "spec" / bench).glob("*_temp_*"))
     if len(folders) != 12:
-        raise ValueError(f"expected the standby bench at 12 points, found {len(folders)}")
-    cols = (("standby_ua", "standby, en 0 V, iref 0", "uA"), ("wake_ns", "wake-up", "ns"),
-            ("drift_10ns_pct", "10 ns after, off settled", "%"), ("on_ma", "on", "mA"),
-            ("en_mid_on_ma", "en VCC/2, iref on", "mA"), ("en_mid_off_ua", "en VCC/2, iref 0", "uA"),
-            ("en_low_iref_on_ma", "en 0 V, iref on", "mA"))
+        raise ValueError(f"expected the {bench} bench at 12 points, found {len(folders)}")
     out = ["| point | " + " | ".join(f"{what}, {unit}" for _, what, unit in cols) + " |",
            "|---|" + "---|" * len(cols)]
     every = {}
     for folder in folders:
-        fig = printed(folder / "run.log")
+        fig = printed(folder / log)
         missing = [name for name, _, _ in cols if name not in fig]
         if missing:
-            raise ValueError(f"{folder / 'run.log'}: no {', '.join(missing)}")
-        out.append(f"| {point_words(folder.name, corners)} | " + " | ".join(fmt(fig[name]) for name, _, _ in cols) + " |")
+            raise ValueError(f"{folder / log}: no {', '.join(missing)}")
+        out.append(f"| {point_words(folder.name, corners)} | " + " | ".join(cell(fig[name]) for name, _, _ in cols) + " |")
         for name, _, _ in cols:
             every.setdefault(name, []).append(fig[name])
     return "\n".join(out), {name: (min(v), max(v)) for name, v in every.items()}
+
+
+def standby_table(corners):
+    """The standby bench's table in the sign-off run (points_table): the enable pin's
+    states, from each point's run.log."""
+    cols = (("standby_ua", "standby, en 0 V, iref 0", "uA"), ("wake_ns", "wake-up", "ns"),
+            ("drift_10ns_pct", "10 ns after, off settled", "%"), ("on_ma", "on", "mA"),
+            ("en_mid_on_ma", "en VCC/2, iref on", "mA"), ("en_mid_off_ua", "en VCC/2, iref 0", "uA"),
+            ("en_low_iref_on_ma", "en 0 V, iref on", "mA"))
+    return points_table(corners, "standby", "run.log", cols)
 
 
 def wake_design_runs():
@@ -420,25 +426,11 @@ def noise_view_table():
 def response_table(corners):
     """The gain's peak, its frequency and the 3 dB bandwidth at the 12 points (design review
     R20): the sparam bench's figures in the sign-off run (its 0.5 GHz sweep, 100 to 200 GHz),
-    from each point's post.log. Returns (table, {figure: (least, largest)})."""
-    folders = sorted(need(SIGNOFF / "spec" / "sparam").glob("*_temp_*"))
-    if len(folders) != 12:
-        raise ValueError(f"expected the sparam bench at 12 points, found {len(folders)}")
+    from each point's post.log (points_table)."""
     cols = (("s21_140_db", "Sdd21 at 140 GHz", "dB"), ("peak_db", "peak Sdd21", "dB"),
             ("peak_ghz", "at", "GHz"), ("bw3_lo_ghz", "3 dB from", "GHz"), ("bw3_hi_ghz", "to", "GHz"),
             ("bw3_ghz", "3 dB bandwidth", "GHz"))
-    out = ["| point | " + " | ".join(f"{what}, {unit}" for _, what, unit in cols) + " |",
-           "|---|" + "---|" * len(cols)]
-    every = {}
-    for folder in folders:
-        fig = printed(folder / "post.log")
-        missing = [name for name, _, _ in cols if name not in fig]
-        if missing:
-            raise ValueError(f"{folder / 'post.log'}: no {', '.join(missing)}")
-        out.append(f"| {point_words(folder.name, corners)} | " + " | ".join(f"{fig[n]:.2f}" for n, _, _ in cols) + " |")
-        for name, _, _ in cols:
-            every.setdefault(name, []).append(fig[name])
-    return "\n".join(out), {name: (min(v), max(v)) for name, v in every.items()}
+    return points_table(corners, "sparam", "post.log", cols, cell=lambda x: f"{x:.2f}")
 
 
 def supply_feed():

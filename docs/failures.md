@@ -479,7 +479,7 @@ below are from `signoff sim` or `signoff run` on those cells.
 
 ## 36. A fault patch that git could not apply
 - Seen: `git apply --check tests/faults/gain_load_tenth.patch` refused it ("patch with
-  only garbage at line 9"); `patch -p1` (which signoff's fault check uses: the fault was
-  caught in every sign-off run) applied it.
+  only garbage at line 9"); `patch -p1 --dry-run` applied it, and the sign-off runs'
+  fault check applied it too (the fault was caught in every sign-off run).
 - Cause: a blank line between the patch's index line and its --- line.
 - Fix: the blank line removed; both git apply and patch apply it on a clean copy.
