@@ -47,7 +47,6 @@ import json
 import os
 import shutil
 import sys
-import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -55,6 +54,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, spice
+from .files import temporary_beside, write_atomic
 from .figures import _at, print_figures
 from .mixedmode import mixed_mode
 from .noise import nf_db
@@ -141,17 +141,6 @@ def _number(text):
     return None if text is None else float(text)
 
 
-def _write_json(path, record):
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as fh:
-            json.dump(record, fh, indent=1)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-
-
 def bench(jobs_at_once):
     """The command bench: runs, fits, the view and its JSON in $SIGNOFF_DIR."""
     work, header, netlist = spice.signoff_env()
@@ -219,7 +208,7 @@ def bench(jobs_at_once):
     view = work / f"{VIEW}.s2p"
     write_touchstone(view, f_s, mixed_mode(S4)["dd"], z0=Z0, unit="GHz", noise=block)
     try:
-        _write_json(work / f"{VIEW}.json", record)
+        write_atomic(work / f"{VIEW}.json", json.dumps(record, indent=1))
     except BaseException:
         view.unlink(missing_ok=True)
         raise
@@ -267,8 +256,7 @@ def collect(run, corner, out):
     try:
         for src, suffix in ((s2p, ".s2p"), (js, ".json")):
             dest = out / f"{VIEW}_{corner}{suffix}"
-            fd, tmp = tempfile.mkstemp(dir=out, prefix=f".{dest.name}.", suffix=".tmp")
-            os.close(fd)
+            tmp = temporary_beside(dest)
             shutil.copyfile(src, tmp)
             done.append((tmp, dest))
         for tmp, dest in done:

@@ -13,15 +13,15 @@ Gamma_opt is referred to the option line's R, and Rn is normalised to it. scikit
 (2.3) starts the block only on a frequency strictly below the last S frequency; the
 writer keeps to that, and the reader refuses an equal one.
 """
-import os
 import re
-import tempfile
 import warnings
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 import skrf
+
+from .files import write_atomic
 
 
 class TouchstoneError(ValueError):
@@ -174,7 +174,7 @@ def write_touchstone(path, f, S, z0=50.0, unit="Hz", noise=None):
             lines.append(head + "".join(f" {s.real: .12e} {s.imag: .12e}" for s in row))
     if noise is not None:
         lines += _noise_lines(noise, f, nports, z0, mult)
-    _write_atomic(Path(path), "\n".join(lines) + "\n")
+    write_atomic(path, "\n".join(lines) + "\n")
 
 
 def _noise_lines(noise, f_s, nports, z0, mult):
@@ -199,18 +199,6 @@ def _noise_lines(noise, f_s, nports, z0, mult):
         lines.append(f"{fk / mult:.12e} {nk: .12e} {abs(gk): .12e} "
                      f"{np.degrees(np.angle(gk)): .12e} {rk / z0: .12e}")
     return lines
-
-
-def _write_atomic(path, text):
-    """text into path, through a temporary file in the same folder renamed into place."""
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
 
 
 def read_touchstone(path, noise=False):

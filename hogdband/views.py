@@ -24,9 +24,10 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
+
+from .files import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hogdband.limits.toml"
@@ -214,23 +215,6 @@ def netlist(extracted=ROOT / "build" / "extracted", kit=None):
     return "\n".join(h + [""] + body)
 
 
-def write_atomic(path, text):
-    """text into path through a temporary file in its folder: no partial file on failure."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(tmp, 0o666 & ~umask)  # mkstemp makes it 0600; a netlist is for reading
-        os.replace(tmp, path)
-    except BaseException:
-        os.unlink(tmp)
-        raise
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="view", required=True)
@@ -243,6 +227,7 @@ def main(argv=None):
         text = netlist(a.extracted)
     except ViewError as e:
         sys.exit(f"hogdband.views: {e}; nothing written")
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     write_atomic(a.out, text)
     print(f"wrote {a.out}")
 
