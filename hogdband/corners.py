@@ -1,10 +1,22 @@
-"""Worst-corner pick over simulation records.
+"""The locked corners, and the worst-corner pick over simulation records.
 
 A record is a dict describing one corner point and its figures, e.g.
 {"corner": "slow", "vdd": 2.375, "temp": 85, "s21_140_db": 17.2}.
 """
 import math
+import tomllib
 from numbers import Real
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "hogdband.toml"
+
+
+def locked_corners(config=CONFIG):
+    """The [[corner]] tables of the locked limits that the sign-off configuration includes
+    (signoff/hogdband.toml's include), in their order."""
+    conf = tomllib.loads(Path(config).read_text())
+    return tomllib.loads((ROOT / conf["include"]).read_text())["corner"]
 
 
 def worst(records, key, sense):

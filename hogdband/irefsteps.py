@@ -13,18 +13,12 @@ corner is not one of the locked corners (signoff/hogdband.limits.toml).
 import argparse
 import json
 import re
-import tomllib
 from pathlib import Path
 
+from .corners import locked_corners
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.M)
-ROOT = Path(__file__).resolve().parent.parent
 FOLDER = re.compile(r"(\w+?)_ireffac_([\d.]+)_temp_")
-
-
-def locked_corners():
-    """Names of the corners of the locked limits that signoff/hogdband.toml includes."""
-    conf = tomllib.loads((ROOT / "signoff/hogdband.toml").read_text())
-    return [c["name"] for c in tomllib.loads((ROOT / conf["include"]).read_text())["corner"]]
 
 
 def _folders(bench_dir, corner):
@@ -42,8 +36,9 @@ def _folders(bench_dir, corner):
 def read_steps(run, steps, corner="tt"):
     """[{step, iref_ma, s21_db, nf_db, op1db_dbm, ip1db_dbm, misfit_db, pdc_mw}] in the order
     of steps; misfit_db is the larger of the two stages' compression fits' largest misfit."""
-    if corner not in locked_corners():
-        raise ValueError(f"corner {corner!r} is not one of the locked corners {locked_corners()}")
+    names = [c["name"] for c in locked_corners()]
+    if corner not in names:
+        raise ValueError(f"corner {corner!r} is not one of the locked corners {names}")
     if len(set(steps)) != len(steps):
         raise ValueError(f"steps {steps}: a step is asked twice")
     run = Path(run) / "spec"

@@ -47,13 +47,13 @@ import json
 import os
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import model, spice
+from .corners import locked_corners
 from .files import temporary_beside, write_atomic
 from .figures import _at, print_figures
 from .mixedmode import mixed_mode
@@ -74,7 +74,6 @@ SOURCES = [100, 50, 200, 100 + 100j, 100 - 100j, 60 + 50j, 160 - 80j, 150 + 70j]
 HELD_OUT = 75 - 40j
 MISFIT_DB = 0.05         # a fit off its own points by more: not a noisy two-port, undecided
 VIEW = "hogdband_noise"  # the view's file names in the run folder (.s2p, .json)
-CONFIG = spice.ROOT / "signoff" / "hogdband.limits.toml"
 
 
 def source_knobs(zs):
@@ -215,16 +214,10 @@ def bench(jobs_at_once):
     print_figures(fig)
 
 
-def known_corners(config=CONFIG):
-    """The corner names of the locked limits' [[corner]] tables."""
-    with open(config, "rb") as fh:
-        return [c["name"] for c in tomllib.load(fh).get("corner", [])]
-
-
 def collect(run, corner, out):
     """Copy corner's view from the run folder run to out/hogdband_noise_CORNER.{s2p,json},
     after checking it; SystemExit with a clear message (and nothing written) otherwise."""
-    corners = known_corners()
+    corners = [c["name"] for c in locked_corners()]
     if corner not in corners:
         raise SystemExit(f"noise view: unknown corner {corner!r}; the configuration's corners "
                          f"are {', '.join(corners)}")

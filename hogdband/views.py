@@ -27,6 +27,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .corners import locked_corners
 from .files import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,7 +77,7 @@ class ViewError(RuntimeError):
 def corners():
     """The locked limits' [[corner]] entries, in their order."""
     try:
-        entries = tomllib.loads(LIMITS.read_text())["corner"]
+        entries = locked_corners()
     except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
         raise ViewError(f"{LIMITS}: cannot read its [[corner]] entries ({e})") from e
     for c in entries:
