@@ -1,43 +1,63 @@
-* standby: the enable pin's states, from one transient with no RF (ports terminated in
-* 50 ohm): the supply ramps with en at 0 V and iref at 0 (standby), then en and iref rise
-* together (0.1 ns edges) and the amplifier wakes; later en sits at VCC/2, first with iref
-* on, then with iref off; last en is at 0 V with iref on. Every current is read from this
-* transient (a failed operating point would leave a bias metastable, tool notes).
-*   0 to 20 ns    supply ramp, en 0 V, iref 0
-*   30 to 40 ns   standby: standby_ua, the supply current (en low, iref 0)
-*   40 ns         en to VCC and iref to its law (ton): the wake-up
-*   110 to 120 ns the settled values (70 ns after ton: the HBTs' thermal pole, about 5 ns,
-*                 has settled fourteen times over)
-*   120 ns        en to VCC/2, iref on: 150 to 160 ns, en_mid_on_ma and its branches
-*   160 ns        iref off, en at VCC/2: 190 to 200 ns, en_mid_off_ua
-*   200 ns        en to 0 V, iref on: 230 to 240 ns, en_low_iref_on_ma
-* Wake-up (design review R26): the time from ton after which each of the nine branch
-* currents (the six collector currents, through vic_p / vic_n of each stage level, and
-* the three dividers' currents, through each stage level's vdiv) stays within 10% of its
-* settled value and each stage's vcb within 1% of its own: wake_ns is the largest of them.
-* Each is the last crossing of its band between ton and the settled window. A branch that
-* has not settled there crosses late and gives a long time; one that never leaves its
-* band after ton (none can: every current starts at 0) would fail its search.
-* After the electrical settling the branch currents drift a few percent more with the
-* npn13G2 self-heating (rth x cth, one pole of about 5 ns): drift_10ns_pct is the largest
-* branch's remaining distance from its settled value 10 ns after ton, stated apart from
-* wake_ns in the datasheet.
+* standby: the enable pin's states and every transition between them, from one transient
+* with no RF (ports terminated in 50 ohm), and a second transient of the power-up alone at
+* another time step (design review R32, R35, R39, R40). en takes 0 V (L), VCC/2 (M) and
+* VCC (H); iref is off (0) or on (1, the interface's law). Edges are 0.1 ns. Timetable:
+*   0 to 10 us     supply ramp (10 us; the power-up the datasheet assumes), L0
+*   10 to 20 us    standby L0: the park settles; standby_ua is read from 18 to 20 us
+*   20 us          en and iref rise together, L0 -> H1: the wake-up
+*   21 .. 39 us    one state a microsecond, each reached by one change of en or iref:
+*                  H0 H1 L1 L0 L1 M1 M0 L0 M0 H0 L0 H0 M0 M1 H1 M1 L1 H1, and L0 at 39 us
+*                  (en and iref fall together); the run ends at 40 us.
+* Every ordered pair of states that differ in en alone or in iref alone is one of these
+* edges (18), and both together in the two directions (L0 -> H1, H1 -> L0).
+* What the post step (hogdband.post standby) reads from the files this deck writes:
+* - the largest VCE of every HBT in each state, its transition included: Q1 (x - e) and
+*   Q2 (c - xe) of the six halves, the cascode node's pieces and the emitters being
+*   ports of the cores, and Qref bounded by the iref pin's voltage (its emitter sits
+*   above gnd); the trickle diode's VCE is its VBE. vce_max_v is the largest of all.
+* - the count of ngspice's SOA warnings (.option warn=1; the kit's HBT model prints
+*   "exceeded" with Vce_max 1.6 V) in the run's log, soa_warnings.
+* - standby_ua: the supply current from 18 to 20 us, with tmax 2 ns (this run) and 0.5 ns
+*   (the second transient, 0 to 20 us), both printed; the larger is the figure, and
+*   standby_step_spread_pct how far apart they are.
+* - powerup_us: from the end of the ramp to the last time the supply current leaves 10%
+*   of its standby value (or 0.1 uA, the larger band).
+* - wake_ns (design review R26): from 20 us, the time after which each of the nine branch
+*   currents (six collector currents, through vic_p / vic_n of each stage level, and the
+*   three dividers' currents, through vdiv) stays within 10% of its value at 20.9 to
+*   21.0 us and each stage's vcb within 1% of its own; the largest of them.
+* - drift_peak_pct and drift_peak_ns: after the electrical wake-up (wake_ns), the
+*   largest distance of any collector current from its settled value, and when.
+* - the supply current in each state (L1, M0, M1, H0 in uA or mA, the last microsecond's
+*   last 0.2 us) and the CB bases' level in the park (vcb over VCC, stage 1).
 .include cells/lines.spice
 .include cells/cuts.spice
 .include cells/stage_input.spice
 .include cells/stage_gain.spice
 .include cells/hogdband.spice
+.option warn=1
+* Gear integration and a tighter reltol: the trapezoidal rule stalls on Qref's self-heating
+* node when iref steps with en low (its time step collapses).
+.option method=gear reltol=1e-4
 
-.param lsup=0.3n rsup=0.3 iref27=1.4m ton=40n
-vsup src 0 pwl(0 0 20n {vdd})
+.param lsup=0.3n rsup=0.3 iref27=1.4m ts=20u
+vsup src 0 pwl(0 0 10u {vdd})
 lsup src sr {lsup}
 rsup sr vcc {rsup}
-* en: 0 V, VCC from ton, VCC/2 from 120 ns, 0 V from 200 ns (0.1 ns edges).
-ven en 0 pwl(0 0 {ton} 0 {ton+0.1n} {vdd} 120n {vdd} 120.1n {vdd/2} 200n {vdd/2} 200.1n 0)
-* iref: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, from ton to 160 ns and
-* again from 200 ns (0.1 ns edges).
-biref 0 iref i={iref27}*((temper+273.15)/300.15)**2*(max(0,min((time-ton)/0.1n,1))
-+ - max(0,min((time-160n)/0.1n,1)) + max(0,min((time-200n)/0.1n,1)))
+* en: L until 20 us, then H M L by the timetable (states at ts + k us).
+ven en 0 pwl(0 0 {ts} 0 {ts+0.1n} {vdd}
++ {ts+3u} {vdd} {ts+3u+0.1n} 0 {ts+6u} 0 {ts+6u+0.1n} {vdd/2} {ts+8u} {vdd/2} {ts+8u+0.1n} 0
++ {ts+9u} 0 {ts+9u+0.1n} {vdd/2} {ts+10u} {vdd/2} {ts+10u+0.1n} {vdd}
++ {ts+11u} {vdd} {ts+11u+0.1n} 0 {ts+12u} 0 {ts+12u+0.1n} {vdd}
++ {ts+13u} {vdd} {ts+13u+0.1n} {vdd/2} {ts+15u} {vdd/2} {ts+15u+0.1n} {vdd}
++ {ts+16u} {vdd} {ts+16u+0.1n} {vdd/2} {ts+17u} {vdd/2} {ts+17u+0.1n} 0
++ {ts+18u} 0 {ts+18u+0.1n} {vdd} {ts+19u} {vdd} {ts+19u+0.1n} 0)
+* iref: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, times a 0/1 control
+* vref (on at ts, off at ts+1, on +2, off +4, on +5, off +7, on +14, off +19 us).
+vref ctl 0 pwl(0 0 {ts} 0 {ts+0.1n} 1 {ts+1u} 1 {ts+1u+0.1n} 0 {ts+2u} 0 {ts+2u+0.1n} 1
++ {ts+4u} 1 {ts+4u+0.1n} 0 {ts+5u} 0 {ts+5u+0.1n} 1 {ts+7u} 1 {ts+7u+0.1n} 0
++ {ts+14u} 0 {ts+14u+0.1n} 1 {ts+19u} 1 {ts+19u+0.1n} 0)
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2*v(ctl)
 xdut in_p in_n out_p out_n vcc iref en 0 hogdband
 r1 in_p 0 50
 r2 in_n 0 50
@@ -46,70 +66,35 @@ r4 out_n 0 50
 
 .control
 set num_threads=1
-save i(vsup) @biref[i] v(xdut.xs1.vcb) v(xdut.xs2.vcb) v(xdut.xs3.vcb)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save i(vsup) v(iref) v(en) v(vcc)
++ v(xdut.xs1.x_p) v(xdut.xs1.e_p) v(xdut.xs1.c_p) v(xdut.xs1.xe_p)
++ v(xdut.xs1.x_n) v(xdut.xs1.e_n) v(xdut.xs1.c_n) v(xdut.xs1.xe_n)
++ v(xdut.xs2.x_p) v(xdut.xs2.e_p) v(xdut.xs2.c_p) v(xdut.xs2.xe_p)
++ v(xdut.xs2.x_n) v(xdut.xs2.e_n) v(xdut.xs2.c_n) v(xdut.xs2.xe_n)
++ v(xdut.xs3.x_p) v(xdut.xs3.e_p) v(xdut.xs3.c_p) v(xdut.xs3.xe_p)
++ v(xdut.xs3.x_n) v(xdut.xs3.e_n) v(xdut.xs3.c_n) v(xdut.xs3.xe_n)
++ v(xdut.xs1.vcb) v(xdut.xs2.vcb) v(xdut.xs3.vcb)
 + i(v.xdut.xs1.vic_p) i(v.xdut.xs1.vic_n) i(v.xdut.xs2.vic_p) i(v.xdut.xs2.vic_n)
 + i(v.xdut.xs3.vic_p) i(v.xdut.xs3.vic_n)
 + i(v.xdut.xs1.vdiv) i(v.xdut.xs2.vdiv) i(v.xdut.xs3.vdiv)
-tran 10p 240n 0 50p
-let t_on = 40n
-meas tran i_standby avg i(vsup) from=30n to=40n
-let standby_ua = -i_standby * 1e6
-echo "standby_ua = $&standby_ua"
-* Wake-up: each branch against its settled value.
-let wake = 0
-let drift = 0
-foreach s 1 2 3
-  foreach h p n
-    meas tran fin avg i(v.xdut.xs{$s}.vic_{$h}) from=110n to=120n
-    let err = abs(i(v.xdut.xs{$s}.vic_{$h}) / fin - 1)
-    meas tran tcross when err=0.1 cross=last from=40n to=120n
-    meas tran err10 find err at=50n
-    let tw = (tcross - t_on) * 1e9
-    let e10 = err10 * 100
-    echo "wake_ns_s{$s}{$h} = $&tw"
-    echo "drift_10ns_pct_s{$s}{$h} = $&e10"
-    if tw > wake
-      let wake = tw
-    end
-    if e10 > drift
-      let drift = e10
-    end
-  end
-  meas tran fin avg i(v.xdut.xs{$s}.vdiv) from=110n to=120n
-  let err = abs(i(v.xdut.xs{$s}.vdiv) / fin - 1)
-  meas tran tcross when err=0.1 cross=last from=40n to=120n
-  let tw = (tcross - t_on) * 1e9
-  echo "wake_ns_div{$s} = $&tw"
-  if tw > wake
-    let wake = tw
-  end
-  meas tran fin avg v(xdut.xs{$s}.vcb) from=110n to=120n
-  let err = abs(v(xdut.xs{$s}.vcb) / fin - 1)
-  meas tran tcross when err=0.01 cross=last from=40n to=120n
-  let tw = (tcross - t_on) * 1e9
-  echo "wake_ns_vcb{$s} = $&tw"
-  if tw > wake
-    let wake = tw
-  end
-end
-echo "wake_ns = $&wake"
-echo "drift_10ns_pct = $&drift"
-* The other states of the pin: en at VCC/2 with iref on and off, en low with iref on.
-meas tran i_mid_on avg i(vsup) from=150n to=160n
-meas tran i_mid_off avg i(vsup) from=190n to=200n
-meas tran i_low_on avg i(vsup) from=230n to=240n
-let en_mid_on_ma = -i_mid_on * 1e3
-let en_mid_off_ua = -i_mid_off * 1e6
-let en_low_iref_on_ma = -i_low_on * 1e3
-echo "en_mid_on_ma = $&en_mid_on_ma"
-echo "en_mid_off_ua = $&en_mid_off_ua"
-echo "en_low_iref_on_ma = $&en_low_iref_on_ma"
-meas tran i_on avg i(vsup) from=110n to=120n
-let on_ma = -i_on * 1e3
-echo "on_ma = $&on_ma"
-meas tran vcb_on avg v(xdut.xs1.vcb) from=110n to=120n
-meas tran vcb_mid avg v(xdut.xs1.vcb) from=150n to=160n
-let dvcb_mid_mv = (vcb_mid - vcb_on) * 1e3
-echo "en_mid_dvcb_mv = $&dvcb_mid_mv"
+tran 0.1n 40u 0 2n
+wrdata standby_states.txt i(vsup) v(iref) v(en) v(vcc)
++ v(xdut.xs1.x_p) v(xdut.xs1.e_p) v(xdut.xs1.c_p) v(xdut.xs1.xe_p)
++ v(xdut.xs1.x_n) v(xdut.xs1.e_n) v(xdut.xs1.c_n) v(xdut.xs1.xe_n)
++ v(xdut.xs2.x_p) v(xdut.xs2.e_p) v(xdut.xs2.c_p) v(xdut.xs2.xe_p)
++ v(xdut.xs2.x_n) v(xdut.xs2.e_n) v(xdut.xs2.c_n) v(xdut.xs2.xe_n)
++ v(xdut.xs3.x_p) v(xdut.xs3.e_p) v(xdut.xs3.c_p) v(xdut.xs3.xe_p)
++ v(xdut.xs3.x_n) v(xdut.xs3.e_n) v(xdut.xs3.c_n) v(xdut.xs3.xe_n)
++ v(xdut.xs1.vcb) v(xdut.xs2.vcb) v(xdut.xs3.vcb)
++ i(v.xdut.xs1.vic_p) i(v.xdut.xs1.vic_n) i(v.xdut.xs2.vic_p) i(v.xdut.xs2.vic_n)
++ i(v.xdut.xs3.vic_p) i(v.xdut.xs3.vic_n)
++ i(v.xdut.xs1.vdiv) i(v.xdut.xs2.vdiv) i(v.xdut.xs3.vdiv)
+destroy all
+save i(vsup)
+tran 0.1n 20u 0 0.5n
+wrdata standby_step.txt i(vsup)
 .endc
 .end

@@ -1,24 +1,93 @@
-* lna_bias: half-size current mirror for the six common-emitter bases of hogdband.
-* The reference current iref flows into vb by the interface's law,
-* iref = 1.4 mA x (T / 300.15 K)^2. Qref's collector sits on vb, so each two-emitter
-* common-emitter device (one npn13G2 Nx=2 in every stage), fed from
-* vb through 2 kohm, runs at 2 x iref: 2.0, 2.8 and 4.0 mA at -20, 27 and 85 C.
-.subckt lna_bias vb gnd
+* lna_bias: half-size current mirror for the six common-emitter bases of hogdband, and the
+* enable logic of the amplifier (design review R32, R39, R40).
+* The reference current iref flows into the iref pin by the interface's law,
+* iref = 1.4 mA x (T / 300.15 K)^2. Qref's collector sits on that pin; with en high the
+* switch xs1 joins the pin to the cores' bias line vb, so each two-emitter common-emitter
+* device (one npn13G2 Nx=2 in every stage), fed from vb through 2 kohm, runs at 2 x iref:
+* 2.0, 2.8 and 4.0 mA at -20, 27 and 85 C.
+* With en low, xs1 is open: iref (if the user leaves it on) runs in Qref alone, inside the
+* IP, and vb is handed to a trickle diode (xqt, fed by xmt, under 1 uA), which keeps the
+* six Q1 conducting a little so that each cascode node is defined (design review R39).
+* Ports: iref vb en vcc a ab wb gnd. a, ab and wb drive the three dividers' switches
+* (cells/lna_cbdiv.spice): a the lower leg (high = on), ab the top leg (low = on), wb the
+* mid switch (high = the lower leg's short, the park's level while the bias is off).
+* Order of the switches (design review item 2, the thresholds): on the way up ab and a
+* close the divider first (a few ns), xs1 closes when rel rises and the bias line then
+* charges; wb falls only when vb has reached a working VBE (xmdw), so the CB bases sit at
+* the mid level (0.745 VCC) until the Q1 conduct. On the way down xs1 opens at once (rel
+* falls in two gates), vb drops to the trickle, and the dividers open only after.
+.subckt lna_bias iref vb en vcc a ab wb gnd
 * Half size: one emitter against the stages' two.
-xqr vb bq eq gnd npn13G2 Nx=1
+xqr iref bq eq gnd npn13G2 Nx=1
 * Twice the stages' emitter resistor for half the current (two units in series), each unit
 * a little shorter than the stages' 20 ohm (l 5.0 um, about 19 ohm): the mirror is centred
-* over the corners. With equal drops the replica branch of core.toml read 0.990 at slow,
-* 1.022 at tt and 1.057 at fast once the divider put Q1 0.1 V further from saturation
-* (design review R27): Q1 runs at VCE 1.0 to 1.3 V, Qref at its VBE, and only the stages'
-* devices carry the Early effect. About 2 mV less on Qref's emitter takes every branch
-* about 3% down: 0.969 (slow), 1.000 (tt), 1.035 (fast), within the row's 5%.
+* over the corners (design review R27; 0.969 slow, 1.000 tt, 1.035 fast before this
+* change, within core.toml's 5%).
 xre1 eq er gnd rsil w=2u l=5.0u
 xre2 er gnd gnd rsil w=2u l=5.0u
 * 4 kohm to its base, twice the 2 kohm feeds in the stages for half their base current,
 * so the base-current drops (and so the VBE) match.
-xrb vb bq gnd rppd w=0.5u l=7.6u
+xrb iref br gnd rppd w=0.5u l=7.6u
+* Replica of xs1 in Qref's base feed: 4 um, one twelfth of xs1's 48 um, for Qref's base
+* current, one twelfth of the six Q1's (each twice Qref's): the same drop as xs1 puts
+* between the pin and vb, so the mirror keeps its ratio. Gate at vcc: always on.
+xs1r br vcc bq gnd sg13_hv_nmos w=4u l=0.45u
+* Pin capacitance, 14 um square cap_cmim (about 300 fF): holds the pin's node while xs1
+* switches (its charge injection, the user's source's own inductance).
+xcp iref gnd cap_cmim w=14u l=14u
+* The bias line's switch: 48 um in eight fingers, a few ohm against the 2 kohm feeds
+* (its drop is matched by xs1r). hv device: the pin reaches VCC when the user's source
+* is a current source with nowhere to go.
+xs1 iref rel vb gnd sg13_hv_nmos w=48u l=0.45u ng=8
+* With en low, vb to the trickle diode: 2 um, off while working (gate relb low).
+xmvb vb relb vt gnd sg13_hv_nmos w=2u l=0.45u
+* Trickle diode, four emitters (the six Q1 have twelve in all): the Q1 run at about
+* the trickle's current each (VBE set by the diode).
+xqt vt vt gnd gnd npn13G2 Nx=4
+* Trickle source: a long hv pmos with its gate at gnd, 0.26 to 0.56 uA over the 12
+* points (a saturated current source that needs no reference of its own); it runs into
+* vb also while working, under 0.04% of iref there.
+xmt vb gnd vcc vcc sg13_hv_pmos w=0.3u l=40u
 * Bias-line decoupling, 20 um square cap_cmim (600 fF): holds vb at RF ground so the
 * six feeds don't couple the stages through the bias line.
 xcd vb gnd cap_cmim w=20u l=20u
+* en input, inverted (enb) then buffered (req). The first inverter is skewed (weak pmos,
+* strong nmos): en at VCC/2 reads as high (on), as the interface states.
+xi1p enb en vcc vcc sg13_hv_pmos w=0.5u l=1u
+xi1n enb en gnd gnd sg13_hv_nmos w=2u l=0.45u
+xi2p req enb vcc vcc sg13_hv_pmos w=2u l=0.45u
+xi2n req enb gnd gnd sg13_hv_nmos w=1u l=0.45u
+* rel (xs1's gate) and relb (xmvb's gate, the work detector's hold): a chain of three
+* inverters, each about twice the last, to drive xs1's 48 um gate.
+xr0p relbi req vcc vcc sg13_hv_pmos w=2u l=0.45u
+xr0n relbi req gnd gnd sg13_hv_nmos w=1u l=0.45u
+xr1p rel relbi vcc vcc sg13_hv_pmos w=4u l=0.45u
+xr1n rel relbi gnd gnd sg13_hv_nmos w=2u l=0.45u
+xr2p relb rel vcc vcc sg13_hv_pmos w=8u l=0.45u
+xr2n relb rel gnd gnd sg13_hv_nmos w=4u l=0.45u
+* The dividers' switches: ab, the top switches' gate (low = on), from req through one
+* inverter (16 um pmos to open the three 30 um top switches quickly, 8 um nmos to close
+* them); a, the bottom switches' gate, through two (8/4 um, then 16/8 um). On the way up
+* ab falls one gate before a rises, so the top leg leads and the bases never fall below
+* the park; on the way down ab rises first and the bases fall to the park, not to gnd.
+xh1p ab req vcc vcc sg13_hv_pmos w=16u l=0.45u
+xh1n ab req gnd gnd sg13_hv_nmos w=8u l=0.45u
+xh2p a1 req vcc vcc sg13_hv_pmos w=8u l=0.45u
+xh2n a1 req gnd gnd sg13_hv_nmos w=4u l=0.45u
+xh3p a a1 vcc vcc sg13_hv_pmos w=16u l=0.45u
+xh3n a a1 gnd gnd sg13_hv_nmos w=8u l=0.45u
+* Work detector: xmdw (12 um, l 1 um) pulls wn low once vb reaches a working VBE (the
+* six Q1 conduct); the pull-up xrpu2 (rhigh, about 50 kohm) hangs from req, so with en
+* low it draws nothing. w = nor(relb, wn): high only when the bias line is released and
+* working; wb = not w holds the dividers' mid switches on until then. wb's weak nmos
+* (0.5 um, l 1 um) lets the mid switch go slowly: the CB bases rise from the mid level to
+* the working tap after the Q1 have their current.
+xmdw wn vb gnd gnd sg13_hv_nmos w=12u l=1u
+xrpu2 req wn gnd rhigh w=0.5u l=18.4u
+xw1p wa relb vcc vcc sg13_hv_pmos w=2u l=0.45u
+xw2p w wn wa vcc sg13_hv_pmos w=2u l=0.45u
+xw1n w relb gnd gnd sg13_hv_nmos w=1u l=0.45u
+xw2n w wn gnd gnd sg13_hv_nmos w=1u l=0.45u
+xw3p wb w vcc vcc sg13_hv_pmos w=4u l=0.45u
+xw3n wb w gnd gnd sg13_hv_nmos w=0.5u l=1u
 .ends lna_bias

@@ -25,12 +25,12 @@
 * in docs/runs.md). On this drawing the gain core reaches k = 1 at 132 GHz at tt at
 * 11.40 pH (cc; 11.42 pH dd), so Lfb = 11.34 pH: the drawn loop of 2.14 pH and a 9.2 pH
 * strip (k 1.01).
-.subckt stage_gain in_p in_n out_p out_n vcc vb en gnd l_strip=9.2p kret=1 strip=1 dvcb=0
+.subckt stage_gain in_p in_n out_p out_n vcc vb a ab wb gnd l_strip=9.2p kret=1 strip=1 dvcb=0
 + l_cb={gain_cb*kret} l_cg={gain_cg*kret} l_et={gain_et*kret} l_eg={gain_eg*kret}
 + l_xe={gain_xe*kret} l_vg={gain_vg*kret}
 xcore in_p in_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg gnd lna_gain
-xdiv vdiv vcb fd_p fd_n en gnd lna_cbdiv
+xdiv vdiv vcb fd_p fd_n a ab wb gnd lna_cbdiv
 * 0 V source in series with the divider's supply: its current, read by the standby bench
 * (i(v.xdut.xsN.vdiv), N the stage); a DC short, no RF effect.
 vdiv vcc vdiv 0

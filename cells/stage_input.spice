@@ -6,12 +6,12 @@
 * stage is noise-matched, not gain-enhanced). The paper's rule on this core allows a loop
 * of up to 3.17 pH (k = 1 at 132 GHz at tt, `make core-k`); the drawn loop of 2.14 pH
 * gives k 1.100 there.
-.subckt stage_input in_p in_n out_p out_n vcc vb en gnd l_strip=0 kret=1 dvcb=0
+.subckt stage_input in_p in_n out_p out_n vcc vb a ab wb gnd l_strip=0 kret=1 dvcb=0
 + l_cb={input_cb*kret} l_cg={input_cg*kret} l_et={input_et*kret} l_eg={input_eg*kret}
 + l_xe={input_xe*kret} l_vg={input_vg*kret}
 xcore in_p in_n m_p m_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg gnd lna_input
-xdiv vdiv vcb fd_p fd_n en gnd lna_cbdiv
+xdiv vdiv vcb fd_p fd_n a ab wb gnd lna_cbdiv
 * 0 V source in series with the divider's supply: its current, read by the standby bench
 * (i(v.xdut.xsN.vdiv), N the stage); a DC short, no RF effect.
 vdiv vcc vdiv 0

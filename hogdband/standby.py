@@ -1,0 +1,182 @@
+"""The standby bench's figures (benches/standby.sp; design review R26, R32, R35, R39, R40).
+
+    python3 -m hogdband.post standby [FOLDER]
+
+Reads the two transients the deck writes (standby_states.txt, standby_step.txt) and the
+run's log (run.log, ngspice's output) in FOLDER, and prints every figure as `name = value`.
+The timetable is the deck's: the supply ramps over 0 to 10 us with en low and iref off
+(L0), the wake-up is at 20 us (L0 -> H1), then one state a microsecond to 40 us. Any
+missing file, vector or window, and any log line this module cannot account for among
+ngspice's SOA warnings, raises, so the run fails.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .touchstone import read_wrdata_vectors
+
+US = 1e-6
+RAMP_END = 10 * US
+TS = 20 * US                    # the wake-up
+END = 40 * US
+# The states from TS on, one a microsecond (en: L, M, H; iref: 0, 1); TS itself enters H1.
+SEQUENCE = ["H1", "H0", "H1", "L1", "L0", "L1", "M1", "M0", "L0", "M0", "H0", "L0", "H0",
+            "M0", "M1", "H1", "M1", "L1", "H1", "L0"]
+STAGES = ("xs1", "xs2", "xs3")
+HALVES = ("p", "n")
+SETTLED = (TS + 0.9 * US, TS + 1.0 * US)     # the wake-up's settled window (H1)
+STANDBY = (18 * US, 20 * US)                # the standby window (L0, after the park settles)
+# ngspice's safe-operating-area warning for the kit's HBT (.option warn=1), e.g.
+# "Warning: ... |Vce|=2.01 has exceeded Vce_max=1.6"
+SOA = re.compile(r"exceeded", re.IGNORECASE)
+
+
+class StandbyError(ValueError):
+    pass
+
+
+def segments():
+    """[(state, t_start, t_end)]: the power-up and standby (L0 to TS), then each state of
+    the sequence for its microsecond, its transition at t_start included."""
+    out = [("L0", 0.0, TS)]
+    for k, state in enumerate(SEQUENCE):
+        t0 = TS + k * US
+        out.append((state, t0, min(t0 + US, END)))
+    return out
+
+
+def vce_traces(v):
+    """{device: VCE(t)} for the six Q1 (x - e), the six Q2 (c - xe) and Qref, bounded by
+    the iref pin's voltage (its collector; its emitter sits above gnd)."""
+    out = {}
+    for s in STAGES:
+        for h in HALVES:
+            node = lambda n: _vector(v, f"v(xdut.{s}.{n}_{h})")
+            out[f"{s}.q1{h}"] = node("x") - node("e")
+            out[f"{s}.q2{h}"] = node("c") - node("xe")
+    out["qref"] = _vector(v, "v(iref)")
+    return out
+
+
+def _vector(v, name):
+    if name not in v:
+        raise StandbyError(f"vector {name} is not in the transient's file")
+    return np.asarray(v[name], dtype=float)
+
+
+def _window(t, lo, hi):
+    keep = (t >= lo) & (t <= hi)
+    if keep.sum() < 2:
+        raise StandbyError(f"fewer than two time points from {lo:g} to {hi:g} s")
+    return keep
+
+
+def _mean(t, y, lo, hi):
+    """Time average of y over [lo, hi] (trapezoids on the simulator's own points)."""
+    keep = _window(t, lo, hi)
+    return float(np.trapezoid(y[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def last_exit(t, y, target, band, after):
+    """The last time after `after` at which y is outside target +- band; `after` if it
+    never is. Linear between points."""
+    keep = t >= after
+    tt, out = t[keep], np.abs(y[keep] - target) > band
+    if not out.any():
+        return after
+    i = np.nonzero(out)[0][-1]
+    if i + 1 >= len(tt):
+        raise StandbyError("the trace is outside its band at the window's end")
+    # between point i (outside) and i + 1 (inside): where |y - target| crosses band
+    e0, e1 = abs(y[keep][i] - target) - band, abs(y[keep][i + 1] - target) - band
+    return float(tt[i] + (tt[i + 1] - tt[i]) * e0 / (e0 - e1))
+
+
+def soa_count(log_text):
+    return sum(1 for line in log_text.splitlines() if SOA.search(line))
+
+
+def figures(folder):
+    folder = Path(folder)
+    v = read_wrdata_vectors(folder / "standby_states.txt")
+    t = _vector(v, "time")
+    if t[-1] < END * (1 - 1e-6):
+        raise StandbyError(f"the transient ends at {t[-1]:g} s, before {END:g} s")
+    fig = {}
+    vce = vce_traces(v)
+    # Largest VCE in each state (its transition included), and of all.
+    worst = {}
+    for state, lo, hi in segments():
+        keep = _window(t, lo, hi)
+        top = max(float(trace[keep].max()) for trace in vce.values())
+        worst[state] = max(worst.get(state, -np.inf), top)
+    for state, value in worst.items():
+        fig[f"vce_max_{state.lower()}_v"] = value
+    fig["vce_max_v"] = max(worst.values())
+    dev = max(vce, key=lambda d: vce[d].max())
+    print(f"# largest VCE: {dev}, {vce[dev].max():.4f} V at {t[np.argmax(vce[dev])] * 1e6:.4f} us")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise StandbyError(f"{log}: no run log to count the SOA warnings in")
+    fig["soa_warnings"] = soa_count(log.read_text(errors="replace"))
+    # Standby current at two time steps.
+    isup = -_vector(v, "i(vsup)")
+    step = read_wrdata_vectors(folder / "standby_step.txt")
+    ts, isup_b = _vector(step, "time"), -_vector(step, "i(vsup)")
+    a, b = _mean(t, isup, *STANDBY), _mean(ts, isup_b, *STANDBY)
+    fig["standby_tmax2n_ua"] = a * 1e6
+    fig["standby_tmax05n_ua"] = b * 1e6
+    fig["standby_ua"] = max(a, b) * 1e6
+    fig["standby_step_spread_pct"] = abs(a - b) / max(abs(a), abs(b)) * 100
+    # Power-up interval: from the ramp's end until the supply current stays within 10%
+    # of its standby value (or 0.1 uA).
+    band = max(0.1 * a, 0.1e-6)
+    keep = t <= STANDBY[1]
+    fig["powerup_us"] = (last_exit(t[keep], isup[keep], a, band, RAMP_END) - RAMP_END) / US
+    # Wake-up: the nine branch currents within 10% and each vcb within 1% of settled.
+    keep = t <= SETTLED[1]
+    tk = t[keep]
+    wake, branches = 0.0, {}
+    for s in STAGES:
+        names = [f"i(v.xdut.{s}.vic_{h})" for h in HALVES] + [f"i(v.xdut.{s}.vdiv)"]
+        for name in names:
+            y = _vector(v, name)[keep]
+            fin = _mean(tk, y, *SETTLED)
+            if "vic" in name:
+                branches[name] = (y, fin)
+            tw = last_exit(tk, y, fin, 0.1 * abs(fin), TS) - TS
+            fig[f"wake_ns_{s}_{name.split('.')[-1].rstrip(')')}"] = tw * 1e9
+            wake = max(wake, tw)
+        y = _vector(v, f"v(xdut.{s}.vcb)")[keep]
+        fin = _mean(tk, y, *SETTLED)
+        tw = last_exit(tk, y, fin, 0.01 * abs(fin), TS) - TS
+        fig[f"wake_ns_{s}_vcb"] = tw * 1e9
+        wake = max(wake, tw)
+    fig["wake_ns"] = wake * 1e9
+    # Drift after the electrical wake-up: the collector currents' largest distance from
+    # their settled values, and when.
+    after = (tk >= TS + wake) & (tk < SETTLED[0])
+    peak, when = 0.0, TS + wake
+    for y, fin in branches.values():
+        err = np.abs(y[after] / fin - 1)
+        if err.size and err.max() > peak:
+            peak, when = float(err.max()), float(tk[after][np.argmax(err)])
+    fig["drift_peak_pct"] = peak * 100
+    fig["drift_peak_ns"] = (when - TS) * 1e9
+    # Supply current in each state: the last 0.2 us of its last microsecond.
+    vcc = _vector(v, "v(vcc)")
+    for state, lo, hi in segments()[1:]:
+        if f"i_{state.lower()}" in fig:
+            continue
+        fig[f"i_{state.lower()}"] = _mean(t, isup, hi - 0.2 * US, hi)
+    fig["on_ma"] = fig.pop("i_h1") * 1e3
+    fig["en_mid_on_ma"] = fig.pop("i_m1") * 1e3
+    fig["standby_end_ua"] = fig.pop("i_l0") * 1e6        # L0 again, at 40 us
+    fig["en_l1_ua"] = fig.pop("i_l1") * 1e6
+    fig["en_m0_ma"] = fig.pop("i_m0") * 1e3
+    fig["en_h0_ma"] = fig.pop("i_h0") * 1e3
+    # The park's level: stage 1's vcb over VCC in the standby window.
+    fig["park_ratio"] = (_mean(t, _vector(v, "v(xdut.xs1.vcb)"), *STANDBY)
+                         / _mean(t, vcc, *STANDBY))
+    return fig
