@@ -166,9 +166,10 @@ iref-steps: venv
 	@cat build/iref_steps.log; ! grep -q "not measured" build/iref_steps.log
 	$(VENV)/bin/python -m hogdband.irefsteps build/signoff/iref_steps --steps $(IREF_STEPS)
 
-# Supply power (pdc_mw) and the branch ratios at the 12 points, for the datasheet (design
-# review R8). The power row bounds tt only, so signoff reports it missed at the 85 C
-# points; the target fails only if any of the 12 points gave no pdc_mw.
+# Supply power (pdc_mw), the vcc pin's current without iref (ivcc_ma, design review R36),
+# iref and the branch ratios at the 12 points, for the datasheet (design review R8). The
+# power row bounds tt only, so signoff reports it missed at the 85 C points; the target
+# fails only if any of the 12 points gave no pdc_mw or no ivcc_ma.
 .PHONY: power-corners
 power-corners: venv
 	@mkdir -p build
@@ -176,6 +177,8 @@ power-corners: venv
 	  --out build/signoff/power_corners | tee build/power_corners.log
 	@test $$(grep -c '^power,.*,mW,' build/signoff/power_corners/spec/values.csv) -eq 12 || \
 	  { echo "power-corners: not every one of the 12 points gave pdc_mw"; exit 1; }
+	@test $$(grep -l '^ivcc_ma = [-+0-9.]' build/signoff/power_corners/spec/power/*/run.log | wc -l) -eq 12 || \
+	  { echo "power-corners: not every one of the 12 points gave ivcc_ma"; exit 1; }
 
 # Design review R26: the wake-up's time constants, each resistor and capacitor of the leaf
 # cells doubled in turn (the command bench wake_sens, hogdband/wakesens.py), on the schematic

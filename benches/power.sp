@@ -2,6 +2,9 @@
 * bias reference from zero (a failed operating point would silently become a transient
 * one, so the idle point is taken from a real transient). Supply power counts the VCC
 * current and the reference current, both drawn from the supply: pdc = vdd (Ivcc + iref).
+* Beside it, the vcc pin's own current (ivcc_ma, the supply's current at the pin, iref not
+* counted: the user's bias block supplies that) and the reference (iref_ma), both in mA
+* (design review R36).
 * Each branch current is printed against 2 x iref (design review 4). It is read through
 * the 0 V source vic_p / vic_n in series with each half's collector shunt line on the
 * stage level (cells/stage_*.spice), which carries the CB device's whole collector current
@@ -44,6 +47,10 @@ meas tran ic_s3p avg i(v.xdut.xs3.vic_p) from=150n to=200n
 meas tran ic_s3n avg i(v.xdut.xs3.vic_n) from=150n to=200n
 let pdc = vsupply * (-ivcc + iref_a) * 1e3
 echo "pdc_mw = $&pdc"
+let ivcc_ma = -ivcc * 1e3
+let iref_ma = iref_a * 1e3
+echo "ivcc_ma = $&ivcc_ma"
+echo "iref_ma = $&iref_ma"
 let r1p = ic_s1p / (2 * iref_a)
 let r1n = ic_s1n / (2 * iref_a)
 let r2p = ic_s2p / (2 * iref_a)

@@ -6,11 +6,14 @@ Reads, and fails on any that is missing or garbled:
 - the last sign-off run, `signoff run signoff/hogdband.toml` (build/signoff/hogdband/): its
   spec/values.csv (every row's value at every point), report.json (the verdict), each
   point's Touchstone of the whole amplifier (spec/sparam/POINT/hogdband.s4p) and the
-  figures its post step printed (post.log: the peak, its frequency, the 3 dB edges), the
+  figures its post step printed (post.log: the peak, its frequency, the 3 dB edges; Sdd11,
+  Sdd22, the common mode and the mode conversion at 140 GHz), the imbalance bench's
+  samples' post.log (the signed imbalance, the mode conversion under mismatch), the
   model bench's run at tt, slow and fast (spec/model/CORNER/: model.json, the Touchstone of
   the whole amplifier, of each stage and of the model's cascade, and the runs' folders),
   the standby bench's and the bias_steps bench's logs;
-- the design runs of `make nofb`, `make power-corners`, `make iref-sens`, `make
+- the design runs of `make nofb`, `make power-corners` (each point's run.log: the supply
+  power, the vcc pin's current and iref), `make iref-sens`, `make
   iref-steps`, `make supply-sweep`, `make model-check`, `make wake-sens` and `make
   wake-tone` (build/signoff/...);
 - the rows' limits and words from signoff/hogdband.toml and the locked limits it includes,
@@ -177,18 +180,24 @@ def typical_figures():
     return fig
 
 
+def sample_figures(bench, n, run=None):
+    """[{name: value}] that each of the n mismatch samples of the sign-off run's bench
+    printed (run: the run folder, default the sign-off run's)."""
+    base = Path(run or SIGNOFF) / "spec" / bench
+    logs = sorted(base.glob("*sample_*/post.log"))
+    if len(logs) != n:
+        raise ValueError(f"{base}: {len(logs)} sample runs, the row has {n}")
+    return [(log, printed(log)) for log in logs]
+
+
 def signed_values(bench, fig, n):
     """The signed figure FIG without its _db and with _signed_db (imbalance_db ->
     imbalance_signed_db) that each of the n mismatch samples of the sign-off run printed:
     the row judges the absolute value, whose spread is not the imbalance's (design review
     R29)."""
     name = fig.replace("_db", "_signed_db")
-    logs = sorted((SIGNOFF / "spec" / bench).glob("*sample_*/post.log"))
-    if len(logs) != n:
-        raise ValueError(f"{SIGNOFF / 'spec' / bench}: {len(logs)} sample runs, the row has {n}")
     values = []
-    for log in logs:
-        found = printed(log)
+    for log, found in sample_figures(bench, n):
         if name not in found:
             raise ValueError(f"{log}: no {name}")
         values.append(found[name])
@@ -283,27 +292,65 @@ def mask_table(corners):
     return "\n".join(out)
 
 
-def power_table(corners):
-    recs = values(BUILD / "power_corners/spec/values.csv", corners)["power"]
-    if len(recs) != 12:
-        raise ValueError(f"power-corners: expected 12 points, found {len(recs)}")
-    out = ["| corner | 2.375 V, -20 C | 2.625 V, -20 C | 2.375 V, 85 C | 2.625 V, 85 C |", "|---|---|---|---|---|"]
-    for c in CORNERS:
-        cells = []
-        for temp in (-20, 85):
-            for vdd in (2.375, 2.625):
-                r = [x for x in recs if x["corner"] == c and x["vdd"] == vdd and x["temp"] == temp]
-                cells.append(fmt(r[0]["value"], "mW"))
-        out.append(f"| {c} | {cells[0]} | {cells[1]} | {cells[2]} | {cells[3]} |")
-    return "\n".join(out)
+def power_table(corners, run=None):
+    """(table, span) of `make power-corners` at the 12 points (points_table on each point's
+    run.log): the supply power, the vcc pin's current (iref not counted) and iref."""
+    cols = (("pdc_mw", "supply power, vdd x (vcc pin + iref)", "mW"),
+            ("ivcc_ma", "vcc pin current, iref not counted", "mA"), ("iref_ma", "iref", "mA"))
+    return points_table(corners, "power", "run.log", cols, run=run or BUILD / "power_corners")
 
 
-def points_table(corners, bench, log, cols, cell=fmt):
+# Mode conversion under this level in dB is the simulator's floor, not the circuit's: the
+# two halves are one netlist twice, so a symmetric circuit's Scd21 and Sdc21 are rounding.
+FLOOR_DB = -150
+
+
+def modes_table(corners, run=None):
+    """(table, span) of the match, the common mode and the mode conversion at 140 GHz at the
+    12 points: the sparam bench's figures (hogdband.figures.sparam_figures and mode_figures)
+    in the sign-off run, from each point's post.log (points_table)."""
+    cols = (("s11_140_db", "Sdd11", "dB"), ("s22_140_db", "Sdd22", "dB"),
+            ("s21_140_db", "Sdd21", "dB"), ("scc21_140_db", "Scc21 (common-mode gain)", "dB"),
+            ("cmrr_140_db", "CMRR, Sdd21 over Scc21", "dB"),
+            ("scd21_140_db", "Scd21 (differential in, common mode out)", "dB"),
+            ("sdc21_140_db", "Sdc21 (common mode in, differential out)", "dB"))
+    return points_table(corners, "sparam", "post.log", cols, cell=lambda x: f"{x:.2f}", run=run)
+
+
+def modes_words(span, samples):
+    """Sentences on the modes' table (its span) and on the mode conversion under mismatch
+    (samples: [(log, figures)] of the imbalance bench's samples)."""
+    words = (f"Over the 12 points Scc21 is {span['scc21_140_db'][0]:.2f} to {span['scc21_140_db'][1]:.2f} dB "
+             f"and the CMRR {span['cmrr_140_db'][0]:.2f} to {span['cmrr_140_db'][1]:.2f} dB. ")
+    conv = max(span["scd21_140_db"][1], span["sdc21_140_db"][1])
+    if conv < FLOOR_DB:
+        words += (f"Scd21 and Sdc21 are {conv:.0f} dB or less there: the two halves are the same netlist "
+                  "(no mismatch at these points), so these are the simulator's floor, not figures of the circuit. ")
+    else:
+        words += f"Scd21 and Sdc21 reach {conv:.2f} dB. "
+    names = ("scd21_140_db", "sdc21_140_db", "scc21_140_db", "cmrr_140_db")
+    for log, fig in samples:
+        missing = [n for n in names if n not in fig or not np.isfinite(fig[n])]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)}")
+    worst_of = lambda name, pick: pick(fig[name] for _, fig in samples)
+    words += (f"With the untrimmed mismatch of HBTs, resistors and MIM capacitors (the imbalance bench's "
+              f"{len(samples)} samples at tt, 2.5 V, 27 C in the same run, extraction), the mode conversion at "
+              f"140 GHz is at most {worst_of('scd21_140_db', max):.2f} dB (Scd21) and "
+              f"{worst_of('sdc21_140_db', max):.2f} dB (Sdc21), and the CMRR at least "
+              f"{worst_of('cmrr_140_db', min):.2f} dB.")
+    return words
+
+
+def points_table(corners, bench, log, cols, cell=fmt, run=None):
     """(table, {figure: (least, largest)} over the 12 points) of the figures cols (name,
-    words, unit) that the sign-off run's bench printed into each point's log."""
-    folders = sorted(need(SIGNOFF / "spec" / bench).glob("*_temp_*"))
+    words, unit) that a run's bench printed into each point's log (run: the run folder,
+    default the sign-off run's). A missing figure, or one that is not a finite number,
+    stops it."""
+    base = Path(run or SIGNOFF) / "spec" / bench
+    folders = sorted(need(base).glob("*_temp_*"))
     if len(folders) != 12:
-        raise ValueError(f"expected the {bench} bench at 12 points, found {len(folders)}")
+        raise ValueError(f"expected the {bench} bench at 12 points in {base}, found {len(folders)}")
     out = ["| point | " + " | ".join(f"{what}, {unit}" for _, what, unit in cols) + " |",
            "|---|" + "---|" * len(cols)]
     every = {}
@@ -312,6 +359,9 @@ def points_table(corners, bench, log, cols, cell=fmt):
         missing = [name for name, _, _ in cols if name not in fig]
         if missing:
             raise ValueError(f"{folder / log}: no {', '.join(missing)}")
+        bad = [name for name, _, _ in cols if not np.isfinite(fig[name])]
+        if bad:
+            raise ValueError(f"{folder / log}: {', '.join(f'{n} = {fig[n]}' for n in bad)} is not a number")
         out.append(f"| {point_words(folder.name, corners)} | " + " | ".join(cell(fig[name]) for name, _, _ in cols) + " |")
         for name, _, _ in cols:
             every.setdefault(name, []).append(fig[name])
@@ -648,7 +698,9 @@ def main():
     typical = typical_figures()
     table = row_table(rows, vals, typical, pending)
     masks = mask_table(corners)
-    power = power_table(corners)
+    power, power_span = power_table(corners)
+    modes, mode_span = modes_table(corners)
+    modes_text = modes_words(mode_span, sample_figures("imbalance", len(vals["imbalance"])))
     nofb = nofb_runs()
     iref, iref_words = iref_table(corners)
     feeds, feed_words = supply_feed()
@@ -695,6 +747,7 @@ def main():
     plot_iref(out, step_recs)
     text = TEMPLATE.format(
         run=RUN_SIGNOFF, verdict=verdict, table=table, masks=masks, power=power, iref=iref, model=model,
+        modes=modes, modes_words=modes_text, ivcc=power_span["ivcc_ma"], pdc=power_span["pdc_mw"],
         op1_words=op1_words,
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
@@ -866,10 +919,25 @@ user's margin, must allow for the gain above the 140 GHz figure near the peak.
 
 {response}
 
+## Match, common mode and mode conversion
+
+Sdd11, Sdd22, Sdd21, the common-mode gain Scc21, the CMRR (dB Sdd21 less dB Scc21) and the
+mode conversion Scd21 and Sdc21 at 140 GHz at the 12 points (design review R36):
+extraction, the sparam bench of {run} (hogdband.mixedmode: 50 ohm a port, so 100 ohm
+differential and 25 ohm common mode).
+
+{modes}
+
+{modes_words}
+
 ## Supply power
 
-Supply power (core, bias reference and dividers) from a transient after a supply ramp,
-extraction, `make power-corners`:
+The supply power (core, bias reference and dividers: vdd times the vcc pin's current and
+iref, both drawn from the supply), the vcc pin's own current (iref not counted: the user's
+bias block supplies iref) and iref, from a transient after a supply ramp with en at vcc,
+at the 12 points: extraction, `make power-corners` (the power bench, benches/power.sp).
+Over the 12 points the vcc pin draws {ivcc[0]:.2f} to {ivcc[1]:.2f} mA and the supply
+power is {pdc[0]:.2f} to {pdc[1]:.2f} mW.
 
 {power}
 

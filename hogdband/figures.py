@@ -83,6 +83,24 @@ def sparam_figures(f, S4):
     }
 
 
+def mode_figures(f, S4):
+    """The common mode and the mode conversion at 140 GHz (design review R36), as
+    {name: float}, from the mixed-mode blocks of hogdband.mixedmode:
+
+    scc21_140_db   dB|Scc21|: common-mode gain, common mode in, common mode out
+    cmrr_140_db    dB|Sdd21| - dB|Scc21|: the differential gain over the common-mode gain
+    scd21_140_db   dB|Scd21|: common mode out from a differential drive
+    sdc21_140_db   dB|Sdc21|: differential out from a common-mode drive
+    """
+    f, S4 = _check(f, S4)
+    mm = mixed_mode(S4[_at(f, 140e9)])
+    scc21 = float(db(mm["cc"][1, 0]))
+    return {"scc21_140_db": scc21,
+            "cmrr_140_db": float(db(mm["dd"][1, 0])) - scc21,
+            "scd21_140_db": float(db(mm["cd"][1, 0])),
+            "sdc21_140_db": float(db(mm["dc"][1, 0]))}
+
+
 def response_figures(f, S4, lo=100e9, hi=200e9, step=0.5e9):
     """The gain's response over lo..hi (design review R20), from a sweep that holds every
     point of lo..hi at step (the sparam bench's 0.5 GHz sweep):

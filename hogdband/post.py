@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import (_at, db, gmax_db, imbalance_db, imbalance_signed_db, print_figures, response_figures,
-                      sparam_figures)
+from .figures import (_at, db, gmax_db, imbalance_db, imbalance_signed_db, mode_figures, print_figures,
+                      response_figures, sparam_figures)
 from .mixedmode import mixed_mode
 from .stability import delta, msg_db, mu, rollet_k
 from .noise import nf_db
@@ -71,6 +71,7 @@ def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
     figures.update(response_figures(f, S))
+    figures.update(mode_figures(f, S))
     v = read_wrdata_vectors(folder / "op.txt")
     figures.update(headroom_figures(v))
     figures.update({f"vbe_q1_{name}_v": value for name, value in headroom(v)[2].items()})
@@ -86,9 +87,13 @@ def stage(folder):
 def imbalance(folder):
     """imbalance_db, the row's figure |dB S31 - dB S42| at 140 GHz, and beside it the
     signed difference imbalance_signed_db = dB S31 - dB S42, whose RMS over the samples is
-    the imbalance's spread (design review R29: the spread of the absolute values is not)."""
+    the imbalance's spread (design review R29: the spread of the absolute values is not);
+    and the common mode and mode conversion at 140 GHz under the sample's mismatch
+    (hogdband.figures.mode_figures: scc21_140_db, cmrr_140_db, scd21_140_db, sdc21_140_db;
+    design review R36)."""
     f, S = four_port(folder, ("sp_band.txt",))
-    print_figures({"imbalance_db": imbalance_db(f, S), "imbalance_signed_db": imbalance_signed_db(f, S)})
+    print_figures({"imbalance_db": imbalance_db(f, S), "imbalance_signed_db": imbalance_signed_db(f, S),
+                   **mode_figures(f, S)})
 
 
 def noise(folder):
