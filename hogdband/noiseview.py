@@ -25,8 +25,12 @@ F(zs) of the SOURCES runs (hogdband.model.fit_noise, the model's fit), with
     F = Fmin + Rn / Gs |Ys - Yopt|^2,   Ys = 1 / zs = Gs + j Bs,
 
 and the held-out run, left out of the fit, is F's check. The view, hogdband_noise.s2p,
-is the differential two-port Sdd (100 ohm, over the sparam bench's sweep) with the noise
-block (120 to 160 GHz: NFmin dB, Gamma_opt referred to 100 ohm, Rn / 100 ohm); beside it
+is the differential two-port Sdd (100 ohm) with the noise block (NFmin dB, Gamma_opt
+referred to 100 ohm, Rn / 100 ohm), both at the same frequencies, 120 to 160 GHz in 1 GHz
+steps: Sdd is taken from the sparam bench's sweep at exactly those points (write_view), so
+a reader such as scikit-rf, which puts the noise on the S block's frequencies, finds no
+point without noise parameters (design review R36; the four-port views,
+hogdband_CORNER.s4p, keep the bench's 1 to 300 GHz); beside it
 hogdband_noise.json holds the corner, the impedances, every run's F, the fitted
 parameters, the held-out check, the fits' misfits and the figures. It prints, as
 `name = value`: nf_100_fit_db (the fit at 100 ohm, 140 GHz), nf_140_db (the noise bench),
@@ -39,7 +43,8 @@ With --from RUN --corner NAME --out DIR it writes no run: it copies the view of 
 NAME from RUN (a `signoff sim ... noise_view --out RUN` folder) to
 DIR/hogdband_noise_NAME.s2p and .json, after checking that NAME is a corner of the
 configuration, that its run folder holds both files, and that the Touchstone reads back
-(hogdband.touchstone) with the JSON's corner and noise parameters. A bad input stops with
+(hogdband.touchstone) with the JSON's corner and noise parameters and its S block at its
+noise block's frequencies. A bad input stops with
 a clear error and writes nothing (`make noise-view`).
 """
 import argparse
@@ -135,6 +140,23 @@ def noise_block(params):
                       rn=np.array([p.rn for p in params]))
 
 
+def view_sdd(f_s, S4, f):
+    """Sdd [len(f), 2, 2] of the four-port (f_s, S4) at each frequency of f, each an exact
+    point of the sweep (hogdband.figures._at, never an interpolation); RuntimeError names
+    the first frequency that is not in the sweep."""
+    try:
+        idx = [_at(f_s, fk) for fk in f]
+    except ValueError as e:
+        raise RuntimeError(f"the four-port cannot give the view's S block: {e}") from None
+    return mixed_mode(np.asarray(S4)[idx])["dd"]
+
+
+def write_view(path, f_s, S4, block):
+    """The view at path: Sdd of the four-port (f_s, S4) at the noise block's frequencies
+    (view_sdd), 100 ohm, with the noise block, written whole or not at all."""
+    write_touchstone(path, block.f, view_sdd(f_s, S4, block.f), z0=Z0, unit="GHz", noise=block)
+
+
 def _number(text):
     """A sign-off variable as a float (None when unset)."""
     return None if text is None else float(text)
@@ -205,7 +227,7 @@ def bench(jobs_at_once):
     # Both files from finished numbers, each written whole and renamed into place; the
     # view goes again if its JSON cannot be written, so there is both or neither.
     view = work / f"{VIEW}.s2p"
-    write_touchstone(view, f_s, mixed_mode(S4)["dd"], z0=Z0, unit="GHz", noise=block)
+    write_view(view, f_s, S4, block)
     try:
         write_atomic(work / f"{VIEW}.json", json.dumps(record, indent=1))
     except BaseException:
@@ -233,12 +255,16 @@ def collect(run, corner, out):
             raise SystemExit(f"noise view: {path} is missing (did the run at {corner} fail? "
                              f"see {folders[0] / 'command.log'})")
     try:
-        _, _, z0, block = read_touchstone(s2p, noise=True)
+        f, _, z0, block = read_touchstone(s2p, noise=True)
         record = json.loads(js.read_text())
     except (TouchstoneError, ValueError) as e:
         raise SystemExit(f"noise view: {e}") from None
     if block is None:
         raise SystemExit(f"noise view: {s2p} has no noise block")
+    if len(f) != len(block.f) or not np.allclose(f, block.f, rtol=1e-9):
+        raise SystemExit(f"noise view: {s2p}'s S block ({f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz, {len(f)} points) "
+                         f"is not at its noise block's frequencies ({block.f[0] / 1e9:g} to "
+                         f"{block.f[-1] / 1e9:g} GHz, {len(block.f)} points); run `make noise-view` again")
     if record.get("corner") != corner:
         raise SystemExit(f"noise view: {js} is of corner {record.get('corner')!r}, not {corner!r}")
     if z0 != Z0 or not np.allclose(block.rn, record["fit"]["rn_ohm"], rtol=1e-9):

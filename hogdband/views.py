@@ -9,10 +9,11 @@ only, the same netlists that the sign-off runs simulate), the stage levels
 (cells/stage_input.spice, cells/stage_gain.spice) and the top level
 (cells/hogdband.spice), one after the other, under a header of comment lines: how it was
 made (generator, sources, extraction, git commit), the subcircuit's pins and what each
-expects, and what the user supplies (the kit's model libraries at the corner, the kit's
-OSDI models, and .param qline and qstrip, the corner's Q of the lumped lines and strips,
-read from the locked limits' [[corner]] params). The netlist sets neither qline nor
-qstrip: they are the corner's.
+expects, and what the user supplies (the kit's model libraries at the corner; the kit's
+environment, PDK=ihp-sg13g2 and PDK_ROOT, which its .spiceinit and xschemrc read; the kit's
+OSDI models, how they load and what ngspice prints without them; and .param qline and
+qstrip, the corner's Q of the lumped lines and strips, read from the locked limits'
+[[corner]] params). The netlist sets neither qline nor qstrip: they are the corner's.
 
 A missing or unreadable source, an extracted cell that is not Magic's extraction, a
 source that defines the wrong subcircuit or sets qline or qstrip, or pins that differ from
@@ -65,6 +66,13 @@ KIT_LIBS = (("cornerMOSlv.lib", "mos", "process"), ("cornerMOShv.lib", "mos", "p
             ("cornerRES.lib", "res", "res"), ("cornerCAP.lib", "cap", "cap"),
             ("cornerHBT.lib", "hbt", "hbt"), ("cornerDIO.lib", "dio", "process"))
 OSDI = ("psp103.osdi", "r3_cmc.osdi")
+# What ngspice 45 prints when the OSDI models are not loaded: the delivered netlist at tt
+# with the amplifier as xdut and no .spiceinit (tests/test_symbol.py runs it and finds
+# these lines; N is the line of ngspice's expanded deck, then the device's line follows).
+# No double quote or brace goes into the header: xschem reads the netlist as a Tcl list
+# (has_included_subcircuit) and stops at an unmatched one.
+MISSING_OSDI = ("Error on line N or its substitute:",
+                "Unable to find definition of model xdut.xbias.x0:res_rppd")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
 SETS_Q = re.compile(r"^\.param\b[^\n]*\bq(line|strip)\s*=", re.I | re.M)
 TOP_PARAM = re.compile(r"^\.param\s+(.*)$", re.I)
@@ -201,10 +209,22 @@ def netlist(extracted=ROOT / "build" / "extracted", kit=None):
     for c in cs:
         h.append(f"*   {c['name']} ({c['vdd']} V, {c['temp']} C):")
         h += [f"*     {line}" for line in kit_lines(c, kit)]
-    h += ["* - the kit's OSDI models, loaded before the netlist is read (the kit's ngspice .spiceinit",
-          "*   does it): psp103 for the sg13_hv_nmos enable switches, r3_cmc for the rsil and rppd",
-          "*   resistors:"]
+    h += ["* - the kit's environment: the kit's ngspice .spiceinit and its xschemrc read $PDK_ROOT and",
+          f"*   $PDK. Set PDK=ihp-sg13g2 and PDK_ROOT={Path(kit).parent} (the folder that holds",
+          "*   ihp-sg13g2) wherever they are read: a PDK that names another kit makes them read that",
+          "*   kit's files (ngspice: Error opening osdi lib, with that kit's path to psp103.osdi;",
+          "*   xschem: couldn't read file, under that kit).",
+          "* - the kit's OSDI models, loaded before the netlist is read: psp103 for the sg13_hv_nmos",
+          "*   enable switches, r3_cmc for the rsil and rppd resistors. ngspice reads .spiceinit in",
+          "*   the folder it runs in: copy the kit's",
+          f"*   {kit}/libs.tech/ngspice/.spiceinit there (it reads $PDK_ROOT and $PDK), or put",
+          "*   the same osdi lines in your own .spiceinit:"]
     h += [f"*     osdi {kit}/libs.tech/ngspice/osdi/{o}" for o in OSDI]
+    h += ["*   Without them ngspice stops at the first such device, and runs nothing; at tt with the",
+          "*   amplifier as xdut (N is the line of ngspice's expanded deck; the device's own line comes",
+          "*   between the two):",
+          f"*     {MISSING_OSDI[0]}",
+          f"*     {MISSING_OSDI[1]}"]
     h += ["* - .param qline=... qstrip=..., the corner's Q of the lumped lines and of the strips",
           "*   at 140 GHz (signoff/hogdband.limits.toml, [[corner]] params); not set here:"]
     h += [f"*   {c['name']}: .param qline={c['params']['qline']} qstrip={c['params']['qstrip']}" for c in cs]

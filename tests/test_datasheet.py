@@ -1,5 +1,6 @@
 """The datasheet generator's reading of a sign-off run's values (tests/cases, written here
 in the layout of signoff's spec/values.csv) and its worst-point pick."""
+import re
 from pathlib import Path
 
 import pytest
@@ -53,3 +54,19 @@ def test_readme_results_refuses_a_readme_without_its_markers(tmp_path):
     with pytest.raises(ValueError, match="markers"):
         datasheet.readme_results(readme, "| row |", "OPEN")
     assert readme.read_text() == f"# top\n{datasheet.README_BEGIN}\nno end marker\n"
+
+
+def test_the_readme_opens_with_the_ip_its_diagram_and_its_results():
+    """The README as it began (issue 22, item 7): what the IP is, its block diagram, then
+    the results with the generated table between its markers (once each, which the
+    generator needs); the longer sections follow."""
+    text = (datasheet.ROOT / "README.md").read_text()
+    assert text.count(datasheet.README_BEGIN) == 1 and text.count(datasheet.README_END) == 1
+    headings = re.findall(r"^## (.+)$", text, re.M)
+    assert headings[0] == "Results", headings
+    assert headings.index("Design point") > 0 and headings.index("Interface") > 0
+    head = text.split("\n## ", 1)[0]
+    assert head.startswith("# hogdband\n\nhogdband is a 140 GHz low-noise amplifier IP")
+    assert head.count("```") == 2                      # the block diagram, before any section
+    results = text.split("\n## Results\n", 1)[1].split("\n## ", 1)[0]
+    assert datasheet.README_BEGIN in results and datasheet.README_END in results

@@ -3,9 +3,12 @@
 On the views `make noise-view` wrote (build/views/hogdband_noise_CORNER.s2p and .json,
 tt, slow, fast): the noise parameters read back from the Touchstone reproduce the noise
 bench's NF at 100 ohm and 140 GHz within 0.05 dB, and the held-out source's simulated F
-within 0.1 dB across the band; the project's reader and scikit-rf read the JSON's numbers.
-Then the fit on known noise parameters (synthetic, and a resistive pad through ngspice with
-the bench's own source network), and the view's copy step on bad input.
+within 0.1 dB across the band; the project's reader and scikit-rf read the JSON's numbers,
+and scikit-rf finds no NaN in S or in the noise parameters (the S block at the noise
+block's frequencies, design review R36). Then the fit on known noise parameters
+(synthetic, and a resistive pad through ngspice with the bench's own source network), the
+view's writer on a known four-port (tests/cases/sp_4port_wide.cir through ngspice), and
+the view's copy step on bad input.
 """
 import json
 import shutil
@@ -20,6 +23,8 @@ import skrf
 
 from hogdband import model, noiseview, spice
 from hogdband.noiseview import BAND, HELD_OUT, SOURCES, source_impedance, source_knobs
+from hogdband.mixedmode import mixed_mode
+from hogdband.post import four_port
 from hogdband.touchstone import NoiseBlock, read_touchstone, write_touchstone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,15 +95,19 @@ def test_view_reads_the_same_with_scikit_rf(corner):
     assert noise.gamma_opt == pytest.approx([complex(*g) for g in fit["gopt"]], abs=1e-9)
     assert noise.rn == pytest.approx(fit["rn_ohm"], rel=1e-9)
     assert (1 / params(noise, z0)[20].yopt) == pytest.approx(1 / complex(*fit["yopt_s"][20]), rel=1e-9)
-    ntwk = skrf.Network(str(VIEWS / f"hogdband_noise_{corner}.s2p"))
-    assert ntwk.noisy and np.allclose(ntwk.z0, 100)
-    assert np.allclose(ntwk.s, S) and np.allclose(ntwk.f, f)
+    # The S block at the noise block's frequencies (design review R36): scikit-rf puts the
+    # noise on the S block's frequencies, and finds every one of them in the noise block.
+    assert np.allclose(f, noise.f, rtol=1e-12)
     with warnings.catch_warnings():
-        warnings.simplefilter("ignore")    # skrf fills the S points outside the band with NaN
-        on_band = ntwk.interpolate(skrf.Frequency.from_f(noise.f, unit="hz"))
-        assert db(on_band.nfmin) == pytest.approx(fit["nfmin_db"], abs=1e-9)
-        assert on_band.g_opt == pytest.approx([complex(*g) for g in fit["gopt"]], abs=1e-9)
-        assert on_band.rn == pytest.approx(fit["rn_ohm"], rel=1e-9)
+        warnings.simplefilter("error")
+        ntwk = skrf.Network(str(VIEWS / f"hogdband_noise_{corner}.s2p"))
+        assert ntwk.noisy and np.allclose(ntwk.z0, 100)
+        assert np.allclose(ntwk.s, S) and np.allclose(ntwk.f, f)
+        for name, x in (("S", ntwk.s), ("NFmin", ntwk.nfmin), ("Gamma_opt", ntwk.g_opt), ("Rn", ntwk.rn)):
+            assert np.all(np.isfinite(x)), f"scikit-rf reads {name} with NaN or inf"
+        assert db(ntwk.nfmin) == pytest.approx(fit["nfmin_db"], abs=1e-9)
+        assert ntwk.g_opt == pytest.approx([complex(*g) for g in fit["gopt"]], abs=1e-9)
+        assert ntwk.rn == pytest.approx(fit["rn_ohm"], rel=1e-9)
     fig = record["figures"]
     k = 20
     assert fit["nfmin_db"][k] == pytest.approx(fig["fmin_140_db"])
@@ -213,12 +222,12 @@ def test_fit_through_ngspice_on_a_pad_of_known_noise(tmp_path):
     assert np.abs(db(f_held / F[-1])).max() < 1e-6
 
 
-def fake_run(tmp_path, corner="tt", s2p=True):
-    """A run folder as `signoff sim ... noise_view --out RUN` leaves one, with a view."""
+def fake_run(tmp_path, corner="tt", s2p=True, f=BAND):
+    """A run folder as `signoff sim ... noise_view --out RUN` leaves one, with a view (its S
+    block at f: the noise block's frequencies, as write_view writes it)."""
     folder = tmp_path / "run" / "spec" / "noise_view" / corner
     folder.mkdir(parents=True)
-    f = np.linspace(1e9, 300e9, 11)
-    S = np.full((11, 2, 2), 0.1 + 0.1j)
+    S = np.full((len(f), 2, 2), 0.1 + 0.1j)
     block = NoiseBlock(f=BAND, nfmin_db=np.full(len(BAND), 6.0),
                        gamma_opt=np.full(len(BAND), 0.2 + 0.1j), rn=np.full(len(BAND), 80.0))
     if s2p:
@@ -233,6 +242,60 @@ def test_collect_copies_a_checked_view(tmp_path):
     noiseview.collect(run, "tt", tmp_path / "views")
     assert sorted(p.name for p in (tmp_path / "views").iterdir()) == \
         ["hogdband_noise_tt.json", "hogdband_noise_tt.s2p"]
+
+
+def test_collect_refuses_an_s_block_wider_than_the_noise_block(tmp_path):
+    """The view as it was before design review R36: S from 1 to 300 GHz, noise from 120 to
+    160 GHz, where scikit-rf reads NaN noise parameters outside the band."""
+    run = fake_run(tmp_path, f=np.linspace(1e9, 300e9, 11))
+    with pytest.raises(SystemExit, match=r"S block \(1 to 300 GHz, 11 points\) is not at its noise block's "
+                                         r"frequencies \(120 to 160 GHz, 41 points\)"):
+        noiseview.collect(run, "tt", tmp_path / "views")
+    assert not (tmp_path / "views").exists()
+
+
+def wide_four_port(tmp_path, files=("sp_log.txt", "sp_band.txt")):
+    """The four-port of tests/cases/sp_4port_wide.cir through ngspice, swept as the sparam
+    bench sweeps (1 to 300 GHz and 100 to 200 GHz in 0.5 GHz steps), merged as the bench's
+    post step merges it (files: the sweeps kept)."""
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    r = subprocess.run(["ngspice", "-b", str(ROOT / "tests" / "cases" / "sp_4port_wide.cir")], cwd=tmp_path,
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return four_port(tmp_path, files)
+
+
+def test_view_written_from_a_known_four_port_reads_without_nan(tmp_path):
+    """noiseview's own writer on a known four-port (1 to 300 GHz) and known noise
+    parameters (120 to 160 GHz): scikit-rf reads S and every noise parameter finite, at the
+    noise block's frequencies, and S is the four-port's Sdd at those sweep points."""
+    f_s, S4 = wide_four_port(tmp_path)
+    assert f_s[0] == pytest.approx(1e9) and f_s[-1] > 290e9     # dec 40 from 1 GHz ends at 298.5 GHz
+    block = noiseview.noise_block([true_params(fk) for fk in BAND])
+    path = tmp_path / "view.s2p"
+    noiseview.write_view(path, f_s, S4, block)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        ntwk = skrf.Network(str(path))
+    assert ntwk.noisy and np.allclose(ntwk.z0, 100)
+    assert np.allclose(ntwk.f, BAND, rtol=1e-12)
+    for name, x in (("S", ntwk.s), ("NFmin", ntwk.nfmin), ("Gamma_opt", ntwk.g_opt), ("Rn", ntwk.rn)):
+        assert np.all(np.isfinite(x)), f"scikit-rf reads {name} with NaN or inf"
+    k = [int(np.argmin(abs(f_s - fk))) for fk in BAND]
+    assert np.allclose(f_s[k], BAND, rtol=1e-9)
+    assert np.allclose(ntwk.s, mixed_mode(S4[k])["dd"], rtol=1e-9, atol=1e-12)
+    assert db(ntwk.nfmin) == pytest.approx(block.nfmin_db, abs=1e-9)
+    assert ntwk.rn == pytest.approx(block.rn, rel=1e-9)
+
+
+def test_view_from_a_four_port_without_the_band_stops_and_writes_nothing(tmp_path):
+    """The log sweep alone (40 points a decade) does not hold every GHz of 120 to 160 GHz:
+    the writer names the first one missing and leaves no file."""
+    f_s, S4 = wide_four_port(tmp_path, files=("sp_log.txt",))
+    block = noiseview.noise_block([true_params(fk) for fk in BAND])
+    with pytest.raises(RuntimeError, match="120 GHz is not in the sweep"):
+        noiseview.write_view(tmp_path / "view.s2p", f_s, S4, block)
+    assert not list(tmp_path.glob("*view.s2p*"))
 
 
 def test_collect_refuses_an_unknown_corner(tmp_path):

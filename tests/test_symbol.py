@@ -133,3 +133,38 @@ def test_run_through_symbol_matches_signoff_at_typical(tmp_path):
     sdd21 = float(db(mixed_mode(S[_at(f, 140e9)])["dd"][1, 0]))
     print(f"Sdd21 at 140 GHz through the symbol {sdd21:.4f} dB, sign-off {reference:.4f} dB")
     assert abs(sdd21 - reference) <= TOLERANCE_DB, (sdd21, reference)
+
+
+def test_netlist_without_the_osdi_models_fails_as_its_header_says(tmp_path):
+    """The delivered netlist at tt with no .spiceinit (an empty HOME, none in the folder):
+    ngspice runs nothing and prints the lines the header quotes (hogdband.views.MISSING_OSDI,
+    design review R36), the device of the r3_cmc model first. PDK is set to the kit, so the
+    machine's own PDK variable plays no part."""
+    from hogdband import views
+    text = need(NETLIST, "run `make views` (the delivered netlist)").read_text()
+    header = text.split("\n\n", 1)[0]
+    tt = re.search(r"^\*   tt \(.*?\):\n((?:\*     \.lib .*\n)+)", header, re.M)
+    assert tt, "the header has no .lib lines at tt"
+    q = next(c for c in tomllib.loads(LIMITS.read_text())["corner"] if c["name"] == "tt")["params"]
+    home = tmp_path / "home"
+    home.mkdir()
+    deck = ["* the delivered netlist at tt without the OSDI models",
+            *(line[len("*     "):] for line in tt[1].splitlines()),
+            ".temp 27", f".param vdd=2.5 qline={q['qline']} qstrip={q['qstrip']}", f".include {NETLIST}",
+            "vcc vcc 0 {vdd}", "iref 0 iref 1.4m", "xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband",
+            "r1 in_p 0 50", "r2 in_n 0 50", "r3 out_p 0 50", "r4 out_n 0 50",
+            ".control", "set num_threads=1", "op", ".endc", ".end", ""]
+    (tmp_path / "deck.sp").write_text("\n".join(deck))
+    env = {k: v for k, v in os.environ.items() if k != "SPICE_USERINIT_DIR"}
+    env.update(HOME=str(home), PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
+                       text=True, timeout=120)
+    log = (r.stdout + r.stderr).splitlines()
+    errors = [line.strip() for line in log if re.match(r"\s*(Error|Unable)", line)]
+    assert r.returncode != 0 and errors, "\n".join(log)
+    first = re.escape(views.MISSING_OSDI[0]).replace("N", r"\d+")
+    assert re.fullmatch(first, errors[0]), errors
+    assert views.MISSING_OSDI[1] in errors, errors
+    for line in views.MISSING_OSDI:
+        assert f"*     {line}\n" in header
+

@@ -39,6 +39,17 @@ def test_header_names_sources_pins_and_corner_q(tmp_path):
         q = c["params"]
         assert f"*   {c['name']}: .param qline={q['qline']} qstrip={q['qstrip']}" in header
     assert not re.search(r"^\s*\.param\b.*\bq(line|strip)\s*=", text, re.I | re.M)
+    # The kit's environment and the OSDI models (design review R36): PDK and PDK_ROOT, the
+    # kit's .spiceinit or its osdi lines, and what ngspice prints without them.
+    kit = f"{views.os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2"
+    assert "Set PDK=ihp-sg13g2 and PDK_ROOT=" in header
+    assert f"*   {kit}/libs.tech/ngspice/.spiceinit there" in header
+    for osdi in views.OSDI:
+        assert f"*     osdi {kit}/libs.tech/ngspice/osdi/{osdi}" in header
+    for line in views.MISSING_OSDI:
+        assert f"*     {line}\n" in header
+    # xschem reads the netlist as a Tcl list: no double quote or brace in the header.
+    assert not re.search(r'["{}]', header), re.findall(r'.*["{}].*', header)
     # Every subcircuit once, the top level's pins as the generator states them.
     names = re.findall(r"^\.subckt\s+(\S+)", text, re.M)
     assert sorted(names) == sorted({*names}) and "hogdband" in names

@@ -230,7 +230,7 @@ trade are in the README ("Design point").
 
 | # | finding | test or run that shows it | status |
 |---|---|---|---|
-| R27 | Q1 at VCB about 0 at slow, 2.375 V, 85 C; the 0.6 V VCE floor is the wrong test | `make divider-sweep` (a DC source of dvcb volts in each 300 fF unit's feed on the stage levels, 0 V in the product; hogdband/dividersweep.py), at slow, 85 C and fast, -20 C, before and after (tables below): the band's plateau lay 0.075 to 0.14 V above the 0.84 tap, and falls once VCB(Q2) is under about 0.2 V; VCE(Q2) falls as the bases rise, so the kit's 1.6 V does not bind. The divider is 0.88 VCC (lna_cbdiv, 0.22 mA as before); at this design point the band peaks at dvcb 0 to +0.05 V. Project rows headroom_vcb_q1 (VCB(Q1) >= 0.08 V) and headroom_vcb_q2 (VCB(Q2) >= 0.20 V) replace headroom_q1 at the 12 points: sign-off run, least 0.121 V (slow, 2.375 V, 85 C) and 0.221 V (fast, 2.375 V, 85 C); headroom_q2 (VCE(Q2) <= 1.6 V) stays, largest 1.212 V. core.toml's divider row: 0.856 at slow, 85 C (0.831 to 0.882). The raised bases took the mirror's replica to 1.057 at fast; Qref's emitter units were shortened to centre it (docs/failures.md, 27) | closed |
+| R27 | Q1 at VCB about 0 at slow, 2.375 V, 85 C; the 0.6 V VCE floor is the wrong test | `make divider-sweep` (a DC source of dvcb volts in each 300 fF unit's feed on the stage levels, 0 V in the product; hogdband/dividersweep.py), at slow, 85 C and fast, -20 C, before and after (tables below): the band's plateau lay 0.075 to 0.14 V above the 0.84 tap, and falls once VCB(Q2) is under about 0.2 V; VCE(Q2) falls as the bases rise, so the kit's 1.6 V does not bind. The divider is 0.88 VCC (lna_cbdiv, 0.22 mA as before); at this design point the band peaks at dvcb 0 to +0.05 V. Project rows headroom_vcb_q1 (VCB(Q1) >= 0.08 V) and headroom_vcb_q2 (VCB(Q2) >= 0.20 V) replace headroom_q1 at the 12 points: the sign-off run of the design point (recorded in commit a89077d, before the enable switches), least 0.121 V (slow, 2.375 V, 85 C) and 0.221 V (fast, 2.375 V, 85 C); headroom_q2 (VCE(Q2) <= 1.6 V) stays, largest 1.212 V there. The last sign-off run's figures of the three rows are in the datasheet's table of figures, written from that run. core.toml's divider row: 0.856 at slow, 85 C (0.831 to 0.882). The raised bases took the mirror's replica to 1.057 at fast; Qref's emitter units were shortened to centre it (docs/failures.md, 27) | closed |
 | R28 | the reference's law sits at the slow-hot gain peak | Recorded from the review's probes (not re-run here): iref 20% up +0.01 dB at 140 GHz (band -0.21 dB), 20% down -1.06 dB (NF 0.02 dB lower). The current was not searched; the mirror's centring (3% less current everywhere) cost the band 0.06 dB at slow hot, as that slope says | recorded |
 | R29 | "sigma 0.374" is the spread of absolute differences | The imbalance bench prints imbalance_signed_db beside the row's figure; the datasheet and the README give the signed RMS over the 30 samples (the typical column of the imbalance row). Drawn-true core: RMS 0.581 dB, worst 1.547 dB; this design point: RMS 0.568 dB, worst 1.425 dB (sign-off run). `make area-sens` before and after ("Imbalance sensitivity" above); splits and their cost in docs/failures.md, 18 With the enable switches (standby issue) the sign-off run's 30 samples read worst 0.87 dB, RMS 0.47 dB, none over: the switches' own mismatch draws changed the HBTs' draws, no HBT or network changed (docs/failures.md, 18 and 33). 120 samples (`signoff sim ... imbalance --samples 120`): with the switches worst 1.39 dB, 4 over 1 dB, RMS 0.49 dB; the design before them worst 1.44 dB, 12 over, RMS 0.54 dB | met at the locked 30 samples; the tail over 1 dB remains at 120 |
 | R30 | changes at the input or output judged at one corner | Every change of this design point was judged at slow, 2.375 V, 85 C and at fast, 2.625 V, -20 C, then at the 12 points (the design runs m1, m2 and the helpers' runs), and the sign-off run judges all 12: Sdd11 -7.55 dB at fast, 2.625 V, -20 C (the input network kept its 0.55 dB margin), the fast-cold peak still at 150 GHz | closed |
@@ -359,9 +359,10 @@ At fast, 2.625 V, -20 C (0.84 VCC, drawn-true core):
 | +0.20 | 28.85 | 17.94 | 4.88 | -7.46 | -3.48 | 1.097 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.452 | 1.095 | 0.555 | 0.195 |
 | +0.25 | 29.01 | 18.08 | 4.87 | -7.44 | -3.51 | 1.097 | 1.106 | 1.095 | 1.106 | 1.076 | 1.097 | 1.076 | 1.500 | 1.046 | 0.604 | 0.145 |
 
-At this design point (0.88 VCC):
+At the design point (0.88 VCC), `make divider-sweep` recorded in commit a89077d, before the enable
+switches (the divider's foot switch was added after; no run of the sweep since):
 
-At slow, 2.375 V, 85 C (0.88 VCC, this design point):
+At slow, 2.375 V, 85 C (0.88 VCC, the design point before the enable switches, recorded in commit a89077d):
 | dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | -0.05 | 16.63 | 12.97 | 9.99 | -19.43 | -14.52 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 0.966 | 1.185 | 0.072 | 0.294 |
@@ -372,7 +373,7 @@ At slow, 2.375 V, 85 C (0.88 VCC, this design point):
 | +0.20 | 16.66 | 12.71 | 9.90 | -19.47 | -15.51 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.212 | 0.938 | 0.320 | 0.042 |
 | +0.25 | 16.53 | 12.43 | 9.90 | -19.53 | -15.82 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.261 | 0.889 | 0.370 | -0.009 |
 
-At fast, 2.625 V, -20 C (0.88 VCC, this design point):
+At fast, 2.625 V, -20 C (0.88 VCC, the design point before the enable switches, recorded in commit a89077d):
 | dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | -0.05 | 28.21 | 17.36 | 4.67 | -7.57 | -3.11 | 1.097 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.311 | 1.239 | 0.415 | 0.342 |
