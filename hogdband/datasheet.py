@@ -865,15 +865,22 @@ least mu from 1 to 300 GHz at fast, 2.625 V, -20 C (extraction, `make supply-swe
   the hand-written leaf cells of cells/, whose networks read lower (they are tuned on the
   extraction). Its header names its sources and commit, and what a deck supplies: the
   kit's corner libraries, its OSDI models (psp103, r3_cmc) and the corner's qline and
-  qstrip (the loss of the lumped lines and strips).
+  qstrip (the loss of the lumped lines and strips). The kit's environment (design review
+  R36): its ngspice .spiceinit and its xschemrc read $PDK_ROOT and $PDK, so set
+  PDK=ihp-sg13g2 and PDK_ROOT wherever they are read; the OSDI models load from a
+  .spiceinit in the folder ngspice runs in (the kit's, copied there, or the same osdi lines
+  in your own). Without them ngspice runs nothing and says `Unable to find definition of
+  model` for the first rppd resistor; the header quotes the lines (tests/test_symbol.py
+  runs it).
 - The xschem symbol xschem/hogdband.sym (pins as the subcircuit's) includes that netlist;
   xschem/hogdband_tb.sch drives it as the sparam bench does, and its test
   (tests/test_symbol.py) holds its Sdd21 at 140 GHz at typical within 0.05 dB of the
   sign-off run's.
 - hogdband_CORNER.s4p, the four-port Touchstone (ports in_p, in_n, out_p, out_n, 50 ohm
-  each) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C).
-- hogdband_noise_CORNER.s2p, the differential two-port (Sdd, 100 ohm) with its noise
-  parameters from 120 to 160 GHz (design review R25): at each frequency Fmin, Gamma_opt
+  each) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C), 1 to 300 GHz.
+- hogdband_noise_CORNER.s2p, the differential two-port (Sdd, 100 ohm) and its noise
+  parameters, both from 120 to 160 GHz in 1 GHz steps (design review R25; its S block at
+  the noise block's frequencies, design review R36): at each frequency Fmin, Gamma_opt
   and Rn fitted by least squares (the model's fit) to the whole amplifier's .noise from
   eight differential source impedances, and a ninth left out as the check (extraction,
   `make noise-view`, hogdband/noiseview.py).
@@ -885,7 +892,8 @@ The noise view at 140 GHz (extraction, `make noise-view`):
 The fit is exact to rounding because .noise is linear: F of a linear noisy two-port has
 the four-parameter form. The view's test (tests/test_noiseview.py) holds the fit at
 100 ohm within 0.05 dB of the noise bench and the held-out source within 0.1 dB, and
-reads the file back with the project's reader and with scikit-rf.
+reads the file back with the project's reader and with scikit-rf, which finds no NaN in S
+or in the noise parameters.
 
 `make layout` also writes the LEF abstract of each drawn cell (build/lef/CELL.lef: size,
 a pin per port on its labelled metal, the rest of the metal under obstructions), judged
