@@ -222,8 +222,9 @@ netlist's header says the same, with this machine's paths.
 
 For a system simulator, build/views/hogdband_noise_CORNER.s2p is the differential two-port
 (Sdd, 100 ohm reference) with the noise parameters (Fmin, Gamma_opt, Rn), both from 120 to
-160 GHz (the S block at the noise block's frequencies, design review R36), fitted at each frequency to the whole amplifier's .noise from eight source
-impedances and checked on a ninth left out (design review R25; `make noise-view`,
+160 GHz (the S block at the noise block's frequencies, design review R36), fitted at each
+frequency to the whole amplifier's .noise from eight source impedances and checked on a
+ninth left out (design review R25; `make noise-view`,
 hogdband/noiseview.py; its .json beside it holds the runs). For a floorplan,
 build/lef/CELL.lef is each drawn cell's LEF abstract (`make layout`, layout/lef.py; the lef
 check of signoff/core.toml judges it).
