@@ -124,13 +124,29 @@ budget: venv layout
 # Design review R18: the bound of any lossless output network on Sdd22 at 140 GHz over the
 # 12 points, on this design's Touchstone (the sparam bench at the 12 points, then
 # hogdband/output_bound.py). signoff sim exits 1 where a row is missed; the target fails
-# only where a point gave no Touchstone or the bound could not be computed.
+# only where a point gave no Touchstone or the bound could not be computed. OUTPUT_J
+# ngspice runs at a time (4; a helper sharing the machine runs `make output-search OUTPUT_J=2`).
+OUTPUT_J ?= 4
 .PHONY: output-bound
 output-bound: venv layout
 	@mkdir -p build
-	-signoff sim $(CONFIG) sparam -j 4 --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
+	-signoff sim $(CONFIG) sparam -j $(OUTPUT_J) --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
 	  --out build/signoff/output_bound > build/output_bound.log 2>&1
 	$(VENV)/bin/python -m hogdband.output_bound build/signoff/output_bound | tee build/output_bound.txt
+
+# Design review R33: the output search on the same run as output-bound (which it reruns):
+# the lossless bound's least cost at the point where Sdd21 at 140 GHz is least, and ladders
+# of one to four elements after the output pins over 132 to 148 GHz at the 12 points
+# (hogdband/output_search.py, about 15 min on one core). Its text and table go to
+# build/signoff/output_bound/output_search.md and into the output-search blocks of
+# docs/review.md and docs/attempts/s22_140_analysis.md; the log is build/output_search.txt.
+# The target fails where a point gave no Touchstone or the search could not run.
+.PHONY: output-search
+output-search: output-bound
+	$(VENV)/bin/python -m hogdband.output_search build/signoff/output_bound \
+	  --md build/signoff/output_bound/output_search.md --doc docs/review.md \
+	  --doc docs/attempts/s22_140_analysis.md > build/output_search.txt || { cat build/output_search.txt; exit 1; }
+	@cat build/output_search.txt
 
 # Design review R9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
 # alone, at tt, 2.5 V, 27 C: the command bench area_sens (hogdband/sensitivity.py, models
@@ -151,19 +167,23 @@ iref-sens: venv
 	    > build/iref_sens.$$n.log 2>&1; cat build/iref_sens.$$n.log; \
 	  ! grep -q "not measured" build/iref_sens.$$n.log || exit 1; done
 
-# Gain set by iref (architecture, "Beyond the specification: modes and views"): the model
-# bench (the whole amplifier's Sdd21 and NF, the model's OP1dB) and the power bench with the
-# reference at 0.25, 0.5, 0.75 and 1 times its law, at tt, 2.5 V, 27 C. The mu at each step
-# is the project's rows bias_mu_fast_cold and bias_mu_slow_hot (bias_steps bench), run by
-# `make signoff`. No row bounds these figures at typical; the target fails where a step
-# gave no figure.
+# Gain set by iref (architecture, "Beyond the specification: modes and views"; design review
+# R34): the sparam bench (Sdd21 at 140 GHz, the band's least, the peak and its frequency,
+# Sdd11), the noise bench (NF at 140 GHz) and the power bench with the reference at 0.25,
+# 0.5, 0.75 and 1 times its law, at tt, 2.5 V, 27 C, at slow, 2.375 V, 85 C and at fast,
+# 2.625 V, -20 C, each corner in its own run folder (build/signoff/iref_steps.CORNER);
+# hogdband/irefsteps.py prints the table and the steps the datasheet offers. The mu at each
+# step is the project's rows bias_mu_fast_cold and bias_mu_slow_hot (bias_steps bench), run
+# by `make signoff`. signoff sim exits 1 where a row is missed (the gain rows at the lower
+# steps); the target fails where a step gave no figure.
 IREF_STEPS := 0.25,0.5,0.75,1
 .PHONY: iref-steps
-iref-steps: venv
+iref-steps: venv layout
 	@mkdir -p build
-	-signoff sim $(CONFIG) model power $(TYP) --at ireffac=$(IREF_STEPS) --out build/signoff/iref_steps \
-	  > build/iref_steps.log 2>&1
-	@cat build/iref_steps.log; ! grep -q "not measured" build/iref_steps.log
+	for c in "tt $(TYP)" "slow $(SLOWHOT)" "fast $(FASTCOLD)"; do set -- $$c; n=$$1; shift; \
+	  signoff sim $(CONFIG) sparam noise power -j 2 "$$@" --at ireffac=$(IREF_STEPS) \
+	    --out build/signoff/iref_steps.$$n > build/iref_steps.$$n.log 2>&1; \
+	  ! grep -q "not measured" build/iref_steps.$$n.log || { cat build/iref_steps.$$n.log; exit 1; }; done
 	$(VENV)/bin/python -m hogdband.irefsteps build/signoff/iref_steps --steps $(IREF_STEPS)
 
 # Supply power (pdc_mw) and the branch ratios at the 12 points, for the datasheet (design

@@ -37,7 +37,7 @@ from .biassteps import PARTS, STEPS, tag  # noqa: E402
 from .corners import worst  # noqa: E402
 from .figures import db, sparam_figures  # noqa: E402
 from .inductance import read_spice_params  # noqa: E402
-from .irefsteps import read_steps, table as iref_steps_table  # noqa: E402
+from .irefsteps import offer_words, read_corners, table as iref_steps_table  # noqa: E402
 from .masks import AMPLIFIER_MASK, mask_violations  # noqa: E402
 from .mixedmode import mixed_mode  # noqa: E402
 from .post import headroom_figures  # noqa: E402
@@ -374,10 +374,11 @@ def iref_table(corners):
 
 
 def iref_steps():
-    """(table, recs) of `make iref-steps` at typical: the whole amplifier's Sdd21 and NF, the
-    model's OP1dB and the supply power at each step of hogdband.biassteps.STEPS."""
-    recs = read_steps(BUILD / "iref_steps", list(STEPS), "tt")
-    return iref_steps_table(recs), recs
+    """(table, the sentence of the steps offered, {corner: recs}) of `make iref-steps` at tt,
+    slow and fast (hogdband.irefsteps): the whole amplifier's Sdd21 at 140 GHz, the band's
+    least, the peak, Sdd11, NF and the supply power at each step of hogdband.biassteps.STEPS."""
+    by_corner = read_corners(BUILD / "iref_steps", list(STEPS), CORNERS)
+    return iref_steps_table(by_corner), offer_words(by_corner), by_corner
 
 
 def bias_mu_table(rows):
@@ -559,17 +560,16 @@ def plot_compression(out):
          "Pout at 140 GHz, dBm", "Pout against Pin: model (lines), extraction (crosses)")
 
 
-def plot_iref(out, recs):
-    """Sdd21 and NF at 140 GHz against iref at typical (`make iref-steps`)."""
+def plot_iref(out, by_corner):
+    """Sdd21 at 140 GHz and the band's least against the step of iref at tt, slow and fast
+    (`make iref-steps`)."""
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    x = [r["iref_ma"] for r in recs]
-    ax.plot(x, [r["s21_db"] for r in recs], "C0o-", label="Sdd21 at 140 GHz")
-    ax2 = ax.twinx()
-    ax2.plot(x, [r["nf_db"] for r in recs], "C3s--", label="NF at 140 GHz")
-    ax2.set_ylabel("NF, dB")
-    ax2.legend(fontsize=6, loc="lower right")
-    save(fig, ax, out / "datasheet_iref.png", "iref at 27 C, mA", "Sdd21, dB",
-         "Gain and NF against iref, tt, 2.5 V, 27 C (extraction, make iref-steps)")
+    for i, (corner, recs) in enumerate(by_corner.items()):
+        x = [r["step"] for r in recs]
+        ax.plot(x, [r["s21_db"] for r in recs], f"C{i}o-", label=f"{corner}: Sdd21 at 140 GHz")
+        ax.plot(x, [r["band_db"] for r in recs], f"C{i}s--", label=f"{corner}: least, 132 to 148 GHz")
+    save(fig, ax, out / "datasheet_iref.png", "iref / its law", "Sdd21, dB",
+         "Gain against iref at tt, slow, fast (extraction, make iref-steps)")
 
 
 def plot_nofb(out, runs, fb):
@@ -652,7 +652,7 @@ def main():
     nofb = nofb_runs()
     iref, iref_words = iref_table(corners)
     feeds, feed_words = supply_feed()
-    steps, step_recs = iref_steps()
+    steps, steps_offer, step_recs = iref_steps()
     bias_mu, bias_least = bias_mu_table(rows)
     response, resp = response_table(corners)
     noise_view = noise_view_table()
@@ -698,7 +698,8 @@ def main():
         op1_words=op1_words,
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
-        standby=standby, standby_words=standby_words, wake_words=wake_words, steps=steps, bias_mu=bias_mu,
+        standby=standby, standby_words=standby_words, wake_words=wake_words, steps=steps,
+        steps_offer=steps_offer, bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
         bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
         noise_view=noise_view)
@@ -766,18 +767,17 @@ bench with ireffac 0.9, 1, 1.1):
 {iref_words}
 
 **Gain set by iref.** The gain follows the reference: a user's bias block may drive iref
-at a fraction of its law for less gain and supply power. At tt, 2.5 V, 27 C, extraction
-(`make iref-steps`: the model bench, whose whole-amplifier .sp and .noise give Sdd21 and NF
-and whose chain gives OP1dB and input P1dB, and the power bench, each with the reference
-at the step):
+at a fraction of its law for less gain and supply power. At tt, 2.5 V, 27 C, at slow,
+2.375 V, 85 C and at fast, 2.625 V, -20 C, extraction (`make iref-steps`, one run folder a
+corner: the sparam bench gives Sdd21 at 140 GHz, the band's least, the peak over 100 to
+200 GHz with its frequency and 3 dB width, and Sdd11; the noise bench the NF; the power
+bench the supply power; each with the reference at the step):
 
 {steps}
 
-The model's OP1dB rests on Rapp's law fitted to each stage's transient; its largest misfit
-grows as the current falls (the column above), so the OP1dB at the lower steps is looser
-than at the law's.
+{steps_offer}
 
-![Gain and NF against iref](datasheet_iref.png)
+![Gain against iref at three corners](datasheet_iref.png)
 
 No bias state oscillates: the least mu, dd and cc over 1 to 300 GHz, of the chain and of
 each stage alone, at every step (the bias_steps bench of {run}, the project's rows

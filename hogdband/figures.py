@@ -10,6 +10,9 @@ import numpy as np
 from .mixedmode import mixed_mode
 from .stability import mag_db, msg_db, mu
 
+# The band of the row s21_band: its least Sdd21 is taken at every GHz from 132 to 148.
+BAND_GHZ = range(132, 149)
+
 
 def db(x):
     """20 log10 |x|."""
@@ -59,7 +62,7 @@ def sparam_figures(f, S4):
     dd, cc = mm["dd"], mm["cc"]
     g21 = db(dd[:, 1, 0])
     k140, k1 = _at(f, 140e9), _at(f, 1e9)
-    band = [_at(f, ghz * 1e9) for ghz in range(132, 149)]
+    band = [_at(f, ghz * 1e9) for ghz in BAND_GHZ]
     win = np.flatnonzero((f >= 100e9) & (f <= 200e9))
     if len(win) == 0:
         raise ValueError("no frequency in 100..200 GHz for the gain peak")

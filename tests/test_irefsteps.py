@@ -1,6 +1,9 @@
 """Gain set by iref: the response figures (design review R20), the bias_steps bench's steps,
-and the iref-steps table's reader on a small run folder written for the test
-(tests/cases/iref_steps_run: two steps at tt, figures chosen for the test)."""
+and the iref-steps table's reader on small run folders written for the test
+(tests/cases/iref_steps_run.CORNER: the steps 0.5 and 1 at tt, slow and fast, the lines that
+the reader takes from `make iref-steps`'s logs, copied from its run), and the steps the
+datasheet offers (design review R34)."""
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -8,10 +11,10 @@ import pytest
 
 from hogdband.biassteps import parse_steps, tag
 from hogdband.figures import response_figures
-from hogdband.irefsteps import read_steps, table
+from hogdband.irefsteps import offer_words, offered, read_corners, read_steps, table
 from hogdband.mixedmode import single_ended
 
-CASES = Path(__file__).parent / "cases" / "iref_steps_run"
+CASES = Path(__file__).parent / "cases" / "iref_steps_run"  # the prefix: iref_steps_run.tt, .slow, .fast
 
 
 def resonant(f, peak_db=30.0, f0=140e9, q=20.0):
@@ -57,17 +60,34 @@ def test_bias_steps_parse_and_tags():
 
 
 def test_iref_steps_table_from_the_run():
-    recs = read_steps(CASES, [0.5, 1.0])
-    assert [r["step"] for r in recs] == [0.5, 1.0]
-    assert recs[0]["iref_ma"] == pytest.approx(0.7)
-    assert recs[1]["s21_db"] == 27.42 and recs[1]["nf_db"] == 6.61 and recs[1]["pdc_mw"] == 46.51
-    text = table(recs)
-    assert text.count("\n") == 3 and "| 0.5 | 0.700 mA | 19.99 dB |" in text
+    by = read_corners(CASES, [0.5, 1.0])
+    assert list(by) == ["tt", "slow", "fast"]
+    assert [r["step"] for r in by["tt"]] == [0.5, 1.0]
+    tt, slow, fast = by["tt"], by["slow"], by["fast"]
+    assert tt[0]["iref_ma"] == pytest.approx(0.7)
+    assert tt[1]["s21_db"] == 27.4228 and tt[1]["nf_db"] == 6.60919 and tt[1]["pdc_mw"] == 46.5139
+    assert slow[1]["band_db"] == 13.122 and slow[1]["peak_ghz"] == 140 and slow[0]["s11_db"] == -20.8594
+    assert fast[0]["peak_db"] == 37.188 and fast[0]["peak_ghz"] == 152 and fast[0]["bw3_ghz"] == 6.4459
+    text = table(by)
+    assert text.count("\n") == 7
+    assert "| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.60 dB | 8.88 dB | 10.73 dB | 37.19 dB at 152 GHz |" in text
+
+
+def test_offered_steps():
+    # The run's own: the band's least is 3.6 to 10.9 dB under Sdd21 at 140 GHz, so no step.
+    by = read_corners(CASES, [0.5, 1.0])
+    assert offered(by) == []
+    assert "offered at no step" in offer_words(by)
+    # Made up: at 1 x the law every corner within 3 dB, at 0.5 one corner 3.01 dB.
+    rec = lambda s, s21, band: {"step": s, "s21_db": s21, "band_db": band}
+    made = {"tt": [rec(0.5, 20, 18), rec(1, 27, 25)], "slow": [rec(0.5, 10, 6.99), rec(1, 16, 13)],
+            "fast": [rec(0.5, 20, 19), rec(1, 28, 27.5)]}
+    assert offered(made) == [1]
+    assert offered(made, spread=3.5) == [0.5, 1]
 
 
 @pytest.mark.parametrize("steps, corner, words", [
-    ([0.25], "tt", "no run at ireffac=0.25"),        # a step the run cannot reach
-    ([0.5], "slow", "no run at ireffac=0.5 at slow"),  # a locked corner the run has not
+    ([0.25], "tt", "no run at ireffac=0.25"),          # a step the run cannot reach
     ([0.5], "nokit", "not one of the locked corners"),
     ([0.5, 0.5], "tt", "asked twice"),
 ])
@@ -79,3 +99,28 @@ def test_iref_steps_bad_input(steps, corner, words):
 def test_iref_steps_missing_run(tmp_path):
     with pytest.raises(FileNotFoundError, match="make iref-steps"):
         read_steps(tmp_path / "none", [1.0])
+
+
+def test_iref_steps_a_missing_corner(tmp_path):
+    # The run of tt and slow alone: fast is missing.
+    for c in ("tt", "slow"):
+        shutil.copytree(Path(f"{CASES}.{c}"), tmp_path / f"run.{c}")
+    assert list(read_corners(tmp_path / "run", [1.0], ("tt", "slow"))) == ["tt", "slow"]
+    with pytest.raises(FileNotFoundError, match=r"run\.fast is missing"):
+        read_corners(tmp_path / "run", [1.0])
+    with pytest.raises(ValueError, match="asked twice"):
+        read_corners(tmp_path / "run", [1.0], ("tt", "tt"))
+
+
+def test_iref_steps_a_run_off_its_corner_or_without_a_figure(tmp_path):
+    shutil.copytree(Path(f"{CASES}.slow"), tmp_path / "run.slow")
+    power = tmp_path / "run.slow" / "spec" / "power"
+    (power / "slow_ireffac_1.0_temp_85.0_vdd_2.375").rename(power / "slow_ireffac_1.0_temp_85.0_vdd_2.625")
+    with pytest.raises(ValueError, match="not at the corner's own 2.375 V, 85 C"):
+        read_steps(tmp_path / "run", [1.0], "slow")
+    shutil.rmtree(tmp_path / "run.slow")
+    shutil.copytree(Path(f"{CASES}.slow"), tmp_path / "run.slow")
+    log = tmp_path / "run.slow" / "spec" / "noise" / "slow_ireffac_0.5_temp_85.0_vdd_2.375" / "post.log"
+    log.write_text("* a garbled log\nnf_140_db = \n")
+    with pytest.raises(ValueError, match="no nf_140_db"):
+        read_steps(tmp_path / "run", [0.5], "slow")
