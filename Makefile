@@ -148,6 +148,38 @@ output-search: output-bound
 	  --doc docs/attempts/s22_140_analysis.md > build/output_search.txt || { cat build/output_search.txt; exit 1; }
 	@cat build/output_search.txt
 
+# The three attempts on s22_140 that the lock names (docs/attempts/s22_140_N.md, N = 1, 2, 3;
+# design review R33): each clones the repository at its commit (uncommitted changes are not
+# in the copy) into build/attempts/s22_140_N, applies docs/attempts/s22_140_N.patch there,
+# redraws the copy's layout (attempt 3 changes lna_gain's drawing) and runs the sparam bench
+# at the 12 points once for each --at setting listed in S22_AT_N (a quoted string each), into
+# the copy's build/signoff/s22_140_N.K. hogdband/attempts.py then tables each setting's worst
+# over the points into build/attempts/s22_140_N.md. The product is never edited. signoff sim
+# exits 1 where a row is missed; the target fails where a figure is not measured.
+POINTS12 := --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85
+S22_AT_1 := "--at att1_l=40e-12,45e-12,50e-12 --at att1_c=20e-15,24e-15,28e-15" "--at att1_c=1e-21 --at att1_cw=3.6e-6"
+S22_AT_2 := "--at att2_l=1e-15,15e-12,30e-12,40e-12 --at att2_r=100,150,300,1e12"
+S22_AT_3 := "--at att3_lc=50.5e-12,51e-12,51.5e-12,51.9e-12,52e-12,52.5e-12,53e-12,53.5e-12"
+.PHONY: s22-attempts s22-attempt-1 s22-attempt-2 s22-attempt-3
+s22-attempts: s22-attempt-1 s22-attempt-2 s22-attempt-3
+s22-attempt-1 s22-attempt-2 s22-attempt-3: s22-attempt-%: venv
+	@mkdir -p build/attempts
+	rm -rf build/attempts/s22_140_$* build/attempts/s22_140_$*.md
+	git clone -q . build/attempts/s22_140_$*
+	git -C build/attempts/s22_140_$* apply $(CURDIR)/docs/attempts/s22_140_$*.patch
+	$(MAKE) -C build/attempts/s22_140_$* layout > build/attempts/s22_140_$*.layout.log 2>&1 || \
+	  { cat build/attempts/s22_140_$*.layout.log; exit 1; }
+	k=0; for at in $(S22_AT_$*); do k=$$((k + 1)); \
+	  (cd build/attempts/s22_140_$* && signoff sim signoff/hogdband.toml sparam -j 2 $(POINTS12) $$at \
+	    --out build/signoff/s22_140_$*.$$k > ../s22_140_$*.$$k.log 2>&1); \
+	  ! grep -q "not measured" build/attempts/s22_140_$*.$$k.log || { cat build/attempts/s22_140_$*.$$k.log; exit 1; }; \
+	  echo "Setting $$k, \`$$at\` (build/attempts/s22_140_$*/build/signoff/s22_140_$*.$$k):" >> build/attempts/s22_140_$*.md; \
+	  echo >> build/attempts/s22_140_$*.md; \
+	  $(VENV)/bin/python -m hogdband.attempts build/attempts/s22_140_$*/build/signoff/s22_140_$*.$$k/spec/values.csv \
+	    --rows s22_140,s21_140,s21_band,mu_dd_chain >> build/attempts/s22_140_$*.md || exit 1; \
+	  echo >> build/attempts/s22_140_$*.md; done
+	@cat build/attempts/s22_140_$*.md
+
 # Design review R9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
 # alone, at tt, 2.5 V, 27 C: the command bench area_sens (hogdband/sensitivity.py, models
 # and leaf cells from the sign-off run); recorded in docs/review.md.
