@@ -137,7 +137,7 @@ output-bound: venv layout
 # Design review R33: the output search on the same run as output-bound (which it reruns):
 # the lossless bound's least cost at the point where Sdd21 at 140 GHz is least, and ladders
 # of one to four elements after the output pins over 132 to 148 GHz at the 12 points
-# (hogdband/output_search.py, about 15 min on one core). Its text and table go to
+# (hogdband/output_search.py, about 8 min on one core). Its text and table go to
 # build/signoff/output_bound/output_search.md and into the output-search blocks of
 # docs/review.md and docs/attempts/s22_140_analysis.md; the log is build/output_search.txt.
 # The target fails where a point gave no Touchstone or the search could not run.

@@ -86,6 +86,7 @@ TWOPI = 2 * np.pi
 TC_LINE = 3.9e-3        # the lines' metal, per K from 27 C (cells/lines.spice, tc1)
 Q_MIM = 30.0            # a MIM's Q at 140 GHz (design review R33)
 Z_HALF = 50.0           # each half's port: 100 ohm differential
+TIE_DB = 0.01           # rows whose margins are this close to the least bind together
 POINT = re.compile(r"(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)")
 
 # Drawable values: (low, high, log) for each parameter of each kind, and the fixed grid.
@@ -438,15 +439,23 @@ def point_words(p):
 
 
 def row_report(ladder, values, ctx, limits):
-    """{row: (worst figure, margin, point words)}, the binding row and the least margin."""
+    """({row: (worst figure, margin, point words)}, the binding rows, the least margin): the
+    binding rows are those within TIE_DB of the least margin, least first (a refined ladder
+    often balances two rows against each other)."""
     figs = cascade(ladder, values[None], ctx)
     ms = margins(figs, limits)
     out = {}
     for row, key in ROW_KEY.items():
         k = int(np.argmin(ms[row][0]))
         out[row] = (float(figs[key][0, k]), float(ms[row][0, k]), point_words(ctx.points[k]))
-    bind = min(out, key=lambda r: out[r][1])
-    return out, bind, out[bind][1]
+    least_m = min(v[1] for v in out.values())
+    bind = sorted((r for r in out if out[r][1] <= least_m + TIE_DB), key=lambda r: out[r][1])
+    return out, bind, least_m
+
+
+def binding(rep, bind):
+    """The binding rows in words: 's21_band at slow, 2.375 V, 85 C and s22_140 at ...'."""
+    return " and ".join(f"{r} at {rep[r][2]}" for r in bind)
 
 
 # ---- the bound ------------------------------------------------------------------------
@@ -524,11 +533,11 @@ def network_table(rows, limits):
     head = (f"| network (amplifier side first; each half, shunts to ground) | least margin | "
             f"Sdd22 at 140 GHz, worst (limit {limits['s22_140'][1]:g} dB) | "
             f"Sdd21 at 140 GHz, least ({limits['s21_140'][1]:g} dB) | band's least Sdd21 "
-            f"({limits['s21_band'][1]:g} dB) | binding row, where |")
+            f"({limits['s21_band'][1]:g} dB) | binding rows, where |")
     out = [head, "|---|---|---|---|---|---|"]
     for label, (rep, bind, m) in rows:
         cells = [f"{rep[r][0]:.2f} dB ({rep[r][2]})" for r in ROWS]
-        out.append(f"| {label} | {m:+.2f} dB | {' | '.join(cells)} | {bind}, {rep[bind][2]} |")
+        out.append(f"| {label} | {m:+.2f} dB | {' | '.join(cells)} | {binding(rep, bind)} |")
     return "\n".join(out)
 
 
@@ -582,7 +591,7 @@ def main(argv=None):
         rep, bind, m = row_report(ladder, values, ctx, limits)
         for r in ROWS:
             print(f"{r}: {rep[r][0]:.2f} dB at {rep[r][2]}, margin {rep[r][1]:+.2f} dB")
-        print(f"least_margin_db = {m:.6g} ({bind} at {rep[bind][2]})")
+        print(f"least_margin_db = {m:.6g} (binding: {binding(rep, bind)})")
         return 0
     if a.most not in range(1, 5):
         raise SystemExit("--most: 1 to 4 elements")
@@ -618,12 +627,12 @@ def main(argv=None):
         f"({n_grid} networks in all) and refined by Nelder-Mead from its three best grid points; lines and "
         f"inductors at the corner's qline, MIMs at Q {Q_MIM:g} and the corner's MIM, resistors at the "
         f"corner's sheet resistance. {verdict} The best least margin is {best_m:+.2f} dB ({describe(best_lad, best_v)}): "
-        f"{best_bind} binds at {best_rep[best_bind][2]}; "
+        f"binding {binding(best_rep, best_bind)}; "
         + "; ".join(f"{r} {best_rep[r][0]:.2f} dB at {best_rep[r][2]}" for r in ROWS) + ".", "",
         network_table(rows, limits), "",
         f"With the added lines and inductors at Q {q_hi:g} at every point (the largest qline of the corners; "
         f"the ten best ladders refined again): best least margin {hi_m:+.2f} dB ({describe(hi_lad, hi_v)}; "
-        f"{hi_bind} binds at {hi_rep[hi_bind][2]}).",
+        f"binding {binding(hi_rep, hi_bind)}).",
     ]
     text = "\n".join(words)
     print(text)

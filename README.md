@@ -221,8 +221,12 @@ gain budget at slow hot and fast cold: MAG, in-chain gains, what each line, the 
 shunts, the loads and the strips cost, the collector node's capacitance), `make
 divider-sweep` (the CB bases' DC level against gain, band, NF, mu and headroom), `make
 output-bound` (the best any lossless output network can do for Sdd22 over the 12
-points), `make returns-up` (every put-back inductance 50% up), `make iref-sens`, `make iref-steps`
-(the gain, NF, OP1dB and power with iref at 0.25 to 1 times its law), `make power-corners`, `make area-sens`, `make
+points), `make output-search` (that bound's least cost, and ladders of one to four elements
+after the output pins over the band at the 12 points; design review R33), `make s22-attempts`
+(the three attempts on the output match, docs/attempts/), `make returns-up` (every put-back
+inductance 50% up), `make iref-sens`, `make iref-steps` (Sdd21 at 140 GHz, the band's least, the
+peak, Sdd11, NF and power with iref at 0.25 to 1 times its law at tt, slow hot and fast cold),
+`make power-corners`, `make area-sens`, `make
 lfb-sweep`, `make supply-sweep`, `make nofb` (no-feedback figures), `make model-check` (the model's OP1dB against the whole
 amplifier's own transient), `make wake-sens` (the wake-up with each resistor and
 capacitor doubled in turn, and with the HBTs' self-heating off), `make wake-tone` (a 140 GHz
@@ -259,8 +263,9 @@ layout-png` redraws the layout pictures in docs/.
   command bench (sensitivity.py); the datasheet's generator (datasheet.py, which also
   writes the README's results table); the inductance model (inductance.py); the reader of
   extracted netlists (extracted.py); the generator of docs/runs.md (runs.py); the budget
-  (budget.py), the divider sweep's table (dividersweep.py) and the output bound
-  (output_bound.py); the bias steps' bench (biassteps.py) and the iref-steps table
+  (budget.py), the divider sweep's table (dividersweep.py), the output bound
+  (output_bound.py), the output search (output_search.py) and the attempts' tables
+  (attempts.py); the bias steps' bench (biassteps.py) and the iref-steps table
   (irefsteps.py); the views: the delivered netlist (views.py) and the noise two-port
   (noiseview.py).
 - docs/datasheet.md: the datasheet, written by `make datasheet` with its plots

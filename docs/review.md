@@ -503,3 +503,27 @@ dropped and a pin moved off its metal (the helper's run). tests/test_lef.py test
 script's own refusals (a missing GDS, an unlabelled port, a label on no metal, no file
 written when any cell fails), not what the lef check judges.
 
+
+## The output match's record (issue 22, R33; `make output-search`, `make s22-attempts`)
+
+s22_140 is out of reach on this design (the lock's out_of_reach), and its four records are
+docs/attempts/s22_140_1.md, s22_140_2.md, s22_140_3.md (the three attempts, each a patch
+applied to a clone of the repository and the sparam bench at the 12 points: `make
+s22-attempt-1` to `-3`, or `make s22-attempts`) and docs/attempts/s22_140_analysis.md (the
+bound, its least cost and the output search). The three attempts were rerun on this design
+and reproduce the figures docs/failures.md, 16 quoted for them (each record has both).
+
+The output search below (hogdband/output_search.py) is the design run that R33 asks for:
+the lossless bound's least cost at the point where Sdd21 at 140 GHz is least, and every
+ladder of one to four elements after the output pins (series and shunt L, C, R, line
+sections of 40 to 90 ohm; drawable values; lines and inductors at the corner's qline, MIMs
+at Q 30 and the corner's MIM, resistors at the corner's sheet resistance), on each point's
+Touchstone over 132 to 148 GHz, cascaded in ABCD onto the differential mode with the
+amplifier's Sdd12 kept. The review's own search (403 ladders) found a best least margin of
+-0.68 dB, and -0.47 dB with the added lines at Q 25; this one enumerates more ladders and
+refines each, so it reaches a little further, and still none meets all three rows.
+
+<!-- output-search: begin (written by `make output-search`, hogdband/output_search.py; edit the generator, not this block) -->
+<!-- output-search: end -->
+
+## Gain set by iref at three corners (issue 22, R34; `make iref-steps`)
