@@ -86,6 +86,7 @@ TWOPI = 2 * np.pi
 TC_LINE = 3.9e-3        # the lines' metal, per K from 27 C (cells/lines.spice, tc1)
 Q_MIM = 30.0            # a MIM's Q at 140 GHz (design review R33)
 Z_HALF = 50.0           # each half's port: 100 ohm differential
+WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
 TIE_DB = 0.01           # rows whose margins are this close to the least bind together
 POINT = re.compile(r"(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)")
 
@@ -427,7 +428,8 @@ def describe(ladder, values):
         elif kind[1] == "L":
             out.append(f"{NAMES[kind]} {values[i] * 1e12:.1f} pH")
         elif kind[1] == "C":
-            out.append(f"{NAMES[kind]} {values[i] * 1e15:.1f} fF")
+            c = values[i]
+            out.append(f"{NAMES[kind]} {c * 1e12:.2f} pF" if c >= 1e-12 else f"{NAMES[kind]} {c * 1e15:.1f} fF")
         else:
             out.append(f"{NAMES[kind]} {values[i]:.0f} ohm")
         i += len(PARAMS[kind])
@@ -545,11 +547,12 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        # docs/ is left out: the search writes there, and no figure comes from it.
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!docs"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "not a git checkout"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+    return f"commit {head}" + (" with uncommitted changes outside docs/" if dirty else "")
 
 
 BEGIN, END = "<!-- output-search: begin", "<!-- output-search: end -->"
@@ -623,7 +626,7 @@ def main(argv=None):
         f"From `make output-search` (hogdband/output_search.py) on {a.run} (the sparam bench at the "
         f"{len(points)} points, extraction; {commit()}).", "",
         *bound_lines, "", btable or "", "",
-        f"Ladders of one to {a.most} elements after the output pins: {len(found)} ladders, each on its grid "
+        f"Ladders of one to {WORDS[a.most]} element{'s' if a.most > 1 else ''} after the output pins: {len(found)} ladders, each on its grid "
         f"({n_grid} networks in all) and refined by Nelder-Mead from its three best grid points; lines and "
         f"inductors at the corner's qline, MIMs at Q {Q_MIM:g} and the corner's MIM, resistors at the "
         f"corner's sheet resistance. {verdict} The best least margin is {best_m:+.2f} dB ({describe(best_lad, best_v)}): "

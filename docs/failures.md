@@ -225,6 +225,14 @@ below are from `signoff sim` or `signoff run` on those cells.
   6. The gain stages' collector loads at 2 kohm (from 4 kohm; cell and drawing), their
      collector lines swept 50.5 to 53.5 pH: best -5.09 dB at 53.5 pH, with s21_140 16.11 dB
      and the band 11.43 dB at slow hot (at 52.5 pH: -4.31 dB, 16.05 and 12.06 dB).
+- Records (the lock names them for s22_140's out_of_reach; issue 22, design review R33):
+  docs/attempts/s22_140_1.md (attempt 4 above), s22_140_2.md (attempt 5), s22_140_3.md
+  (attempt 6), each with its patch (docs/attempts/s22_140_N.patch) and rerun on a clone of
+  the repository by `make s22-attempt-N` (the three reproduce the figures above), and
+  docs/attempts/s22_140_analysis.md: the lossless bound, its least cost at slow, 2.375 V,
+  85 C (0.646 dB at 140 GHz) and the output search (`make output-search`: ladders of one
+  to four elements after the output pins, none meeting s22_140, s21_140 and s21_band at
+  once; the best least margin is in the record).
 - Why it does not reach: the bound of any lossless network after stage 3 over the 12
   points is -7.37 dB on this design (`make output-bound`, docs/review.md): the best
   network can only just meet -7 dB, and it does so by moving slow, 85 C from -14.66 to

@@ -524,6 +524,81 @@ amplifier's Sdd12 kept. The review's own search (403 ladders) found a best least
 refines each, so it reaches a little further, and still none meets all three rows.
 
 <!-- output-search: begin (written by `make output-search`, hogdband/output_search.py; edit the generator, not this block) -->
+From `make output-search` (hogdband/output_search.py) on build/signoff/output_bound (the sparam bench at the 12 points, extraction; commit 85a974f540bd with uncommitted changes).
+
+The lossless bound on Sdd22 at 140 GHz over the 12 points: -7.37 dB (centre a = -0.3035-0.2517j, `make output-bound`).
+The cheapest centre that brings every point within -7 dB, a = -0.2941-0.2346j, costs 0.646 dB of Sdd21 at 140 GHz at slow, 2.375 V, 85 C (the lossless gain ratio (1 - |G'|^2) / (1 - |G|^2); Sdd22 there -14.67 to -7.76 dB), against a margin of 0.711 dB on s21_140 there (16.71 dB); the band's margin there is 0.122 dB (13.12 dB), which a one-frequency bound does not hold.
+
+| point | Sdd22 now | behind the cheapest centre | Sdd21 change at 140 GHz |
+|---|---|---|---|
+| fast, 2.375 V, -20 C | -3.17 dB | -7.12 dB | +1.921 dB |
+| fast, 2.375 V, 85 C | -4.94 dB | -12.32 dB | +1.416 dB |
+| fast, 2.625 V, -20 C | -3.13 dB | -7.00 dB | +1.927 dB |
+| fast, 2.625 V, 85 C | -4.85 dB | -12.01 dB | +1.439 dB |
+| slow, 2.375 V, -20 C | -8.27 dB | -7.74 dB | -0.100 dB |
+| slow, 2.375 V, 85 C | -14.67 dB | -7.76 dB | -0.646 dB |
+| slow, 2.625 V, -20 C | -8.12 dB | -7.81 dB | -0.060 dB |
+| slow, 2.625 V, 85 C | -14.33 dB | -7.88 dB | -0.610 dB |
+| tt, 2.375 V, -20 C | -5.10 dB | -9.72 dB | +1.118 dB |
+| tt, 2.375 V, 85 C | -8.67 dB | -11.45 dB | +0.312 dB |
+| tt, 2.625 V, -20 C | -5.02 dB | -9.74 dB | +1.155 dB |
+| tt, 2.625 V, 85 C | -8.46 dB | -11.69 dB | +0.364 dB |
+
+Ladders of one to 4 elements after the output pins: 1270 ladders, each on its grid (2548668 networks in all) and refined by Nelder-Mead from its three best grid points; lines and inductors at the corner's qline, MIMs at Q 30 and the corner's MIM, resistors at the corner's sheet resistance. No ladder meets all three rows at all 12 points. The best least margin is -0.58 dB (line 31.7 pH 40 ohm, series L 39.4 pH, line 20.7 pH 71 ohm, series C 21.2 fF): binding s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C; s22_140 -6.42 dB at fast, 2.625 V, -20 C; s21_140 15.93 dB at slow, 2.375 V, 85 C; s21_band 12.42 dB at slow, 2.375 V, 85 C.
+
+| network (amplifier side first; each half, shunts to ground) | least margin | Sdd22 at 140 GHz, worst (limit -7 dB) | Sdd21 at 140 GHz, least (16 dB) | band's least Sdd21 (13 dB) | binding rows, where |
+|---|---|---|---|---|---|
+| none (the amplifier alone) | -3.87 dB | -3.13 dB (fast, 2.625 V, -20 C) | 16.71 dB (slow, 2.375 V, 85 C) | 13.12 dB (slow, 2.375 V, 85 C) | s22_140 at fast, 2.625 V, -20 C |
+| 1. line 31.7 pH 40 ohm, series L 39.4 pH, line 20.7 pH 71 ohm, series C 21.2 fF | -0.58 dB | -6.42 dB (fast, 2.625 V, -20 C) | 15.93 dB (slow, 2.375 V, 85 C) | 12.42 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 2. line 32.3 pH 46 ohm, line 48.9 pH 90 ohm, series L 16.9 pH, series C 20.1 fF | -0.58 dB | -6.42 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.42 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 3. line 23.0 pH 40 ohm, line 65.6 pH 90 ohm, series C 21.5 fF | -0.59 dB | -6.41 dB (fast, 2.625 V, -20 C) | 15.91 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 4. line 22.0 pH 40 ohm, line 61.1 pH 81 ohm, shunt R 5000 ohm, series C 25.3 fF | -0.59 dB | -6.41 dB (fast, 2.625 V, -20 C) | 15.90 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 5. line 51.4 pH 48 ohm, series L 44.9 pH, series C 20.7 fF | -0.59 dB | -6.41 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s22_140 at fast, 2.625 V, -20 C and s21_band at slow, 2.375 V, 85 C |
+| 6. series C 2000.0 fF, line 24.6 pH 42 ohm, line 66.3 pH 90 ohm, series C 21.6 fF | -0.59 dB | -6.42 dB (fast, 2.625 V, -20 C) | 15.87 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C |
+| 7. line 51.1 pH 47 ohm, series L 36.1 pH, shunt R 5000 ohm, series C 24.8 fF | -0.60 dB | -6.40 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.40 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 8. series L 11.2 pH, line 35.6 pH 43 ohm, series L 62.3 pH, series C 18.7 fF | -0.60 dB | -6.40 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.40 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 9. shunt C 4.0 fF, line 58.9 pH 55 ohm, series L 25.2 pH, series C 23.1 fF | -0.60 dB | -6.40 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.40 dB (slow, 2.375 V, 85 C) | s22_140 at fast, 2.625 V, -20 C and s21_band at slow, 2.375 V, 85 C |
+| 10. shunt C 10.4 fF, line 36.7 pH 90 ohm, line 42.5 pH 67 ohm, series C 25.3 fF | -0.61 dB | -6.39 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.39 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 11. line 19.0 pH 40 ohm, series C 138.6 fF, line 66.3 pH 71 ohm, series C 27.7 fF | -0.61 dB | -6.39 dB (fast, 2.625 V, -20 C) | 15.90 dB (slow, 2.375 V, 85 C) | 12.39 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 12. line 25.3 pH 40 ohm, line 48.9 pH 88 ohm, line 16.1 pH 75 ohm, series C 23.5 fF | -0.61 dB | -6.39 dB (fast, 2.625 V, -20 C) | 15.89 dB (slow, 2.375 V, 85 C) | 12.39 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+
+With the added lines and inductors at Q 25 at every point (the largest qline of the corners; the ten best ladders refined again): best least margin -0.34 dB (line 38.0 pH 40 ohm, series L 56.8 pH, line 10.2 pH 61 ohm, series C 17.9 fF; binding s21_band at slow, 2.375 V, 85 C).
 <!-- output-search: end -->
 
 ## Gain set by iref at three corners (issue 22, R34; `make iref-steps`)
+
+The bias steps at tt, 2.5 V, 27 C, slow, 2.375 V, 85 C and fast, 2.625 V, -20 C (design
+review R34), extraction: the table and the sentence below are what `make iref-steps`
+(hogdband/irefsteps.py) printed at commit 85a974f from build/signoff/iref_steps.tt, .slow
+and .fast (the sparam, noise and power benches at ireffac 0.25, 0.5, 0.75, 1, each corner at
+its own supply and temperature; 31 s with two ngspice at a time), pasted here:
+
+| point | iref / law | iref | Sdd21 at 140 GHz | band's least, 132 to 148 GHz | Sdd21 at 140 GHz less the band's least | peak, 100 to 200 GHz | its 3 dB width | Sdd11 at 140 GHz | NF at 140 GHz | supply power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 V, 27 C | 0.25 | 0.350 mA | 8.59 dB | -1.04 dB | 9.63 dB | 14.01 dB at 147.5 GHz | 10.4 GHz | -11.01 dB | 9.59 dB | 13.15 mW |
+| tt, 2.5 V, 27 C | 0.5 | 0.700 mA | 19.99 dB | 9.98 dB | 10.01 dB | 25.07 dB at 146.5 GHz | 9.8 GHz | -11.18 dB | 7.21 dB | 24.46 mW |
+| tt, 2.5 V, 27 C | 0.75 | 1.050 mA | 24.73 dB | 14.61 dB | 10.12 dB | 29.50 dB at 146 GHz | 9.6 GHz | -11.07 dB | 6.74 dB | 35.58 mW |
+| tt, 2.5 V, 27 C | 1 | 1.400 mA | 27.42 dB | 17.28 dB | 10.14 dB | 31.91 dB at 146 GHz | 9.5 GHz | -10.96 dB | 6.61 dB | 46.51 mW |
+| slow, 2.375 V, 85 C | 0.25 | 0.498 mA | 2.02 dB | -2.44 dB | 4.47 dB | 2.18 dB at 141.5 GHz | 15.0 GHz | -18.45 dB | 13.39 dB | 16.25 mW |
+| slow, 2.375 V, 85 C | 0.5 | 0.997 mA | 11.50 dB | 7.28 dB | 4.23 dB | 11.54 dB at 141 GHz | 14.6 GHz | -20.86 dB | 10.52 dB | 30.68 mW |
+| slow, 2.375 V, 85 C | 0.75 | 1.495 mA | 15.07 dB | 11.14 dB | 3.93 dB | 15.07 dB at 140.5 GHz | 14.5 GHz | -20.26 dB | 10.00 dB | 44.72 mW |
+| slow, 2.375 V, 85 C | 1 | 1.993 mA | 16.71 dB | 13.12 dB | 3.59 dB | 16.71 dB at 140 GHz | 14.4 GHz | -19.42 dB | 9.96 dB | 58.47 mW |
+| fast, 2.625 V, -20 C | 0.25 | 0.249 mA | 6.83 dB | -3.62 dB | 10.45 dB | 24.01 dB at 152.5 GHz | 7.2 GHz | -7.25 dB | 8.32 dB | 10.86 mW |
+| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.60 dB | 8.88 dB | 10.73 dB | 37.19 dB at 152 GHz | 6.4 GHz | -7.38 dB | 5.43 dB | 19.72 mW |
+| fast, 2.625 V, -20 C | 0.75 | 0.747 mA | 25.12 dB | 14.30 dB | 10.81 dB | 42.59 dB at 151.5 GHz | 6.2 GHz | -7.47 dB | 4.87 dB | 28.48 mW |
+| fast, 2.625 V, -20 C | 1 | 0.996 mA | 28.34 dB | 17.48 dB | 10.86 dB | 45.59 dB at 151.5 GHz | 6.1 GHz | -7.55 dB | 4.67 dB | 37.14 mW |
+
+Gain set by iref is offered at no step: none of them, the law's own included, keeps the band's least (132 to 148 GHz) within 3 dB of Sdd21 at 140 GHz at every one of 3 points (tt, 2.5 V, 27 C; slow, 2.375 V, 85 C; fast, 2.625 V, -20 C) (Sdd21 at 140 GHz less the band's least: tt, 2.5 V, 27 C 9.63 to 10.14 dB; slow, 2.375 V, 85 C 3.59 to 4.47 dB; fast, 2.625 V, -20 C 10.45 to 10.86 dB).
+
+The figures agree with R34's (0.25 x iref: Sdd21 2.02 dB and NF 13.39 dB at slow hot;
+6.83 dB at 140 GHz, a 24.01 dB peak at 152.5 GHz 7.2 GHz wide and the band's least
+-3.62 dB at fast cold; Sdd11 -7.25 and -18.45 dB). The rule that R34 set for the datasheet
+(the band's least within 3 dB of Sdd21 at 140 GHz at all three corners) offers no step: the
+law's own step misses it by 0.59 dB at slow hot, 7.14 dB at tt and 7.86 dB at fast cold,
+where the response peaks above the band (146 GHz at tt, 151.5 GHz at fast cold) and the
+band's least is at its low edge. The datasheet (hogdband/datasheet.py, its "gain set by
+iref" section) takes the table and the sentence from the run, so it says so; whether the
+rule should instead bound how far a step moves that spread from the law's own (which every
+step here keeps within 1 dB) is left open. The model bench's OP1dB at each step is no
+longer run by `make iref-steps` (the model bench runs three ngspice at once and is the
+dearest of the benches); the model's OP1dB at the law is in the datasheet's model table.

@@ -55,6 +55,45 @@ The block below is written by `make output-search` from its run; the text around
 not, so a rerun on another design changes the figures here and nothing else.
 
 <!-- output-search: begin (written by `make output-search`, hogdband/output_search.py; edit the generator, not this block) -->
+From `make output-search` (hogdband/output_search.py) on build/signoff/output_bound (the sparam bench at the 12 points, extraction; commit 85a974f540bd with uncommitted changes).
+
+The lossless bound on Sdd22 at 140 GHz over the 12 points: -7.37 dB (centre a = -0.3035-0.2517j, `make output-bound`).
+The cheapest centre that brings every point within -7 dB, a = -0.2941-0.2346j, costs 0.646 dB of Sdd21 at 140 GHz at slow, 2.375 V, 85 C (the lossless gain ratio (1 - |G'|^2) / (1 - |G|^2); Sdd22 there -14.67 to -7.76 dB), against a margin of 0.711 dB on s21_140 there (16.71 dB); the band's margin there is 0.122 dB (13.12 dB), which a one-frequency bound does not hold.
+
+| point | Sdd22 now | behind the cheapest centre | Sdd21 change at 140 GHz |
+|---|---|---|---|
+| fast, 2.375 V, -20 C | -3.17 dB | -7.12 dB | +1.921 dB |
+| fast, 2.375 V, 85 C | -4.94 dB | -12.32 dB | +1.416 dB |
+| fast, 2.625 V, -20 C | -3.13 dB | -7.00 dB | +1.927 dB |
+| fast, 2.625 V, 85 C | -4.85 dB | -12.01 dB | +1.439 dB |
+| slow, 2.375 V, -20 C | -8.27 dB | -7.74 dB | -0.100 dB |
+| slow, 2.375 V, 85 C | -14.67 dB | -7.76 dB | -0.646 dB |
+| slow, 2.625 V, -20 C | -8.12 dB | -7.81 dB | -0.060 dB |
+| slow, 2.625 V, 85 C | -14.33 dB | -7.88 dB | -0.610 dB |
+| tt, 2.375 V, -20 C | -5.10 dB | -9.72 dB | +1.118 dB |
+| tt, 2.375 V, 85 C | -8.67 dB | -11.45 dB | +0.312 dB |
+| tt, 2.625 V, -20 C | -5.02 dB | -9.74 dB | +1.155 dB |
+| tt, 2.625 V, 85 C | -8.46 dB | -11.69 dB | +0.364 dB |
+
+Ladders of one to 4 elements after the output pins: 1270 ladders, each on its grid (2548668 networks in all) and refined by Nelder-Mead from its three best grid points; lines and inductors at the corner's qline, MIMs at Q 30 and the corner's MIM, resistors at the corner's sheet resistance. No ladder meets all three rows at all 12 points. The best least margin is -0.58 dB (line 31.7 pH 40 ohm, series L 39.4 pH, line 20.7 pH 71 ohm, series C 21.2 fF): binding s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C; s22_140 -6.42 dB at fast, 2.625 V, -20 C; s21_140 15.93 dB at slow, 2.375 V, 85 C; s21_band 12.42 dB at slow, 2.375 V, 85 C.
+
+| network (amplifier side first; each half, shunts to ground) | least margin | Sdd22 at 140 GHz, worst (limit -7 dB) | Sdd21 at 140 GHz, least (16 dB) | band's least Sdd21 (13 dB) | binding rows, where |
+|---|---|---|---|---|---|
+| none (the amplifier alone) | -3.87 dB | -3.13 dB (fast, 2.625 V, -20 C) | 16.71 dB (slow, 2.375 V, 85 C) | 13.12 dB (slow, 2.375 V, 85 C) | s22_140 at fast, 2.625 V, -20 C |
+| 1. line 31.7 pH 40 ohm, series L 39.4 pH, line 20.7 pH 71 ohm, series C 21.2 fF | -0.58 dB | -6.42 dB (fast, 2.625 V, -20 C) | 15.93 dB (slow, 2.375 V, 85 C) | 12.42 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 2. line 32.3 pH 46 ohm, line 48.9 pH 90 ohm, series L 16.9 pH, series C 20.1 fF | -0.58 dB | -6.42 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.42 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 3. line 23.0 pH 40 ohm, line 65.6 pH 90 ohm, series C 21.5 fF | -0.59 dB | -6.41 dB (fast, 2.625 V, -20 C) | 15.91 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 4. line 22.0 pH 40 ohm, line 61.1 pH 81 ohm, shunt R 5000 ohm, series C 25.3 fF | -0.59 dB | -6.41 dB (fast, 2.625 V, -20 C) | 15.90 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 5. line 51.4 pH 48 ohm, series L 44.9 pH, series C 20.7 fF | -0.59 dB | -6.41 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s22_140 at fast, 2.625 V, -20 C and s21_band at slow, 2.375 V, 85 C |
+| 6. series C 2000.0 fF, line 24.6 pH 42 ohm, line 66.3 pH 90 ohm, series C 21.6 fF | -0.59 dB | -6.42 dB (fast, 2.625 V, -20 C) | 15.87 dB (slow, 2.375 V, 85 C) | 12.41 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C |
+| 7. line 51.1 pH 47 ohm, series L 36.1 pH, shunt R 5000 ohm, series C 24.8 fF | -0.60 dB | -6.40 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.40 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 8. series L 11.2 pH, line 35.6 pH 43 ohm, series L 62.3 pH, series C 18.7 fF | -0.60 dB | -6.40 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.40 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 9. shunt C 4.0 fF, line 58.9 pH 55 ohm, series L 25.2 pH, series C 23.1 fF | -0.60 dB | -6.40 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.40 dB (slow, 2.375 V, 85 C) | s22_140 at fast, 2.625 V, -20 C and s21_band at slow, 2.375 V, 85 C |
+| 10. shunt C 10.4 fF, line 36.7 pH 90 ohm, line 42.5 pH 67 ohm, series C 25.3 fF | -0.61 dB | -6.39 dB (fast, 2.625 V, -20 C) | 15.92 dB (slow, 2.375 V, 85 C) | 12.39 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 11. line 19.0 pH 40 ohm, series C 138.6 fF, line 66.3 pH 71 ohm, series C 27.7 fF | -0.61 dB | -6.39 dB (fast, 2.625 V, -20 C) | 15.90 dB (slow, 2.375 V, 85 C) | 12.39 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+| 12. line 25.3 pH 40 ohm, line 48.9 pH 88 ohm, line 16.1 pH 75 ohm, series C 23.5 fF | -0.61 dB | -6.39 dB (fast, 2.625 V, -20 C) | 15.89 dB (slow, 2.375 V, 85 C) | 12.39 dB (slow, 2.375 V, 85 C) | s21_band at slow, 2.375 V, 85 C and s22_140 at fast, 2.625 V, -20 C |
+
+With the added lines and inductors at Q 25 at every point (the largest qline of the corners; the ten best ladders refined again): best least margin -0.34 dB (line 38.0 pH 40 ohm, series L 56.8 pH, line 10.2 pH 61 ohm, series C 17.9 fF; binding s21_band at slow, 2.375 V, 85 C).
 <!-- output-search: end -->
 
 ## What it shows
