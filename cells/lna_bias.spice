@@ -15,7 +15,8 @@
 * close the divider first (a few ns), xs1 closes when rel rises and the bias line then
 * charges; wb falls only when vb has reached a working VBE (xmdw), so the CB bases sit at
 * the mid level (0.745 VCC) until the Q1 conduct. On the way down xs1 opens at once (rel
-* falls in two gates), vb drops to the trickle, and the dividers open only after.
+* falls in two gates) and wb rises, vb drops to the trickle, the bases go to the mid
+* level, and the dividers open only after (reqd).
 .subckt lna_bias iref vb en vcc a ab wb gnd
 * Half size: one emitter against the stages' two.
 xqr iref bq eq gnd npn13G2 Nx=1
@@ -52,9 +53,11 @@ xmt vb gnd vcc vcc sg13_hv_pmos w=0.3u l=40u
 * six feeds don't couple the stages through the bias line.
 xcd vb gnd cap_cmim w=20u l=20u
 * en input, inverted (enb) then buffered (req). The first inverter is skewed (weak pmos,
-* strong nmos): en at VCC/2 reads as high (on), as the interface states.
-xi1p enb en vcc vcc sg13_hv_pmos w=0.5u l=1u
-xi1n enb en gnd gnd sg13_hv_nmos w=2u l=0.45u
+* strong nmos): en at VCC/2 reads as high (on), as the interface states. Its devices are
+* twice the first cut's (0.5 and 2 um): req falls 0.54 ns after en instead of 0.61 ns
+* (ff, 85 C, lna_bias alone), so rel and wb follow sooner.
+xi1p enb en vcc vcc sg13_hv_pmos w=1u l=1u
+xi1n enb en gnd gnd sg13_hv_nmos w=4u l=0.45u
 xi2p req enb vcc vcc sg13_hv_pmos w=2u l=0.45u
 xi2n req enb gnd gnd sg13_hv_nmos w=1u l=0.45u
 * rel (xs1's gate) and relb (xmvb's gate, the work detector's hold): a chain of three
@@ -65,28 +68,45 @@ xr1p rel relbi vcc vcc sg13_hv_pmos w=4u l=0.45u
 xr1n rel relbi gnd gnd sg13_hv_nmos w=2u l=0.45u
 xr2p relb rel vcc vcc sg13_hv_pmos w=8u l=0.45u
 xr2n relb rel gnd gnd sg13_hv_nmos w=4u l=0.45u
-* The dividers' switches: ab, the top switches' gate (low = on), from req through one
+* reqd: req, its fall held back 37 to 88 ns (56 ns at tt; ff -20 C to ss 85 C, a run of
+* lna_bias alone), its rise a gate late. When en falls,
+* wb rises at once and the dividers sit in the mid state while the bias line empties, so
+* the CB bases reach 0.745 VCC through the divider (under 1 ns) before both legs open;
+* opened at once, the bases were left at the working tap on the park's 0.26 us, and Q1
+* reached 1.63 V (fast, 2.625 V, 85 C) as its current fell. dn rises through a weak pmos
+* (0.3 um, l 10 um, a few uA) into a 6 um square cap_cmim (about 55 fF).
+xd1p dn req vcc vcc sg13_hv_pmos w=0.3u l=10u
+xd1n dn req gnd gnd sg13_hv_nmos w=2u l=0.45u
+xcdn dn gnd cap_cmim w=6u l=6u
+xd2p reqd dn vcc vcc sg13_hv_pmos w=2u l=0.45u
+xd2n reqd dn gnd gnd sg13_hv_nmos w=1u l=0.45u
+* The dividers' switches: ab, the top switches' gate (low = on), from reqd through one
 * inverter (16 um pmos to open the three 30 um top switches quickly, 8 um nmos to close
 * them); a, the bottom switches' gate, through two (8/4 um, then 16/8 um). On the way up
 * ab falls one gate before a rises, so the top leg leads and the bases never fall below
-* the park; on the way down ab rises first and the bases fall to the park, not to gnd.
-xh1p ab req vcc vcc sg13_hv_pmos w=16u l=0.45u
-xh1n ab req gnd gnd sg13_hv_nmos w=8u l=0.45u
-xh2p a1 req vcc vcc sg13_hv_pmos w=8u l=0.45u
-xh2n a1 req gnd gnd sg13_hv_nmos w=4u l=0.45u
+* the park; on the way down ab rises first and the bases stay at the park's level.
+xh1p ab reqd vcc vcc sg13_hv_pmos w=16u l=0.45u
+xh1n ab reqd gnd gnd sg13_hv_nmos w=8u l=0.45u
+xh2p a1 reqd vcc vcc sg13_hv_pmos w=8u l=0.45u
+xh2n a1 reqd gnd gnd sg13_hv_nmos w=4u l=0.45u
 xh3p a a1 vcc vcc sg13_hv_pmos w=16u l=0.45u
 xh3n a a1 gnd gnd sg13_hv_nmos w=8u l=0.45u
-* Work detector: xmdw (12 um, l 1 um) pulls wn low once vb reaches a working VBE (the
+* Work detector: xmdw (6 um, l 1 um) pulls wn low once vb reaches a working VBE (the
 * six Q1 conduct); the pull-up xrpu2 (rhigh, about 50 kohm) hangs from req, so with en
-* low it draws nothing. w = nor(relb, wn): high only when the bias line is released and
-* working; wb = not w holds the dividers' mid switches on until then. wb's weak nmos
+* low it draws nothing. 6 um holds wn at 0.18 to 0.55 V while working and lets it rise
+* 0.95 to 1.75 ns after iref falls with en high (five corners, lna_bias alone with six
+* Q1 loads); at 12 um that took 2.6 ns to over 10 ns, and Q1 reached 1.573 V (fast,
+* 2.625 V, 85 C) while the CB bases were still at the working tap.
+* w = nor(relbi, wn): high only when the bias line is released and working; relbi is
+* the earliest gate after req, so wb rises about 1 ns after en falls.
+* wb = not w holds the dividers' mid switches on until then. wb's weak nmos
 * (0.5 um, l 1 um) lets the mid switch go slowly: the CB bases rise from the mid level to
 * the working tap after the Q1 have their current.
-xmdw wn vb gnd gnd sg13_hv_nmos w=12u l=1u
+xmdw wn vb gnd gnd sg13_hv_nmos w=6u l=1u
 xrpu2 req wn gnd rhigh w=0.5u l=18.4u
-xw1p wa relb vcc vcc sg13_hv_pmos w=2u l=0.45u
+xw1p wa relbi vcc vcc sg13_hv_pmos w=2u l=0.45u
 xw2p w wn wa vcc sg13_hv_pmos w=2u l=0.45u
-xw1n w relb gnd gnd sg13_hv_nmos w=1u l=0.45u
+xw1n w relbi gnd gnd sg13_hv_nmos w=1u l=0.45u
 xw2n w wn gnd gnd sg13_hv_nmos w=1u l=0.45u
 xw3p wb w vcc vcc sg13_hv_pmos w=4u l=0.45u
 xw3n wb w gnd gnd sg13_hv_nmos w=0.5u l=1u
