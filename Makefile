@@ -87,6 +87,19 @@ divider-sweep: venv
 	  ! grep -q "not measured" build/divider_sweep.$$n.log || { cat build/divider_sweep.$$n.log; exit 1; }; done
 	$(VENV)/bin/python -m hogdband.dividersweep build/signoff/divider_sweep.slow build/signoff/divider_sweep.fast
 
+# Design review R39: leakage at ngspice's gmin sets the parked cascode node, so the standby
+# bench runs once at two gmin values (1e-12 S, ngspice's default and the bench's, and
+# 1e-10 S) at the 12 points, extracted; hogdband/standby.py tables the largest VCE, the SOA
+# warnings, the standby currents and the park's level (recorded in docs/review.md, R39).
+# signoff sim exits 1 where a row is missed; the target fails where a figure is missing.
+.PHONY: standby-gmin
+standby-gmin: venv layout
+	@mkdir -p build
+	-signoff sim $(CONFIG) standby -j 4 --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
+	  --at gmin=1e-12,1e-10 --out build/signoff/standby_gmin > build/standby_gmin.log 2>&1
+	@cat build/standby_gmin.log; ! grep -q "not measured" build/standby_gmin.log
+	$(VENV)/bin/python -m hogdband.standby build/signoff/standby_gmin
+
 # Design review R1: each core alone (the gain core, incore = 0, and the input core, 1; no
 # matching lines, the cuts' put-back inductances kept) against its whole loop Lfb = l_loop + strip (the strip swept from 0),
 # Rollet k dd and cc at 132 and 140 GHz and the largest Lfb with k >= 1 with the strip

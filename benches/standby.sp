@@ -20,7 +20,7 @@
 * - standby_ua: the supply current from 18 to 20 us, with tmax 2 ns (this run) and 0.5 ns
 *   (the second transient, 0 to 20 us), both printed; the larger is the figure, and
 *   standby_step_spread_pct how far apart they are.
-* - powerup_us: from the end of the ramp to the last time the supply current leaves 10%
+* - powerup_us: from the ramp's end (vcc at 99%) to the last time the supply current leaves 10%
 *   of its standby value (or 0.1 uA, the larger band).
 * - wake_ns (design review R26): from 20 us, the time after which each of the nine branch
 *   currents (six collector currents, through vic_p / vic_n of each stage level, and the
@@ -40,8 +40,12 @@
 * node when iref steps with en low (its time step collapses).
 .option method=gear reltol=1e-4
 
-.param lsup=0.3n rsup=0.3 iref27=1.4m ts=20u
-vsup src 0 pwl(0 0 10u {vdd})
+* gmin: ngspice's own default (1e-12 S); leakage at gmin sets the parked cascode node
+* (design review R39), so `make standby-gmin` runs this bench at 1e-12 and 1e-10 once.
+* tramp: the supply's rise time (10 us, the power-up the datasheet states).
+.param lsup=0.3n rsup=0.3 iref27=1.4m ts=20u gmin=1e-12 tramp=10u
+.option gmin={gmin}
+vsup src 0 pwl(0 0 {tramp} {vdd})
 lsup src sr {lsup}
 rsup sr vcc {rsup}
 * en: L until 20 us, then H M L by the timetable (states at ts + k us).

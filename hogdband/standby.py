@@ -4,8 +4,8 @@
 
 Reads the two transients the deck writes (standby_states.txt, standby_step.txt) and the
 run's log (run.log, ngspice's output) in FOLDER, and prints every figure as `name = value`.
-The timetable is the deck's: the supply ramps over 0 to 10 us with en low and iref off
-(L0), the wake-up is at 20 us (L0 -> H1), then one state a microsecond to 40 us. Any
+The timetable is the deck's: the supply ramps (10 us unless tramp says otherwise) with en
+low and iref off (L0), the wake-up is at 20 us (L0 -> H1), then one state a microsecond to 40 us. Any
 missing file, vector or window, and any log line this module cannot account for among
 ngspice's SOA warnings, raises, so the run fails.
 """
@@ -17,7 +17,6 @@ import numpy as np
 from .touchstone import read_wrdata_vectors
 
 US = 1e-6
-RAMP_END = 10 * US
 TS = 20 * US                    # the wake-up
 END = 40 * US
 # The states from TS on, one a microsecond (en: L, M, H; iref: 0, 1); TS itself enters H1.
@@ -129,11 +128,15 @@ def figures(folder):
     fig["standby_tmax05n_ua"] = b * 1e6
     fig["standby_ua"] = max(a, b) * 1e6
     fig["standby_step_spread_pct"] = abs(a - b) / max(abs(a), abs(b)) * 100
-    # Power-up interval: from the ramp's end until the supply current stays within 10%
-    # of its standby value (or 0.1 uA).
-    band = max(0.1 * a, 0.1e-6)
+    # Power-up interval: from the supply's reaching 99% of its final value (the ramp's
+    # end) until the supply current stays within 10% of its standby value (or 0.1 uA).
+    vcc = _vector(v, "v(vcc)")
     keep = t <= STANDBY[1]
-    fig["powerup_us"] = (last_exit(t[keep], isup[keep], a, band, RAMP_END) - RAMP_END) / US
+    final = vcc[keep][-1]
+    ramp_end = float(t[np.nonzero(vcc >= 0.99 * final)[0][0]])
+    band = max(0.1 * a, 0.1e-6)
+    fig["ramp_us"] = ramp_end / US
+    fig["powerup_us"] = (last_exit(t[keep], isup[keep], a, band, ramp_end) - ramp_end) / US
     # Wake-up: the nine branch currents within 10% and each vcb within 1% of settled.
     keep = t <= SETTLED[1]
     tk = t[keep]
@@ -165,7 +168,6 @@ def figures(folder):
     fig["drift_peak_pct"] = peak * 100
     fig["drift_peak_ns"] = (when - TS) * 1e9
     # Supply current in each state: the last 0.2 us of its last microsecond.
-    vcc = _vector(v, "v(vcc)")
     for state, lo, hi in segments()[1:]:
         if f"i_{state.lower()}" in fig:
             continue
@@ -180,3 +182,27 @@ def figures(folder):
     fig["park_ratio"] = (_mean(t, _vector(v, "v(xdut.xs1.vcb)"), *STANDBY)
                          / _mean(t, vcc, *STANDBY))
     return fig
+
+
+def gmin_table(folder):
+    """Markdown table of the standby bench run at two gmin values (`make standby-gmin`):
+    each run folder's printed figures, one row a point and gmin."""
+    from .datasheet import printed
+    runs = sorted((Path(folder) / "spec" / "standby").iterdir())
+    if not runs:
+        raise StandbyError(f"{folder}: no run of the standby bench")
+    rows = ["| point | gmin, S | largest VCE, V | SOA warnings | standby, uA | en low, iref on, uA | park, vcb/VCC |",
+            "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        m = re.fullmatch(r"(\w+)_gmin_([-+.e0-9]+)_temp_([-.0-9]+)_vdd_([.0-9]+)", run.name)
+        if not m:
+            raise StandbyError(f"{run}: not a run folder of the gmin run (corner_gmin_G_temp_T_vdd_V)")
+        f = printed(run / "post.log")
+        rows.append(f"| {m[1]}, {float(m[4]):g} V, {float(m[3]):g} C | {float(m[2]):g} | {f['vce_max_v']:.3f} | "
+                    f"{f['soa_warnings']:.0f} | {f['standby_ua']:.2f} | {f['en_l1_ua']:.2f} | {f['park_ratio']:.3f} |")
+    return "\n".join(rows)
+
+
+if __name__ == "__main__":
+    import sys
+    print(gmin_table(sys.argv[1]))

@@ -491,3 +491,45 @@ below are from `signoff sim` or `signoff run` on those cells.
   fault check applied it too (the fault was caught in every sign-off run).
 - Cause: a blank line between the patch's index line and its --- line.
 - Fix: the blank line removed; both git apply and patch apply it on a clean copy.
+
+## A standby that overstresses nothing (issue 22, design review R32, R39, R40)
+
+## 37. Standby overstressed Q1
+- Seen: the review's standby bench with `.option warn=1`: with en low VCE(Q1) 2.01 V (fast,
+  -20 C) and 1.93 V (slow, 85 C), against the kit's vce_max of 1.6 V; en low with iref on
+  ran 2.2 mA (design review R32).
+- Cause: en opened only the divider's lower leg, so the CB bases went to VCC through the
+  top leg and each cascode node followed them; nothing turned the mirror off.
+- Fix: lna_bias takes en: its switch xs1 hands the cores' bias line to a trickle diode
+  (under 1 uA) while en is low, iref then runs in Qref alone; lna_cbdiv switches both legs
+  (an hv pmos in the top leg, in the ratio) and parks the bases at 0.745 VCC on 2 Mohm of
+  rhigh, with a mid switch that holds them there while the bias comes up or goes down.
+  The trickle keeps each cascode node defined, where leakage alone would leave Q2's VBE
+  at 0.13 to 0.42 V (R39). The standby bench prints the largest VCE of every HBT in each
+  state and edge, and ngspice's SOA warnings; rows at the 12 points.
+
+## 38. Opening both legs at once when en fell left the bases high
+- Seen: the new standby bench on the schematic at fast, 2.625 V, 85 C (build/sb12 of this
+  change): VCE(Q1) 1.632 V 30 ns after en and iref fell together, 1.591 V 40 ns after en
+  fell with iref on; ngspice printed five SOA warnings.
+- Cause: with both legs open at once the bases were left at the working tap (2.28 V) on
+  the park's 0.26 us time constant while Q1's current fell.
+- Fix: the dividers' gates follow reqd, en's fall held back 37 to 88 ns (lna_bias alone,
+  ff -20 C to ss 85 C), while the mid switch closes at once: the bases reach 0.745 VCC
+  through the divider in under 1 ns, then both legs open. Largest VCE there 1.537 V.
+
+## 39. The work detector was too slow when iref fell with en high
+- Seen: after 38, the same point: 1.573 V 1.9 ns after iref fell with en high.
+- Cause: the detector (12 um, against a 50 kohm pull-up) let wn rise 2.6 ns to over
+  10 ns after the line fell (lna_bias alone with six Q1 loads, five corners), so the mid
+  switch closed after Q1's current had gone.
+- Fix: the detector at 6 um (0.95 to 1.75 ns; wn still 0.18 to 0.55 V while working), its
+  NOR fed from relbi (the first gate after req) and the en input's first inverter twice
+  as strong. Largest VCE at the 12 points 1.571 V (Q2 of stage 1 at turn-on, slow,
+  2.625 V, -20 C), 0 SOA warnings (schematic).
+
+## 40. The standby bench's timestamps did not increase
+- Seen: the post step refused standby_states.txt: "time 2.9e-05 does not increase".
+- Cause: ngspice writes wrdata with numdgt digits (the bench had 7): at 29 us a 0.1 ns
+  step is the eighth digit.
+- Fix: `option numdgt=12` in the bench.
