@@ -7,12 +7,24 @@ link that the stage levels put back at a cut of the drawn cores (design review R
 by hogdband/inductance.py (`make inductances`). Conventions (shared/tool-notes.md, Drawing the core):
   npn13G2: collector on the upper Metal1 bar, base on the lower one, emitter on Metal2.
   rppd, rsil: vertical bodies, contacts on Metal1 at both ends (origin = body corner).
+  rhigh: straight, or folded in b bends (lna_cbdiv's park) with the stripe length of
+    folded(): LVS takes Magic's length (2 w + ps a bend), the extracted netlist the PCell's
+    l and b (the kit's model: 2 w_eff / kappa + ps a bend); both within 1% of the netlist.
+  nmosHV, pmosHV: Activ's lower left at the origin, source/drain strips on Metal1
+    alternating (even strips one net, odd the other), gates joined outside the Activ. The
+    logic's fingers are at most 4 um (nmos) and 8 um (pmos) wide (fold(); LVS merges them).
+    One ThickGateOx over a cell's MOS; the pmos NWell reaches over an ntap1 row under the
+    vcc rail.
   cmim: MIM at (0, 0)-(w, l); top plate TopMetal1 (the first pin), bottom plate Metal5.
-  gnd: a Metal1 rail at y = 0..2 with a row of ptap1 under it (substrate tie).
+  gnd: a Metal1 rail at y = 0..2 with a row of ptap1 under it (substrate tie); lna_bias
+    has a second one under its top band, joined to the first at the right edge.
   Ports: text on the metal's own layer, datatype 25, over that metal, in the top cell.
+    lna_bias's logic ports (en, a, ab, wb) are Metal3 tracks ending at its right edge,
+    lna_cbdiv's gates (a, ab, wb) Metal2 pads at its right edge.
 """
 import atexit
 import json
+import math
 import os
 import shutil
 import sys
@@ -32,14 +44,39 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
 SIZES = {
     "lna_bias": {
         "qr": {"Nx": 1},                        # xqr npn13G2 Nx=1 (half size)
-        "re": {"w": 2.0, "l": 5.0},            # xre1, xre2 rsil, 19 ohm each, in series
+        "re": {"w": 2.0, "l": 5.0},             # xre1, xre2 rsil, 19 ohm each, in series
         "rb": {"w": 0.5, "l": 7.6},             # xrb rppd, 4 kohm mirror base resistor
-        "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim, 600 fF bias-line decoupling
+        "s1r": {"w": 4.0, "l": 0.45},           # xs1r sg13_hv_nmos br -> bq, gate vcc (replica of xs1)
+        "cp": {"w": 14.0, "l": 14.0},           # xcp cap_cmim iref -> gnd, about 300 fF
+        "s1": {"w": 48.0, "l": 0.45, "ng": 8},  # xs1 sg13_hv_nmos iref -> vb, gate rel
+        "mvb": {"w": 2.0, "l": 0.45},           # xmvb sg13_hv_nmos vb -> vt, gate relb
+        "qt": {"Nx": 4},                        # xqt npn13G2 Nx=4, the trickle diode
+        "mt": {"w": 0.3, "l": 40.0},            # xmt sg13_hv_pmos vcc -> vb, gate gnd, the trickle source
+        "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim vb -> gnd, 600 fF
+        # The gates, (pmos, nmos) of each inverter (sg13_hv_pmos, sg13_hv_nmos).
+        "i1": ({"w": 0.5, "l": 1.0}, {"w": 2.0, "l": 0.45}),    # xi1p, xi1n en -> enb (skewed)
+        "i2": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xi2p, xi2n enb -> req
+        "r0": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xr0p, xr0n req -> relbi
+        "r1": ({"w": 4.0, "l": 0.45}, {"w": 2.0, "l": 0.45}),   # xr1p, xr1n relbi -> rel
+        "r2": ({"w": 8.0, "l": 0.45}, {"w": 4.0, "l": 0.45}),   # xr2p, xr2n rel -> relb
+        "h1": ({"w": 16.0, "l": 0.45}, {"w": 8.0, "l": 0.45}),  # xh1p, xh1n req -> ab
+        "h2": ({"w": 8.0, "l": 0.45}, {"w": 4.0, "l": 0.45}),   # xh2p, xh2n req -> a1
+        "h3": ({"w": 16.0, "l": 0.45}, {"w": 8.0, "l": 0.45}),  # xh3p, xh3n a1 -> a
+        "w1": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw1p vcc -> wa, xw1n w -> gnd (gate relb)
+        "w2": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw2p wa -> w, xw2n w -> gnd (gate wn)
+        "w3": ({"w": 4.0, "l": 0.45}, {"w": 0.5, "l": 1.0}),    # xw3p, xw3n w -> wb
+        "mdw": {"w": 12.0, "l": 1.0},           # xmdw sg13_hv_nmos wn -> gnd, gate vb (work detector)
+        "rpu2": {"w": 0.5, "l": 18.4},          # xrpu2 rhigh req -> wn, about 50 kohm
     },
     "lna_cbdiv": {
-        "rt": {"w": 0.5, "l": 2.39},            # xrt rppd vcc -> vcb, about 1.35 kohm (ratio 0.88, R27)
-        "rb": {"w": 0.5, "l": 18.83},           # xrb rppd vcb -> sw, about 9.7 kohm (0.22 mA)
-        "sw": {"w": 10.0, "l": 0.45, "ng": 2},  # xsw sg13_hv_nmos sw -> gnd, gate en, about 177 ohm
+        "st": {"w": 30.0, "l": 0.45, "ng": 6},  # xst sg13_hv_pmos vcc -> tt, gate ab, the top-leg switch
+        "rt": {"w": 0.5, "l": 1.95},            # xrt rppd tt -> vcb, the top leg (ratio 0.880)
+        "rb1": {"w": 0.5, "l": 6.57},           # xrb1 rppd vcb -> mx, 3.5 kohm
+        "rb2": {"w": 0.5, "l": 12.34},          # xrb2 rppd mx -> sw, 6.4 kohm
+        "mx": {"w": 4.0, "l": 0.45},            # xmx sg13_hv_nmos mx -> sw, gate wb, the mid switch
+        "sw": {"w": 30.0, "l": 0.45, "ng": 6},  # xsw sg13_hv_nmos sw -> gnd, gate a, the lower-leg switch
+        "rpt": {"w": 0.5, "l": 187.5},          # xrpt rhigh vcc -> vcb, 0.51 Mohm (the park)
+        "rpb": {"w": 0.5, "l": 547.8},          # xrpb rhigh vcb -> gnd, 1.49 Mohm (the park)
         "rf": {"w": 0.5, "l": 0.5},             # xrfp, xrfn rppd vcb -> vcb_p / vcb_n, 400 ohm
     },
     # The two cores, per half (p and n alike) and shared (r1, c1).
@@ -81,6 +118,8 @@ SIZES = {
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 POLY = (5, 0)       # GatPoly
+ACTIV, NWELL, TGO, PSEL = (1, 0), (31, 0), (44, 0), (14, 0)   # PSEL: pSD
+CONT, VIA1, VIA2 = (6, 0), (19, 0), (29, 0)
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M5: (67, 25), TM1: (126, 25)}
 NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1"}
 RAIL = 2.0          # gnd rail: Metal1, y = 0 .. 2 um
@@ -114,15 +153,47 @@ class Cell:
         p = t * db.DPoint(x, y)
         self.top.shapes(li).insert(db.DText(text, db.DTrans(db.DVector(p.x, p.y))))
 
-    def rail(self, x1, x2):
-        """gnd rail on Metal1 over a row of ptap1 (0.78 um squares, 1.5 um pitch)."""
-        self.box(M1, x1, 0, x2, RAIL)
+    def rail(self, x1, x2, y=0.0):
+        """gnd rail on Metal1 over a row of ptap1 (0.78 um squares, 1.5 um pitch), y .. y + 2."""
+        self.box(M1, x1, y, x2, y + RAIL)
         x = x1 + 0.3
         while x + 0.78 <= x2 - 0.3:
-            self.dev("ptap1", {}, x, 0.2)
+            self.dev("ptap1", {}, x, y + 0.2)
             x += 1.5
-        self.label(M1, "gnd", x1 + 0.5, 1.0)
-        return db.DBox(x1, 0, x2, RAIL)
+        self.label(M1, "gnd", x1 + 0.5, y + 1.0)
+        return db.DBox(x1, y, x2, y + RAIL)
+
+    def shapes(self, cell, layer, x, y):
+        """The merged shapes of one layer of a PCell placed at (x, y) unturned, as boxes in
+        the top cell, left to right."""
+        region = db.Region(cell.begin_shapes_rec(self.ly.layer(*layer))).merged()
+        return sorted((p.bbox().to_dtype(self.ly.dbu).moved(x, y) for p in region.each()),
+                      key=lambda b: (b.left, b.bottom))
+
+    def mos(self, pcell, params, x, y):
+        """An hv MOS (nmosHV, pmosHV) with its Activ's lower left at (x, y), unturned: its
+        Metal1 strips (sources and drains, left to right) and its gate fingers, as boxes."""
+        cell = self.dev(pcell, params, x, y)
+        return self.shapes(cell, M1, x, y), self.shapes(cell, POLY, x, y)
+
+    def pcon(self, x, y):
+        """GatPoly to Metal1 at (x, y): one contact, a 0.3 um GatPoly pad, a 0.26 x 0.36 um
+        Metal1 pad (0.094 um^2, M1.d 0.09), which also takes a Via1 (0.085 um along)."""
+        self.box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box(M1, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
+    def v1(self, x, y):
+        """Metal1 to Metal2 at (x, y): one Via1, pads 0.05 um (Metal2) and 0.06 um around it."""
+        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(M1, x - 0.155, y - 0.155, x + 0.155, y + 0.155)     # 0.096 um^2 (M1.d 0.09)
+        self.box(M2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def v2(self, x, y):
+        """Metal2 to Metal3 at (x, y): one Via2, 0.29 um pads."""
+        self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for layer in (M2, M3):
+            self.box(layer, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
     def mim_to_gnd(self, mx, my, w, t=db.DTrans()):
         """A cmim's Metal5 bottom plate (MIM at mx, my) down to the rail, via stacks at y = 1.5."""
@@ -154,93 +225,424 @@ class Cell:
         self.ly.write(os.path.join(outdir, self.name + ".gds"))
 
 
+def fold(p, most):
+    """A MOS's PCell parameters drawn in fingers no wider than most (um): the netlist's ng,
+    or more fingers of the same total w (LVS and the extraction merge them again)."""
+    ng = max(p.get("ng", 1), math.ceil(p["w"] / most - 1e-9))
+    return {"w": p["w"], "l": p["l"], "ng": ng}
+
+
+class Tracks:
+    """Metal3 tracks, one a net, over the logic's pmos row, and the Metal2 stubs that drop
+    from them to the devices (Via1 at the device, Via2 at the track). Stubs are 0.2 um wide
+    with their vias inside (enclosure 0.005 um across, 0.05 um along), so two stubs 0.415 um
+    apart (a gate and its drain) keep Metal2's 0.21 um."""
+
+    def __init__(self, c, y0, pitch=0.5):
+        self.c, self.y0, self.pitch, self.y, self.stubs, self.ends = c, y0, pitch, {}, {}, {}
+
+    def stub(self, net, x, y, via1=True):
+        if net not in self.y:
+            self.y[net] = self.y0 + self.pitch * len(self.y)
+        self.stubs.setdefault(net, []).append((x, y, via1))
+
+    def end(self, net, x):
+        """Take the net's track on to x (a port's pin at the cell's edge)."""
+        self.ends[net] = x
+
+    def draw(self):
+        c = self.c
+        for net, stubs in self.stubs.items():
+            yt = self.y[net]
+            for x, y, via1 in stubs:
+                if via1:
+                    c.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                y1, y2 = min(y, yt) - 0.145, max(y, yt) + 0.145
+                short = max(0.0, 0.75 - (y2 - y1))      # M2.d 0.144 um^2 at 0.2 um
+                y1, y2 = (y1 - short, y2) if y < yt else (y1, y2 + short)
+                c.box(M2, x - 0.1, y1, x + 0.1, y2)
+                c.box(VIA2, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+            xs = [x for x, _, _ in stubs] + ([self.ends[net]] if net in self.ends else [])
+            c.box(M3, min(xs) - 0.145, yt - 0.1, max(xs) + 0.145, yt + 0.1)
+            if net in self.ends:
+                c.label(M3, net, self.ends[net], yt)
+
+
 def lna_bias():
     s = SIZES["lna_bias"]
     c = Cell("lna_bias")
-    re, rb, cd = s["re"], s["rb"], s["cd"]
-    qx = 8.0
-    # Emitter resistors xre2 (to gnd) then xre1 (to eq), stacked under Qref, 0.8 um of
-    # poly between their heads (heads 0.35 um, contact Metal1 0.07..0.33 um outside the
-    # body), which leaves 0.44 um between their EXTBlocks (0.53 um outside; EXTB.b 0.31).
-    y2 = 3.2                                    # xre2 body bottom
-    y1 = y2 + re["l"] + 1.5                     # xre1 body bottom
+    # Two bands. Bottom (on the gnd rail, y = 0 .. 2): the MOS, thick oxide all (the pins
+    # and the switched nodes reach VCC): an nmos row, a 1.8 um gap for the gate contacts
+    # and the drain joints, a pmos row, the vcc rail over its ntap row, and the trickle
+    # source xmt (40 um long) across the top. Top (on a second gnd rail): the caps and
+    # the bipolars: xcd, the mirror (xrb, xs1r, Qref over xre1, xre2), xcp over xqt.
+    yn = 3.2                                    # nmos Activ bottoms (analog devices)
+    na = yn + 4.0                               # logic nmos Activ tops (fingers up to 4 um)
+    pa = na + 1.8                               # pmos Activ bottoms (NWell 0.62 um each way)
+    pt = pa + 8.0                               # pmos tops (fingers up to 8 um)
+    yv = pt + 0.8                               # vcc rail and ntap row, 1 um (pSD 0.4 um off)
+    tr = Tracks(c, pa + 0.3)
+    # Analog nmos at the left, none under the NWell: xmvb, then xs1, sharing the vb bar
+    # below them (xs1's sources, xmvb's drain); xs1's drains up to the iref bar over it,
+    # its eight gates to a GatPoly bar under that one, rel from the bar's right end.
+    xvb = 0.4                                   # vb: Metal2 up the left edge to xcd
+    yb = 2.4                                    # vb bar, Metal1 0.3 um (0.4 um above the rail)
+    st, g = c.mos("nmosHV", s["mvb"], 1.0, yn)
+    mvb_vt = st[0]
+    c.box(M1, st[1].left, yb, st[1].right, yn + 0.1)
+    c.box(POLY, g[0].left, yn + s["mvb"]["w"], g[0].right, yn + s["mvb"]["w"] + 0.7)
+    c.pcon(g[0].center().x, yn + s["mvb"]["w"] + 0.55)
+    tr.stub("relb", g[0].center().x, yn + s["mvb"]["w"] + 0.55)
+    x1 = st[1].right + 0.6 + 0.07
+    s1 = s["s1"]
+    h1 = s1["w"] / s1["ng"]
+    st, g = c.mos("nmosHV", s1, x1, yn)
+    for k in st[0::2]:
+        c.box(M1, k.left, yb, k.right, yn + 0.1)
+    c.box(M1, xvb - 0.1, yb, st[-1].right, yb + 0.3)
+    yi = yn + h1 + 0.7                          # iref bar
+    for k in st[1::2]:
+        c.box(M1, k.left, yn + h1 - 0.1, k.right, yi + 0.3)
+    c.box(M1, st[1].left, yi, st[-2].right, yi + 0.3)
+    for k in g:
+        c.box(POLY, k.left, yn + h1, k.right, yn + h1 + 0.55)
+    c.box(POLY, g[0].left, yn + h1 + 0.25, st[-1].right + 0.75, yn + h1 + 0.55)
+    xrel = st[-1].right + 0.5
+    c.pcon(xrel, yn + h1 + 0.4)
+    tr.stub("rel", xrel, yn + h1 + 0.4)
+    xiref = st[-2].center().x                   # iref: up from the bar's right end
+    # The work detector xmdw (12 um in three fingers, l 1 um) right of xs1: sources to the
+    # rail, drains up to the wn bar, gates to a bar over the Activ, vb at its right end.
+    mdw = fold(s["mdw"], 4.0)
+    x2 = xrel + 0.7
+    st, g = c.mos("nmosHV", mdw, x2, yn)
+    hm = mdw["w"] / mdw["ng"]
+    for k in st[0::2]:
+        c.box(M1, k.left, RAIL - 0.1, k.right, yn + 0.1)
+    yw = yn + hm + 0.7
+    for k in st[1::2]:
+        c.box(M1, k.left, yn + hm - 0.1, k.right, yw + 0.3)
+    c.box(M1, st[1].left, yw, st[-1].right, yw + 0.3)
+    tr.stub("wn", st[-1].center().x - 0.4, yw + 0.15)
+    for k in g:
+        c.box(POLY, k.left, yn + hm, k.right, yn + hm + 0.5)
+    c.box(POLY, g[0].left, yn + hm + 0.2, st[-1].right + 0.6, yn + hm + 0.5)
+    xmdw = st[-1].right + 0.4
+    c.pcon(xmdw, yn + hm + 0.35)
+    tr.stub("vb", xmdw, yn + hm + 0.35)
+    tr.stub("vb", xvb, yn + hm + 0.35 + 0.8, via1=False)
+    # The logic, one column per gate: pmos over nmos, gates joined across the gap (a
+    # GatPoly contact in it, its Metal2 stub up to the input's track), drains joined by a
+    # Metal1 strip through the gap (a Via1 on it, the stub up to the output's track).
+    # Sources: nmos down to the rail, pmos up to the vcc rail. The NOR (xw1, xw2): pmos in
+    # series (wa joins xw1p's drain to xw2p's source over the pmos), nmos in parallel.
+    cols = [("i1", "en", "enb"), ("i2", "enb", "req"), ("r0", "req", "relbi"),
+            ("r1", "relbi", "rel"), ("r2", "rel", "relb"), ("w1", "relb", None),
+            ("w2", "wn", "w"), ("w3", "w", "wb"), ("h1", "req", "ab"), ("h2", "req", "a1"),
+            ("h3", "a1", "a")]
+    xl = xmdw + 1.3                             # NWell 0.62 um from xmdw's Activ
+    x = xl
+    ends = {}
+    for name, gate, out in cols:
+        pp, nn = fold(s[name][0], 8.0), fold(s[name][1], 4.0)
+        hp, hn = pp["w"] / pp["ng"], nn["w"] / nn["ng"]
+        pst, pg = c.mos("pmosHV", pp, x, pa)
+        nst, ng_ = c.mos("nmosHV", nn, x, na - hn)
+        for k in nst[0::2]:
+            c.box(M1, k.left, RAIL - 0.1, k.right, na - hn + 0.1)
+        for k in ([] if name == "w2" else pst[0::2]):      # xw2p: wa to w, none on vcc
+            c.box(M1, k.left, pa + hp - 0.1, k.right, yv + 0.1)
+        # Gates across the gap, as wide as the narrower; the contact in the gap's lower part.
+        width = min(pp["l"], nn["l"])
+        xg0 = min(pg[0].left, ng_[0].left)
+        c.box(POLY, xg0, na, xg0 + width, pa)
+        if pp["ng"] > 1:                        # the fingers joined clear of the Activ
+            c.box(POLY, xg0, na + 0.18, max(pg[-1].right, ng_[-1].right), pa - 0.18)
+        xgc = xg0 + width / 2
+        c.pcon(xgc, na + 0.55)
+        tr.stub(gate, xgc, na + 0.55)
+        xnd, xpd = nst[1].center().x, pst[1].center().x
+        if name == "w1":                        # nmos drain w apart from pmos drain wa
+            c.box(M1, nst[1].left, na - 0.1, nst[1].right, na + 1.55)
+            c.box(M1, nst[1].left - 0.025, na + 1.255, nst[1].right + 0.025, na + 1.545)
+            tr.stub("w", xnd, na + 1.4)
+            ends["wa"] = pst[1]
+            c.box(M1, pst[1].left, pa + hp - 0.1, pst[1].right, pa + hp + 0.6)
+        else:
+            c.box(M1, nst[1].left, na - 0.1, nst[1].right, na + 1.05)
+            c.box(M1, min(xnd, xpd) - 0.08, na + 0.85, max(xnd, xpd) + 0.08, na + 1.05)
+            c.box(M1, pst[1].left, na + 0.85, pst[1].right, pa + 0.1)
+            c.box(M1, pst[1].left - 0.025, na + 1.255, pst[1].right + 0.025, na + 1.545)
+            tr.stub(out, xpd, na + 1.4)
+        if name == "w2":                        # wa: over the pmos, to xw1p's drain
+            c.box(M1, pst[0].left, pa + hp - 0.1, pst[0].right, pa + hp + 0.6)
+            c.box(M1, ends["wa"].left, pa + hp + 0.3, pst[0].right, pa + hp + 0.6)
+        x = max(pst[-1].right, nst[-1].right) + 0.07 + 0.4
+    xr = x + 0.62                               # NWell's right edge
+    c.box(NWELL, xl - 0.62, pa - 0.62, xr, yv + 1.62)
+    c.box(PSEL, xl - 0.18, pa - 0.4, x - 0.4 + 0.18, pt + 0.4)     # one pSD over the pmos row
+    # xrpu2 (rhigh, straight: 19.6 um with its heads) right of the NWell: wn at its foot,
+    # req at its head, both up/down Metal2 to their tracks.
+    rp = s["rpu2"]
+    mt = s["mt"]
+    xp = max(xr, 1.0 + mt["l"] + 0.68 + 0.62) + 1.0     # clear of xmt's NWell
+    yp = yb + 0.4
+    c.dev("rhigh", rp, xp, yp)
+    tr.stub("wn", xp + rp["w"] / 2, yp - 0.28)
+    tr.stub("req", xp + rp["w"] / 2, yp + rp["l"] + 0.28)
+    xend = xp + rp["w"] + 1.0
+    # vcc rail over the ntap row; xmt above it, its drain (vb) at the left end, its source
+    # at the right end down to the rail, its gate (gnd) up to the second rail.
+    c.dev("ntap1", {"w": f"{round(xr - 0.62 - 1.0 - 0.2, 2)}u", "l": "1u"}, 1.0, yv)
+    mt = s["mt"]
+    ym = yv + 1.0 + 0.9
+    st, g = c.mos("pmosHV", mt, 1.0, ym)
+    c.box(M1, st[-1].left, yv + 0.9, st[-1].right, ym + 0.1)
+    c.box(M1, -0.5, yv, st[-1].right, yv + 1.0)
+    c.label(M1, "vcc", xl, yv + 0.5)
+    c.box(M1, xvb - 0.155, ym, st[0].right, ym + mt["w"])
+    c.v1(xvb, ym + mt["w"] / 2)
+    c.box(POLY, 5.0, ym + mt["w"], 5.3, ym + mt["w"] + 0.5)
+    yg = ym + mt["w"] + 0.35
+    c.pcon(5.15, yg)
+    ytop_n = ym + mt["w"] + 0.62                # NWell top
+    c.box(NWELL, 0.38, yv - 0.62, st[-1].right + 0.69, ytop_n)
+    # One ThickGateOx over all the MOS (TGO.e: 0.86 um between two).
+    c.box(TGO, 0.73, yn - 0.52, max(xr, st[-1].right + 0.69), ytop_n)
+    c.box(POLY, 5.0, ym + mt["w"], 5.3, yg)
+    yc = max(ytop_n + 0.8, yp + rp["l"] + 0.41 + 0.4)    # the second gnd rail, yc .. yc + 2
+    c.box(M1, 5.02, yg, 5.28, yc + 0.1)                    # xmt's gate to it
+
+    # The top band. xcd on the left, its ground plate to the rail, its top plate to vb
+    # (Metal2 at xvb, from the vb bar under xs1 and xmvb, past xmt's drain).
+    cd = s["cd"]
+    mx, my = 2.0, 4.0
+    c.dev("cmim", cd, mx, yc + my)
+    c.mim_to_gnd(mx, my, cd["w"], t=db.DTrans(db.DVector(0, yc)))
+    yf = yc + 8.0
+    c.via("TopMetal1", xvb, yf, bottom="Metal2")
+    c.box(TM1, xvb - 0.82, yf - 0.82, mx + 1.5, yf + 0.82)                 # TM1 feed 1.64 um
+    c.v1(xvb, yb + 0.15)
+    c.box(M2, xvb - 0.1, yb, xvb + 0.1, yf)
+    c.label(M2, "vb", xvb, yc + 4.0)
+    # The mirror right of xcd: Qref over its emitter resistors xre2 (to the rail), xre1;
+    # left of Qref the replica switch xs1r (bq, its source, to Qref's base bar; br, its
+    # drain, to xrb's foot; its gate to vcc) and xrb, whose head is the iref bar over Qref.
+    re, rb = s["re"], s["rb"]
+    qx = mx + cd["w"] + 0.6 + 7.7
+    y2 = yc + 3.2                               # xre2 body bottom
+    y1 = y2 + re["l"] + 1.5                     # xre1 body bottom, EXTBlocks 0.44 um apart
     x0 = qx - re["w"] / 2
     c.dev("rsil", re, x0, y2)                   # xre2 rsil: er -> gnd
     c.dev("rsil", re, x0, y1)                   # xre1 rsil: eq -> er
-    c.box(M1, x0 + 0.02, RAIL - 0.1, x0 + re["w"] - 0.02, y2 - 0.07)          # xre2 to gnd
+    c.box(M1, x0 + 0.02, yc + RAIL - 0.1, x0 + re["w"] - 0.02, y2 - 0.07)     # xre2 to gnd
     c.box(M1, x0 + 0.02, y2 + re["l"] + 0.07, x0 + re["w"] - 0.02, y1 - 0.07)  # node er
     ytop = y1 + re["l"]                         # xre1 top contact: eq
     c.box(M1, qx - 0.35, ytop + 0.07, qx + 0.35, ytop + 1.2)
     c.via("Metal2", qx, ytop + 0.9)             # eq: Metal1 -> Metal2
-    # Qref npn13G2 Nx=1, 0.6 um above xre1's EXTBlock; its emitter is on Metal2.
-    qy = ytop + 0.53 + 3.33 + 0.6
+    qy = ytop + 0.53 + 3.33 + 0.6               # Qref 0.6 um above xre1's EXTBlock
     c.dev("npn13G2", s["qr"], qx, qy)
     c.box(M2, qx - 0.35, ytop + 0.6, qx + 0.35, qy)                          # eq, 0.7 um wide
-    # xrb rppd (the mirror base resistor) left of Qref: bottom contact level with the
-    # base bar (bq), top contact on the vb bus, whose height follows xrb's length.
-    xr = qx - 4.65
-    yr = qy - 0.86
-    c.dev("rppd", rb, xr, yr)
-    c.box(M1, xr + 0.02, qy - 1.29, qx - 0.6, qy - 0.99)                     # bq, 0.3 um
-    yb = yr + rb["l"] + 0.13                    # vb bus: Metal1, 1 um high
-    c.box(M1, qx - 0.4, qy + 1.01, qx + 0.4, yb + 0.5)                       # collector to vb
-    # xcd cap_cmim right of Qref; top plate to vb through a Metal1-TopMetal1 stack.
-    mx, my = qx + 5.35, 4.0
-    c.dev("cmim", cd, mx, my)
-    c.mim_to_gnd(mx, my, cd["w"])
-    vx, vy = mx + 1.5, max(yb + 0.5, my + cd["l"] + 1.6)
-    c.box(M1, xr + 0.02, yb, vx + 0.35, yb + 1.0)                            # vb bus
-    c.box(M1, vx - 0.35, yb, vx + 0.35, vy + 0.31)
-    c.via("TopMetal1", vx, vy)
-    c.box(TM1, vx - 0.82, my + cd["l"] / 2, vx + 0.82, vy + 0.82)           # TM1 feed 1.64 um
-    c.label(M1, "vb", xr + 0.5, yb + 0.5)
-    c.rail(xr - 1.0, mx + cd["w"] + 1.0)
+    s1r = s["s1r"]
+    xs = qx - 3.35 - 0.6 - 1.13                 # xs1r's Activ 0.6 um from Qref's pSD
+    ys = qy - 2.5
+    st, g = c.mos("nmosHV", s1r, xs, ys)
+    c.box(M1, st[1].left, qy - 1.29, qx - 0.6, qy - 0.99)                    # bq
+    xrb = xs - 1.3
+    yrb = qy - 2.2
+    c.dev("rppd", rb, xrb, yrb)
+    c.box(M1, xrb + 0.02, yrb - 0.43, st[0].right, yrb - 0.13)               # br
+    c.box(M1, st[0].left, yrb - 0.43, st[0].right, ys + 0.1)
+    c.box(POLY, g[0].left, ys + s1r["w"], g[0].right, ys + s1r["w"] + 0.7)
+    xg = g[0].center().x
+    c.pcon(xg, ys + s1r["w"] + 0.55)
+    c.v1(xg, ys + s1r["w"] + 0.55)
+    c.v1(xg, yv + 0.5)
+    c.box(M2, xg - 0.1, yv + 0.5, xg + 0.1, ys + s1r["w"] + 0.55)          # vcc to its gate
+    yir = yrb + rb["l"] + 0.13                  # iref bar: xrb's head, Qref's collector, xcp
+    c.box(M1, qx - 0.4, qy + 1.01, qx + 0.4, yir + 0.3)
+    xis = qx + 3.9                              # xcp's feed: TopMetal1 stack right of Qref
+    c.box(M1, xrb + 0.02, yir, xis + 0.35, yir + 0.3)
+    c.label(M1, "iref", qx, yir + 0.15)
+    # iref from xs1's drains: Metal2 up, Metal3 across, Metal2 up to the bar.
+    yi3 = pt - 0.7
+    xi2 = qx - 2.0
+    c.v1(xiref, yi + 0.15)
+    c.box(M2, xiref - 0.1, yi + 0.15, xiref + 0.1, yi3 + 0.1)
+    c.v2(xiref, yi3)
+    c.box(M3, xiref - 0.145, yi3 - 0.1, xi2 + 0.145, yi3 + 0.1)
+    c.v2(xi2, yi3)
+    c.box(M2, xi2 - 0.1, yi3, xi2 + 0.1, yir + 0.15)
+    c.v1(xi2, yir + 0.15)
+    # The trickle diode xqt on the rail right of Qref, its emitter (Metal2) down to the
+    # rail, its collector and base joined at the right end (vt); xcp over it.
+    qtx = qx + 7.0
+    qty = yc + RAIL + 0.3 + 3.33
+    c.dev("npn13G2", s["qt"], qtx, qty)
+    c.box(M2, qtx + 2.9, yc + 0.6, qtx + 3.7, qty)
+    for y in (yc + 0.9, yc + 1.5):
+        c.v1(qtx + 3.3, y)
+    c.box(M1, qtx + 6.4, qty - 1.26, qtx + 7.2, qty + 1.46)
+    # vt from xmvb's source: Metal2 up, Metal3 across, Metal2 up to the joint.
+    yt3 = pt - 0.2
+    xt2 = qtx + 7.0                             # its Via1 0.38 um from the emitter's Metal2
+    c.v1(mvb_vt.center().x, yn + 1.0)
+    c.box(M2, mvb_vt.center().x - 0.1, yn + 1.0, mvb_vt.center().x + 0.1, yt3 + 0.1)
+    c.v2(mvb_vt.center().x, yt3)
+    c.box(M3, mvb_vt.center().x - 0.145, yt3 - 0.1, xt2 + 0.145, yt3 + 0.1)
+    c.v2(xt2, yt3)
+    c.box(M2, xt2 - 0.1, yt3, xt2 + 0.1, qty)
+    c.v1(xt2, qty)
+    cp = s["cp"]
+    mxp, myp = qtx - 1.5, RAIL + 8.0
+    c.dev("cmim", cp, mxp, yc + myp)
+    c.box(M5, mxp - 0.6, yc, mxp + cp["w"] + 0.6, yc + myp)                  # plate to the rail
+    for x in (qtx - 0.5, qtx + 1.5, qtx + 5.0, qtx + 9.0, qtx + 11.0):
+        c.via("Metal5", x, yc + 1.3)
+    yfp = yir - 1.2
+    c.box(M1, xis - 0.35, yfp, xis + 0.35, yir + 0.3)
+    c.via("TopMetal1", xis, yfp)
+    c.box(TM1, xis - 0.82, yfp - 0.82, mxp + 1.5, yfp + 0.82)               # TM1 feed 1.64 um
+    right = max(xend, mxp + cp["w"] + 0.6)
+    c.box(M1, right - 1.0, 0, right, yc + RAIL)                               # the rails joined
+    for net in ("en", "a", "ab", "wb"):         # port pins at the band's right edge
+        tr.end(net, right)
+    tr.draw()
+    c.rail(-0.5, right)
+    c.rail(-0.5, right, yc)
     return c
+
+
+def folded(r, bends):
+    """PCell parameters of an rhigh of total length r["l"] folded in bends + 1 stripes.
+    Magic extracts a bend as 2 w + ps of length (the whole U), the kit's model counts
+    2 w_eff / kappa + ps (w_eff = w - 0.04 um, kappa 1.85): the stripe length puts the
+    drawn length half way between the two, so that both stay within LVS's 1% of l
+    (with the stripe counts used here, 0.5 to 0.7% each way)."""
+    w, ps = r["w"], 0.18
+    magic, kit = 2 * w + ps, 2 / 1.85 * (w - 0.04) + ps
+    return {"w": w, "l": round((r["l"] - bends * (magic + kit) / 2) / (bends + 1), 2), "b": bends}
 
 
 def lna_cbdiv():
     s = SIZES["lna_cbdiv"]
     c = Cell("lna_cbdiv")
-    rt, rb, rf, sw = s["rt"], s["rb"], s["rf"], s["sw"]
-    # The enable switch xsw (nmosHV, two fingers: source, drain, source; Activ 1.96 um wide,
-    # w / ng high) on the axis above the rail: its drain (the middle Metal1 strip) on x = 0,
-    # its sources down to the rail, its two gates joined by a GatPoly bar below the Activ
-    # and taken to the en port through a GatPoly-Metal1 stack left of it.
-    fh = sw["w"] / sw["ng"]                     # finger height
-    xm, ym = -0.98, 3.2
-    c.dev("nmosHV", sw, xm, ym)
-    for x in (0.07, 1.73):                      # source strips to the rail
-        c.box(M1, xm + x, RAIL - 0.1, xm + x + 0.16, ym + 0.1)
-    for x in (0.34, 1.17):                      # each gate down to the bar
-        c.box(POLY, xm + x, 2.55, xm + x + 0.45, ym)
-    c.box(POLY, -3.32, 2.55, xm + 1.62, 2.85)   # gate bar
-    c.via("Metal1", -3.0, 2.7, cols=2, rows=1, bottom="GatPoly")
-    c.label(M1, "en", -3.0, 2.7)
-    # Divider on the axis: xrb (vcb -> sw) above the switch, xrt (vcc -> vcb) above it.
-    x0 = -rb["w"] / 2
-    yb = ym + fh + 1.8                          # 1.3 um above the switch's ThickGateOx
-    c.dev("rppd", rb, x0, yb)                   # xrb rppd: vcb -> sw
-    c.box(M1, x0 + 0.02, ym + fh - 0.2, x0 + rb["w"] - 0.02, yb - 0.13)   # sw: drain to xrb
-    yt = yb + rb["l"] + 1.6                     # 0.38 um between pSD/EXTBlock (pSD.b 0.31)
-    c.dev("rppd", rt, -rt["w"] / 2, yt)         # xrt rppd: vcc -> vcb
-    yg = yb + rb["l"] + 0.13                    # vcb tap: Metal1, yg .. yg + 1.34
-    c.box(M1, -0.5, yg, 0.5, yt - 0.13)
-    c.label(M1, "vcb", 0, (yb + rb["l"] + yt) / 2)
-    yv = yt + rt["l"] + 0.13
-    c.box(M1, -3.0, yv, 3.0, yv + 1.0)          # vcc bar, 1 um
-    c.label(M1, "vcc", 0, yv + 0.5)
-    # The feeds of the two 300 fF units (drawn in the cores), mirror images about x = 0:
-    # xrf rppd with its top contact on the vcb tap (a Metal1 bar out from the axis) and its
-    # bottom contact on a Metal1 pad, the port vcb_p / vcb_n, which the stage level joins to
-    # its unit's top plate (the core's cu_p / cu_n).
-    vx = 3.0
-    yf = yg - 0.63                              # xrf body bottom: top contact in the tap
-    for name, t in (("vcb_p", db.DTrans()), ("vcb_n", db.DTrans(db.DTrans.M90))):
-        c.dev("rppd", rf, vx - rf["w"] / 2, yf, t)                       # xrfp / xrfn
-        c.box(M1, 0, yg, vx + rf["w"] / 2 - 0.02, yt - 0.13, t)        # vcb tap to xrf
-        c.box(M1, vx - 0.35, yf - 1.5, vx + 0.35, yf - 0.13, t)        # the feed's end
-        c.label(M1, name, vx, yf - 1.0, t)
-    c.rail(-vx - 2.0, vx + 2.0)
+    # The park xrpt (5 stripes) and xrpb (15 stripes), about 37 um tall, side by side on the
+    # left: the cell's height is the divider column's, which they match.
+    yr = 2.9                                    # stripe bottoms; xrpb's first contact to the rail
+    pt, pb = folded(s["rpt"], 4), folded(s["rpb"], 14)
+    wt = 5 * pt["w"] + 4 * 0.18                 # xrpt's width
+    xb = wt + 1.0                               # xrpb's left edge, 1 um from xrpt
+    wb = 15 * pb["w"] + 14 * 0.18
+    # xrpt mirrored: its first contact (vcb) bottom right, its last (vcc) top left.
+    mirror = db.DTrans(db.DTrans.M90)
+    tpads = [b.transformed(mirror) for b in c.shapes(c.dev("rhigh", pt, -wt, yr, mirror), M1, -wt, yr)]
+    bpads = c.shapes(c.dev("rhigh", pb, xb, yr), M1, xb, yr)
+    t_vcb, t_vcc = sorted(tpads, key=lambda b: b.bottom)
+    b_gnd, b_vcb = sorted(bpads, key=lambda b: b.bottom)
+    c.box(M1, b_gnd.left, RAIL - 0.1, b_gnd.right, b_gnd.top)               # xrpb to gnd
+    # vcb from xrpt's foot: Metal2 up the gap between the two, across xrpb's top (its last
+    # contact) and down the divider column's left side to the tap.
+    xg = wt + 0.5
+    c.box(M1, t_vcb.left, t_vcb.bottom, xg + 0.145, t_vcb.top)
+    c.v1(xg, t_vcb.center().y)
+    ytop = b_vcb.center().y
+    c.v1(b_vcb.center().x, ytop)
+
+    # The divider column (x0: left edge of the Activ of xsw and xst), bottom to top: the
+    # lower-leg switch xsw over the rail, the mid switch xmx beside xrb2 over its drain,
+    # xrb2, xrb1, the vcb tap (and the two feeds on its right), xrt, the top-leg switch xst
+    # under the vcc rail. Gates a, wb, ab on Metal2 pads at the column's right edge.
+    x0 = xb + wb + 1.6
+    xe = x0 + 6.6                               # the right edge (gate pads)
+    ys = 3.2                                    # xsw Activ bottom
+    sw_ = s["sw"]
+    strips, gates = c.mos("nmosHV", sw_, x0, ys)
+    fh = sw_["w"] / sw_["ng"]
+    for st in strips[0::2]:                     # sources to the rail
+        c.box(M1, st.left, RAIL - 0.1, st.right, ys + 0.1)
+    for st in strips[1::2]:                     # drains up to the sw bar
+        c.box(M1, st.left, ys + fh - 0.1, st.right, ys + fh + 0.4)
+    for g in gates:                             # gates down to the gate bar
+        c.box(POLY, g.left, 2.55, g.right, ys)
+    c.box(POLY, gates[0].left, 2.55, xe - 0.3, 2.85)
+    pads = {}
+    pads["a"] = (xe - 0.45, 2.7)
+    # sw bar: xsw's drains, xmx's source (left strip), xrb2's foot.
+    ysw = ys + fh + 0.3
+    c.box(M1, x0 + 0.07, ysw, strips[-2].right, ysw + 0.4)
+    mx = s["mx"]
+    ym = ysw + 0.7                              # xmx Activ bottom (its TGO joins xsw's)
+    mstrips, mgates = c.mos("nmosHV", mx, x0, ym)
+    c.box(M1, mstrips[0].left, ysw, mstrips[0].right, ym + 0.1)
+    g = mgates[0]
+    yw = ym + mx["w"] + 0.45                    # wb contact over xmx's gate
+    c.box(POLY, g.left, ym + mx["w"], g.right, yw + 0.15)
+    pads["wb"] = (g.center().x, yw)
+    # Resistors stacked at xr: xrb2 foot on the sw bar, 1.6 um between bodies (EXTBlocks
+    # 0.38 um apart).
+    xr = x0 + 2.2
+    rb2, rb1, rt = s["rb2"], s["rb1"], s["rt"]
+    y2 = ysw + 0.95                             # its pSD 0.46 um from xsw's gates (pSD.j1 0.4)
+    c.dev("rppd", rb2, xr, y2)
+    c.box(M1, xr + 0.02, ysw, xr + rb2["w"] - 0.02, y2 - 0.13)
+    y1 = y2 + rb2["l"] + 1.6
+    c.dev("rppd", rb1, xr, y1)
+    # mx: xmx's drain strip up to the joint of xrb2 and xrb1.
+    ymx = y2 + rb2["l"] + 0.13
+    c.box(M1, mstrips[1].left, ym + mx["w"] - 0.1, mstrips[1].right, y1 - 0.13)
+    c.box(M1, mstrips[1].left, ymx, xr + rb1["w"] - 0.02, y1 - 0.13)
+    # vcb tap between xrb1 and xrt, from the vcb Metal2 (left) to the feeds (right).
+    yt = y1 + rb1["l"] + 1.6
+    c.dev("rppd", rt, xr, yt)
+    yg = y1 + rb1["l"] + 0.13
+    c.box(M1, x0 + 0.3, yg, x0 + 5.6, yt - 0.13)
+    c.label(M1, "vcb", xr + 0.25, (yg + yt - 0.13) / 2)
+    c.v1(x0 + 0.45, (yg + yt - 0.13) / 2)
+    xv = x0 - 0.7                               # vcb Metal2 down the column's left side
+    c.box(M2, xg - 0.1, t_vcb.center().y, xg + 0.1, ytop + 0.1)
+    c.box(M2, xg - 0.1, ytop - 0.1, xv + 0.1, ytop + 0.1)
+    c.box(M2, xv - 0.1, (yg + yt - 0.13) / 2 - 0.1, xv + 0.1, ytop + 0.1)
+    c.box(M2, xv - 0.1, (yg + yt - 0.13) / 2 - 0.1, x0 + 0.45, (yg + yt - 0.13) / 2 + 0.1)
+    # Feeds of the units: xrfp, xrfn with their heads in the tap, their feet down to the
+    # pads vcb_p, vcb_n (Metal1), which the stage level joins to the units' top plates.
+    rf = s["rf"]
+    yf = yg - 0.63 + 0.1
+    for name, xf in (("vcb_p", x0 + 3.9), ("vcb_n", x0 + 5.3)):    # SalBlocks 0.5 um apart
+        c.dev("rppd", rf, xf, yf)
+        c.box(M1, xf + 0.02, yf - 1.6, xf + rf["w"] - 0.02, yf - 0.13)
+        c.label(M1, name, xf + rf["w"] / 2, yf - 1.2)
+    # tt: xrt's head to xst's drains.
+    ytt = yt + rt["l"] + 0.13
+    st_ = s["st"]
+    yp = ytt + 0.3 + 1.2                        # xst Activ bottom
+    pstrips, pgates = c.mos("pmosHV", st_, x0, yp)
+    ph = st_["w"] / st_["ng"]
+    c.box(M1, x0 + 0.9, ytt, pstrips[-2].right, ytt + 0.3)
+    for st in pstrips[1::2]:
+        c.box(M1, st.left, ytt, st.right, yp + 0.1)
+    for g in pgates:                            # gates down to their bar, under the drains
+        c.box(POLY, g.left, yp - 0.75, g.right, yp)
+    c.box(POLY, pgates[0].left, yp - 0.75, xe - 0.3, yp - 0.45)
+    pads["ab"] = (xe - 0.45, yp - 0.6)
+    # vcc rail over a row of ntap1 in xst's NWell, which reaches over them.
+    yv = yp + ph + 1.0
+    for st in pstrips[0::2]:
+        c.box(M1, st.left, yp + ph - 0.1, st.right, yv + 0.1)
+    c.dev("ntap1", {"w": "4.6u", "l": "1u"}, x0 + 0.3, yv)
+    c.box(NWELL, x0 - 0.62, yp - 0.62, x0 + 5.9, yv + 1.62)
+    c.box(M1, t_vcc.left, t_vcc.bottom, t_vcc.right, yv + 0.5)              # xrpt to vcc
+    c.box(M1, -0.5, yv, xe, yv + 1.0)
+    c.label(M1, "vcc", x0 + 2.6, yv + 0.5)
+    # The gate pads (Metal2, 0.5 um) at the right edge.
+    for name, (x, y) in pads.items():
+        c.pcon(x, y)
+        c.v1(x, y)
+        xp = xe - 0.25
+        c.box(M2, min(x, xp) - 0.1, y - 0.1, xp, y + 0.1)
+        c.box(M2, xp - 0.25, y - 0.25, xp + 0.25, y + 0.25)
+        c.label(M2, name, xp, y)
+    c.rail(-0.5, xe)
     return c
 
 
