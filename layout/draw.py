@@ -459,7 +459,10 @@ def lna_bias():
     c.v1(xg, ys + s1r["w"] + 0.55)
     c.v1(xg, yv + 0.5)
     c.box(M2, xg - 0.1, yv + 0.5, xg + 0.1, ys + s1r["w"] + 0.55)          # vcc to its gate
-    yir = yrb + rb["l"] + 0.13                  # iref bar: xrb's head, Qref's collector, xcp
+    # iref bar: xrb's head, Qref's collector, xcp's feed; clear of xs1r's gate contact
+    # whatever xrb's length (a riser from a shorter xrb's head).
+    yir = max(yrb + rb["l"] + 0.13, ys + s1r["w"] + 1.1)
+    c.box(M1, xrb + 0.02, yrb + rb["l"] + 0.13, xrb + rb["w"] - 0.02, yir + 0.3)
     c.box(M1, qx - 0.4, qy + 1.01, qx + 0.4, yir + 0.3)
     xis = qx + 3.9                              # xcp's feed: TopMetal1 stack right of Qref
     c.box(M1, xrb + 0.02, yir, xis + 0.35, yir + 0.3)
