@@ -394,8 +394,7 @@ def lna_bias():
     # vcc rail over the ntap row; xmt above it, its drain (vb) at the left end, its source
     # at the right end down to the rail, its gate (gnd) up to the second rail.
     c.dev("ntap1", {"w": f"{round(xr - 0.62 - 1.0 - 0.2, 2)}u", "l": "1u"}, 1.0, yv)
-    mt = s["mt"]
-    ym = yv + 1.0 + 0.9
+    ym = yv + 1.0 + 0.9                         # xmt's Activ 0.9 um over the ntap's
     st, g = c.mos("pmosHV", mt, 1.0, ym)
     c.box(M1, st[-1].left, yv + 0.9, st[-1].right, ym + 0.1)
     c.box(M1, -0.5, yv, st[-1].right, yv + 1.0)
@@ -409,8 +408,9 @@ def lna_bias():
     c.box(NWELL, 0.38, yv - 0.62, st[-1].right + 0.69, ytop_n)
     # One ThickGateOx over all the MOS (TGO.e: 0.86 um between two).
     c.box(TGO, 0.73, yn - 0.52, max(xr, st[-1].right + 0.69), ytop_n)
-    c.box(POLY, 5.0, ym + mt["w"], 5.3, yg)
-    yc = max(ytop_n + 0.8, yp + rp["l"] + 0.41 + 0.4)    # the second gnd rail, yc .. yc + 2
+    # The second gnd rail, yc .. yc + 2: its ptaps 0.8 um from the NWell (NW.f1 0.62),
+    # 0.4 um over xrpu2's head.
+    yc = max(ytop_n + 0.8, yp + rp["l"] + 0.41 + 0.4)
     c.box(M1, 5.02, yg, 5.28, yc + 0.1)                    # xmt's gate to it
 
     # The top band. xcd on the left, its ground plate to the rail, its top plate to vb
@@ -429,7 +429,7 @@ def lna_bias():
     # left of Qref the replica switch xs1r (bq, its source, to Qref's base bar; br, its
     # drain, to xrb's foot; its gate to vcc) and xrb, whose head is the iref bar over Qref.
     re, rb = s["re"], s["rb"]
-    qx = mx + cd["w"] + 0.6 + 7.7
+    qx = mx + cd["w"] + 0.6 + 7.7               # xrb's EXTBlock 1.1 um from xcd's Metal5
     y2 = yc + 3.2                               # xre2 body bottom
     y1 = y2 + re["l"] + 1.5                     # xre1 body bottom, EXTBlocks 0.44 um apart
     x0 = qx - re["w"] / 2
