@@ -100,6 +100,17 @@ standby-gmin: venv layout
 	@cat build/standby_gmin.log; ! grep -q "not measured" build/standby_gmin.log
 	$(VENV)/bin/python -m hogdband.standby build/signoff/standby_gmin
 
+# The power-up's rise time (design review R40): the standby bench with the supply rising in
+# 1 us and 20 ns instead of 10 us, at slow and fast, 2.625 V, -20 and 85 C, extracted. The
+# parked CB bases lag a fast supply; the datasheet states the rise time it needs from this
+# run. Rows are expected to miss here (signoff sim exits 1); a figure not measured fails.
+.PHONY: standby-ramp
+standby-ramp: venv layout
+	@mkdir -p build
+	-signoff sim $(CONFIG) standby -j 4 --corner slow,fast --at vdd=2.625 --at temp=-20,85 \
+	  --at tramp=1u,20n --out build/standby_ramp > build/standby_ramp.log 2>&1
+	@cat build/standby_ramp.log; ! grep -q "not measured" build/standby_ramp.log
+
 # Design review R1: each core alone (the gain core, incore = 0, and the input core, 1; no
 # matching lines, the cuts' put-back inductances kept) against its whole loop Lfb = l_loop + strip (the strip swept from 0),
 # Rollet k dd and cc at 132 and 140 GHz and the largest Lfb with k >= 1 with the strip
@@ -342,7 +353,7 @@ noise-view: venv layout
 # table, from the last whole sign-off run (`make signoff`, which it does not rerun) and
 # the design runs it names.
 .PHONY: datasheet
-datasheet: venv nofb power-corners iref-sens iref-steps noise-view supply-sweep model-check wake-sens wake-tone
+datasheet: venv nofb power-corners iref-sens iref-steps noise-view supply-sweep model-check wake-sens wake-tone standby-ramp
 	$(VENV)/bin/python -m hogdband.datasheet --out docs
 
 # The model's OP1dB against the whole amplifier's own transient (design run, recorded in

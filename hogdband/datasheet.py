@@ -369,13 +369,28 @@ def points_table(corners, bench, log, cols, cell=fmt, run=None):
 
 
 def standby_table(corners):
-    """The standby bench's table in the sign-off run (points_table): the enable pin's
-    states, from each point's run.log."""
-    cols = (("standby_ua", "standby, en 0 V, iref 0", "uA"), ("wake_ns", "wake-up", "ns"),
-            ("drift_10ns_pct", "10 ns after, off settled", "%"), ("on_ma", "on", "mA"),
-            ("en_mid_on_ma", "en VCC/2, iref on", "mA"), ("en_mid_off_ua", "en VCC/2, iref 0", "uA"),
-            ("en_low_iref_on_ma", "en 0 V, iref on", "mA"))
-    return points_table(corners, "standby", "run.log", cols)
+    """The standby bench's tables in the sign-off run (points_table), from each point's
+    post.log (hogdband/standby.py): standby and power-up, then the pin's other states."""
+    cols = (("standby_tmax2n_ua", "standby (en 0 V, iref 0), tmax 2 ns", "uA"),
+            ("standby_tmax05n_ua", "tmax 0.5 ns", "uA"), ("en_l1_ua", "en 0 V, iref on", "uA"),
+            ("powerup_us", "power-up after the ramp", "us"), ("wake_ns", "wake-up", "ns"),
+            ("drift_peak_pct", "drift's peak after it", "%"), ("drift_peak_ns", "at", "ns"),
+            ("vce_max_v", "largest VCE, any state", "V"), ("soa_warnings", "SOA warnings", "count"))
+    states = (("on_ma", "en VCC, iref on", "mA"), ("en_mid_on_ma", "en VCC/2, iref on", "mA"),
+              ("en_h0_ma", "en VCC, iref 0", "mA"), ("en_m0_ma", "en VCC/2, iref 0", "mA"),
+              ("park_ratio", "park, vcb / VCC", ""))
+    table, span = points_table(corners, "standby", "post.log", cols)
+    table2, span2 = points_table(corners, "standby", "post.log", states)
+    return table, table2, dict(span, **span2)
+
+
+def standby_ramp():
+    """{(point words, tramp): figures} of `make standby-ramp` (the standby bench with the
+    supply rising in 1 us and 20 ns, at slow and fast, 2.625 V, -20 and 85 C)."""
+    runs = sorted(need(BUILD / "standby_ramp/spec/standby").glob("*_tramp_*"))
+    if len(runs) != 8:
+        raise ValueError(f"expected 8 runs of make standby-ramp, found {len(runs)}")
+    return {run.name: printed(run / "post.log") for run in runs}
 
 
 def wake_design_runs():
@@ -383,8 +398,8 @@ def wake_design_runs():
     table, wake_sens.md, is in docs/review.md) and `make wake-tone` (tone.NAME)."""
     log = one_run(BUILD / "wake_sens/spec/wake_sens", "tt_*", "wake-sens") / "command.log"
     fig = printed(log)
-    for name in ("wake_ns_nominal", "wake_ns_no_self_heating", "drift_10ns_pct_nominal",
-                 "drift_10ns_pct_no_self_heating"):
+    for name in ("wake_ns_nominal", "wake_ns_no_self_heating", "drift_peak_pct_nominal",
+                 "drift_peak_pct_no_self_heating"):
         if name not in fig:
             raise ValueError(f"{log}: no {name}")
     tone = one_run(BUILD / "wake_tone/spec/wake_tone", "tt_*", "wake-tone")
@@ -708,18 +723,26 @@ def main():
     bias_mu, bias_least = bias_mu_table(rows)
     response, resp = response_table(corners)
     noise_view = noise_view_table()
-    standby, span = standby_table(corners)
+    standby, states, span = standby_table(corners)
+    ramps = standby_ramp()
+    ramp_vce = max(f["vce_max_l0_v"] for f in ramps.values())
     wk = wake_design_runs()
+    rng = lambda name, unit="": f"{fmt(span[name][0])} to {fmt(span[name][1])}{unit}"
     standby_words = (
-        f"Over the 12 points: standby {fmt(span['standby_ua'][0])} to {fmt(span['standby_ua'][1])} uA "
-        f"(limit {limit_text(rows['standby_current'])}), wake-up {fmt(span['wake_ns'][0])} to "
-        f"{fmt(span['wake_ns'][1])} ns (limit {limit_text(rows['wakeup'])}). "
-        f"en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs "
-        f"({fmt(span['en_mid_on_ma'][0])} to {fmt(span['en_mid_on_ma'][1])} mA from the supply, the switches "
-        f"part on), with iref at 0 the dividers still draw {fmt(span['en_mid_off_ua'][0])} to "
-        f"{fmt(span['en_mid_off_ua'][1])} uA. en at 0 V with iref on is no standby either: the CE devices run "
-        f"from the mirror and draw {fmt(span['en_low_iref_on_ma'][0])} to {fmt(span['en_low_iref_on_ma'][1])} mA "
-        f"with the CB bases at VCC.")
+        f"Over the 12 points: standby {rng('standby_ua', ' uA')} (limit {limit_text(rows['standby_current'])}; "
+        f"the larger of the two time steps, which differ by at most {fmt(span['standby_step_spread_pct'][1])}%), "
+        f"en low with iref on {rng('en_l1_ua', ' uA')} (limit {limit_text(rows['standby_iref_on'])}), "
+        f"wake-up {rng('wake_ns', ' ns')} (limit {limit_text(rows['wakeup'])}), the largest VCE of any HBT in "
+        f"any state or edge {rng('vce_max_v', ' V')} (limit {limit_text(rows['standby_vce'])}, the kit's vce_max) "
+        f"with {rng('soa_warnings')} SOA warnings (limit {limit_text(rows['standby_soa'])}). "
+        f"Power-up: the bench's supply rises in 10 us, and the standby current settles within 10% "
+        f"{rng('powerup_us', ' us')} after the ramp (the park's time constant). Use a supply that rises in "
+        f"10 us or longer: with 1 us or 20 ns (`make standby-ramp`, extraction, slow and fast, 2.625 V, -20 "
+        f"and 85 C) the parked CB bases lag the supply and the largest VCE during power-up reaches "
+        f"{ramp_vce:.2f} V. "
+        f"en at VCC/2 reads as on. en high with iref off is not a standby: the bias is off but the dividers "
+        f"hold the CB bases at the mid level and draw {rng('en_h0_ma', ' mA')}; turn iref off with en, or leave "
+        f"it on (en alone turns every branch off).")
     wake_words = (
         f"The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each "
         f"resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through "
@@ -727,11 +750,12 @@ def main():
         f"{wk['wake_ns_nominal']:.2f} to {wk['wake_ns_nominal'] + wk['dwake_ns_lna_gain_xci']:.2f} ns, doubling "
         f"the feed to {wk['wake_ns_nominal'] + wk['dwake_ns_lna_gain_xrb']:.2f} ns. "
         f"**Thermal drift, apart from the wake-up:** after the electrical settling the branch currents "
-        f"still move with the HBTs' self-heating (npn13G2's rth x cth, one pole of about 5 ns for Nx = 2 "
-        f"in the kit's model, design review R26): 10 ns after en rises the branch furthest from its settled "
-        f"value is {fmt(span['drift_10ns_pct'][0])} to {fmt(span['drift_10ns_pct'][1])}% off it over the 12 points "
-        f"(the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) "
-        f"{wk['drift_10ns_pct_no_self_heating']:.2f}% against {wk['drift_10ns_pct_nominal']:.2f}% with it. "
+        f"still move with the HBTs' self-heating (npn13G2's rth x cth in the kit's model, design review R26, "
+        f"R35): after the wake-up the branch furthest from its settled value (20.9 to 21.0 us, 0.9 us after en "
+        f"rises) peaks at {rng('drift_peak_pct', '%')} off it, {rng('drift_peak_ns', ' ns')} after en rises, "
+        f"over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make "
+        f"wake-sens` at tt) the peak is {wk['drift_peak_pct_no_self_heating']:.2f}% against "
+        f"{wk['drift_peak_pct_nominal']:.2f}% with it. "
         f"**Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en "
         f"and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB "
         f"of its settled value {wk['tone.gain_settle_ns']:.2f} ns after en rises (within 0.5 dB: "
@@ -751,7 +775,7 @@ def main():
         op1_words=op1_words,
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
-        standby=standby, standby_words=standby_words, wake_words=wake_words, steps=steps,
+        standby=standby, standby_states=states, standby_words=standby_words, wake_words=wake_words, steps=steps,
         steps_offer=steps_offer, bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
         bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
@@ -838,17 +862,29 @@ each stage alone, at every step (the bias_steps bench of {run}, the project's ro
 
 {bias_mu}
 
-**Enable and standby.** en at VCC turns the amplifier on; en at 0 V with iref at 0 turns
-every branch off, the dividers included (standby). The enable does not switch iref: the
-user's bias block turns the reference off with en. The standby bench (extraction, {run};
-benches/standby.sp) takes every figure from one transient with no RF: the supply ramps
-with en and iref off, then en and iref rise together (0.1 ns edges), then en sits at VCC/2
-with iref on and with iref off, then at 0 V with iref on. Wake-up is the time from that
-rise to every branch current (the six collector currents and the three dividers')
-within 10% of its settled value and every vcb within 1% (design review R26). The
-standby and wake-up rows are the project's own, judged at the 12 points:
+**Enable and standby.** en at VCC (or VCC/2) turns the amplifier on; en at 0 V turns every
+branch off whatever iref does (standby): a reference current left on runs in lna_bias's
+reference device, inside the IP, and the vcc pin draws microamperes either way. In standby
+each divider parks its CB bases at 0.745 VCC on 2 Mohm of rhigh and a trickle diode (under
+1 uA) keeps each cascode node defined, so no HBT passes the kit's vce_max of 1.6 V in any
+state of the pins or on any edge between them (design review R32, R39, R40). The order of
+the switches: on the way up the dividers close first, then the bias line, and the CB bases
+leave the mid level (0.745 VCC) for the working tap once the CE devices conduct; on the way
+down the bias line opens first, the bases go to the mid level, and the dividers open 37 to
+88 ns later. The standby bench (extraction, {run}; benches/standby.sp) takes every figure
+from one transient with no RF: the supply rises over 10 us with en at 0 V and iref off,
+standby from 10 to 20 us (the standby current read from 18 to 20 us, and again from a
+second transient at another time step), then en and iref rise together (the wake-up) and en
+(0 V, VCC/2, VCC) and iref (off, on) step through every edge between their six states, a
+microsecond each. Wake-up is the time from that rise to every branch current (the six
+collector currents and the three dividers') within 10% of its settled value and every vcb
+within 1% (design review R26). The rows are the project's own, judged at the 12 points:
 
 {standby}
+
+The pin's other states (the supply current in the last 0.2 us of each, and the park's level):
+
+{standby_states}
 
 {standby_words}
 

@@ -16,9 +16,11 @@ stages, and resistive dividers feed the common-base bases. Supply 2.5 V (2.375 t
           [ noise-matched   ]  [ Lfb 11.34 pH:     ]  [                   ]
           [ loop 2.14 pH,   ]  [ loop 2.14 + strip ]  [                   ]
           [ no strip        ]  [ 9.2; 4 kohm loads ]  [                   ]
-               │ CE bases: 2 kohm each from the bias line (iref pin)
-          [ lna_bias: half-size mirror, 4 kohm ] <── iref 1.4 mA (T/300.15 K)^2
-          [ lna_cbdiv x3: divider 0.88 VCC, a 400 ohm feed to each of the core's 300 fF units ]
+               │ CE bases: 2 kohm each from the bias line vb
+          [ lna_bias: half-size mirror, 4 kohm; switch iref -> vb ] <── iref 1.4 mA (T/300.15 K)^2
+          [ enable logic: en -> the switch, the dividers' switches  ] <── en
+          [ lna_cbdiv x3: switched divider 0.88 VCC (park 0.745 VCC in standby),
+                          a 400 ohm feed to each of the core's 300 fF units ]
 ```
 
 ## Results
@@ -164,15 +166,22 @@ switches and 12 without them (docs/failures.md, 18 and 33; docs/review.md, R29).
 
 - Ports: in_p, in_n, out_p, out_n (100 ohm differential each side), vcc, iref, en, gnd
   (subcircuit `hogdband in_p in_n out_p out_n vcc iref en gnd`).
-- Enable: en is a MOS gate (the sg13_hv_nmos switch at the foot of each stage's divider).
-  en at VCC: on; en at 0 V with iref at 0: standby, every branch off, the dividers
-  included. en does not switch iref: the user's bias block turns the reference off with
-  en. Tie en to vcc for an amplifier that is always on. The project's rows standby_current
-  (at most 10 uA) and wakeup (at most 10 ns from en and iref rising to every branch within
-  10% and every vcb within 1%) are judged at the 12 points (benches/standby.sp). en at
-  VCC/2, and en at 0 V with iref on, are measured states, not standby: the datasheet
-  (Interface, Enable and standby) gives their supply current, the HBTs' thermal drift after
-  the wake-up, and the time for the gain to come within 1 dB (`make wake-tone`).
+- Enable: en is a MOS gate (an inverter in lna_bias). en at VCC or VCC/2: on; en at 0 V:
+  standby, every branch off whatever iref does (a reference current left on runs in
+  lna_bias's reference device, inside the IP). In standby each divider parks its CB bases
+  at 0.745 VCC and a trickle under 1 uA defines each cascode node, so no HBT passes the
+  kit's vce_max (1.6 V) in any state of en and iref or on any edge between them (design
+  review R32, R39, R40). en high with iref off is no standby: the dividers hold the bases
+  at the mid level and draw about a milliampere. Tie en to vcc for an amplifier that is
+  always on. Power-up: a supply that rises in 10 us or longer (the standby bench's); a
+  faster one overstresses the HBTs while the park catches up (`make standby-ramp`). The
+  project's rows standby_current and standby_iref_on (at most 10 uA), wakeup (at most
+  10 ns from en and iref rising to every branch within 10% and every vcb within 1%),
+  standby_vce (the largest VCE of any HBT, at most 1.6 V) and standby_soa (no SOA warning
+  from ngspice) are judged at the 12 points (benches/standby.sp). The datasheet
+  (Interface, Enable and standby) gives every state's supply current, the power-up
+  interval, the HBTs' thermal drift after the wake-up, and the time for the gain to come
+  within 1 dB (`make wake-tone`).
 - Bias: a current into iref by the law iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4 and
   2.0 mA at -20, 27 and 85 C). This is the interface's requirement; every bench uses it.
   The datasheet (Interface) gives Sdd21 at 140 GHz with iref 10% off its law (`make
