@@ -4,7 +4,7 @@ Devices are the kit's PCells (library SG13_dev); the metal is placed by hand, in
 Every position follows from SIZES, which mirrors cells/CELL.spice: a size change in a
 netlist is a one-line edit here. It also writes OUTDIR/links.json: the geometry of every
 link that the stage levels put back at a cut of the drawn cores (design review R22), read
-by hogdband/inductance.py (`make inductances`). Conventions (shared/tool-notes.md, Drawing the core):
+by hogdband/inductance.py (`make inductances`). Conventions (the tool notes, 'Drawing the core'):
   npn13G2: collector on the upper Metal1 bar, base on the lower one, emitter on Metal2.
   rppd, rsil: vertical bodies, contacts on Metal1 at both ends (origin = body corner).
   rhigh: straight, or folded in b bends (lna_cbdiv's park) with the stripe length of
@@ -54,18 +54,21 @@ SIZES = {
         "mt": {"w": 0.3, "l": 40.0},            # xmt sg13_hv_pmos vcc -> vb, gate gnd, the trickle source
         "cd": {"w": 20.0, "l": 20.0},           # xcd cap_cmim vb -> gnd, 600 fF
         # The gates, (pmos, nmos) of each inverter (sg13_hv_pmos, sg13_hv_nmos).
-        "i1": ({"w": 0.5, "l": 1.0}, {"w": 2.0, "l": 0.45}),    # xi1p, xi1n en -> enb (skewed)
+        "i1": ({"w": 1.0, "l": 1.0}, {"w": 4.0, "l": 0.45}),    # xi1p, xi1n en -> enb (skewed)
         "i2": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xi2p, xi2n enb -> req
         "r0": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xr0p, xr0n req -> relbi
         "r1": ({"w": 4.0, "l": 0.45}, {"w": 2.0, "l": 0.45}),   # xr1p, xr1n relbi -> rel
         "r2": ({"w": 8.0, "l": 0.45}, {"w": 4.0, "l": 0.45}),   # xr2p, xr2n rel -> relb
-        "h1": ({"w": 16.0, "l": 0.45}, {"w": 8.0, "l": 0.45}),  # xh1p, xh1n req -> ab
-        "h2": ({"w": 8.0, "l": 0.45}, {"w": 4.0, "l": 0.45}),   # xh2p, xh2n req -> a1
+        "d1": ({"w": 0.3, "l": 10.0}, {"w": 2.0, "l": 0.45}),   # xd1p, xd1n req -> dn (weak pmos: the delay)
+        "d2": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xd2p, xd2n dn -> reqd
+        "h1": ({"w": 16.0, "l": 0.45}, {"w": 8.0, "l": 0.45}),  # xh1p, xh1n reqd -> ab
+        "h2": ({"w": 8.0, "l": 0.45}, {"w": 4.0, "l": 0.45}),   # xh2p, xh2n reqd -> a1
         "h3": ({"w": 16.0, "l": 0.45}, {"w": 8.0, "l": 0.45}),  # xh3p, xh3n a1 -> a
-        "w1": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw1p vcc -> wa, xw1n w -> gnd (gate relb)
+        "w1": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw1p vcc -> wa, xw1n w -> gnd (gate relbi)
         "w2": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw2p wa -> w, xw2n w -> gnd (gate wn)
         "w3": ({"w": 4.0, "l": 0.45}, {"w": 0.5, "l": 1.0}),    # xw3p, xw3n w -> wb
-        "mdw": {"w": 12.0, "l": 1.0},           # xmdw sg13_hv_nmos wn -> gnd, gate vb (work detector)
+        "mdw": {"w": 6.0, "l": 1.0},            # xmdw sg13_hv_nmos wn -> gnd, gate vb (work detector)
+        "cdn": {"w": 6.0, "l": 6.0},            # xcdn cap_cmim dn -> gnd, about 55 fF (reqd's delay)
         "rpu2": {"w": 0.5, "l": 18.4},          # xrpu2 rhigh req -> wn, about 50 kohm
     },
     "lna_cbdiv": {
@@ -236,14 +239,13 @@ class Tracks:
     """Metal3 tracks, one a net, over the logic's pmos row, and the Metal2 stubs that drop
     from them to the devices (Via1 at the device, Via2 at the track). Stubs are 0.2 um wide
     with their vias inside (enclosure 0.005 um across, 0.05 um along), so two stubs 0.415 um
-    apart (a gate and its drain) keep Metal2's 0.21 um."""
+    apart (a gate and its drain) keep Metal2's 0.21 um. Tracks go up in the order of the
+    nets' first stubs, the nets of last above all."""
 
-    def __init__(self, c, y0, pitch=0.5):
-        self.c, self.y0, self.pitch, self.y, self.stubs, self.ends = c, y0, pitch, {}, {}, {}
+    def __init__(self, c, y0, pitch=0.5, last=()):
+        self.c, self.y0, self.pitch, self.last, self.stubs, self.ends = c, y0, pitch, last, {}, {}
 
     def stub(self, net, x, y, via1=True):
-        if net not in self.y:
-            self.y[net] = self.y0 + self.pitch * len(self.y)
         self.stubs.setdefault(net, []).append((x, y, via1))
 
     def end(self, net, x):
@@ -252,8 +254,9 @@ class Tracks:
 
     def draw(self):
         c = self.c
-        for net, stubs in self.stubs.items():
-            yt = self.y[net]
+        order = [n for n in self.stubs if n not in self.last] + [n for n in self.last if n in self.stubs]
+        for i, net in enumerate(order):
+            stubs, yt = self.stubs[net], self.y0 + self.pitch * i
             for x, y, via1 in stubs:
                 if via1:
                     c.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -268,20 +271,36 @@ class Tracks:
                 c.label(M3, net, self.ends[net], yt)
 
 
+def cap_dn(c, cdn, xs, ys):
+    """xcdn (dn -> gnd) over xd1's column: dn up a Metal1-TopMetal1 stack at (xs, ys) on
+    xd1's drain strip in the gap, a TopMetal1 feed into the top plate, the MIM 0.68 um right
+    of the stack's pad (MIM.e 0.6), the feed within the plate's height (which is 0.48 um
+    inside the MIM; a step between the two fails TM1.a); its Metal5 bottom plate down to
+    the gnd rail. The stack's Metal2 to Metal5 pads sit in the gap, below the Metal3 tracks;
+    the logic has no Metal5 or TopMetal1, so the MIM may lie over it."""
+    mx, my = xs + 0.82 + 0.68, ys + 0.82 + 0.48 - cdn["l"]
+    assert my > RAIL + 0.5, "xcdn reaches the rail's via stacks"
+    c.dev("cmim", cdn, mx, my)
+    c.via("TopMetal1", xs, ys)
+    c.box(TM1, xs - 0.82, ys - 0.82, mx + 1.5, ys + 0.82)
+    c.mim_to_gnd(mx, my, cdn["w"])
+
+
 def lna_bias():
     s = SIZES["lna_bias"]
     c = Cell("lna_bias")
     # Two bands. Bottom (on the gnd rail, y = 0 .. 2): the MOS, thick oxide all (the pins
     # and the switched nodes reach VCC): an nmos row, a 1.8 um gap for the gate contacts
     # and the drain joints, a pmos row, the vcc rail over its ntap row, and the trickle
-    # source xmt (40 um long) across the top. Top (on a second gnd rail): the caps and
-    # the bipolars: xcd, the mirror (xrb, xs1r, Qref over xre1, xre2), xcp over xqt.
+    # source xmt (40 um long) across the top; dn's small cap xcdn over the logic (cap_dn).
+    # Top (on a second gnd rail): the large caps and the bipolars: xcd, the mirror (xrb,
+    # xs1r, Qref over xre1, xre2), xcp over xqt.
     yn = 3.2                                    # nmos Activ bottoms (analog devices)
     na = yn + 4.0                               # logic nmos Activ tops (fingers up to 4 um)
     pa = na + 1.8                               # pmos Activ bottoms (NWell 0.62 um each way)
     pt = pa + 8.0                               # pmos tops (fingers up to 8 um)
     yv = pt + 0.8                               # vcc rail and ntap row, 1 um (pSD 0.4 um off)
-    tr = Tracks(c, pa + 0.3)
+    tr = Tracks(c, pa + 0.3, last=("reqd",))       # reqd on top: the pins' tracks as before
     # Analog nmos at the left, none under the NWell: xmvb, then xs1, sharing the vb bar
     # below them (xs1's sources, xmvb's drain); xs1's drains up to the iref bar over it,
     # its eight gates to a GatPoly bar under that one, rel from the bar's right end.
@@ -311,9 +330,10 @@ def lna_bias():
     c.pcon(xrel, yn + h1 + 0.4)
     tr.stub("rel", xrel, yn + h1 + 0.4)
     xiref = st[-2].center().x                   # iref: up from the bar's right end
-    # The work detector xmdw (12 um in three fingers, l 1 um) right of xs1: sources to the
-    # rail, drains up to the wn bar, gates to a bar over the Activ, vb at its right end.
-    mdw = fold(s["mdw"], 4.0)
+    # The work detector xmdw (6 um, l 1 um) right of xs1, in fingers as tall as xs1's (one,
+    # the narrowest): sources to the rail, drains up to the wn bar, gates to a bar over the
+    # Activ, vb at its right end.
+    mdw = fold(s["mdw"], h1)
     x2 = xrel + 0.7
     st, g = c.mos("nmosHV", mdw, x2, yn)
     hm = mdw["w"] / mdw["ng"]
@@ -321,9 +341,9 @@ def lna_bias():
         c.box(M1, k.left, RAIL - 0.1, k.right, yn + 0.1)
     yw = yn + hm + 0.7
     for k in st[1::2]:
-        c.box(M1, k.left, yn + hm - 0.1, k.right, yw + 0.3)
-    c.box(M1, st[1].left, yw, st[-1].right, yw + 0.3)
-    tr.stub("wn", st[-1].center().x - 0.4, yw + 0.15)
+        c.box(M1, k.left, yn + hm - 0.1, k.right, yw + 0.29)
+    c.box(M1, st[1].left - 0.025, yw, st[1::2][-1].right + 0.025, yw + 0.29)
+    tr.stub("wn", st[1].center().x, yw + 0.145)
     for k in g:
         c.box(POLY, k.left, yn + hm, k.right, yn + hm + 0.5)
     c.box(POLY, g[0].left, yn + hm + 0.2, st[-1].right + 0.6, yn + hm + 0.5)
@@ -336,10 +356,12 @@ def lna_bias():
     # Metal1 strip through the gap (a Via1 on it, the stub up to the output's track).
     # Sources: nmos down to the rail, pmos up to the vcc rail. The NOR (xw1, xw2): pmos in
     # series (wa joins xw1p's drain to xw2p's source over the pmos), nmos in parallel.
+    # dn (xd1 to xd2, beside each other) has no track: its drain strip runs on to xd2's
+    # gate contact, and xcdn lies over xd1's column (xd1p is 10 um long, 0.3 um wide).
     cols = [("i1", "en", "enb"), ("i2", "enb", "req"), ("r0", "req", "relbi"),
-            ("r1", "relbi", "rel"), ("r2", "rel", "relb"), ("w1", "relb", None),
-            ("w2", "wn", "w"), ("w3", "w", "wb"), ("h1", "req", "ab"), ("h2", "req", "a1"),
-            ("h3", "a1", "a")]
+            ("r1", "relbi", "rel"), ("r2", "rel", "relb"), ("w1", "relbi", None),
+            ("w2", "wn", "w"), ("w3", "w", "wb"), ("d1", "req", "dn"), ("d2", "dn", "reqd"),
+            ("h1", "reqd", "ab"), ("h2", "reqd", "a1"), ("h3", "a1", "a")]
     xl = xmdw + 1.3                             # NWell 0.62 um from xmdw's Activ
     x = xl
     ends = {}
@@ -360,7 +382,11 @@ def lna_bias():
             c.box(POLY, xg0, na + 0.18, max(pg[-1].right, ng_[-1].right), pa - 0.18)
         xgc = xg0 + width / 2
         c.pcon(xgc, na + 0.55)
-        tr.stub(gate, xgc, na + 0.55)
+        if gate == "dn":                        # from xd1's drain strip
+            c.box(M1, ends["dn"], na + 0.85, xgc + 0.13, na + 1.05)
+            c.box(M1, xgc - 0.13, na + 0.55, xgc + 0.13, na + 1.05)
+        else:
+            tr.stub(gate, xgc, na + 0.55)
         xnd, xpd = nst[1].center().x, pst[1].center().x
         if name == "w1":                        # nmos drain w apart from pmos drain wa
             c.box(M1, nst[1].left, na - 0.1, nst[1].right, na + 1.55)
@@ -372,8 +398,12 @@ def lna_bias():
             c.box(M1, nst[1].left, na - 0.1, nst[1].right, na + 1.05)
             c.box(M1, min(xnd, xpd) - 0.08, na + 0.85, max(xnd, xpd) + 0.08, na + 1.05)
             c.box(M1, pst[1].left, na + 0.85, pst[1].right, pa + 0.1)
-            c.box(M1, pst[1].left - 0.025, na + 1.255, pst[1].right + 0.025, na + 1.545)
-            tr.stub(out, xpd, na + 1.4)
+            if out == "dn":
+                ends["dn"] = max(xnd, xpd)
+                cap_dn(c, s["cdn"], xnd + 1.5, na + 0.95)
+            else:
+                c.box(M1, pst[1].left - 0.025, na + 1.255, pst[1].right + 0.025, na + 1.545)
+                tr.stub(out, xpd, na + 1.4)
         if name == "w2":                        # wa: over the pmos, to xw1p's drain
             c.box(M1, pst[0].left, pa + hp - 0.1, pst[0].right, pa + hp + 0.6)
             c.box(M1, ends["wa"].left, pa + hp + 0.3, pst[0].right, pa + hp + 0.6)
