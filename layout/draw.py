@@ -362,7 +362,7 @@ def lna_bias():
             ("r1", "relbi", "rel"), ("r2", "rel", "relb"), ("w1", "relbi", None),
             ("w2", "wn", "w"), ("w3", "w", "wb"), ("d1", "req", "dn"), ("d2", "dn", "reqd"),
             ("h1", "reqd", "ab"), ("h2", "reqd", "a1"), ("h3", "a1", "a")]
-    xl = xmdw + 1.3                             # NWell 0.62 um from xmdw's Activ
+    xl = xmdw + 1.3                             # NWell about 1.0 um from xmdw's Activ
     x = xl
     ends = {}
     for name, gate, out in cols:
