@@ -233,7 +233,8 @@ power-corners: venv
 	  { echo "power-corners: not every one of the 12 points gave ivcc_ma"; exit 1; }
 
 # Design review R26: the wake-up's time constants, each resistor and capacitor of the leaf
-# cells doubled in turn (the command bench wake_sens, hogdband/wakesens.py), on the schematic
+# cells doubled in turn and each MOS device's width halved (the command bench wake_sens,
+# hogdband/wakesens.py), on the schematic
 # at tt, 2.5 V, 27 C (it needs the schematic's instance names); the table in
 # build/wake_sens.md.
 .PHONY: wake-sens

@@ -10,11 +10,16 @@
 * should carry 2 x iref: ic_ratio = IC / (2 iref), IC read through the 0 V source (never
 * as a voltage across rsil). The idle point comes from a transient that ramps the supply
 * and iref from zero (a failed operating point would silently become a transient one).
+* lna_bias is enabled (en tied to the supply, as the amplifier always on): its switch joins
+* the iref pin to vb, and the replica hangs on vb as the stages' bases do; its outputs to
+* the dividers' switches (a, ab, wb) are left unloaded. One replica draws a sixth of the
+* six Q1's base current from iref, and through xs1, whose drop xs1r matches for all six:
+* vb sits higher than in the amplifier and the ratio reads above the amplifier's.
 .param iref27=1.4m
 vsup vcc 0 pwl(0 0 20n {vdd})
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped with the supply.
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
-xdut vb 0 lna_bias
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2*min(time/20n,1)
+xdut iref vb vcc vcc a ab wb 0 lna_bias
 * Replica branch.
 xrbr vb br 0 rppd w=0.5u l=3.665u
 xqr cr br er 0 npn13G2 Nx=2

@@ -12,8 +12,9 @@
 * .op would become a transient silently).
 .param iref27=1.4m
 vsup vcc 0 pwl(0 0 20n {vdd})
-* en (the divider's enable) tied to the supply: on.
-xdut vcc vcb vcb_p vcb_n vcc 0 lna_cbdiv
+* The working state, as lna_bias drives it with en high: a at the supply (lower leg on),
+* ab and wb at 0 V (top leg on, mid short off).
+xdut vcc vcb vcb_p vcb_n vcc 0 0 0 lna_cbdiv
 xq2p vcc vcb_p ep 0 npn13G2 Nx=2
 xq2n vcc vcb_n eq 0 npn13G2 Nx=2
 bsp ep 0 i=2*{iref27}*((temper+273.15)/300.15)**2*max(0,min((time-20n)/20n,1))

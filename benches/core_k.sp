@@ -46,8 +46,10 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
 * at -20, 27, 85 C), every bench alike.
 .param iref27=1.4m
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
-xbias vb 0 lna_bias
+* lna_bias enabled (en tied to the supply): its switch joins the iref pin to the bias
+* line vb, and its outputs a, ab, wb hold the divider in its working state.
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
+xbias iref vb vcc vcc a ab wb 0 lna_bias
 
 * The core and its divider, wired as in the stage levels less the lines. incore = 1 puts
 * the input stage's core (lna_input, whose input block's inner plate is the port m) in
@@ -61,8 +63,8 @@ rmn m_n 0 1G
 xcore in_p in_n b_p b_n c_p c_n out_p out_n cb_p cb_n cu_p cu_n cg_p cg_n
 + e_p e_n et_p et_n eg_p eg_n x_p x_n xe_p xe_n vloc vcc vb vg 0 lna_gain
 .endif
-* en (the divider's enable) tied to the supply: on.
-xdiv vcc vcb cu_p cu_n vcc 0 lna_cbdiv
+* The divider's switches from lna_bias (a, ab, wb): on, in its working state.
+xdiv vcc vcb cu_p cu_n a ab wb 0 lna_cbdiv
 * The gain-enhancing loop: the CB base's link to its unit with the strip in series, and
 * the unit's return to the plane.
 xlfp cb_p cu_p lfb l={cut_cb+lstrip+1e-15}

@@ -56,20 +56,21 @@ biref_c 0 iref_c i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
 xdut in_p in_n out_p out_n vcc_c iref_c vcc_c 0 hogdband
 xk_c in_p in_n kicked
 xl_c out_p out_n loads
-* The input stage alone.
+* The input stage alone. Each stage's lna_bias is enabled (en at its supply) and drives
+* its divider's switches (a, ab, wb), as the chain's does.
 xsup_i vcc_i supply
 xpad_i vcc_i 0 cap_cmim w=36u l=36u
-biref_i 0 vb_i i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
-xbias_i vb_i 0 lna_bias
-xsi si_ip si_in si_op si_on vcc_i vb_i vcc_i 0 stage_input
+biref_i 0 iref_i i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
+xbias_i iref_i vb_i vcc_i vcc_i a_i ab_i wb_i 0 lna_bias
+xsi si_ip si_in si_op si_on vcc_i vb_i a_i ab_i wb_i 0 stage_input
 xk_i si_ip si_in kicked
 xl_i si_op si_on loads
 * A gain stage alone.
 xsup_g vcc_g supply
 xpad_g vcc_g 0 cap_cmim w=36u l=36u
-biref_g 0 vb_g i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
-xbias_g vb_g 0 lna_bias
-xsg sg_ip sg_in sg_op sg_on vcc_g vb_g vcc_g 0 stage_gain
+biref_g 0 iref_g i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
+xbias_g iref_g vb_g vcc_g vcc_g a_g ab_g wb_g 0 lna_bias
+xsg sg_ip sg_in sg_op sg_on vcc_g vb_g a_g ab_g wb_g 0 stage_gain
 xk_g sg_ip sg_in kicked
 xl_g sg_op sg_on loads
 

@@ -15,10 +15,11 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2 (1.0, 1.4, 2.0 mA
 * at -20, 27, 85 C), every bench alike.
 .param iref27=1.4m
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
-xbias vb 0 lna_bias
-* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
-xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain l_strip={lsweep}
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice);
+* lna_bias's outputs a, ab, wb hold the stage's divider in its working state.
+xbias iref vb vcc vcc a ab wb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb a ab wb 0 stage_gain l_strip={lsweep}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

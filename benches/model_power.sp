@@ -24,21 +24,22 @@ rsup sr vcc {rsup}
 * ireffac scales the reference from its law: 1 here; the bias steps (`make iref-steps`,
 * the bias_steps bench) run this bench at 0.25, 0.5, 0.75 and 1.
 .param iref27=1.4m ireffac=1
-biref 0 vb i={ireffac*iref27}*((temper+273.15)/300.15)**2
+biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
 * stage = 0 is the whole amplifier (its own mirror and pad capacitor), for the model's
 * check against the transistors (`make model-check`).
 .if (stage == 0)
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
-xdut in_p in_n out_p out_n vcc vb vcc 0 hogdband
+xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband
 .elseif (stage == 1)
-* The stage's local supply: a 2 pF pad capacitor as on the top level.
+* The stage's local supply: a 2 pF pad capacitor as on the top level. lna_bias enabled
+* (en at the supply); its outputs a, ab, wb hold the stage's divider on.
 xcpad vcc 0 cap_cmim w=36u l=36u
-xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb vcc 0 stage_input
+xbias iref vb vcc vcc a ab wb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb a ab wb 0 stage_input
 .else
 xcpad vcc 0 cap_cmim w=36u l=36u
-xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain
+xbias iref vb vcc vcc a ab wb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb a ab wb 0 stage_gain
 .endif
 vsp s_p 0 dc 0 sin(0 {vs/2} {fin})
 vsn s_n 0 dc 0 sin(0 {-vs/2} {fin})

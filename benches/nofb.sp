@@ -18,15 +18,16 @@ lsup src sr {lsup}
 rsup sr vcc {rsup}
 * Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, every bench alike.
 .param iref27=1.4m
-biref 0 vb i={iref27}*((temper+273.15)/300.15)**2
+biref 0 iref i={iref27}*((temper+273.15)/300.15)**2
 .if (sel == 0)
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
-xdut in_p in_n out_p out_n vcc vb vcc 0 hogdband strip={strip}
+xdut in_p in_n out_p out_n vcc iref vcc 0 hogdband strip={strip}
 .else
 * The gain stage's local supply: a 2 pF pad capacitor as on the top level.
 xcpad vcc 0 cap_cmim w=36u l=36u
-xbias vb 0 lna_bias
-xdut in_p in_n out_p out_n vcc vb vcc 0 stage_gain strip={strip}
+* lna_bias enabled (en at the supply); its outputs a, ab, wb hold the divider on.
+xbias iref vb vcc vcc a ab wb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb a ab wb 0 stage_gain strip={strip}
 .endif
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50

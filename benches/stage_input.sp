@@ -21,10 +21,12 @@ xcpad vcc 0 cap_cmim w=36u l=36u
 * ireffac scales the reference from its law: 1 here; the bias steps (`make iref-steps`,
 * the bias_steps bench) run this bench at 0.25, 0.5, 0.75 and 1.
 .param iref27=1.4m ireffac=1
-biref 0 vb i={ireffac*iref27}*((temper+273.15)/300.15)**2
-xbias vb 0 lna_bias
-* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
-xdut in_p in_n out_p out_n vcc vb vcc 0 stage_input kret={kret} dvcb={dvcb}
+biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
+* en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice);
+* lna_bias's switch joins iref to the bias line vb, and its outputs a, ab, wb hold the
+* stage's divider in its working state.
+xbias iref vb vcc vcc a ab wb 0 lna_bias
+xdut in_p in_n out_p out_n vcc vb a ab wb 0 stage_input kret={kret} dvcb={dvcb}
 v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 1 portnum 3 z0 50

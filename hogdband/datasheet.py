@@ -383,8 +383,8 @@ def wake_design_runs():
     table, wake_sens.md, is in docs/review.md) and `make wake-tone` (tone.NAME)."""
     log = one_run(BUILD / "wake_sens/spec/wake_sens", "tt_*", "wake-sens") / "command.log"
     fig = printed(log)
-    for name in ("wake_ns_nominal", "wake_ns_no_self_heating", "drift_10ns_pct_nominal",
-                 "drift_10ns_pct_no_self_heating"):
+    for name in ("wake_ns_nominal", "wake_ns_no_self_heating", "drift_peak_pct_nominal",
+                 "drift_peak_pct_no_self_heating"):
         if name not in fig:
             raise ValueError(f"{log}: no {name}")
     tone = one_run(BUILD / "wake_tone/spec/wake_tone", "tt_*", "wake-tone")
@@ -730,8 +730,9 @@ def main():
         f"still move with the HBTs' self-heating (npn13G2's rth x cth, one pole of about 5 ns for Nx = 2 "
         f"in the kit's model, design review R26): 10 ns after en rises the branch furthest from its settled "
         f"value is {fmt(span['drift_10ns_pct'][0])} to {fmt(span['drift_10ns_pct'][1])}% off it over the 12 points "
-        f"(the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) "
-        f"{wk['drift_10ns_pct_no_self_heating']:.2f}% against {wk['drift_10ns_pct_nominal']:.2f}% with it. "
+        f"(the standby bench); the largest drift after the wake-up with the model's self-heating off "
+        f"(selft = 0, `make wake-sens` at tt) {wk['drift_peak_pct_no_self_heating']:.2f}% against "
+        f"{wk['drift_peak_pct_nominal']:.2f}% with it. "
         f"**Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en "
         f"and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB "
         f"of its settled value {wk['tone.gain_settle_ns']:.2f} ns after en rises (within 0.5 dB: "
@@ -792,9 +793,10 @@ signoff/pending and are marked below.
           [ noise-matched   ]  [ = loop {fb[loop]:4.2f} pH    ]
                                [ + strip {fb[strip]:4.2f} pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
-          [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF,
-            its foot switched by en (sg13_hv_nmos) ]
+          [ lna_bias: half-size mirror, 4 kohm; its switch joins iref to the bias line,
+            and its enable logic drives the dividers' switches ] <-- iref, en
+          [ lna_cbdiv x3: switched divider 0.88 VCC (0.745 VCC parked), two 400 ohm feeds
+            to each core's 2 x 300 fF ]
 ```
 
 ## Pins
@@ -805,7 +807,7 @@ signoff/pending and are marked below.
 | out_p, out_n | RF output into 100 ohm differential; DC-blocked, each held at 0 V by 1.1 kohm |
 | vcc | supply, 2.375 to 2.625 V |
 | iref | bias reference current in, by the law below |
-| en | enable, a MOS gate (the three dividers' switches): VCC on, 0 V off; tie to vcc to leave the amplifier on |
+| en | enable, a MOS gate (lna_bias's enable logic): VCC (or VCC/2) on, 0 V standby whatever iref does; tie to vcc to leave the amplifier on |
 | gnd | ground and substrate |
 
 ## Interface

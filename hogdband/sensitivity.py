@@ -13,8 +13,9 @@ from cells/, and ngspice's start-up file from the sign-off run (SPICE_USERINIT_D
 it writes is in $SIGNOFF_DIR.
 
 For each HBT of hogdband (Q1p, Q1n, Q2p, Q2n of stages 1, 2 and 3, one npn13G2 Nx=2 a
-position, and Qref, Nx=1, of lna_bias), one run with that device alone at (1 + delta)
-area and one at (1 - delta), against a run with every device at nominal. It prints, as
+position; of lna_bias, Qref, Nx=1, and the trickle diode, Nx=4, idle while en is high),
+one run with that device alone at (1 + delta) area and one at (1 - delta), against a run
+with every device at nominal. It prints, as
 figures, dB|S31|, dB|S42| and the imbalance dB|S31| - dB|S42| (signed) at 140 GHz at
 nominal, and per device their change for +10% area (ds31_db_DEV, ds42_db_DEV, dimb_db_DEV),
 the imbalance's change for -10% with its sign flipped (dimb_minus_db_DEV: equal to dimb_db

@@ -51,12 +51,12 @@ PINS = (("in_p", "input, positive: 100 ohm differential (50 ohm a side)"),
         ("out_n", "output, negative"),
         ("vcc", "supply, 2.5 V (2.375 to 2.625 V)"),
         ("iref", "bias reference: a current INTO the pin from the user's bias block, by the law"),
-        ("en", "enable, a MOS gate (sg13_hv_nmos switches of the dividers): at vcc on; at 0 V"),
+        ("en", "enable, a MOS gate (lna_bias's enable logic): at vcc (or vcc/2) on; at 0 V"),
         ("gnd", "ground"))
 PIN_MORE = {
     "iref": ["  iref = 1.4 mA x (T / 300.15 K)^2: 1.0, 1.4, 2.0 mA at -20, 27, 85 C"],
-    "en": ["  with iref at 0 standby (every branch off); en does not switch iref.",
-           "  Tie en to vcc for an amplifier that is always on."],
+    "en": ["  standby: every branch off whatever iref does (iref then runs inside the IP,",
+           "  in the mirror's reference device). Tie en to vcc for an amplifier always on."],
 }
 # Design-run knobs of the top level: leave at their defaults in a product.
 KNOBS = "kret=1 strip=1 dvcb=0"

@@ -1,34 +1,42 @@
-"""The wake-up's time constants: each resistor and capacitor doubled in turn (design review
-R26; the standby issue's mode fault is aimed at the one this finds dominant).
+"""The wake-up's time constants: each resistor and capacitor doubled in turn, each MOS
+device's width halved (design review R26; the standby issue's mode fault is aimed at the
+one this finds dominant).
 
 A command bench (wake_sens in signoff/hogdband.toml; `make wake-sens` runs it through
 `signoff sim --schematic` at tt, 2.5 V, 27 C):
 
     python3 -m hogdband.wakesens [-j 4]
 
-For every resistor and capacitor of the four leaf cells (rppd, rsil, cap_cmim), the
-enable switch of the dividers (sg13_hv_nmos: its width halved, so its on-resistance about
-doubles) and the top level's pad capacitor, one run of benches/standby.sp with that element
-doubled, against a run with none: a resistor becomes two of itself in series, a capacitor
-two in parallel, so R or C is exactly twice as much. The two halves' elements (names ending
-p and n) are doubled together; stage 3 is stage 2's cell, so lna_gain's elements are doubled
-in both gain stages. It prints wake_ns of the nominal run (wake_ns_nominal), each element's
-change of it (dwake_ns_CELL_NAME) and writes wake_sens.md in $SIGNOFF_DIR: per element, the
-wake-up, its change, and the branch that settles last.
+For every resistor and capacitor of the four leaf cells (rppd, rsil, rhigh, cap_cmim),
+every MOS device of theirs (sg13_hv_nmos, sg13_hv_pmos: lna_bias's bias-line switch, its
+enable logic and work detector, the dividers' three switches; its width halved, so its
+on-resistance about doubles and the edge it drives slows) and the top level's pad
+capacitor, one run of benches/standby.sp with that element doubled, against a run with
+none: a resistor becomes two of itself in series, a capacitor two in parallel, so R or C is
+exactly twice as much. The two halves' elements (names ending p and n, the same device with
+the same sizes) are doubled together; stage 3 is stage 2's cell, so lna_gain's elements are
+doubled in both gain stages. Each run's figures are the bench's own post step
+(`python3 -m hogdband.post standby`, hogdband/standby.py) on its folder. It prints wake_ns of
+the nominal run (wake_ns_nominal), each element's change of it (dwake_ns_CELL_NAME) and
+writes wake_sens.md in $SIGNOFF_DIR: per element, the wake-up, its change, and the branch
+that settles last.
 
 One more run has every HBT's self-heating off (the kit's npn13G2 parameter selft = 0: rth
-is 0): its drift 10 ns after ton (drift_10ns_pct_no_self_heating, against
-drift_10ns_pct_nominal) shows what of the branch currents' slow tail is the HBTs' thermal
-pole (design review R26), stated apart from the wake-up in the datasheet.
+is 0): its drift after the electrical wake-up (the standby bench's drift_peak_pct, the
+collector currents' largest distance from their settled values; drift_peak_pct_no_self_heating
+against drift_peak_pct_nominal) shows what of the branch currents' slow tail is the HBTs'
+thermal pole (design review R26), stated apart from the wake-up in the datasheet.
 
 It needs the schematic's instance names: on an extracted netlist (whose devices are renamed
 X0, X1, ...) it stops with an error, never a partial table. Models, temperature and vdd come
 from $SIGNOFF_HEADER, the leaf cells from $SIGNOFF_NETLIST, the levels above from cells/.
-Exits non-zero when any run fails or prints no wake_ns.
+Exits non-zero when any run fails or its post step prints no wake_ns or drift_peak_pct.
 """
 import argparse
 import os
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,11 +45,12 @@ from .figures import print_figures
 from .sensitivity import LEAVES, LEVELS, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
-DOUBLED = ("rppd", "rsil", "cap_cmim", "sg13_hv_nmos")
+DOUBLED = ("rppd", "rsil", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 # An instance line of one of DOUBLED: name, nodes, model, parameters (no continuation lines
 # in the leaves).
 INSTANCE = re.compile(rf"^(x\S+)\s+(.*?)\s+({'|'.join(DOUBLED)})\b(.*)$", re.I | re.M)
-FIGURE = re.compile(r"^(wake_ns\w*|drift_10ns_pct\w*|standby_ua) = (\S+)$", re.M)
+FIGURE = re.compile(r"^(wake_ns\w*|drift_peak_pct|standby_ua) = (\S+)$", re.M)
 HBT = re.compile(r"^(x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+npn13G2\b.*)$", re.I | re.M)
 
 
@@ -62,7 +71,11 @@ def elements(texts):
             if name in done:
                 continue
             stem, twin = name[:-1], {"p": "n", "n": "p"}.get(name[-1])
-            group = [name, stem + twin] if twin and stem + twin in names else [name]
+            # Halves are the same device: the twin has the same model and sizes (an
+            # inverter's xi1p and xi1n are two elements).
+            same = twin and stem + twin in names and \
+                (names[stem + twin][3].lower(), names[stem + twin][4]) == (m[3].lower(), m[4])
+            group = [name, stem + twin] if same else [name]
             done.update(group)
             key = f"{f}_{stem if len(group) == 2 else name}"
             sizes = " ".join(re.findall(r"\b[wl]=\S+|\bng=\S+", m[4]))
@@ -74,24 +87,26 @@ def elements(texts):
 
 
 def doubled(text, names):
-    """text with each instance of names doubled (R in series, C in parallel, the switch's
-    width halved); ValueError where one is not found."""
+    """text with each instance of names doubled (R in series, C in parallel, a MOS
+    device's width halved); ValueError where one is not found."""
     for name in names:
         m = next((m for m in INSTANCE.finditer(text) if m[1].lower() == name), None)
         if m is None:
             raise ValueError(f"instance {name} not found")
         nodes, model, params = m[2].split(), m[3].lower(), m[4]
-        if model in ("rppd", "rsil"):
+        if model in ("rppd", "rsil", "rhigh"):
             mid = f"{m[1]}_mid"
             new = (f"{m[1]} {nodes[0]} {mid} {' '.join(nodes[2:])} {m[3]}{params}\n"
                    f"{m[1]}_d {mid} {nodes[1]} {' '.join(nodes[2:])} {m[3]}{params}")
         elif model == "cap_cmim":
             new = f"{m[0]}\n{m[1]}_d {m[2]} {m[3]}{params}"
-        else:
+        elif model in MOS:
             w = re.search(r"\bw=([\d.]+)u\b", params)
             if not w:
                 raise ValueError(f"{name}: no w=...u to halve")
             new = m[0].replace(w[0], f"w={float(w[1]) / 2:g}u")
+        else:
+            raise ValueError(f"{name}: {model} is not doubled")
         text = text.replace(m[0], new, 1)
     return text
 
@@ -116,11 +131,18 @@ def run(work, header, texts, key, f=None, names=()):
     (cells / "leaves.spice").write_text("\n\n".join(edit[leaf] for leaf in LEAVES) + "\n")
     for level in LEVELS:
         (cells / f"{level}.spice").write_text(edit[level])
-    log = spice.run(work / key, spice.deck(ROOT / "benches/standby.sp", header,
-                                           cells / "leaves.spice", cells=cells))
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    if "wake_ns" not in figures:
-        raise RuntimeError(f"{key}: no wake_ns printed, see {work / key}/run.log")
+    spice.run(work / key, spice.deck(ROOT / "benches/standby.sp", header,
+                                     cells / "leaves.spice", cells=cells))
+    # The bench's post step, as signoff runs it after the deck (the deck prints nothing).
+    r = subprocess.run([sys.executable, "-m", "hogdband.post", "standby", str(work / key)],
+                       cwd=ROOT, capture_output=True, text=True)
+    (work / key / "post.log").write_text(r.stdout + r.stderr)
+    if r.returncode:
+        raise RuntimeError(f"{key}: the standby post step failed, see {work / key}/post.log")
+    figures = {name: float(value) for name, value in FIGURE.findall(r.stdout)}
+    missing = {"wake_ns", "drift_peak_pct"} - set(figures)
+    if missing:
+        raise RuntimeError(f"{key}: no {', '.join(sorted(missing))} printed, see {work / key}/post.log")
     return figures
 
 
@@ -159,12 +181,12 @@ def main():
     base, cold = res.pop("nominal"), res.pop("no_self_heating")
     described = {key: what for key, _, _, what in found}
     (work / "wake_sens.md").write_text(table(base, res, described) + (
-        f"\nSelf-heating off (selft = 0 on every npn13G2): wake-up {cold['wake_ns']:.2f} ns; the largest "
-        f"branch's distance from its settled value 10 ns after ton {cold['drift_10ns_pct']:.2f}% "
-        f"(with self-heating {base['drift_10ns_pct']:.2f}%).\n"))
+        f"\nSelf-heating off (selft = 0 on every npn13G2): wake-up {cold['wake_ns']:.2f} ns; the "
+        f"collector currents' largest distance from their settled values after the wake-up "
+        f"{cold['drift_peak_pct']:.2f}% (with self-heating {base['drift_peak_pct']:.2f}%).\n"))
     fig = {"wake_ns_nominal": base["wake_ns"], "wake_ns_no_self_heating": cold["wake_ns"],
-           "drift_10ns_pct_nominal": base["drift_10ns_pct"],
-           "drift_10ns_pct_no_self_heating": cold["drift_10ns_pct"]}
+           "drift_peak_pct_nominal": base["drift_peak_pct"],
+           "drift_peak_pct_no_self_heating": cold["drift_peak_pct"]}
     fig.update({f"dwake_ns_{key}": res[key]["wake_ns"] - base["wake_ns"] for key in res})
     print_figures(fig)
 
