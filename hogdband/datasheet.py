@@ -816,9 +816,10 @@ signoff/pending and are marked below.
           [ noise-matched   ]  [ = loop {fb[loop]:4.2f} pH    ]
                                [ + strip {fb[strip]:4.2f} pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
-          [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF,
-            its foot switched by en (sg13_hv_nmos) ]
+          [ lna_bias: half-size mirror, 4 kohm; its switch joins iref to the bias line,
+            and its enable logic drives the dividers' switches ] <-- iref, en
+          [ lna_cbdiv x3: switched divider 0.88 VCC (0.745 VCC parked), two 400 ohm feeds
+            to each core's 2 x 300 fF ]
 ```
 
 ## Pins
@@ -829,7 +830,7 @@ signoff/pending and are marked below.
 | out_p, out_n | RF output into 100 ohm differential; DC-blocked, each held at 0 V by 1.1 kohm |
 | vcc | supply, 2.375 to 2.625 V |
 | iref | bias reference current in, by the law below |
-| en | enable, a MOS gate (the three dividers' switches): VCC on, 0 V off; tie to vcc to leave the amplifier on |
+| en | enable, a MOS gate (lna_bias's enable logic): VCC (or VCC/2) on, 0 V standby whatever iref does; tie to vcc to leave the amplifier on |
 | gnd | ground and substrate |
 
 ## Interface
