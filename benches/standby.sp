@@ -26,8 +26,9 @@
 *   currents (six collector currents, through vic_p / vic_n of each stage level, and the
 *   three dividers' currents, through vdiv) stays within 10% of its value at 20.9 to
 *   21.0 us and each stage's vcb within 1% of its own; the largest of them.
-* - drift_peak_pct and drift_peak_ns: after the electrical wake-up (wake_ns), the
-*   largest distance of any collector current from its settled value, and when.
+* - drift_peak_pct and drift_peak_ns: the HBTs' self-heating after the electrical wake-up:
+*   once each collector current has first reached its settled value, its largest distance
+*   from it, the largest of the six, and when (from 20 us).
 * - the supply current in each state (L1, M0, M1, H0 in uA or mA, the last microsecond's
 *   last 0.2 us) and the CB bases' level in the park (vcb over VCC, stage 1).
 .include cells/lines.spice

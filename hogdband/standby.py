@@ -96,6 +96,59 @@ def soa_count(log_text):
     return sum(1 for line in log_text.splitlines() if SOA.search(line))
 
 
+def wake(t, v):
+    """The wake-up's figures (wake_ns, each branch's, drift_peak_pct and _ns) from the
+    transient's vectors v on the time points t, up to the settled window (21 us)."""
+    fig = {}
+    # Wake-up: the nine branch currents within 10% and each vcb within 1% of settled.
+    keep = t <= SETTLED[1]
+    tk = t[keep]
+    wake, branches = 0.0, {}
+    for s in STAGES:
+        names = [f"i(v.xdut.{s}.vic_{h})" for h in HALVES] + [f"i(v.xdut.{s}.vdiv)"]
+        for name in names:
+            y = _vector(v, name)[keep]
+            fin = _mean(tk, y, *SETTLED)
+            if "vic" in name:
+                branches[name] = (y, fin)
+            tw = last_exit(tk, y, fin, 0.1 * abs(fin), TS) - TS
+            fig[f"wake_ns_{s}_{name.split('.')[-1].rstrip(')')}"] = tw * 1e9
+            wake = max(wake, tw)
+        y = _vector(v, f"v(xdut.{s}.vcb)")[keep]
+        fin = _mean(tk, y, *SETTLED)
+        tw = last_exit(tk, y, fin, 0.01 * abs(fin), TS) - TS
+        fig[f"wake_ns_{s}_vcb"] = tw * 1e9
+        wake = max(wake, tw)
+    fig["wake_ns"] = wake * 1e9
+    # Drift after the electrical wake-up (design review R35): each collector current rises
+    # to its settled value, then the HBTs' self-heating moves it on (about +1% at tt); the
+    # drift is the largest distance from the settled value once the current has first
+    # reached it, and when. A current that never reaches it has no drift of this kind.
+    peak, when = 0.0, TS
+    for y, fin in branches.values():
+        rel = y / fin - 1
+        reached = np.nonzero((tk > TS) & (rel >= 0))[0]
+        if not reached.size:
+            continue
+        after = (tk >= tk[reached[0]]) & (tk < SETTLED[0])
+        err = np.abs(rel[after])
+        if err.size and err.max() > peak:
+            peak, when = float(err.max()), float(tk[after][np.argmax(err)])
+    fig["drift_peak_pct"] = peak * 100
+    fig["drift_peak_ns"] = (when - TS) * 1e9
+    return fig
+
+
+def wake_figures(folder):
+    """wake() of a run that stops after the settled window (the wake-sens design run's
+    shortened bench, hogdband/wakesens.py): standby_states.txt to 21 us or more."""
+    v = read_wrdata_vectors(Path(folder) / "standby_states.txt")
+    t = _vector(v, "time")
+    if t[-1] < SETTLED[1] * (1 - 1e-9):
+        raise StandbyError(f"the transient ends at {t[-1]:g} s, before {SETTLED[1]:g} s")
+    return wake(t, v)
+
+
 def figures(folder):
     folder = Path(folder)
     v = read_wrdata_vectors(folder / "standby_states.txt")
@@ -137,36 +190,7 @@ def figures(folder):
     band = max(0.1 * a, 0.1e-6)
     fig["ramp_us"] = ramp_end / US
     fig["powerup_us"] = (last_exit(t[keep], isup[keep], a, band, ramp_end) - ramp_end) / US
-    # Wake-up: the nine branch currents within 10% and each vcb within 1% of settled.
-    keep = t <= SETTLED[1]
-    tk = t[keep]
-    wake, branches = 0.0, {}
-    for s in STAGES:
-        names = [f"i(v.xdut.{s}.vic_{h})" for h in HALVES] + [f"i(v.xdut.{s}.vdiv)"]
-        for name in names:
-            y = _vector(v, name)[keep]
-            fin = _mean(tk, y, *SETTLED)
-            if "vic" in name:
-                branches[name] = (y, fin)
-            tw = last_exit(tk, y, fin, 0.1 * abs(fin), TS) - TS
-            fig[f"wake_ns_{s}_{name.split('.')[-1].rstrip(')')}"] = tw * 1e9
-            wake = max(wake, tw)
-        y = _vector(v, f"v(xdut.{s}.vcb)")[keep]
-        fin = _mean(tk, y, *SETTLED)
-        tw = last_exit(tk, y, fin, 0.01 * abs(fin), TS) - TS
-        fig[f"wake_ns_{s}_vcb"] = tw * 1e9
-        wake = max(wake, tw)
-    fig["wake_ns"] = wake * 1e9
-    # Drift after the electrical wake-up: the collector currents' largest distance from
-    # their settled values, and when.
-    after = (tk >= TS + wake) & (tk < SETTLED[0])
-    peak, when = 0.0, TS + wake
-    for y, fin in branches.values():
-        err = np.abs(y[after] / fin - 1)
-        if err.size and err.max() > peak:
-            peak, when = float(err.max()), float(tk[after][np.argmax(err)])
-    fig["drift_peak_pct"] = peak * 100
-    fig["drift_peak_ns"] = (when - TS) * 1e9
+    fig.update(wake(t, v))
     # Supply current in each state: the last 0.2 us of its last microsecond.
     for state, lo, hi in segments()[1:]:
         if f"i_{state.lower()}" in fig:

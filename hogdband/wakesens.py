@@ -15,8 +15,9 @@ capacitor, one run of benches/standby.sp with that element doubled, against a ru
 none: a resistor becomes two of itself in series, a capacitor two in parallel, so R or C is
 exactly twice as much. The two halves' elements (names ending p and n, the same device with
 the same sizes) are doubled together; stage 3 is stage 2's cell, so lna_gain's elements are
-doubled in both gain stages. Each run's figures are the bench's own post step
-(`python3 -m hogdband.post standby`, hogdband/standby.py) on its folder. It prints wake_ns of
+doubled in both gain stages. Each run is the bench stopped after the wake-up's settled
+window (21 us; shortened()), and its figures are the bench's own post step's wake-up part
+(hogdband.standby.wake_figures) on its folder. It prints wake_ns of
 the nominal run (wake_ns_nominal), each element's change of it (dwake_ns_CELL_NAME) and
 writes wake_sens.md in $SIGNOFF_DIR: per element, the wake-up, its change, and the branch
 that settles last.
@@ -30,17 +31,15 @@ thermal pole (design review R26), stated apart from the wake-up in the datasheet
 It needs the schematic's instance names: on an extracted netlist (whose devices are renamed
 X0, X1, ...) it stops with an error, never a partial table. Models, temperature and vdd come
 from $SIGNOFF_HEADER, the leaf cells from $SIGNOFF_NETLIST, the levels above from cells/.
-Exits non-zero when any run fails or its post step prints no wake_ns or drift_peak_pct.
+Exits non-zero when any run fails or its transient is too short for the wake-up's figures.
 """
 import argparse
 import os
 import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice
+from . import spice, standby
 from .figures import print_figures
 from .sensitivity import LEAVES, LEVELS, subcircuits
 
@@ -50,7 +49,6 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 # An instance line of one of DOUBLED: name, nodes, model, parameters (no continuation lines
 # in the leaves).
 INSTANCE = re.compile(rf"^(x\S+)\s+(.*?)\s+({'|'.join(DOUBLED)})\b(.*)$", re.I | re.M)
-FIGURE = re.compile(r"^(wake_ns\w*|drift_peak_pct|standby_ua) = (\S+)$", re.M)
 HBT = re.compile(r"^(x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+npn13G2\b.*)$", re.I | re.M)
 
 
@@ -131,19 +129,24 @@ def run(work, header, texts, key, f=None, names=()):
     (cells / "leaves.spice").write_text("\n\n".join(edit[leaf] for leaf in LEAVES) + "\n")
     for level in LEVELS:
         (cells / f"{level}.spice").write_text(edit[level])
-    spice.run(work / key, spice.deck(ROOT / "benches/standby.sp", header,
-                                     cells / "leaves.spice", cells=cells))
-    # The bench's post step, as signoff runs it after the deck (the deck prints nothing).
-    r = subprocess.run([sys.executable, "-m", "hogdband.post", "standby", str(work / key)],
-                       cwd=ROOT, capture_output=True, text=True)
-    (work / key / "post.log").write_text(r.stdout + r.stderr)
-    if r.returncode:
-        raise RuntimeError(f"{key}: the standby post step failed, see {work / key}/post.log")
-    figures = {name: float(value) for name, value in FIGURE.findall(r.stdout)}
-    missing = {"wake_ns", "drift_peak_pct"} - set(figures)
-    if missing:
-        raise RuntimeError(f"{key}: no {', '.join(sorted(missing))} printed, see {work / key}/post.log")
+    text = spice.deck(ROOT / "benches/standby.sp", header, cells / "leaves.spice", cells=cells)
+    spice.run(work / key, shortened(text))
+    figures = standby.wake_figures(work / key)
+    (work / key / "post.log").write_text("".join(f"{k} = {x:.6g}\n" for k, x in figures.items()))
     return figures
+
+
+def shortened(text):
+    """The standby bench's deck stopped after the wake-up's settled window (21 us, where
+    benches/standby.sp runs to 40 us and then a second transient of the power-up): the
+    wake-up and the drift are all this run reads. Fails where the deck's transient lines
+    are not the ones expected."""
+    first, second = "tran 0.1n 40u 0 2n", "destroy all"
+    if text.count(first) != 1 or text.count(second) != 1:
+        raise RuntimeError("benches/standby.sp: its transient lines moved; hogdband/wakesens.py shortens them")
+    head, tail = text.split(second)
+    tail = tail[tail.index(".endc"):]
+    return head.replace(first, "tran 0.1n 21.01u 0 2n") + tail
 
 
 def table(base, res, described):

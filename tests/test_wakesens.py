@@ -99,3 +99,18 @@ X2 vcb sw gnd rppd l=18.83u w=0.5u b=0
 .ends lna_cbdiv"""
     with pytest.raises(RuntimeError):
         wakesens.elements(extracted)
+
+
+def test_shortened_stops_after_the_settled_window():
+    from pathlib import Path
+    ROOT = Path(__file__).resolve().parent.parent
+    from hogdband.wakesens import shortened
+    from hogdband import spice
+    text = spice.deck(ROOT / "benches/standby.sp", "HEADER", "LEAVES")
+    short = shortened(text)
+    assert "tran 0.1n 21.01u 0 2n" in short and "40u 0 2n" not in short
+    control = short[short.index(".control"):]
+    assert "destroy all" not in control and "standby_step" not in control
+    assert short.rstrip().endswith(".end")
+    with pytest.raises(RuntimeError, match="moved"):
+        shortened(text.replace("tran 0.1n 40u 0 2n", "tran 0.1n 41u 0 2n"))
