@@ -88,26 +88,27 @@ divider-sweep: venv
 	$(VENV)/bin/python -m hogdband.dividersweep build/signoff/divider_sweep.slow build/signoff/divider_sweep.fast
 
 # Design review R39: leakage at ngspice's gmin sets the parked cascode node, so the standby
-# bench runs once at two gmin values (1e-12 S, ngspice's default and the bench's, and
-# 1e-10 S) at the 12 points, extracted; hogdband/standby.py tables the largest VCE, the SOA
-# warnings, the standby currents and the park's level (recorded in docs/review.md, R39).
+# and powerup benches run once at two gmin values (1e-12 S, ngspice's default and the
+# benches', and 1e-10 S) at the 12 points, extracted; hogdband/standby.py tables the
+# largest VCE, the SOA warnings, the standby currents and the park's level (recorded in
+# docs/review.md, R39).
 # signoff sim exits 1 where a row is missed; the target fails where a figure is missing.
 .PHONY: standby-gmin
 standby-gmin: venv layout
 	@mkdir -p build
-	-signoff sim $(CONFIG) standby -j 4 --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
+	-signoff sim $(CONFIG) standby powerup -j 4 --corner tt,slow,fast --at vdd=2.375,2.625 --at temp=-20,85 \
 	  --at gmin=1e-12,1e-10 --out build/signoff/standby_gmin > build/standby_gmin.log 2>&1
 	@cat build/standby_gmin.log; ! grep -q "not measured" build/standby_gmin.log
 	$(VENV)/bin/python -m hogdband.standby build/signoff/standby_gmin
 
-# The power-up's rise time (design review R40): the standby bench with the supply rising in
+# The power-up's rise time (design review R40): the powerup bench with the supply rising in
 # 1 us and 20 ns instead of 10 us, at slow and fast, 2.625 V, -20 and 85 C, extracted. The
 # parked CB bases lag a fast supply; the datasheet states the rise time it needs from this
 # run. Rows are expected to miss here (signoff sim exits 1); a figure not measured fails.
 .PHONY: standby-ramp
 standby-ramp: venv layout
 	@mkdir -p build
-	-signoff sim $(CONFIG) standby -j 4 --corner slow,fast --at vdd=2.625 --at temp=-20,85 \
+	-signoff sim $(CONFIG) powerup -j 4 --corner slow,fast --at vdd=2.625 --at temp=-20,85 \
 	  --at tramp=1u,20n --out build/standby_ramp > build/standby_ramp.log 2>&1
 	@cat build/standby_ramp.log; ! grep -q "not measured" build/standby_ramp.log
 

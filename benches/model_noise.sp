@@ -26,6 +26,7 @@ biref 0 iref i={ireffac*iref27}*((temper+273.15)/300.15)**2
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice);
 * lna_bias's outputs a, ab, wb hold the stage's divider in its working state.
 xbias iref vb vcc vcc a ab wb 0 lna_bias
+xother vb vrep 0 other_ce
 .if (stage == 1)
 xdut in_p in_n out_p out_n vcc vb a ab wb 0 stage_input
 .else
@@ -46,6 +47,26 @@ rgp in_p 0 1G noisy=0
 rgn in_n 0 1G noisy=0
 rlp out_p 0 50 noisy=0
 rln out_n 0 50 noisy=0
+
+* The bias line's load in the amplifier: the four common-emitter devices of the other two
+* stages, as replica branches (npn13G2 Nx=2 with the cores' 2 kohm rppd feed and 20 ohm
+* rsil emitter resistor), their collectors on a source of their own (vrep). lna_bias's switch
+* then drops what it drops in the amplifier, so the stage alone runs the amplifier's current.
+.subckt other_ce vb vrc gnd
+xrb1 vb b1 gnd rppd w=0.5u l=3.665u
+xq1 vrc b1 e1 gnd npn13G2 Nx=2
+xre1 e1 gnd gnd rsil w=2u l=5.33u
+xrb2 vb b2 gnd rppd w=0.5u l=3.665u
+xq2 vrc b2 e2 gnd npn13G2 Nx=2
+xre2 e2 gnd gnd rsil w=2u l=5.33u
+xrb3 vb b3 gnd rppd w=0.5u l=3.665u
+xq3 vrc b3 e3 gnd npn13G2 Nx=2
+xre3 e3 gnd gnd rsil w=2u l=5.33u
+xrb4 vb b4 gnd rppd w=0.5u l=3.665u
+xq4 vrc b4 e4 gnd npn13G2 Nx=2
+xre4 e4 gnd gnd rsil w=2u l=5.33u
+.ends other_ce
+vrep vrep 0 {vdd}
 
 .control
 set num_threads=1

@@ -29,10 +29,13 @@ xre2 er gnd gnd rsil w=2u l=5.0u
 * 4 kohm to its base, twice the 2 kohm feeds in the stages for half their base current,
 * so the base-current drops (and so the VBE) match.
 xrb iref br gnd rppd w=0.5u l=7.6u
-* Replica of xs1 in Qref's base feed: 4 um, one twelfth of xs1's 48 um, for Qref's base
-* current, one twelfth of the six Q1's (each twice Qref's): the same drop as xs1 puts
-* between the pin and vb, so the mirror keeps its ratio. Gate at vcc: always on.
-xs1r br vcc bq gnd sg13_hv_nmos w=4u l=0.45u
+* Replica of xs1 in Qref's base feed, for Qref's base current, one twelfth of the six Q1's
+* (each twice Qref's): the drop xs1 puts between the pin and vb, so the mirror keeps its
+* ratio. Gate at vcc: always on. 3.4 um, under a twelfth of xs1's 48 um: at 4 um the
+* branches ran 0.910 of 2 x iref at slow, 2.375 V, 85 C against 0.918 with both switches
+* ideal (the power bench, schematic); at 3.4 um the mirror reads as with ideal switches
+* at slow, tt and fast within 0.2%.
+xs1r br vcc bq gnd sg13_hv_nmos w=3.4u l=0.45u
 * Pin capacitance, 14 um square cap_cmim (about 300 fF): holds the pin's node while xs1
 * switches (its charge injection, the user's source's own inductance).
 xcp iref gnd cap_cmim w=14u l=14u

@@ -3,21 +3,25 @@
 * bases, design review R15). Ports: vcc vcb vcb_p vcb_n a ab wb gnd; the stage level joins
 * vcb_p and vcb_n to the units' top plates (the core's cu_p, cu_n); a, ab and wb come from
 * lna_bias (cells/lna_bias.spice).
-* Three levels of vcb, unloaded (design review R32, R39, R40):
+* Three levels of vcb, unloaded (design review R32, R39, R40; the figures here from an
+* operating point of this cell alone at tt, 2.5 V, 27 C, ss 2.375 V 85 C and ff 2.625 V -20 C):
 *   work  (ab low, a high, wb low): the top leg xst + xrt over the lower leg xrb1 + xrb2
 *         + xsw, ratio 0.880 (2.20 V at 2.5 V), the divider sweep's choice (design review
 *         R27, `make divider-sweep`, its table in the project's review record); 0.22 mA.
 *   mid   (ab low, a high, wb high): xmx shorts xrb2, ratio 0.745, while the bias line is
 *         still coming up (or going down): Q1 and Q2 share the supply.
 *   park  (ab high, a low, en low): both legs open; the 2 Mohm rhigh pair xrpt/xrpb holds
-*         vcb at 0.745 VCC, drawing about 1.3 uA. With no current in Q2 its VBE is 0.13 to
-*         0.42 V (leakage at ngspice's gmin), so the cascode node sits near 0.6 VCC and
-*         neither device passes the kit's 1.6 V (vce_max); at VCC (the design before this
-*         one) Q1 reached 2.0 V.
+*         vcb at 0.745 VCC, drawing 0.9 to 1.3 uA. lna_bias's trickle keeps a fraction of
+*         a microampere in each cascode, so Q2's VBE is about 0.5 V and the cascode node
+*         sits near 0.55 VCC (VCE(Q1) 1.45 V at fast, 2.625 V, 85 C, the standby bench):
+*         neither device passes the kit's 1.6 V (vce_max). With leakage alone Q2's VBE
+*         would be 0.13 to 0.42 V (design review R39); with the bases at VCC (the design
+*         before this one) Q1 reached 2.0 V.
 .subckt lna_cbdiv vcc vcb vcb_p vcb_n a ab wb gnd
-* Top-leg switch: hv pmos (its source at VCC), 30 um in six fingers, about 50 ohm on
-* against the leg's 1.2 kohm; its resistance enters the ratio and the divider sweep
-* (design review R40: about -0.19 mV of vcb an ohm), so xrt is shortened by it.
+* Top-leg switch: hv pmos (its source at VCC), 30 um in six fingers, 217 ohm on at tt
+* (159 ff, -20 C to 304 ss, 85 C) against the leg's 1.35 kohm; its resistance enters the
+* ratio and the divider sweep (design review R40: about -0.19 mV of vcb an ohm), so xrt
+* is shortened by it (ratio 0.877 ss, 0.882 ff).
 xst tt ab vcc vcc sg13_hv_pmos w=30u l=0.45u ng=6
 * The top leg's resistor, l 1.95 um of rppd (it was 2.39 um unswitched): with xst on the
 * ratio is 0.880 at tt, 27 C, as before.
@@ -28,8 +32,8 @@ xrb1 vcb mx gnd rppd w=0.5u l=6.57u
 xrb2 mx sw gnd rppd w=0.5u l=12.34u
 * Mid switch across xrb2 (gate wb): 4 um, its on-resistance small against 6.4 kohm.
 xmx mx wb sw gnd sg13_hv_nmos w=4u l=0.45u
-* Lower-leg switch at the foot of the divider (gate a): 30 um in six fingers, about
-* 60 ohm on; off, its drain sw rises towards vcb (2.0 V at most in the park), over the
+* Lower-leg switch at the foot of the divider (gate a): 30 um in six fingers, 56 ohm on
+* at tt (42 to 77); off, its drain sw rises towards vcb (1.96 V at most in the park), over the
 * thin-oxide nmos's 1.2 V, hence sg13_hv_nmos (3.3 V).
 xsw sw a gnd gnd sg13_hv_nmos w=30u l=0.45u ng=6
 * The park: rhigh, 0.51 and 1.49 Mohm (l 187.5 and 547.8 um at w 0.5 um), ratio 0.745,

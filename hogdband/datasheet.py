@@ -11,7 +11,7 @@ Reads, and fails on any that is missing or garbled:
   samples' post.log (the signed imbalance, the mode conversion under mismatch), the
   model bench's run at tt, slow and fast (spec/model/CORNER/: model.json, the Touchstone of
   the whole amplifier, of each stage and of the model's cascade, and the runs' folders),
-  the standby bench's and the bias_steps bench's logs;
+  the standby and powerup benches' post logs and the bias_steps bench's log;
 - the design runs of `make nofb`, `make power-corners` (each point's run.log: the supply
   power, the vcc pin's current and iref), `make iref-sens`, `make
   iref-steps`, `make supply-sweep`, `make model-check`, `make wake-sens` and `make
@@ -369,25 +369,30 @@ def points_table(corners, bench, log, cols, cell=fmt, run=None):
 
 
 def standby_table(corners):
-    """The standby bench's tables in the sign-off run (points_table), from each point's
-    post.log (hogdband/standby.py): standby and power-up, then the pin's other states."""
-    cols = (("standby_tmax2n_ua", "standby (en 0 V, iref 0), tmax 2 ns", "uA"),
-            ("standby_tmax05n_ua", "tmax 0.5 ns", "uA"), ("en_l1_ua", "en 0 V, iref on", "uA"),
-            ("powerup_us", "power-up after the ramp", "us"), ("wake_ns", "wake-up", "ns"),
+    """The enable pin's tables in the sign-off run (points_table), from each point's
+    post.log (hogdband/standby.py): power-up and standby (the powerup bench), the states
+    and edges (the standby bench), and the pin's other states' supply currents."""
+    power = (("standby_tmax10n_ua", "standby (en 0 V, iref 0), tmax 10 ns", "uA"),
+             ("standby_tmax4n_ua", "tmax 4 ns", "uA"), ("standby_ua", "the larger", "uA"),
+             ("standby_step_spread_pct", "their spread", "%"), ("powerup_us", "power-up after the 10 us ramp", "us"),
+             ("vce_max_v", "largest VCE, power-up", "V"), ("soa_warnings", "SOA warnings", "count"))
+    cols = (("en_l1_ua", "en 0 V, iref on", "uA"), ("wake_ns", "wake-up", "ns"),
             ("drift_peak_pct", "drift's peak after it", "%"), ("drift_peak_ns", "at", "ns"),
-            ("vce_max_v", "largest VCE, any state", "V"), ("soa_warnings", "SOA warnings", "count"))
+            ("vce_max_v", "largest VCE, any state or edge", "V"), ("soa_warnings", "SOA warnings", "count"))
     states = (("on_ma", "en VCC, iref on", "mA"), ("en_mid_on_ma", "en VCC/2, iref on", "mA"),
               ("en_h0_ma", "en VCC, iref 0", "mA"), ("en_m0_ma", "en VCC/2, iref 0", "mA"),
               ("park_ratio", "park, vcb / VCC", ""))
+    table0, span0 = points_table(corners, "powerup", "post.log", power)
     table, span = points_table(corners, "standby", "post.log", cols)
     table2, span2 = points_table(corners, "standby", "post.log", states)
-    return table, table2, dict(span, **span2)
+    span0 = {f"powerup_{k}" if k in ("vce_max_v", "soa_warnings") else k: v for k, v in span0.items()}
+    return table0, table, table2, dict(span0, **span, **span2)
 
 
 def standby_ramp():
-    """{(point words, tramp): figures} of `make standby-ramp` (the standby bench with the
-    supply rising in 1 us and 20 ns, at slow and fast, 2.625 V, -20 and 85 C)."""
-    runs = sorted(need(BUILD / "standby_ramp/spec/standby").glob("*_tramp_*"))
+    """{run folder: figures} of `make standby-ramp` (the powerup bench with the supply
+    rising in 1 us and 20 ns, at slow and fast, 2.625 V, -20 and 85 C)."""
+    runs = sorted(need(BUILD / "standby_ramp/spec/powerup").glob("*_tramp_*"))
     if len(runs) != 8:
         raise ValueError(f"expected 8 runs of make standby-ramp, found {len(runs)}")
     return {run.name: printed(run / "post.log") for run in runs}
@@ -723,9 +728,9 @@ def main():
     bias_mu, bias_least = bias_mu_table(rows)
     response, resp = response_table(corners)
     noise_view = noise_view_table()
-    standby, states, span = standby_table(corners)
+    powerup, standby, states, span = standby_table(corners)
     ramps = standby_ramp()
-    ramp_vce = max(f["vce_max_l0_v"] for f in ramps.values())
+    ramp_vce = max(f["vce_max_v"] for f in ramps.values())
     wk = wake_design_runs()
     rng = lambda name, unit="": f"{fmt(span[name][0])} to {fmt(span[name][1])}{unit}"
     standby_words = (
@@ -734,7 +739,8 @@ def main():
         f"en low with iref on {rng('en_l1_ua', ' uA')} (limit {limit_text(rows['standby_iref_on'])}), "
         f"wake-up {rng('wake_ns', ' ns')} (limit {limit_text(rows['wakeup'])}), the largest VCE of any HBT in "
         f"any state or edge {rng('vce_max_v', ' V')} (limit {limit_text(rows['standby_vce'])}, the kit's vce_max) "
-        f"with {rng('soa_warnings')} SOA warnings (limit {limit_text(rows['standby_soa'])}). "
+        f"with {rng('soa_warnings')} SOA warnings (limit {limit_text(rows['standby_soa'])}), and while the "
+        f"supply rises {rng('powerup_vce_max_v', ' V')} with {rng('powerup_soa_warnings')} warnings. "
         f"Power-up: the bench's supply rises in 10 us, and the standby current settles within 10% "
         f"{rng('powerup_us', ' us')} after the ramp (the park's time constant). Use a supply that rises in "
         f"10 us or longer: with 1 us or 20 ns (`make standby-ramp`, extraction, slow and fast, 2.625 V, -20 "
@@ -751,8 +757,8 @@ def main():
         f"the feed to {wk['wake_ns_nominal'] + wk['dwake_ns_lna_gain_xrb']:.2f} ns. "
         f"**Thermal drift, apart from the wake-up:** after the electrical settling the branch currents "
         f"still move with the HBTs' self-heating (npn13G2's rth x cth in the kit's model, design review R26, "
-        f"R35): after the wake-up the branch furthest from its settled value (20.9 to 21.0 us, 0.9 us after en "
-        f"rises) peaks at {rng('drift_peak_pct', '%')} off it, {rng('drift_peak_ns', ' ns')} after en rises, "
+        f"R35): after the wake-up the branch furthest from its settled value (0.4 to 0.5 us after en rises) "
+        f"peaks at {rng('drift_peak_pct', '%')} off it, {rng('drift_peak_ns', ' ns')} after en rises, "
         f"over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make "
         f"wake-sens` at tt) the peak is {wk['drift_peak_pct_no_self_heating']:.2f}% against "
         f"{wk['drift_peak_pct_nominal']:.2f}% with it. "
@@ -775,7 +781,7 @@ def main():
         op1_words=op1_words,
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
-        standby=standby, standby_states=states, standby_words=standby_words, wake_words=wake_words, steps=steps,
+        powerup=powerup, standby=standby, standby_states=states, standby_words=standby_words, wake_words=wake_words, steps=steps,
         steps_offer=steps_offer, bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
         bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
@@ -872,18 +878,22 @@ state of the pins or on any edge between them (design review R32, R39, R40). The
 the switches: on the way up the dividers close first, then the bias line, and the CB bases
 leave the mid level (0.745 VCC) for the working tap once the CE devices conduct; on the way
 down the bias line opens first, the bases go to the mid level, and the dividers open 37 to
-88 ns later. The standby bench (extraction, {run}; benches/standby.sp) takes every figure
-from one transient with no RF: the supply rises over 10 us with en at 0 V and iref off,
-standby from 10 to 20 us (the standby current read from 18 to 20 us, and again from a
-second transient at another time step), then en and iref rise together (the wake-up) and en
-(0 V, VCC/2, VCC) and iref (off, on) step through every edge between their six states, a
-microsecond each. Wake-up is the time from that rise to every branch current (the six
-collector currents and the three dividers') within 10% of its settled value and every vcb
-within 1% (design review R26). The rows are the project's own, judged at the 12 points:
+88 ns later. Two benches (extraction, {run}), each one transient with no RF: the powerup
+bench (benches/powerup.sp) ramps the supply over 10 us with en at 0 V and iref off and
+holds standby to 14 us, and reads the standby current from 12 to 14 us at two time steps;
+the standby bench (benches/standby.sp) starts from the standby's operating point, then en
+and iref rise together (the wake-up) and en (0 V, VCC/2, VCC) and iref (off, on) step
+through every edge between their six states, 0.5 us each. Wake-up is the time from that
+rise to every branch current (the six collector currents and the three dividers') within
+10% of its settled value and every vcb within 1% (design review R26). The rows are the
+project's own, judged at the 12 points:
+
+{powerup}
 
 {standby}
 
-The pin's other states (the supply current in the last 0.2 us of each, and the park's level):
+The pin's other states (the supply current in the last 0.1 us of each one's first visit,
+and the park's level at the standby's operating point):
 
 {standby_states}
 

@@ -1,6 +1,6 @@
 """Post steps of the benches: read what a deck wrote in its run folder and print figures.
 
-    python3 -m hogdband.post sparam|stage|imbalance|noise|sweep|corek|standby [FOLDER]
+    python3 -m hogdband.post sparam|stage|imbalance|noise|sweep|corek|standby|powerup [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the sign-off tool's run folder). Every figure is
 printed as `name = value`. Any missing or garbled file raises, so the run fails.
@@ -15,7 +15,7 @@ import numpy as np
 from .figures import (_at, db, gmax_db, imbalance_db, imbalance_signed_db, mode_figures, print_figures,
                       response_figures, sparam_figures)
 from .mixedmode import mixed_mode
-from .standby import figures as standby_figures
+from .standby import figures as standby_figures, powerup_figures
 from .stability import delta, msg_db, mu, rollet_k
 from .noise import nf_db
 from .touchstone import read_touchstone, read_wrdata, read_wrdata_vectors, write_touchstone
@@ -266,9 +266,13 @@ def standby(folder):
     print_figures(standby_figures(folder))
 
 
+def powerup(folder):
+    print_figures(powerup_figures(folder))
+
+
 def main(argv):
     steps = {"sparam": sparam, "stage": stage, "imbalance": imbalance, "noise": noise, "sweep": sweep,
-             "corek": corek, "standby": standby}
+             "corek": corek, "standby": standby, "powerup": powerup}
     if len(argv) not in (2, 3) or argv[1] not in steps:
         sys.exit(f"usage: python3 -m hogdband.post {'|'.join(steps)} [FOLDER]")
     folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])

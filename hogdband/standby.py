@@ -1,13 +1,19 @@
-"""The standby bench's figures (benches/standby.sp; design review R26, R32, R35, R39, R40).
+"""The figures of the enable pin's two benches (design review R26, R32, R35, R39, R40).
 
-    python3 -m hogdband.post standby [FOLDER]
+    python3 -m hogdband.post standby [FOLDER]     (benches/standby.sp)
+    python3 -m hogdband.post powerup [FOLDER]     (benches/powerup.sp)
+    python3 -m hogdband.standby FOLDER            (the table of `make standby-gmin`)
 
-Reads the two transients the deck writes (standby_states.txt, standby_step.txt) and the
-run's log (run.log, ngspice's output) in FOLDER, and prints every figure as `name = value`.
-The timetable is the deck's: the supply ramps (10 us unless tramp says otherwise) with en
-low and iref off (L0), the wake-up is at 20 us (L0 -> H1), then one state a microsecond to 40 us. Any
-missing file, vector or window, and any log line this module cannot account for among
-ngspice's SOA warnings, raises, so the run fails.
+benches/standby.sp starts from the standby's operating point (the supply at VCC, en low,
+iref off: L0), wakes at 0.5 us (L0 -> H1), then steps through one state each 0.5 us to
+10.5 us. Its post step reads standby_states.txt and the run's log (run.log, ngspice's
+output) and prints the largest VCE in each state, the SOA warnings, the wake-up, the drift
+and each state's supply current. benches/powerup.sp ramps the supply (10 us unless tramp
+says otherwise) with en low and iref off and holds standby to 14 us, twice at two time
+steps; its post step reads powerup.txt, powerup_step.txt and run.log and prints the largest
+VCE, the SOA warnings, the standby current at both steps and the power-up interval.
+Any missing file, vector or window raises, so the run fails; a transient that ends early
+is refused. The SOA warnings are the log's lines that say "exceeded".
 """
 import re
 from pathlib import Path
@@ -17,15 +23,17 @@ import numpy as np
 from .touchstone import read_wrdata_vectors
 
 US = 1e-6
-TS = 20 * US                    # the wake-up
-END = 40 * US
-# The states from TS on, one a microsecond (en: L, M, H; iref: 0, 1); TS itself enters H1.
+TS = 0.5 * US                   # the wake-up (benches/standby.sp)
+DU = 0.5 * US                   # each state's time after it
+END = TS + 20 * DU
+# The states from TS on, one each DU (en: L, M, H; iref: 0, 1); TS itself enters H1.
 SEQUENCE = ["H1", "H0", "H1", "L1", "L0", "L1", "M1", "M0", "L0", "M0", "H0", "L0", "H0",
             "M0", "M1", "H1", "M1", "L1", "H1", "L0"]
 STAGES = ("xs1", "xs2", "xs3")
 HALVES = ("p", "n")
-SETTLED = (TS + 0.9 * US, TS + 1.0 * US)     # the wake-up's settled window (H1)
-STANDBY = (18 * US, 20 * US)                # the standby window (L0, after the park settles)
+SETTLED = (TS + 0.4 * US, TS + 0.5 * US)     # the wake-up's settled window (H1)
+STANDBY = (12 * US, 14 * US)                # benches/powerup.sp: standby, after the park settles
+STANDBY_END = 14 * US
 # ngspice's safe-operating-area warning for the kit's HBT (.option warn=1), e.g.
 # "Warning: ... |Vce|=2.01 has exceeded Vce_max=1.6"
 SOA = re.compile(r"exceeded", re.IGNORECASE)
@@ -36,12 +44,12 @@ class StandbyError(ValueError):
 
 
 def segments():
-    """[(state, t_start, t_end)]: the power-up and standby (L0 to TS), then each state of
-    the sequence for its microsecond, its transition at t_start included."""
+    """[(state, t_start, t_end)]: standby from its operating point (L0 to TS), then each
+    state of the sequence for its DU, its transition at t_start included."""
     out = [("L0", 0.0, TS)]
     for k, state in enumerate(SEQUENCE):
-        t0 = TS + k * US
-        out.append((state, t0, min(t0 + US, END)))
+        t0 = TS + k * DU
+        out.append((state, t0, min(t0 + DU, END)))
     return out
 
 
@@ -98,7 +106,7 @@ def soa_count(log_text):
 
 def wake(t, v):
     """The wake-up's figures (wake_ns, each branch's, drift_peak_pct and _ns) from the
-    transient's vectors v on the time points t, up to the settled window (21 us)."""
+    transient's vectors v on the time points t, up to the settled window (1 us)."""
     fig = {}
     # Wake-up: the nine branch currents within 10% and each vcb within 1% of settled.
     keep = t <= SETTLED[1]
@@ -141,7 +149,7 @@ def wake(t, v):
 
 def wake_figures(folder):
     """wake() of a run that stops after the settled window (the wake-sens design run's
-    shortened bench, hogdband/wakesens.py): standby_states.txt to 21 us or more."""
+    shortened bench, hogdband/wakesens.py): standby_states.txt to 1 us or more."""
     v = read_wrdata_vectors(Path(folder) / "standby_states.txt")
     t = _vector(v, "time")
     if t[-1] < SETTLED[1] * (1 - 1e-9):
@@ -150,6 +158,7 @@ def wake_figures(folder):
 
 
 def figures(folder):
+    """benches/standby.sp's figures (its post step)."""
     folder = Path(folder)
     v = read_wrdata_vectors(folder / "standby_states.txt")
     t = _vector(v, "time")
@@ -166,64 +175,91 @@ def figures(folder):
     for state, value in worst.items():
         fig[f"vce_max_{state.lower()}_v"] = value
     fig["vce_max_v"] = max(worst.values())
-    dev = max(vce, key=lambda d: vce[d].max())
-    print(f"# largest VCE: {dev}, {vce[dev].max():.4f} V at {t[np.argmax(vce[dev])] * 1e6:.4f} us")
-    log = folder / "run.log"
-    if not log.is_file():
-        raise StandbyError(f"{log}: no run log to count the SOA warnings in")
-    fig["soa_warnings"] = soa_count(log.read_text(errors="replace"))
+    _print_worst(t, vce)
+    fig["soa_warnings"] = _soa(folder)
+    fig.update(wake(t, v))
+    # Supply current in each state: the last 0.1 us of its first visit; L0 first at its
+    # operating point, before the wake-up.
+    isup = -_vector(v, "i(vsup)")
+    for state, lo, hi in segments():
+        if f"i_{state.lower()}" not in fig:
+            fig[f"i_{state.lower()}"] = _mean(t, isup, hi - 0.1 * US, hi)
+    fig["standby_op_ua"] = fig.pop("i_l0") * 1e6
+    fig["on_ma"] = fig.pop("i_h1") * 1e3
+    fig["en_mid_on_ma"] = fig.pop("i_m1") * 1e3
+    fig["en_l1_ua"] = fig.pop("i_l1") * 1e6
+    fig["en_m0_ma"] = fig.pop("i_m0") * 1e3
+    fig["en_h0_ma"] = fig.pop("i_h0") * 1e3
+    # The park's level: stage 1's vcb over VCC at the operating point.
+    vcc = _vector(v, "v(vcc)")
+    fig["park_ratio"] = _mean(t, _vector(v, "v(xdut.xs1.vcb)"), 0.1 * US, TS) / _mean(t, vcc, 0.1 * US, TS)
+    return fig
+
+
+def powerup_figures(folder):
+    """benches/powerup.sp's figures (its post step)."""
+    folder = Path(folder)
+    v = read_wrdata_vectors(folder / "powerup.txt")
+    t = _vector(v, "time")
+    if t[-1] < STANDBY_END * (1 - 1e-6):
+        raise StandbyError(f"the transient ends at {t[-1]:g} s, before {STANDBY_END:g} s")
+    fig = {}
+    vce = vce_traces(v)
+    fig["vce_max_v"] = max(float(trace.max()) for trace in vce.values())
+    _print_worst(t, vce)
+    fig["soa_warnings"] = _soa(folder)
     # Standby current at two time steps.
     isup = -_vector(v, "i(vsup)")
-    step = read_wrdata_vectors(folder / "standby_step.txt")
+    step = read_wrdata_vectors(folder / "powerup_step.txt")
     ts, isup_b = _vector(step, "time"), -_vector(step, "i(vsup)")
     a, b = _mean(t, isup, *STANDBY), _mean(ts, isup_b, *STANDBY)
-    fig["standby_tmax2n_ua"] = a * 1e6
-    fig["standby_tmax05n_ua"] = b * 1e6
+    fig["standby_tmax10n_ua"] = a * 1e6
+    fig["standby_tmax4n_ua"] = b * 1e6
     fig["standby_ua"] = max(a, b) * 1e6
     fig["standby_step_spread_pct"] = abs(a - b) / max(abs(a), abs(b)) * 100
     # Power-up interval: from the supply's reaching 99% of its final value (the ramp's
     # end) until the supply current stays within 10% of its standby value (or 0.1 uA).
     vcc = _vector(v, "v(vcc)")
-    keep = t <= STANDBY[1]
-    final = vcc[keep][-1]
+    final = vcc[-1]
     ramp_end = float(t[np.nonzero(vcc >= 0.99 * final)[0][0]])
     band = max(0.1 * a, 0.1e-6)
     fig["ramp_us"] = ramp_end / US
-    fig["powerup_us"] = (last_exit(t[keep], isup[keep], a, band, ramp_end) - ramp_end) / US
-    fig.update(wake(t, v))
-    # Supply current in each state: the last 0.2 us of its last microsecond.
-    for state, lo, hi in segments()[1:]:
-        if f"i_{state.lower()}" in fig:
-            continue
-        fig[f"i_{state.lower()}"] = _mean(t, isup, hi - 0.2 * US, hi)
-    fig["on_ma"] = fig.pop("i_h1") * 1e3
-    fig["en_mid_on_ma"] = fig.pop("i_m1") * 1e3
-    fig["standby_end_ua"] = fig.pop("i_l0") * 1e6        # L0 again, at 40 us
-    fig["en_l1_ua"] = fig.pop("i_l1") * 1e6
-    fig["en_m0_ma"] = fig.pop("i_m0") * 1e3
-    fig["en_h0_ma"] = fig.pop("i_h0") * 1e3
-    # The park's level: stage 1's vcb over VCC in the standby window.
-    fig["park_ratio"] = (_mean(t, _vector(v, "v(xdut.xs1.vcb)"), *STANDBY)
-                         / _mean(t, vcc, *STANDBY))
+    fig["powerup_us"] = (last_exit(t, isup, a, band, ramp_end) - ramp_end) / US
+    fig["park_ratio"] = _mean(t, _vector(v, "v(xdut.xs1.vcb)"), *STANDBY) / _mean(t, vcc, *STANDBY)
     return fig
 
 
+def _print_worst(t, vce):
+    dev = max(vce, key=lambda d: vce[d].max())
+    print(f"# largest VCE: {dev}, {vce[dev].max():.4f} V at {t[np.argmax(vce[dev])] * 1e6:.4f} us")
+
+
+def _soa(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise StandbyError(f"{log}: no run log to count the SOA warnings in")
+    return soa_count(log.read_text(errors="replace"))
+
+
 def gmin_table(folder):
-    """Markdown table of the standby bench run at two gmin values (`make standby-gmin`):
-    each run folder's printed figures, one row a point and gmin."""
+    """Markdown table of the standby and powerup benches run at two gmin values (`make
+    standby-gmin`): each point's printed figures, one row a point and gmin."""
     from .datasheet import printed
-    runs = sorted((Path(folder) / "spec" / "standby").iterdir())
+    spec = Path(folder) / "spec"
+    runs = sorted((spec / "standby").iterdir()) if (spec / "standby").is_dir() else []
     if not runs:
         raise StandbyError(f"{folder}: no run of the standby bench")
-    rows = ["| point | gmin, S | largest VCE, V | SOA warnings | standby, uA | en low, iref on, uA | park, vcb/VCC |",
-            "|---|---|---|---|---|---|---|"]
+    rows = ["| point | gmin, S | largest VCE, states and edges, V | SOA warnings | largest VCE, power-up, V | "
+            "SOA warnings | standby after the ramp, uA | en low, iref on, uA | park, vcb / VCC |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
         m = re.fullmatch(r"(\w+)_gmin_([-+.e0-9]+)_temp_([-.0-9]+)_vdd_([.0-9]+)", run.name)
         if not m:
             raise StandbyError(f"{run}: not a run folder of the gmin run (corner_gmin_G_temp_T_vdd_V)")
-        f = printed(run / "post.log")
+        f, p = printed(run / "post.log"), printed(spec / "powerup" / run.name / "post.log")
         rows.append(f"| {m[1]}, {float(m[4]):g} V, {float(m[3]):g} C | {float(m[2]):g} | {f['vce_max_v']:.3f} | "
-                    f"{f['soa_warnings']:.0f} | {f['standby_ua']:.2f} | {f['en_l1_ua']:.2f} | {f['park_ratio']:.3f} |")
+                    f"{f['soa_warnings']:.0f} | {p['vce_max_v']:.3f} | {p['soa_warnings']:.0f} | "
+                    f"{p['standby_ua']:.2f} | {f['en_l1_ua']:.2f} | {f['park_ratio']:.3f} |")
     return "\n".join(rows)
 
 

@@ -16,7 +16,7 @@ none: a resistor becomes two of itself in series, a capacitor two in parallel, s
 exactly twice as much. The two halves' elements (names ending p and n, the same device with
 the same sizes) are doubled together; stage 3 is stage 2's cell, so lna_gain's elements are
 doubled in both gain stages. Each run is the bench stopped after the wake-up's settled
-window (21 us; shortened()), and its figures are the bench's own post step's wake-up part
+window (1 us; shortened()), and its figures are the bench's own post step's wake-up part
 (hogdband.standby.wake_figures) on its folder. It prints wake_ns of
 the nominal run (wake_ns_nominal), each element's change of it (dwake_ns_CELL_NAME) and
 writes wake_sens.md in $SIGNOFF_DIR: per element, the wake-up, its change, and the branch
@@ -137,16 +137,13 @@ def run(work, header, texts, key, f=None, names=()):
 
 
 def shortened(text):
-    """The standby bench's deck stopped after the wake-up's settled window (21 us, where
-    benches/standby.sp runs to 40 us and then a second transient of the power-up): the
-    wake-up and the drift are all this run reads. Fails where the deck's transient lines
-    are not the ones expected."""
-    first, second = "tran 0.1n 40u 0 2n", "destroy all"
-    if text.count(first) != 1 or text.count(second) != 1:
-        raise RuntimeError("benches/standby.sp: its transient lines moved; hogdband/wakesens.py shortens them")
-    head, tail = text.split(second)
-    tail = tail[tail.index(".endc"):]
-    return head.replace(first, "tran 0.1n 21.01u 0 2n") + tail
+    """The standby bench's deck stopped after the wake-up's settled window (1 us, where
+    benches/standby.sp runs to 10.5 us): the wake-up and the drift are all this run
+    reads. Fails where the deck's transient line is not the one expected."""
+    line = "tran 0.1n 10.5u 0 10n"
+    if text.count(line) != 1:
+        raise RuntimeError("benches/standby.sp: its transient line moved; hogdband/wakesens.py shortens it")
+    return text.replace(line, "tran 0.1n 1.01u 0 10n")
 
 
 def table(base, res, described):

@@ -46,7 +46,7 @@ SIZES = {
         "qr": {"Nx": 1},                        # xqr npn13G2 Nx=1 (half size)
         "re": {"w": 2.0, "l": 5.0},             # xre1, xre2 rsil, 19 ohm each, in series
         "rb": {"w": 0.5, "l": 7.6},             # xrb rppd, 4 kohm mirror base resistor
-        "s1r": {"w": 4.0, "l": 0.45},           # xs1r sg13_hv_nmos br -> bq, gate vcc (replica of xs1)
+        "s1r": {"w": 3.4, "l": 0.45},           # xs1r sg13_hv_nmos br -> bq, gate vcc (replica of xs1)
         "cp": {"w": 14.0, "l": 14.0},           # xcp cap_cmim iref -> gnd, about 300 fF
         "s1": {"w": 48.0, "l": 0.45, "ng": 8},  # xs1 sg13_hv_nmos iref -> vb, gate rel
         "mvb": {"w": 2.0, "l": 0.45},           # xmvb sg13_hv_nmos vb -> vt, gate relb

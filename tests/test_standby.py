@@ -1,12 +1,13 @@
-"""The standby bench's post step (hogdband/standby.py) on synthetic transients made here, in
-the layout ngspice's wrdata writes (a header of names, one row a point): known VCE peaks
-in known states, a branch current that settles as 1 - exp(-t / tau) after the wake-up, a
-standby current, and a log with a known count of SOA warnings."""
+"""The post steps of the standby and powerup benches (hogdband/standby.py) on synthetic
+transients made here, in the layout ngspice's wrdata writes (a header of names, one row a
+point): known VCE peaks in known states, a branch current that settles as 1 - exp(-t / tau)
+after the wake-up, a standby current after a ramp, and a log with a known count of SOA
+warnings."""
 import numpy as np
 import pytest
 
-from hogdband.standby import (HALVES, STAGES, StandbyError, figures, gmin_table, last_exit, segments,
-                              soa_count)
+from hogdband.standby import (DU, END, HALVES, STAGES, TS, StandbyError, figures, gmin_table, last_exit,
+                              powerup_figures, segments, soa_count)
 
 US = 1e-6
 TAU = 2e-9                  # the branch currents' and vcb's electrical time constant
@@ -14,23 +15,23 @@ STANDBY_UA = 5.0
 
 
 def grid():
-    """0 to 40 us: 10 ns steps, 0.05 ns for 60 ns after the wake-up at 20 us."""
-    coarse = np.arange(4001) * 10e-9
-    fine = 20 * US + np.arange(1200) * 0.05e-9
-    keep = (coarse < 20 * US - 1e-12) | (coarse > 20 * US + 60e-9 + 1e-12)
+    """0 to the end (10.5 us): 10 ns steps, 0.05 ns for 60 ns after the wake-up at TS."""
+    coarse = np.arange(int(round(END / 10e-9)) + 1) * 10e-9
+    fine = TS + np.arange(1200) * 0.05e-9
+    keep = (coarse < TS - 1e-12) | (coarse > TS + 60e-9 + 1e-12)
     return np.sort(np.concatenate([coarse[keep], fine]))
 
 
-def vectors(t, peak=None):
+def vectors(t, peak=None, ramp=False):
     """{name: vector} as the deck saves them; peak = (device, time, value) puts a narrow
     triangular VCE peak on one device (e.g. ('xs2.q1p', 27.0005e-6, 1.55))."""
-    on = t >= 20 * US
-    rise = np.where(on, 1 - np.exp(-np.clip(t - 20 * US, 0, None) / TAU), 0.0)
+    on = (t >= TS) & (not ramp)
+    rise = np.where(on, 1 - np.exp(-np.clip(t - TS, 0, None) / TAU), 0.0)
     v = {"time": t}
-    # supply: a 10 us ramp, a displacement current during it, then the standby current,
-    # 17 mA once on
-    vcc = np.clip(t / (10 * US), 0, 1) * 2.5
-    isup = np.where(t < 10 * US, 1e-4, STANDBY_UA * 1e-6) + 17e-3 * rise
+    # supply: at 2.5 V (the standby bench) or a 10 us ramp with a displacement current
+    # during it (the powerup bench); the standby current, then 17 mA once on
+    vcc = np.clip(t / (10 * US), 0, 1) * 2.5 if ramp else np.full_like(t, 2.5)
+    isup = np.where(ramp & (t < 10 * US), 1e-4, STANDBY_UA * 1e-6) + 17e-3 * rise
     v["i(vsup)"] = -isup
     v["v(iref)"] = 0.8 * rise
     v["v(en)"] = 2.5 * on
@@ -45,7 +46,7 @@ def vectors(t, peak=None):
     for s in STAGES:
         for h in HALVES:
             # the wake-up, then a thermal drift: +1% that rises with 5 ns and decays with 12 ns
-            x = np.clip(t - 20 * US, 0, None)
+            x = np.clip(t - TS, 0, None)
             drift = 0.01 * 2.4 * (np.exp(-x / 12e-9) - np.exp(-x / 5e-9)) * on
             fast = np.where(on, 1 - np.exp(-x / 0.3e-9), 0.0)     # the collector currents: 0.3 ns
             v[f"i(v.xdut.{s}.vic_{h})"] = 2.8e-3 * fast * (1 + drift)
@@ -70,31 +71,42 @@ def write(path, v):
             f.write(" ".join(f"{x:.12e}" for x in r) + "\n")
 
 
-def run_folder(tmp_path, peak=None, warnings=0, step_scale=1.0):
-    t = grid()
-    write(tmp_path / "standby_states.txt", vectors(t, peak))
-    ts = np.arange(4001) * 5e-9
-    vs = vectors(ts)
-    write(tmp_path / "standby_step.txt", {"time": ts, "i(vsup)": vs["i(vsup)"] * step_scale})
+def log(folder, warnings):
     lines = ["Circuit: standby"] + [
-        f"Instance: q.xdut.xs1.xcore.xq1p.qnpn13g2 Model: m Time: 3.9e-05 |Vce|=1.61 has exceeded Vce_max=1.6"
+        "Instance: q.xdut.xs1.xcore.xq1p.qnpn13g2 Model: m Time: 3.9e-05 |Vce|=1.61 has exceeded Vce_max=1.6"
     ] * warnings
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def run_folder(tmp_path, peak=None, warnings=0):
+    write(tmp_path / "standby_states.txt", vectors(grid(), peak))
+    log(tmp_path, warnings)
+    return tmp_path
+
+
+def powerup_folder(tmp_path, step_scale=1.0, warnings=0):
+    t = np.arange(1401) * 10e-9
+    write(tmp_path / "powerup.txt", vectors(t, ramp=True))
+    ts = np.arange(3501) * 4e-9
+    write(tmp_path / "powerup_step.txt", {"time": ts, "i(vsup)": vectors(ts, ramp=True)["i(vsup)"] * step_scale})
+    log(tmp_path, warnings)
     return tmp_path
 
 
 def test_segments_cover_the_timetable():
     seg = segments()
-    assert seg[0] == ("L0", 0.0, 20 * US)
-    assert seg[-1][2] == pytest.approx(40 * US)
+    assert seg[0] == ("L0", 0.0, TS)
+    assert seg[-1][2] == pytest.approx(END)
+    assert len(seg) == 21 and all(b - a == pytest.approx(DU) for _, a, b in seg[1:])
     assert {state for state, _, _ in seg} == {"L0", "L1", "M0", "M1", "H0", "H1"}
     assert all(b[1] == pytest.approx(a[2]) for a, b in zip(seg, seg[1:]))
 
 
 def test_known_peak_is_found_in_its_state(tmp_path):
-    fig = figures(run_folder(tmp_path, peak=("xs2.q1p", 27.01 * US, 1.55)))
+    # TS + 7 DU enters M0 (the sequence H1 H0 H1 L1 L0 L1 M1 M0 ...)
+    fig = figures(run_folder(tmp_path, peak=("xs2.q1p", TS + 7 * DU + 10e-9, 1.55)))
     assert fig["vce_max_v"] == pytest.approx(1.55, abs=1e-6)
-    assert fig["vce_max_m0_v"] == pytest.approx(1.55, abs=1e-6)     # 27 us enters M0
+    assert fig["vce_max_m0_v"] == pytest.approx(1.55, abs=1e-6)
     assert fig["vce_max_l0_v"] <= 1.4 + 1e-9
 
 
@@ -103,19 +115,27 @@ def test_soa_warnings_are_counted(tmp_path):
     assert soa_count("nothing here\n") == 0
 
 
+def test_state_currents(tmp_path):
+    fig = figures(run_folder(tmp_path))
+    assert fig["standby_op_ua"] == pytest.approx(STANDBY_UA, rel=1e-6)
+    assert fig["on_ma"] == pytest.approx(17 + STANDBY_UA * 1e-3, rel=1e-4)
+
+
 def test_standby_current_and_its_two_steps(tmp_path):
-    fig = figures(run_folder(tmp_path, step_scale=1.05))
-    assert fig["standby_tmax2n_ua"] == pytest.approx(STANDBY_UA, rel=1e-6)
-    assert fig["standby_tmax05n_ua"] == pytest.approx(1.05 * STANDBY_UA, rel=1e-6)
+    fig = powerup_figures(powerup_folder(tmp_path, step_scale=1.05))
+    assert fig["standby_tmax10n_ua"] == pytest.approx(STANDBY_UA, rel=1e-6)
+    assert fig["standby_tmax4n_ua"] == pytest.approx(1.05 * STANDBY_UA, rel=1e-6)
     assert fig["standby_ua"] == pytest.approx(1.05 * STANDBY_UA, rel=1e-6)
     assert fig["standby_step_spread_pct"] == pytest.approx(100 * 0.05 / 1.05, rel=1e-6)
 
 
 def test_powerup_interval_from_the_ramps_end(tmp_path):
-    fig = figures(run_folder(tmp_path))
+    fig = powerup_figures(powerup_folder(tmp_path, warnings=2))
     assert fig["ramp_us"] == pytest.approx(9.9, abs=0.011)
     # the supply current is at its standby value from 10 us: within a step of the ramp's end
     assert fig["powerup_us"] == pytest.approx(0.1, abs=0.011)
+    assert fig["soa_warnings"] == 2
+    assert fig["vce_max_v"] == pytest.approx(1.40, abs=1e-9)      # Q1: x - e with the bias off
 
 
 def test_wake_up_is_the_last_band_exit(tmp_path):
@@ -146,9 +166,9 @@ def test_missing_log_fails(tmp_path):
 
 def test_short_transient_fails(tmp_path):
     t = grid()
-    t = t[t <= 30 * US]
+    t = t[t <= END - 2 * DU]
     write(tmp_path / "standby_states.txt", vectors(t))
-    (tmp_path / "run.log").write_text("x\n")
+    log(tmp_path, 0)
     with pytest.raises(StandbyError, match="ends at"):
         figures(tmp_path)
 

@@ -108,9 +108,7 @@ def test_shortened_stops_after_the_settled_window():
     from hogdband import spice
     text = spice.deck(ROOT / "benches/standby.sp", "HEADER", "LEAVES")
     short = shortened(text)
-    assert "tran 0.1n 21.01u 0 2n" in short and "40u 0 2n" not in short
-    control = short[short.index(".control"):]
-    assert "destroy all" not in control and "standby_step" not in control
+    assert "tran 0.1n 1.01u 0 10n" in short and "10.5u 0 10n" not in short
     assert short.rstrip().endswith(".end")
     with pytest.raises(RuntimeError, match="moved"):
-        shortened(text.replace("tran 0.1n 40u 0 2n", "tran 0.1n 41u 0 2n"))
+        shortened(text.replace("tran 0.1n 10.5u 0 10n", "tran 0.1n 11u 0 10n"))

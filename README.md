@@ -28,12 +28,13 @@ stages, and resistive dividers feed the common-base bases. Supply 2.5 V (2.375 t
 The four leaf cells are drawn (layout/draw.py) and pass DRC, LVS and extraction
 (`signoff run signoff/core.toml`). Every locked row is judged on the extracted core
 (capacitance only) with the stage levels' lumped lines and strips and the inductances of
-the core's cuts put back. One row is still missed: the output match at the fast and
-cold points, which this design point gives up for the gain, the band and the noise at
-slow, 85 C ("Design point" below); it is on signoff/pending with its figures. The gain
-imbalance under mismatch is met at the specification's 30 samples since the enable
-switches were added, by another draw of the same seeds, not by a change to the HBTs: at
-120 samples 4 are over 1 dB ("Design point" below).
+the core's cuts put back. Two rows are missed, each on signoff/pending with its figures:
+the output match at the fast and cold points, which this design point gives up for the
+gain, the band and the noise at slow, 85 C (out of reach on this design, "Design point"
+below), and the gain imbalance under mismatch: the HBTs' own spread puts about 3% of
+samples over 1 dB (4 of 119 at 120 samples), so the specification's 30 seeded samples
+pass or fail with the draw; with the enable logic's devices drawing their own mismatch
+numbers, this draw has 3 of 30 over (docs/failures.md, 33 and 41).
 
 Every figure names its run and its source: extraction, or the model (hogdband/model.py
 on the stages' own extracted runs at the same corner; the model bench). "Extraction" is
@@ -156,11 +157,12 @@ point meets the most rows at every point, and the output match is the row it spe
 The imbalance was the other missed row at this design point (1.42 dB worst of 30 samples,
 3 over 1 dB, signed RMS 0.57 dB): stage 1, whose two-emitter input device the specification
 fixes, carries 60% of its variance, and splitting the gain stages into half cascodes
-(0.52 dB RMS, 2 over) lost the band (docs/failures.md, 18). With the enable switches the
-30 seeded samples draw other numbers for the HBTs (each switch draws its own mismatch
-first): 0.87 dB worst, none over, signed RMS 0.47 dB, and the row is met. Nothing in the
-HBTs or their networks changed; at 120 samples (a design run) 4 are over 1 dB with the
-switches and 12 without them (docs/failures.md, 18 and 33; docs/review.md, R29).
+(0.52 dB RMS, 2 over) lost the band (docs/failures.md, 18). Each new device with a
+mismatch model changes the HBTs' numbers in the 30 seeded samples: with the first enable
+switches 0.87 dB worst and none over; with the standby's enable logic 3 over (1.09 dB
+worst). Nothing in the HBTs or their networks changed; at 120 samples (a design run) 4 are
+over 1 dB with the switches, 12 without them, and 4 of 119 with the enable logic
+(docs/failures.md, 18, 33 and 41; docs/review.md, R29).
 
 ## Interface
 
@@ -173,12 +175,13 @@ switches and 12 without them (docs/failures.md, 18 and 33; docs/review.md, R29).
   kit's vce_max (1.6 V) in any state of en and iref or on any edge between them (design
   review R32, R39, R40). en high with iref off is no standby: the dividers hold the bases
   at the mid level and draw about a milliampere. Tie en to vcc for an amplifier that is
-  always on. Power-up: a supply that rises in 10 us or longer (the standby bench's); a
+  always on. Power-up: a supply that rises in 10 us or longer (the powerup bench's); a
   faster one overstresses the HBTs while the park catches up (`make standby-ramp`). The
   project's rows standby_current and standby_iref_on (at most 10 uA), wakeup (at most
   10 ns from en and iref rising to every branch within 10% and every vcb within 1%),
-  standby_vce (the largest VCE of any HBT, at most 1.6 V) and standby_soa (no SOA warning
-  from ngspice) are judged at the 12 points (benches/standby.sp). The datasheet
+  standby_vce and powerup_vce (the largest VCE of any HBT, at most 1.6 V), standby_soa and
+  powerup_soa (no SOA warning from ngspice) are judged at the 12 points (benches/standby.sp,
+  benches/powerup.sp). The datasheet
   (Interface, Enable and standby) gives every state's supply current, the power-up
   interval, the HBTs' thermal drift after the wake-up, and the time for the gain to come
   within 1 dB (`make wake-tone`).

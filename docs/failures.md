@@ -533,3 +533,34 @@ below are from `signoff sim` or `signoff run` on those cells.
 - Cause: ngspice writes wrdata with numdgt digits (the bench had 7): at 29 us a 0.1 ns
   step is the eighth digit.
 - Fix: `option numdgt=12` in the bench.
+
+## 41. The imbalance row failed on a new draw
+- Seen: the sign-off run with the enable logic drawn: 3 of 30 samples over 1 dB, worst
+  1.09 dB (sample 8, tt); before it, 0.87 dB worst, none over.
+- Cause: the draw, not the amplifier: the new devices of lna_bias and lna_cbdiv take
+  mismatch numbers of their own from the run's seed, so each sample's HBTs get other
+  numbers (as in 33). The design's tail is what it was: 4 of 119 over 1 dB at 120 samples
+  (`signoff sim signoff/hogdband.toml imbalance --samples 120`, extraction), against 4 of
+  120 before; 30 samples all under 1 dB come out about one time in three at that rate.
+- Not fixed: the row is on signoff/pending, unmet, with its figure. Holding every sample
+  needs the input stage's CB devices better matched or less sensitive (18).
+
+## 42. One mismatch sample had no operating point
+- Seen: in the 120-sample imbalance run, sample 113 stopped with "The temperature limiting
+  function received NaN" and "Transient op failed, timestep too small".
+- Cause: not found. The same deck (seed 113) run again three times found its operating
+  point each time; ngspice's HBT self-heating limiter received a NaN once.
+- Done: the design run counts 119 samples and says so; no sign-off run has met it.
+
+## 43. The standby bench made the faults take most of CI
+- Seen: in the first sign-off run with the new standby bench (one transient of 40 us
+  after a 10 us supply ramp, and a second of 20 us), each of the two faults on its rows
+  (gain_block_ten_times, park_removed) ran its 12 points one after another at 140 to
+  300 s a point; the faults had not ended 15 minutes after the rows.
+- Cause: a fault's run simulates its row at every point with one core, and every point of
+  the standby bench simulated the 10 us power-up before the first state.
+- Fix: two benches. benches/standby.sp starts from the standby's operating point (the
+  supply at VCC, en low, iref off) and steps through the states and edges, 0.5 us each
+  (10.5 us, about 8 s a point); benches/powerup.sp ramps the supply and reads the standby
+  current at two time steps (about 16 s a point), and carries no fault. Both faults now
+  run on the standby bench.
