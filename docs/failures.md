@@ -564,3 +564,18 @@ below are from `signoff sim` or `signoff run` on those cells.
   (10.5 us, about 8 s a point); benches/powerup.sp ramps the supply and reads the standby
   current at two time steps (about 16 s a point), and carries no fault. Both faults now
   run on the standby bench.
+
+## 44. The stage benches ran a bias of their own
+- Seen: with the enable switch in lna_bias, the model's stage runs read more gain than the
+  stages in the amplifier: model_s21 0.36 dB at slow, 85 C in the first sign-off run
+  (0.195 dB before); with replica loads on the bias line whose collectors sat at VCC it
+  rose to 2.99 dB at fast, -20 C (stage 1: 13.48 dB alone against 12.65 dB).
+- Cause: each stage bench has its own lna_bias, whose switch xs1 then carries two CE
+  devices' base currents where the amplifier's carries six, while its replica in Qref's
+  feed is sized for six: the stage alone ran a higher bias. The first replica loads had
+  their collectors at VCC (2.625 V), past the kit's vce_max, where avalanche reverses a
+  base current and lifted the bias line instead.
+- Fix: the stage benches (and the other decks with a stage and its own lna_bias) load the
+  bias line with four replica CE branches whose collectors sit at the cascode node's
+  level (0.88 VCC less a VBE). The model then agrees with the amplifier within 0.004 dB
+  (fast, tt) and 0.031 dB (slow) (`signoff sim signoff/hogdband.toml model`).
