@@ -11,7 +11,7 @@
 * Ports: iref vb en vcc a ab wb gnd. a, ab and wb drive the three dividers' switches
 * (cells/lna_cbdiv.spice): a the lower leg (high = on), ab the top leg (low = on), wb the
 * mid switch (high = the lower leg's short, the park's level while the bias is off).
-* Order of the switches (design review item 2, the thresholds): on the way up ab and a
+* Order of the switches (design review R40, the thresholds): on the way up ab and a
 * close the divider first (a few ns), xs1 closes when rel rises and the bias line then
 * charges; wb falls only when vb has reached a working VBE (xmdw), so the CB bases sit at
 * the mid level (0.745 VCC) until the Q1 conduct. On the way down xs1 opens at once (rel
@@ -22,8 +22,8 @@
 xqr iref bq eq gnd npn13G2 Nx=1
 * Twice the stages' emitter resistor for half the current (two units in series), each unit
 * a little shorter than the stages' 20 ohm (l 5.0 um, about 19 ohm): the mirror is centred
-* over the corners (design review R27; 0.969 slow, 1.000 tt, 1.035 fast before this
-* change, within core.toml's 5%).
+* over the corners (design review R27; 0.969 slow, 1.000 tt, 1.035 fast in core.toml's
+* one-branch bench before the enable logic, within its 5%).
 xre1 eq er gnd rsil w=2u l=5.0u
 xre2 er gnd gnd rsil w=2u l=5.0u
 * 4 kohm to its base, twice the 2 kohm feeds in the stages for half their base current,
@@ -40,13 +40,13 @@ xs1r br vcc bq gnd sg13_hv_nmos w=3.4u l=0.45u
 * switches (its charge injection, the user's source's own inductance).
 xcp iref gnd cap_cmim w=14u l=14u
 * The bias line's switch: 48 um in eight fingers, a few ohm against the 2 kohm feeds
-* (its drop is matched by xs1r). hv device: the pin reaches VCC when the user's source
-* is a current source with nowhere to go.
+* (its drop is matched by xs1r). hv device: its gate swings to VCC, past the thin-oxide
+* devices' 1.2 V.
 xs1 iref rel vb gnd sg13_hv_nmos w=48u l=0.45u ng=8
 * With en low, vb to the trickle diode: 2 um, off while working (gate relb low).
 xmvb vb relb vt gnd sg13_hv_nmos w=2u l=0.45u
-* Trickle diode, four emitters (the six Q1 have twelve in all): the Q1 run at about
-* the trickle's current each (VBE set by the diode).
+* Trickle diode, four emitters: each Q1 (two emitters) runs at about half the trickle
+* (its VBE is the diode's, less a small drop in its feed).
 xqt vt vt gnd gnd npn13G2 Nx=4
 * Trickle source: a long hv pmos with its gate at gnd, 0.26 to 0.56 uA over the 12
 * points (a saturated current source that needs no reference of its own); it runs into
