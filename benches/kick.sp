@@ -1,5 +1,5 @@
-* kick: the whole amplifier and each stage alone, ports terminated in 50 ohm, from a
-* supply ramp, kicked once differentially, once in common mode and once on the supply,
+* kick: the whole amplifier and each stage alone, ports terminated in 50 ohm, from their
+* operating point, kicked once differentially, once in common mode and once on the supply,
 * then left to ring (second review, case 2: mu at the ports cannot see an internal loop
 * that the ports hardly couple to). Three circuits side by side, each with its own
 * supply and bias: the chain (hogdband), the input stage and a gain stage, each stage
@@ -12,7 +12,7 @@
 * near it: its largest output over the whole run (printed as out_vmax_v) is a few mV at
 * every one of the 12 points, its first swing after a kick under 20 mV differential, its
 * ringing under 1e-3 of that. An oscillation, which can take minutes of tiny steps to
-* 28 ns, then takes seconds, and the run prints for the circuit that passed the bound the
+* 10 ns, then takes seconds, and the run prints for the circuit that passed the bound the
 * figure it reached: ring_dd = its largest differential swing over vbound and ring_cc =
 * its largest common-mode swing over vbound/2 (whichever is over 1; one must be, since
 * |v| > vbound on one output means |dd| > vbound or |cc| > vbound/2), never an old or an
@@ -26,19 +26,21 @@
 
 .param lsup=0.3n rsup=0.3
 
-* Supply: ramp to vdd in 5 ns through the stated feed; a 10 ps, 1 mA kick into the pad
-* at 26 ns.
+* Supply: vdd through the stated feed, from the operating point (the runs start settled,
+* the HBTs' thermal nodes included, where a 20 ns ramp and settling cost most of the run
+* once lna_bias's enable logic was in every circuit: docs/failures.md, 45); a 10 ps, 1 mA
+* kick into the pad at 8 ns.
 .subckt supply vcc
-vsup src 0 pwl(0 0 5n {vdd})
+vsup src 0 {vdd}
 lsup src sr {lsup}
 rsup sr vcc {rsup}
-isk 0 vcc pwl(0 0 26n 0 26.005n 1m 26.015n 1m 26.02n 0)
+isk 0 vcc pwl(0 0 8n 0 8.005n 1m 8.015n 1m 8.02n 0)
 .ends supply
 * Input terminations with the kicks: 10 ps, 10 mV pulses in series with each 50 ohm,
-* opposite (dd) at 20 ns and alike (cc) at 23 ns.
+* opposite (dd) at 2 ns and alike (cc) at 5 ns.
 .subckt kicked in_p in_n
-vkp in_p tp pwl(0 0 20n 0 20.005n 10m 20.015n 10m 20.02n 0 23n 0 23.005n 10m 23.015n 10m 23.02n 0)
-vkn in_n tn pwl(0 0 20n 0 20.005n -10m 20.015n -10m 20.02n 0 23n 0 23.005n 10m 23.015n 10m 23.02n 0)
+vkp in_p tp pwl(0 0 2n 0 2.005n 10m 2.015n 10m 2.02n 0 5n 0 5.005n 10m 5.015n 10m 5.02n 0)
+vkn in_n tn pwl(0 0 2n 0 2.005n -10m 2.015n -10m 2.02n 0 5n 0 5.005n 10m 5.015n 10m 5.02n 0)
 rtp tp 0 50
 rtn tn 0 50
 .ends kicked
@@ -47,11 +49,11 @@ rop out_p 0 50
 ron out_n 0 50
 .ends loads
 
-* The chain: the bias reference ramps with the supply.
+* The chain.
 xsup_c vcc_c supply
-* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2, ramped over 5 ns.
+* Bias reference: the interface's law, iref = 1.4 mA x (T / 300.15 K)^2.
 .param iref27=1.4m
-biref_c 0 iref_c i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
+biref_c 0 iref_c i={iref27}*((temper+273.15)/300.15)**2
 * en tied to the supply: the amplifier always on (the enable pin, cells/hogdband.spice).
 xdut in_p in_n out_p out_n vcc_c iref_c vcc_c 0 hogdband
 xk_c in_p in_n kicked
@@ -60,7 +62,7 @@ xl_c out_p out_n loads
 * its divider's switches (a, ab, wb), as the chain's does.
 xsup_i vcc_i supply
 xpad_i vcc_i 0 cap_cmim w=36u l=36u
-biref_i 0 iref_i i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
+biref_i 0 iref_i i={iref27}*((temper+273.15)/300.15)**2
 xbias_i iref_i vb_i vcc_i vcc_i a_i ab_i wb_i 0 lna_bias
 xother_i vb_i vrep 0 other_ce
 xsi si_ip si_in si_op si_on vcc_i vb_i a_i ab_i wb_i 0 stage_input
@@ -69,7 +71,7 @@ xl_i si_op si_on loads
 * A gain stage alone.
 xsup_g vcc_g supply
 xpad_g vcc_g 0 cap_cmim w=36u l=36u
-biref_g 0 iref_g i={iref27}*((temper+273.15)/300.15)**2*min(time/5n,1)
+biref_g 0 iref_g i={iref27}*((temper+273.15)/300.15)**2
 xbias_g iref_g vb_g vcc_g vcc_g a_g ab_g wb_g 0 lna_bias
 xother_g vb_g vrep 0 other_ce
 xsg sg_ip sg_in sg_op sg_on vcc_g vb_g a_g ab_g wb_g 0 stage_gain
@@ -106,7 +108,10 @@ foreach n out_p out_n si_op si_on sg_op sg_on
   stop when v($n) > $&vbound
   stop when v($n) < -$&vbound
 end
-tran 0.5p 28.1n 0 0.5p
+* tmax 2 ps (a 140 GHz period is 7.1 ps): ngspice shortens the step at every kick and
+* wherever the outputs move; a settled circuit's late windows then read about 1e-7 of the
+* first swing where 0.5 ps read 1e-11, both far under the rows' 0.05.
+tran 0.5p 10.1n 0 2p
 let tend = time[length(time) - 1]
 let tend_ns = tend * 1e9
 echo "kick_end_ns = $&tend_ns"
@@ -120,15 +125,15 @@ let vmax = max(vecmax(abs(v(out_p))), vecmax(abs(v(out_n))))
 let vmax = max(vmax, max(vecmax(abs(v(si_op))), vecmax(abs(v(si_on)))))
 let vmax = max(vmax, max(vecmax(abs(v(sg_op))), vecmax(abs(v(sg_on)))))
 echo "out_vmax_v = $&vmax"
-if tend > 28.09e-9
+if tend > 10.09e-9
   echo "kick_ended_early = 0"
   foreach c chain input gain
-    meas tran dd_early max dd_{$c} from=20.02n to=20.22n
-    meas tran dd_late max dd_{$c} from=21.8n to=22n
-    meas tran cc_early max cc_{$c} from=23.02n to=23.22n
-    meas tran cc_late max cc_{$c} from=24.8n to=25n
-    meas tran sup_early max cc_{$c} from=26.02n to=26.22n
-    meas tran sup_late max cc_{$c} from=27.8n to=28n
+    meas tran dd_early max dd_{$c} from=2.02n to=2.22n
+    meas tran dd_late max dd_{$c} from=3.8n to=4n
+    meas tran cc_early max cc_{$c} from=5.02n to=5.22n
+    meas tran cc_late max cc_{$c} from=6.8n to=7n
+    meas tran sup_early max cc_{$c} from=8.02n to=8.22n
+    meas tran sup_late max cc_{$c} from=9.8n to=10n
     let ring_dd = dd_late / dd_early
     let ring_cc = cc_late / cc_early
     let ring_supply = sup_late / sup_early

@@ -579,3 +579,17 @@ below are from `signoff sim` or `signoff run` on those cells.
   bias line with four replica CE branches whose collectors sit at the cascode node's
   level (0.88 VCC less a VBE). The model then agrees with the amplifier within 0.004 dB
   (fast, tt) and 0.031 dB (slow) (`signoff sim signoff/hogdband.toml model`).
+
+## 45. The kick bench took five minutes a point
+- Seen: with the enable logic in lna_bias, one point of benches/kick.sp took 5 min 37 s
+  (tt, one core); the sign-off run's fault lfb_ten_times_kick ran its 12 points one after
+  another for over 20 minutes.
+- Cause: the kick bench holds three circuits, each with its own lna_bias, so about 96
+  hv MOS (the kit's PSP model, through OSDI) are evaluated at each of 56 000 steps of
+  0.5 ps; a 1 ns stretch took 10.8 s, 2.9 s without them. The first 20 ns were the supply's
+  ramp and settling.
+- Fix: the bench starts from the operating point (kicks at 2, 5 and 8 ns, the run ends at
+  10.1 ns) with tmax 2 ps: 28 s a point at tt. The settled circuits' late windows read
+  about 1e-7 of the first swing (1e-11 before); with the strip ten times too long the
+  chain still passes the bound right after the first kick (ring_dd 2.0 to 2.1 at fast and
+  slow, 2.625 V, -20 C; the run ends at 2.27 ns).
