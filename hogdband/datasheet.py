@@ -861,6 +861,14 @@ bench the supply power; each with the reference at the step):
 
 {steps_offer}
 
+At 0.25 x iref the enable logic's work detector (lna_bias's xmdw, which holds the CB bases
+at the mid level, 0.745 VCC, until the bias line reaches a working VBE) does not see the
+bias line as working at any of the three corners: the dividers stay in their mid state
+(VCB(Q1) 0.12 to 0.24 V, VCB(Q2) 0.59 to 0.66 V there, against 0.31 to 0.55 and 0.26 to
+0.30 V at 0.5 x iref), with 0.5 to 1.1 dB less gain at 140 GHz and 1.3 to 2.3 mW more
+supply power than before the enable logic (`make iref-steps` at commit 85a974f, recorded in
+docs/review.md, R34); from 0.5 x iref up the bases are at the working tap.
+
 ![Gain against iref at three corners](datasheet_iref.png)
 
 No bias state oscillates: the least mu, dd and cc over 1 to 300 GHz, of the chain and of

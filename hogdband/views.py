@@ -72,7 +72,7 @@ OSDI = ("psp103.osdi", "r3_cmc.osdi")
 # No double quote or brace goes into the header: xschem reads the netlist as a Tcl list
 # (has_included_subcircuit) and stops at an unmatched one.
 MISSING_OSDI = ("Error on line N or its substitute:",
-                "Unable to find definition of model xdut.xbias.x0:res_rppd")
+                "Unable to find definition of model xdut.xbias.x0:sg13g2_hv_nmos_psp")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
 SETS_Q = re.compile(r"^\.param\b[^\n]*\bq(line|strip)\s*=", re.I | re.M)
 TOP_PARAM = re.compile(r"^\.param\s+(.*)$", re.I)
@@ -214,8 +214,8 @@ def netlist(extracted=ROOT / "build" / "extracted", kit=None):
           "*   ihp-sg13g2) wherever they are read: a PDK that names another kit makes them read that",
           "*   kit's files (ngspice: Error opening osdi lib, with that kit's path to psp103.osdi;",
           "*   xschem: couldn't read file, under that kit).",
-          "* - the kit's OSDI models, loaded before the netlist is read: psp103 for the sg13_hv_nmos",
-          "*   enable switches, r3_cmc for the rsil and rppd resistors. ngspice reads .spiceinit in",
+          "* - the kit's OSDI models, loaded before the netlist is read: psp103 for the hv MOS of",
+          "*   the enable logic and switches, r3_cmc for the resistors. ngspice reads .spiceinit in",
           "*   the folder it runs in: copy the kit's",
           f"*   {kit}/libs.tech/ngspice/.spiceinit there (it reads $PDK_ROOT and $PDK), or put",
           "*   the same osdi lines in your own .spiceinit:"]

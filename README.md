@@ -32,7 +32,7 @@ the core's cuts put back. Two rows are missed, each on signoff/pending with its 
 the output match at the fast and cold points, which this design point gives up for the
 gain, the band and the noise at slow, 85 C (out of reach on this design, "Design point"
 below), and the gain imbalance under mismatch: the HBTs' own spread puts about 3% of
-samples over 1 dB (4 of 119 at 120 samples), so the specification's 30 seeded samples
+samples over 1 dB (4 of 120 at 120 samples), so the specification's 30 seeded samples
 pass or fail with the draw; with the enable logic's devices drawing their own mismatch
 numbers, this draw has 3 of 30 over (docs/failures.md, 33 and 41).
 
@@ -161,7 +161,7 @@ fixes, carries 60% of its variance, and splitting the gain stages into half casc
 mismatch model changes the HBTs' numbers in the 30 seeded samples: with the first enable
 switches 0.87 dB worst and none over; with the standby's enable logic 3 over (1.09 dB
 worst). Nothing in the HBTs or their networks changed; at 120 samples (a design run) 4 are
-over 1 dB with the switches, 12 without them, and 4 of 119 with the enable logic
+over 1 dB with the switches, 12 without them, and 4 of 120 with the enable logic
 (docs/failures.md, 18, 33 and 41; docs/review.md, R29).
 
 ## Interface
@@ -222,14 +222,14 @@ read $PDK_ROOT and $PDK, so set PDK=ihp-sg13g2 and PDK_ROOT (the folder that hol
 ihp-sg13g2) wherever either is read, whatever the machine's own PDK names. A PDK that names
 another kit makes them read that kit's files: ngspice prints `Error opening osdi lib
 ".../<that kit>/libs.tech/ngspice/osdi/psp103.osdi"`, xschem `couldn't read file
-".../<that kit>/libs.tech/xschem/xschem-drc"`. The OSDI models (psp103 for the enable
-switches, r3_cmc for the rsil and rppd resistors) load from a .spiceinit, which ngspice
+".../<that kit>/libs.tech/xschem/xschem-drc"`. The OSDI models (psp103 for the hv MOS of
+the enable logic and the dividers' switches, r3_cmc for the rsil, rppd and rhigh resistors) load from a .spiceinit, which ngspice
 reads in the folder it runs in: copy the kit's libs.tech/ngspice/.spiceinit there, or put
 the same `osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi` and `r3_cmc.osdi`
 lines in your own .spiceinit. Without them ngspice runs nothing: on the delivered netlist
 at tt, with the amplifier as xdut, its first error line is `Error on line N or its
 substitute:` (N, the line of its expanded deck), then the device's line and `Unable to find
-definition of model xdut.xbias.x0:res_rppd` (tests/test_symbol.py runs this). The
+definition of model xdut.xbias.x0:sg13g2_hv_nmos_psp` (tests/test_symbol.py runs this). The
 netlist's header says the same, with this machine's paths.
 
 For a system simulator, build/views/hogdband_noise_CORNER.s2p is the differential two-port

@@ -539,9 +539,9 @@ below are from `signoff sim` or `signoff run` on those cells.
   1.09 dB (sample 8, tt); before it, 0.87 dB worst, none over.
 - Cause: the draw, not the amplifier: the new devices of lna_bias and lna_cbdiv take
   mismatch numbers of their own from the run's seed, so each sample's HBTs get other
-  numbers (as in 33). The design's tail is what it was: 4 of 119 over 1 dB at 120 samples
-  (`signoff sim signoff/hogdband.toml imbalance --samples 120`, extraction), against 4 of
-  120 before; 30 samples all under 1 dB come out about one time in three at that rate.
+  numbers (as in 33). The design's tail is what it was: 4 of 120 over 1 dB at 120 samples
+  (`signoff sim signoff/hogdband.toml imbalance --samples 120`, extraction, commit
+  ea6ea48), against 4 of 120 before; 30 samples all under 1 dB come out about one time in three at that rate.
 - Not fixed: the row is on signoff/pending, unmet, with its figure. Holding every sample
   needs the input stage's CB devices better matched or less sensitive (18).
 
@@ -550,7 +550,8 @@ below are from `signoff sim` or `signoff run` on those cells.
   function received NaN" and "Transient op failed, timestep too small".
 - Cause: not found. The same deck (seed 113) run again three times found its operating
   point each time; ngspice's HBT self-heating limiter received a NaN once.
-- Done: the design run counts 119 samples and says so; no sign-off run has met it.
+- Done: that run counted 119 samples and said so; its rerun at commit ea6ea48 found an
+  operating point for all 120. No sign-off run has met it.
 
 ## 43. The standby bench made the faults take most of CI
 - Seen: in the first sign-off run with the new standby bench (one transient of 40 us

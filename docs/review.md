@@ -236,6 +236,134 @@ trade are in the README ("Design point").
 | R30 | changes at the input or output judged at one corner | Every change of this design point was judged at slow, 2.375 V, 85 C and at fast, 2.625 V, -20 C, then at the 12 points (the design runs m1, m2 and the helpers' runs), and the sign-off run judges all 12: Sdd11 -7.55 dB at fast, 2.625 V, -20 C (the input network kept its 0.55 dB margin), the fast-cold peak still at 150 GHz | closed |
 | R31 | CI time: the kick fault oscillates for minutes | benches/kick.sp stops the transient once any output passes 0.1 V and prints the swing reached over that bound (ring_dd, ring_cc of the circuit that passed it; docs/failures.md, 30). A passing run is unchanged: the 12 points gave the same ring figures before and after (out_vmax_v, the largest output of a passing run, 2.5 to 2.7 mV). Sign-off run: the faults took 184 s (drawn-true core's CI: 2253 s); CI on a clean clone 8 min 26 s on 8 cores, from 43 min 45 s (below) | closed |
 
+## Review of the modes and views (R32 to R40; issue 22)
+
+"Sign-off run" is `make signoff` at commit ea6ea48 (with uncommitted edits to the README and to the text of views.py's header only) (`signoff run signoff/hogdband.toml`,
+then `signoff/core.toml`), extraction; "schematic" runs are `signoff sim ... --schematic`.
+
+| # | finding | test or run that shows it | status |
+|---|---|---|---|
+| R32 | standby overstresses Q1 (VCE 2.01 V); en low with iref on runs 2.2 mA | lna_bias takes en: its switch xs1 joins the iref pin to the cores' bias line only while en is high; with en low the line goes to a trickle diode and iref runs in Qref. lna_cbdiv switches both legs and parks the CB bases at 0.745 VCC (2 Mohm of rhigh); a mid switch holds them there while the bias comes up or goes down; the dividers open 37 to 88 ns after en falls (docs/failures.md, 37 to 39). Drawn, DRC and LVS clean (core run: SIGNOFF PASS). The standby bench (every state of en and iref, the 20 edges between them) and the powerup bench print the largest VCE of any HBT and ngspice's SOA warnings; rows standby_vce and powerup_vce (at most 1.6 V) and standby_soa and powerup_soa (0) at the 12 points. Sign-off run: the largest VCE in any state or edge 1.388 to 1.573 V over the 12 points (Q2 of stage 1 as it wakes, slow, 2.625 V, -20 C), while the supply rises 1.283 to 1.551 V, no SOA warning in either bench; en low with iref on 3.89 to 6.90 uA (row standby_iref_on, at most 10 uA). The fault park_removed (tests/faults/park_removed.patch, lna_cbdiv's xrpb removed from netlist and drawing) fails standby_vce in the sign-off run | closed |
+| R33 | s22_140: the bound read as proof; the attempts on scratch copies | The four records docs/attempts/s22_140_1.md to _3.md and s22_140_analysis.md (`make s22-attempts` reruns each patch on a clone; `make output-search`: the bound's least cost 0.646 dB at slow, 85 C; 1270 ladders of one to four elements, best least margin -0.58 dB, -0.34 dB with the lines at Q 25; "The output match's record" below, run at 85a974f, before the standby's cells, whose RF it does not change beyond the rows' movement in the table below) | open: out of reach, on signoff/pending with its best figure |
+| R34 | gain set by iref tabled at typical only | `make iref-steps` at tt, slow 2.375 V 85 C and fast 2.625 V -20 C ("Gain set by iref at three corners" below); the datasheet offers the mode over the steps that keep the band's least within 3 dB of Sdd21 at 140 GHz at all three: none does, the law's own included, and the datasheet says so. At 0.25 x iref the enable logic keeps the dividers in their mid state (0.5 to 1.1 dB less gain than before it; below), which the datasheet states | closed; the 0.25 x iref threshold noted |
+| R35 | the standby figure was the ramp's displacement current; the drift not as stated | The powerup bench reads the standby current 2 to 4 us after a 10 us ramp, at tmax 10 and 4 ns, both printed, their spread a row (at most 10%; sign-off run at most 0.024%); the power-up interval 0.10 to 2.56 us after the 10 us ramp (the sign-off run); the drift is the collector currents' largest distance from their settled values once they have reached them: 0.58 to 1.18%, 11 to 22 ns after en rises, over the 12 points (0.10% at tt with the HBTs' self-heating off, `make wake-sens`). Both benches' comments state their timetables | closed |
+| R36 | the integrator's items | README and the delivered netlist's header: PDK=ihp-sg13g2, PDK_ROOT, the OSDI models and what ngspice prints without them (tests/test_symbol.py runs it); the datasheet's tables of Sdd11, Sdd22, Scc21, CMRR and the mode conversion at the 12 points and the vcc pin's current apart from iref (the sign-off run, `make power-corners`); the noise view's S block over 120 to 160 GHz, read by scikit-rf with no NaN (tests/test_noiseview.py) | closed |
+| R37 | no drawing of the whole amplifier | issue 23 | open (next issue) |
+| R38 | quoted figures | VCB(Q1) and VCB(Q2) quoted from the sign-off run's table of results (the README, the datasheet) or with their run; the enable switch of the last design is gone (lna_cbdiv's switches are quoted from an operating point of the cell alone at three corners); the divider sweep re-run on this design (below) | closed |
+| R39 | the park must respect leakage | A trickle of a fraction of a microampere in each cascode from lna_bias's trickle diode defines the cascode node (Q2's VBE about 0.5 V); `make standby-gmin` at 1e-12 and 1e-10 S at the 12 points (table below) | closed |
+| R40 | a park of 0.8 Mohm or more settles in about 0.1 us; the top leg must be switched | The park is 2 Mohm (0.26 us); the powerup bench reads standby 2 to 4 us after the ramp; the top leg's hv pmos (217 ohm at tt, 159 to 304 ohm) is in the ratio (xrt shortened to 1.95 um) and in the divider sweep; the switches ordered: on the way up the dividers first, the bias line after, the mid level until the CE devices conduct; on the way down the bias line first. A supply that rises faster than 10 us takes the HBTs past 1.6 V while the park catches up (`make standby-ramp`: with the supply rising in 1 us the largest VCE during power-up is 1.66 to 1.85 V at slow and fast, 2.625 V, -20 and 85 C, and in 20 ns 1.69 to 1.71 V at 85 C (1.52 and 1.54 V at -20 C), ngspice printing SOA warnings in those six runs; 10 us: at most 1.55 V at the 12 points); the datasheet states the rise time | closed |
+| R29 (again) | the imbalance row's 30 samples are a draw | Sign-off run: 3 of 30 over 1 dB (1.09 dB worst); the enable logic's devices draw mismatch numbers of their own. 120 samples (`signoff sim signoff/hogdband.toml imbalance --samples 120`): 4 of 120 over 1 dB, worst 1.09 dB (at ea6ea48; an earlier run of the same 120 samples, before the stage benches' replicas, lost sample 113 to an operating point that did not converge, docs/failures.md 42) | open, on signoff/pending (docs/failures.md, 41) |
+
+### The locked rows before and after (issue 22)
+
+Each locked row's worst figure in the last sign-off run before this issue (the README's
+table of results at commit 95ec4fc) and in the sign-off run of this issue; en is high in
+every locked bench.
+
+| row | worst before | worst after | moved | where (after) |
+|---|---|---|---|---|
+| Differential gain Sdd21 at 140 GHz, extracted, every corner | 16.71 | 16.695 dB | -0.015 | slow temp=85 vdd=2.375 |
+| Least Sdd21 from 132 to 148 GHz, extracted, every corner | 13.12 | 13.089 dB | -0.031 | slow temp=85 vdd=2.375 |
+| Input match Sdd11 at 140 GHz, extracted, every corner | -7.547 | -7.5424 dB | +0.0046 | fast temp=-20 vdd=2.625 |
+| Output match Sdd22 at 140 GHz, extracted, every corner | -3.13 | -3.1341 dB | -0.0041 | fast temp=-20 vdd=2.625 |
+| Noise figure at 140 GHz from .noise, extracted, every corner | 9.962 | 9.9684 dB | +0.0064 | slow temp=85 vdd=2.375 |
+| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | 1.087 | 1.0873  | +0.0003 | slow temp=-20 vdd=2.625 |
+| Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | 1.088 | 1.0878  | -0.0002 | slow temp=85 vdd=2.375 |
+| Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | 1.086 | 1.0863  | +0.0003 | slow temp=-20 vdd=2.625 |
+| Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | 1.088 | 1.0878  | -0.0002 | slow temp=85 vdd=2.375 |
+| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | 1.077 | 1.0768  | -0.0002 | fast temp=-20 vdd=2.625 |
+| Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | 1.088 | 1.0878  | -0.0002 | slow temp=85 vdd=2.375 |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | 0.875 | 1.0916 dB | +0.217 | tt sample 8 |
+| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | 46.51 | 46.654 mW | +0.144 | tt |
+| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | 0.195 | 0.031312 dB | -0.164 | slow |
+| Noise figure at 140 GHz at typical, extracted (stretch) | 6.609 | 6.6086 dB | -0.0004 | tt |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | -0.67 | -0.73565 dBm | -0.0656 | slow |
+
+The rows the enable logic moves are those set by the mirror's current at slow, 2.375 V,
+85 C: the switch xs1 drops the six CE devices' base currents between the iref pin and the
+bias line, and its replica xs1r in Qref's base feed makes up for it. At a twelfth of xs1's
+width it made up too little there (the branches at 0.910 of 2 x iref against 0.918 with
+ideal switches, power bench, schematic), and the first sign-off run of this issue read the
+band 13.04 dB (-0.08 dB); xs1r at 3.4 um brings the mirror within 0.2% of the ideal
+switches at slow, tt and fast, and the band within 0.031 dB of its figure before. The
+power row rose 0.14 mW (the logic's 50 kohm pull-up and the trickle, with en high). The
+stage benches load their own lna_bias with the other two stages' four CE devices (replica
+branches at the cascode node's level), so the model's stage runs see the switch's drop as
+in the amplifier: model_s21 0.031 dB at slow (0.195 dB before this issue; 2.99 dB at fast
+with replicas whose collectors sat at VCC, docs/failures.md 44). The imbalance row is the
+draw (R29 again, above).
+
+The mirror bench of signoff/core.toml has one replica branch, not the amplifier's six: it
+reads 1.015 to 1.040 of 2 x iref, where the amplifier's branches run 0.917 at slow,
+2.375 V, 85 C (the power bench; 0.918 before this issue). Not a row of the specification;
+the locked rows judge the amplifier with its own mirror.
+
+### The standby at two gmin values (R39; `make standby-gmin`)
+
+`make standby-gmin` at commit ea6ea48 (extraction): the standby and powerup benches at
+the 12 points with ngspice's gmin at 1e-12 S (its default, the benches') and at 1e-10 S.
+The trickle defines each cascode node, so gmin moves nothing that matters: the largest
+VCE by 12 mV at most (the power-up at slow, 2.375 V, 85 C), the standby current by
+0.01 uA, the park's level not at all.
+
+| point | gmin, S | largest VCE, states and edges, V | SOA warnings | largest VCE, power-up, V | SOA warnings | standby after the ramp, uA | en low, iref on, uA | park, vcb / VCC |
+|---|---|---|---|---|---|---|---|---|
+| fast, 2.375 V, -20 C | 1e-10 | 1.479 | 0 | 1.283 | 0 | 5.38 | 5.53 | 0.745 |
+| fast, 2.625 V, -20 C | 1e-10 | 1.540 | 0 | 1.385 | 0 | 6.26 | 6.38 | 0.745 |
+| fast, 2.375 V, 85 C | 1e-10 | 1.388 | 0 | 1.345 | 0 | 5.87 | 6.13 | 0.745 |
+| fast, 2.625 V, 85 C | 1e-10 | 1.544 | 0 | 1.453 | 0 | 6.71 | 6.90 | 0.745 |
+| fast, 2.375 V, -20 C | 1e-12 | 1.479 | 0 | 1.283 | 0 | 5.38 | 5.53 | 0.745 |
+| fast, 2.625 V, -20 C | 1e-12 | 1.540 | 0 | 1.385 | 0 | 6.26 | 6.38 | 0.745 |
+| fast, 2.375 V, 85 C | 1e-12 | 1.388 | 0 | 1.349 | 0 | 5.86 | 6.13 | 0.745 |
+| fast, 2.625 V, 85 C | 1e-12 | 1.544 | 0 | 1.453 | 0 | 6.70 | 6.90 | 0.745 |
+| slow, 2.375 V, -20 C | 1e-10 | 1.509 | 0 | 1.290 | 0 | 3.34 | 3.89 | 0.745 |
+| slow, 2.625 V, -20 C | 1e-10 | 1.573 | 0 | 1.375 | 0 | 4.29 | 4.50 | 0.745 |
+| slow, 2.375 V, 85 C | 1e-10 | 1.434 | 0 | 1.421 | 0 | 3.61 | 4.30 | 0.745 |
+| slow, 2.625 V, 85 C | 1e-10 | 1.508 | 0 | 1.544 | 0 | 4.40 | 4.81 | 0.745 |
+| slow, 2.375 V, -20 C | 1e-12 | 1.509 | 0 | 1.290 | 0 | 3.34 | 3.89 | 0.745 |
+| slow, 2.625 V, -20 C | 1e-12 | 1.573 | 0 | 1.382 | 0 | 4.29 | 4.51 | 0.745 |
+| slow, 2.375 V, 85 C | 1e-12 | 1.434 | 0 | 1.433 | 0 | 3.60 | 4.29 | 0.745 |
+| slow, 2.625 V, 85 C | 1e-12 | 1.508 | 0 | 1.551 | 0 | 4.39 | 4.80 | 0.744 |
+| tt, 2.375 V, -20 C | 1e-10 | 1.491 | 0 | 1.286 | 0 | 4.31 | 4.53 | 0.745 |
+| tt, 2.625 V, -20 C | 1e-10 | 1.553 | 0 | 1.360 | 0 | 5.08 | 5.25 | 0.745 |
+| tt, 2.375 V, 85 C | 1e-10 | 1.406 | 0 | 1.399 | 0 | 4.59 | 4.99 | 0.745 |
+| tt, 2.625 V, 85 C | 1e-10 | 1.525 | 0 | 1.485 | 0 | 5.30 | 5.60 | 0.745 |
+| tt, 2.375 V, -20 C | 1e-12 | 1.491 | 0 | 1.286 | 0 | 4.31 | 4.53 | 0.745 |
+| tt, 2.625 V, -20 C | 1e-12 | 1.553 | 0 | 1.360 | 0 | 5.07 | 5.25 | 0.745 |
+| tt, 2.375 V, 85 C | 1e-12 | 1.406 | 0 | 1.408 | 0 | 4.59 | 4.99 | 0.745 |
+| tt, 2.625 V, 85 C | 1e-12 | 1.525 | 0 | 1.487 | 0 | 5.30 | 5.60 | 0.745 |
+
+### The divider sweep on the switched divider (R38, R40; `make divider-sweep`)
+
+`make divider-sweep` at commit ea6ea48 (extraction): the CB bases moved by dvcb from the
+switched divider's tap, the top leg's switch in the ratio. The band at slow, 2.375 V, 85 C
+is 13.09 dB at the tap (dvcb 0), 13.12 dB at +0.05 V and 13.05 dB at +0.10 V, 12.94 and
+12.93 dB at -0.05 and +0.15 V: it falls as VCB(Q1) goes under 0.11 V or VCB(Q2) under
+0.20 V. The tap stays the design point (VCB(Q1) 0.110 V, VCB(Q2) 0.254 V there). At fast, 2.625 V, -20 C VCE(Q2) is 1.179 V
+at the tap.
+
+At slow, 2.375 V, 85 C (the switched divider, ratio 0.880 at tt):
+| dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -0.05 | 16.61 | 12.94 | 10.00 | -19.43 | -14.50 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 0.956 | 1.196 | 0.060 | 0.305 |
+| +0.00 | 16.70 | 13.09 | 9.97 | -19.42 | -14.63 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.005 | 1.147 | 0.110 | 0.254 |
+| +0.05 | 16.75 | 13.12 | 9.94 | -19.41 | -14.79 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.054 | 1.097 | 0.160 | 0.204 |
+| +0.10 | 16.76 | 13.05 | 9.92 | -19.42 | -14.97 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.103 | 1.048 | 0.210 | 0.154 |
+| +0.15 | 16.74 | 12.93 | 9.91 | -19.44 | -15.19 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.153 | 0.998 | 0.260 | 0.103 |
+| +0.20 | 16.68 | 12.75 | 9.90 | -19.47 | -15.44 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.202 | 0.949 | 0.310 | 0.053 |
+| +0.25 | 16.55 | 12.49 | 9.90 | -19.52 | -15.74 | 1.088 | 1.088 | 1.087 | 1.088 | 1.087 | 1.088 | 1.087 | 1.251 | 0.899 | 0.360 | 0.002 |
+
+At fast, 2.625 V, -20 C (the switched divider):
+| dvcb V | s21_140 | band | nf_140 | s11 | s22 | mu_dd_ch | mu_cc_ch | mu_dd_in | mu_cc_in | mu_dd_g | mu_cc_g | mu_least | vce_q1_min | vce_q2_max | vcb_q1_min | vcb_q2_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -0.05 | 28.25 | 17.40 | 4.67 | -7.57 | -3.12 | 1.097 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.321 | 1.229 | 0.425 | 0.332 |
+| +0.00 | 28.38 | 17.51 | 4.66 | -7.54 | -3.13 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.370 | 1.179 | 0.474 | 0.282 |
+| +0.05 | 28.52 | 17.64 | 4.66 | -7.52 | -3.15 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.419 | 1.130 | 0.523 | 0.231 |
+| +0.10 | 28.68 | 17.77 | 4.65 | -7.50 | -3.17 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.468 | 1.081 | 0.572 | 0.181 |
+| +0.15 | 28.85 | 17.91 | 4.64 | -7.47 | -3.20 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.516 | 1.031 | 0.621 | 0.131 |
+| +0.20 | 29.03 | 18.07 | 4.63 | -7.45 | -3.22 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.565 | 0.982 | 0.670 | 0.081 |
+| +0.25 | 29.24 | 18.25 | 4.62 | -7.43 | -3.25 | 1.099 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.613 | 0.933 | 0.718 | 0.030 |
+
 ## The budget (R17; `make budget`)
 
 Before: the drawn-true core (commit 42e4c76, the command bench of this issue run on it).
@@ -570,36 +698,42 @@ With the added lines and inductors at Q 25 at every point (the largest qline of 
 
 The bias steps at tt, 2.5 V, 27 C, slow, 2.375 V, 85 C and fast, 2.625 V, -20 C (design
 review R34), extraction: the table and the sentence below are what `make iref-steps`
-(hogdband/irefsteps.py) printed at commit 85a974f from build/signoff/iref_steps.tt, .slow
+(hogdband/irefsteps.py) printed at commit ea6ea48 from build/signoff/iref_steps.tt, .slow
 and .fast (the sparam, noise and power benches at ireffac 0.25, 0.5, 0.75, 1, each corner at
-its own supply and temperature; 31 s with two ngspice at a time), pasted here:
+its own supply and temperature), pasted here:
 
 | point | iref / law | iref | Sdd21 at 140 GHz | band's least, 132 to 148 GHz | Sdd21 at 140 GHz less the band's least | peak, 100 to 200 GHz | its 3 dB width | Sdd11 at 140 GHz | NF at 140 GHz | supply power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 V, 27 C | 0.25 | 0.350 mA | 8.59 dB | -1.04 dB | 9.63 dB | 14.01 dB at 147.5 GHz | 10.4 GHz | -11.01 dB | 9.59 dB | 13.15 mW |
-| tt, 2.5 V, 27 C | 0.5 | 0.700 mA | 19.99 dB | 9.98 dB | 10.01 dB | 25.07 dB at 146.5 GHz | 9.8 GHz | -11.18 dB | 7.21 dB | 24.46 mW |
-| tt, 2.5 V, 27 C | 0.75 | 1.050 mA | 24.73 dB | 14.61 dB | 10.12 dB | 29.50 dB at 146 GHz | 9.6 GHz | -11.07 dB | 6.74 dB | 35.58 mW |
-| tt, 2.5 V, 27 C | 1 | 1.400 mA | 27.42 dB | 17.28 dB | 10.14 dB | 31.91 dB at 146 GHz | 9.5 GHz | -10.96 dB | 6.61 dB | 46.51 mW |
-| slow, 2.375 V, 85 C | 0.25 | 0.498 mA | 2.02 dB | -2.44 dB | 4.47 dB | 2.18 dB at 141.5 GHz | 15.0 GHz | -18.45 dB | 13.39 dB | 16.25 mW |
-| slow, 2.375 V, 85 C | 0.5 | 0.997 mA | 11.50 dB | 7.28 dB | 4.23 dB | 11.54 dB at 141 GHz | 14.6 GHz | -20.86 dB | 10.52 dB | 30.68 mW |
-| slow, 2.375 V, 85 C | 0.75 | 1.495 mA | 15.07 dB | 11.14 dB | 3.93 dB | 15.07 dB at 140.5 GHz | 14.5 GHz | -20.26 dB | 10.00 dB | 44.72 mW |
-| slow, 2.375 V, 85 C | 1 | 1.993 mA | 16.71 dB | 13.12 dB | 3.59 dB | 16.71 dB at 140 GHz | 14.4 GHz | -19.42 dB | 9.96 dB | 58.47 mW |
-| fast, 2.625 V, -20 C | 0.25 | 0.249 mA | 6.83 dB | -3.62 dB | 10.45 dB | 24.01 dB at 152.5 GHz | 7.2 GHz | -7.25 dB | 8.32 dB | 10.86 mW |
-| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.60 dB | 8.88 dB | 10.73 dB | 37.19 dB at 152 GHz | 6.4 GHz | -7.38 dB | 5.43 dB | 19.72 mW |
-| fast, 2.625 V, -20 C | 0.75 | 0.747 mA | 25.12 dB | 14.30 dB | 10.81 dB | 42.59 dB at 151.5 GHz | 6.2 GHz | -7.47 dB | 4.87 dB | 28.48 mW |
-| fast, 2.625 V, -20 C | 1 | 0.996 mA | 28.34 dB | 17.48 dB | 10.86 dB | 45.59 dB at 151.5 GHz | 6.1 GHz | -7.55 dB | 4.67 dB | 37.14 mW |
+| tt, 2.5 V, 27 C | 0.25 | 0.350 mA | 7.66 dB | -1.92 dB | 9.58 dB | 13.41 dB at 147.5 GHz | 10.4 GHz | -11.27 dB | 9.92 dB | 14.85 mW |
+| tt, 2.5 V, 27 C | 0.5 | 0.700 mA | 20.02 dB | 10.00 dB | 10.02 dB | 25.09 dB at 146.5 GHz | 9.8 GHz | -11.18 dB | 7.21 dB | 24.63 mW |
+| tt, 2.5 V, 27 C | 0.75 | 1.050 mA | 24.75 dB | 14.63 dB | 10.12 dB | 29.51 dB at 146 GHz | 9.6 GHz | -11.06 dB | 6.74 dB | 35.70 mW |
+| tt, 2.5 V, 27 C | 1 | 1.400 mA | 27.44 dB | 17.29 dB | 10.14 dB | 31.92 dB at 146 GHz | 9.5 GHz | -10.96 dB | 6.61 dB | 46.65 mW |
+| slow, 2.375 V, 85 C | 0.25 | 0.498 mA | 1.54 dB | -3.15 dB | 4.69 dB | 1.77 dB at 142 GHz | 15.1 GHz | -19.00 dB | 13.70 dB | 17.55 mW |
+| slow, 2.375 V, 85 C | 0.5 | 0.997 mA | 11.53 dB | 7.29 dB | 4.24 dB | 11.57 dB at 141 GHz | 14.6 GHz | -20.88 dB | 10.52 dB | 30.81 mW |
+| slow, 2.375 V, 85 C | 0.75 | 1.495 mA | 15.07 dB | 11.13 dB | 3.94 dB | 15.08 dB at 140.5 GHz | 14.5 GHz | -20.27 dB | 10.00 dB | 44.86 mW |
+| slow, 2.375 V, 85 C | 1 | 1.993 mA | 16.70 dB | 13.09 dB | 3.61 dB | 16.70 dB at 140 GHz | 14.4 GHz | -19.42 dB | 9.97 dB | 58.52 mW |
+| fast, 2.625 V, -20 C | 0.25 | 0.249 mA | 5.74 dB | -4.61 dB | 10.35 dB | 23.16 dB at 153 GHz | 7.3 GHz | -7.43 dB | 8.72 dB | 13.16 mW |
+| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.68 dB | 8.95 dB | 10.73 dB | 37.25 dB at 152 GHz | 6.4 GHz | -7.38 dB | 5.42 dB | 19.98 mW |
+| fast, 2.625 V, -20 C | 0.75 | 0.747 mA | 25.17 dB | 14.35 dB | 10.82 dB | 42.63 dB at 151.5 GHz | 6.2 GHz | -7.47 dB | 4.87 dB | 28.68 mW |
+| fast, 2.625 V, -20 C | 1 | 0.996 mA | 28.38 dB | 17.51 dB | 10.87 dB | 45.62 dB at 151.5 GHz | 6.1 GHz | -7.54 dB | 4.66 dB | 37.34 mW |
 
-Gain set by iref is offered at no step: none of them, the law's own included, keeps the band's least (132 to 148 GHz) within 3 dB of Sdd21 at 140 GHz at every one of 3 points (tt, 2.5 V, 27 C; slow, 2.375 V, 85 C; fast, 2.625 V, -20 C) (Sdd21 at 140 GHz less the band's least: tt, 2.5 V, 27 C 9.63 to 10.14 dB; slow, 2.375 V, 85 C 3.59 to 4.47 dB; fast, 2.625 V, -20 C 10.45 to 10.86 dB).
+Gain set by iref is offered at no step: none of them, the law's own included, keeps the band's least (132 to 148 GHz) within 3 dB of Sdd21 at 140 GHz at every one of 3 points (tt, 2.5 V, 27 C; slow, 2.375 V, 85 C; fast, 2.625 V, -20 C) (Sdd21 at 140 GHz less the band's least: tt, 2.5 V, 27 C 9.58 to 10.14 dB; slow, 2.375 V, 85 C 3.61 to 4.69 dB; fast, 2.625 V, -20 C 10.35 to 10.87 dB).
 
-The figures agree with R34's (0.25 x iref: Sdd21 2.02 dB and NF 13.39 dB at slow hot;
-6.83 dB at 140 GHz, a 24.01 dB peak at 152.5 GHz 7.2 GHz wide and the band's least
--3.62 dB at fast cold; Sdd11 -7.25 and -18.45 dB). The rule that R34 set for the datasheet
-(the band's least within 3 dB of Sdd21 at 140 GHz at all three corners) offers no step: the
-law's own step misses it by 0.59 dB at slow hot, 7.14 dB at tt and 7.86 dB at fast cold,
-where the response peaks above the band (146 GHz at tt, 151.5 GHz at fast cold) and the
-band's least is at its low edge. The datasheet (hogdband/datasheet.py, its "gain set by
-iref" section) takes the table and the sentence from the run, so it says so; whether the
-rule should instead bound how far a step moves that spread from the law's own (which every
-step here keeps within 1 dB) is left open. The model bench's OP1dB at each step is no
-longer run by `make iref-steps` (the model bench runs three ngspice at once and is the
-dearest of the benches); the model's OP1dB at the law is in the datasheet's model table.
+The rule that R34 set for the datasheet (the band's least within 3 dB of Sdd21 at 140 GHz
+at all three corners) offers no step: the law's own step misses it by 0.61 dB at slow hot,
+7.14 dB at tt and 7.87 dB at fast cold, where the response peaks above the band (146 GHz at
+tt, 151.5 GHz at fast cold) and the band's least is at its low edge. The datasheet
+(hogdband/datasheet.py, its "gain set by iref" section) takes the table and the sentence
+from the run, so it says so; whether the rule should instead bound how far a step moves
+that spread from the law's own (which every step here keeps within 1.2 dB) is left open.
+
+The same run at commit 85a974f, before the enable logic, read at 0.25 x iref Sdd21 8.59,
+2.02 and 6.83 dB at 140 GHz (tt, slow hot, fast cold) and 13.15, 16.25 and 10.86 mW; the
+other steps agree with the table above within 0.1 dB and 0.3 mW. At 0.25 x iref the work
+detector in lna_bias (xmdw, 6 um) does not see the bias line as working, so the dividers
+stay in their mid state: VCB(Q1) 0.19, 0.12, 0.24 V and VCB(Q2) 0.62, 0.59, 0.66 V there
+(the sparam bench's headroom figures), 0.5 to 1.1 dB less gain and 1.3 to 2.3 mW more
+power. The detector was made smaller to see iref fall within 1 to 2 ns (docs/failures.md,
+39); a threshold that also passes 0.25 x iref was not searched. The datasheet says so. The
+model bench's OP1dB at each step is not run by `make iref-steps`; the model's OP1dB at the
+law is in the datasheet's model table.
