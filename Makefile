@@ -109,7 +109,7 @@ standby-gmin: venv layout
 standby-ramp: venv layout
 	@mkdir -p build
 	-signoff sim $(CONFIG) powerup -j 4 --corner slow,fast --at vdd=2.625 --at temp=-20,85 \
-	  --at tramp=1u,20n --out build/standby_ramp > build/standby_ramp.log 2>&1
+	  --at tramp=1u,20n --out build/signoff/standby_ramp > build/standby_ramp.log 2>&1
 	@cat build/standby_ramp.log; ! grep -q "not measured" build/standby_ramp.log
 
 # Design review R1: each core alone (the gain core, incore = 0, and the input core, 1; no
@@ -306,8 +306,9 @@ nofb: venv
 
 # The gain's wake-up (a design run, recorded in docs/review.md): a 140 GHz tone at -40 dBm
 # through the whole amplifier while en and iref rise together from standby
-# (benches/wake_tone.sp, hogdband/waketone.py), at tt, 2.5 V, 27 C, extracted; about 9 min
-# on one thread. The envelope is in the run folder (wake_tone_envelope.csv). No row uses
+# (benches/wake_tone.sp, hogdband/waketone.py), at tt, 2.5 V, 27 C, extracted; about 22 min
+# on one thread (the enable logic's hv MOS, docs/failures.md 45). The envelope is in the run
+# folder (wake_tone_envelope.csv). No row uses
 # the bench, so the target judges the log: it fails where gain_settle_ns was not printed
 # (a run that could not be read, was too short or never settled prints no figure).
 .PHONY: wake-tone

@@ -351,7 +351,7 @@ def points_table(corners, bench, log, cols, cell=fmt, run=None):
     folders = sorted(need(base).glob("*_temp_*"))
     if len(folders) != 12:
         raise ValueError(f"expected the {bench} bench at 12 points in {base}, found {len(folders)}")
-    out = ["| point | " + " | ".join(f"{what}, {unit}" for _, what, unit in cols) + " |",
+    out = ["| point | " + " | ".join(f"{what}, {unit}" if unit else what for _, what, unit in cols) + " |",
            "|---|" + "---|" * len(cols)]
     every = {}
     for folder in folders:

@@ -150,20 +150,23 @@ def wake(t, v):
 def wake_figures(folder):
     """wake() of a run that stops after the settled window (the wake-sens design run's
     shortened bench, hogdband/wakesens.py): standby_states.txt to 1 us or more."""
-    v = read_wrdata_vectors(Path(folder) / "standby_states.txt")
-    t = _vector(v, "time")
-    if t[-1] < SETTLED[1] * (1 - 1e-9):
-        raise StandbyError(f"the transient ends at {t[-1]:g} s, before {SETTLED[1]:g} s")
+    t, v = _transient(Path(folder) / "standby_states.txt", SETTLED[1])
     return wake(t, v)
+
+
+def _transient(path, end):
+    """(time, vectors) of a wrdata file whose transient reaches end (s); else it raises."""
+    v = read_wrdata_vectors(path)
+    t = _vector(v, "time")
+    if t[-1] < end * (1 - 1e-6):
+        raise StandbyError(f"{path}: the transient ends at {t[-1]:g} s, before {end:g} s")
+    return t, v
 
 
 def figures(folder):
     """benches/standby.sp's figures (its post step)."""
     folder = Path(folder)
-    v = read_wrdata_vectors(folder / "standby_states.txt")
-    t = _vector(v, "time")
-    if t[-1] < END * (1 - 1e-6):
-        raise StandbyError(f"the transient ends at {t[-1]:g} s, before {END:g} s")
+    t, v = _transient(folder / "standby_states.txt", END)
     fig = {}
     vce = vce_traces(v)
     # Largest VCE in each state (its transition included), and of all.
@@ -199,10 +202,7 @@ def figures(folder):
 def powerup_figures(folder):
     """benches/powerup.sp's figures (its post step)."""
     folder = Path(folder)
-    v = read_wrdata_vectors(folder / "powerup.txt")
-    t = _vector(v, "time")
-    if t[-1] < STANDBY_END * (1 - 1e-6):
-        raise StandbyError(f"the transient ends at {t[-1]:g} s, before {STANDBY_END:g} s")
+    t, v = _transient(folder / "powerup.txt", STANDBY_END)
     fig = {}
     vce = vce_traces(v)
     fig["vce_max_v"] = max(float(trace.max()) for trace in vce.values())

@@ -53,33 +53,39 @@ From `signoff run signoff/hogdband.toml`, whose last line was **SIGNOFF OPEN**; 
 
 | row | limit | typical | worst | where | status |
 |---|---|---|---|---|---|
-| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.42 dB | 16.71 dB | slow, 2.375 V, 85 C | met |
-| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.28 dB | 13.12 dB | slow, 2.375 V, 85 C | met |
-| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.547 dB | fast, 2.625 V, -20 C | met |
-| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.392 dB | -3.130 dB | fast, 2.625 V, -20 C | missed, on signoff/pending |
-| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.962 dB | slow, 2.375 V, 85 C | met |
+| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.44 dB | 16.70 dB | slow, 2.375 V, 85 C | met |
+| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.29 dB | 13.09 dB | slow, 2.375 V, 85 C | met |
+| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.542 dB | fast, 2.625 V, -20 C | met |
+| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.394 dB | -3.134 dB | fast, 2.625 V, -20 C | missed, on signoff/pending |
+| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.968 dB | slow, 2.375 V, 85 C | met |
 | Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
 | Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.093 | 1.086 | slow, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
 | Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | met |
 | Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.469 dB, mean -0.107 dB | 0.875 dB | tt, sample 11 | met |
-| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.51 mW | 46.51 mW | tt, 2.5 V, 27 C | met |
-| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.130 dB | 0.195 dB | slow, 2.375 V, 85 C | met |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.528 dB, mean 0.025 dB | 1.092 dB | tt, sample 8 | missed, on signoff/pending |
+| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.65 mW | 46.65 mW | tt, 2.5 V, 27 C | met |
+| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.0036 dB | 0.031 dB | slow, 2.375 V, 85 C | met |
 | Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.565 dBm | -0.670 dBm | slow, 2.375 V, 85 C | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.213 V | slow, 2.625 V, -20 C | met |
-| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.122 V | slow, 2.375 V, 85 C | met |
-| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.220 V | fast, 2.375 V, 85 C | met |
-| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.5e-08 | slow, 2.375 V, 85 C | met |
-| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00011 | slow, 2.375 V, 85 C | met |
-| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | met |
-| Supply current with en at 0 V and iref at 0 (standby), from a transient | <= 10 uA | not run at typical | 0.096 uA | slow, 2.375 V, 85 C | met |
-| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.166 ns | slow, 2.625 V, -20 C | met |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.479 dBm | -0.736 dBm | slow, 2.375 V, 85 C | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.151 V | 1.210 V | slow, 2.625 V, -20 C | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.328 V | 0.110 V | slow, 2.375 V, 85 C | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.258 V | 0.223 V | fast, 2.375 V, 85 C | met |
+| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.4e-07 | tt, 2.625 V, -20 C | met |
+| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 5.9e-06 | slow, 2.375 V, 85 C | met |
+| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 2.8e-05 | slow, 2.375 V, 85 C | met |
+| Supply current with en at 0 V and iref at 0 (standby), 2 to 4 us after a 10 us supply ramp, the larger of two time steps | <= 10 uA | not run at typical | 6.703 uA | fast, 2.625 V, 85 C | met |
+| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.776 ns | slow, 2.375 V, -20 C | met |
+| Largest VCE of any HBT in any state of en and iref and any edge between them, from the transient | <= 1.6 V | not run at typical | 1.573 V | slow, 2.625 V, -20 C | met |
+| Count of ngspice's SOA warnings (.option warn=1) over the standby bench's transient | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | met |
+| Largest VCE of any HBT while the supply rises in 10 us into standby and after, from the transient | <= 1.6 V | not run at typical | 1.551 V | slow, 2.625 V, 85 C | met |
+| Count of ngspice's SOA warnings (.option warn=1) over the powerup bench's transients | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | met |
+| Supply current with en at 0 V and iref on (it runs inside the IP), from a transient | <= 10 uA | not run at typical | 6.897 uA | fast, 2.625 V, 85 C | met |
+| Spread of the standby current between the transients at tmax 10 and 4 ns | <= 10 % | not run at typical | 0.024 % | slow, 2.375 V, -20 C | met |
 | Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.077 | fast, 2.625 V, -20 C | met |
 | Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.087 | slow, 2.375 V, 85 C | met |
-| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | met |
+| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.44 dB | 16.73 dB | slow, 2.375 V, 85 C | met |
 <!-- results: end -->
 
 Rows missed are on signoff/pending with their figures and where; their attempts are in

@@ -28,9 +28,10 @@ signoff/pending and are marked below.
           [ noise-matched   ]  [ = loop 2.14 pH    ]
                                [ + strip 9.20 pH   ]
                | CE bases: 2 kohm each from the bias line (iref pin)
-          [ lna_bias: half-size mirror, 4 kohm ] <-- iref
-          [ lna_cbdiv x3: divider 0.88 VCC, two 400 ohm feeds to each core's 2 x 300 fF,
-            its foot switched by en (sg13_hv_nmos) ]
+          [ lna_bias: half-size mirror, 4 kohm; its switch joins iref to the bias line,
+            and its enable logic drives the dividers' switches ] <-- iref, en
+          [ lna_cbdiv x3: switched divider 0.88 VCC (0.745 VCC parked), two 400 ohm feeds
+            to each core's 2 x 300 fF ]
 ```
 
 ## Pins
@@ -41,7 +42,7 @@ signoff/pending and are marked below.
 | out_p, out_n | RF output into 100 ohm differential; DC-blocked, each held at 0 V by 1.1 kohm |
 | vcc | supply, 2.375 to 2.625 V |
 | iref | bias reference current in, by the law below |
-| en | enable, a MOS gate (the three dividers' switches): VCC on, 0 V off; tie to vcc to leave the amplifier on |
+| en | enable, a MOS gate (lna_bias's enable logic): VCC (or VCC/2) on, 0 V standby whatever iref does; tie to vcc to leave the amplifier on |
 | gnd | ground and substrate |
 
 ## Interface
@@ -53,29 +54,44 @@ bench with ireffac 0.9, 1, 1.1):
 
 | point | iref 10% low | iref nominal | iref 10% high |
 |---|---|---|---|
-| tt, 2.5 V, 27 C | 26.49 dB | 27.42 dB | 28.21 dB |
-| slow, 2.375 V, 85 C | 16.21 dB | 16.71 dB | 17.04 dB |
+| tt, 2.5 V, 27 C | 26.51 dB | 27.44 dB | 28.22 dB |
+| slow, 2.375 V, 85 C | 16.20 dB | 16.70 dB | 17.02 dB |
 
 A reference 10% low keeps Sdd21 at 16 dB or more at both points.
 
 **Gain set by iref.** The gain follows the reference: a user's bias block may drive iref
-at a fraction of its law for less gain and supply power. At tt, 2.5 V, 27 C, extraction
-(`make iref-steps`: the model bench, whose whole-amplifier .sp and .noise give Sdd21 and NF
-and whose chain gives OP1dB and input P1dB, and the power bench, each with the reference
-at the step):
+at a fraction of its law for less gain and supply power. At tt, 2.5 V, 27 C, at slow,
+2.375 V, 85 C and at fast, 2.625 V, -20 C, extraction (`make iref-steps`, one run folder a
+corner: the sparam bench gives Sdd21 at 140 GHz, the band's least, the peak over 100 to
+200 GHz with its frequency and 3 dB width, and Sdd11; the noise bench the NF; the power
+bench the supply power; each with the reference at the step):
 
-| iref / law | iref at 27 C | Sdd21 at 140 GHz | NF at 140 GHz | OP1dB, model | input P1dB, model | model's compression fit, largest misfit | supply power |
-|---|---|---|---|---|---|---|---|
-| 0.25 | 0.350 mA | 8.59 dB | 9.59 dB | -13.74 dBm | -21.54 dBm | 0.68 dB | 13.15 mW |
-| 0.5 | 0.700 mA | 19.99 dB | 7.21 dB | -6.77 dBm | -25.92 dBm | 0.48 dB | 24.46 mW |
-| 0.75 | 1.050 mA | 24.73 dB | 6.74 dB | -1.84 dBm | -25.71 dBm | 0.27 dB | 35.58 mW |
-| 1 | 1.400 mA | 27.42 dB | 6.61 dB | 0.57 dBm | -25.99 dBm | 0.11 dB | 46.51 mW |
+| point | iref / law | iref | Sdd21 at 140 GHz | band's least, 132 to 148 GHz | Sdd21 at 140 GHz less the band's least | peak, 100 to 200 GHz | its 3 dB width | Sdd11 at 140 GHz | NF at 140 GHz | supply power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 V, 27 C | 0.25 | 0.350 mA | 7.66 dB | -1.92 dB | 9.58 dB | 13.41 dB at 147.5 GHz | 10.4 GHz | -11.27 dB | 9.92 dB | 14.85 mW |
+| tt, 2.5 V, 27 C | 0.5 | 0.700 mA | 20.02 dB | 10.00 dB | 10.02 dB | 25.09 dB at 146.5 GHz | 9.8 GHz | -11.18 dB | 7.21 dB | 24.63 mW |
+| tt, 2.5 V, 27 C | 0.75 | 1.050 mA | 24.75 dB | 14.63 dB | 10.12 dB | 29.51 dB at 146 GHz | 9.6 GHz | -11.06 dB | 6.74 dB | 35.70 mW |
+| tt, 2.5 V, 27 C | 1 | 1.400 mA | 27.44 dB | 17.29 dB | 10.14 dB | 31.92 dB at 146 GHz | 9.5 GHz | -10.96 dB | 6.61 dB | 46.65 mW |
+| slow, 2.375 V, 85 C | 0.25 | 0.498 mA | 1.54 dB | -3.15 dB | 4.69 dB | 1.77 dB at 142 GHz | 15.1 GHz | -19.00 dB | 13.70 dB | 17.55 mW |
+| slow, 2.375 V, 85 C | 0.5 | 0.997 mA | 11.53 dB | 7.29 dB | 4.24 dB | 11.57 dB at 141 GHz | 14.6 GHz | -20.88 dB | 10.52 dB | 30.81 mW |
+| slow, 2.375 V, 85 C | 0.75 | 1.495 mA | 15.07 dB | 11.13 dB | 3.94 dB | 15.08 dB at 140.5 GHz | 14.5 GHz | -20.27 dB | 10.00 dB | 44.86 mW |
+| slow, 2.375 V, 85 C | 1 | 1.993 mA | 16.70 dB | 13.09 dB | 3.61 dB | 16.70 dB at 140 GHz | 14.4 GHz | -19.42 dB | 9.97 dB | 58.52 mW |
+| fast, 2.625 V, -20 C | 0.25 | 0.249 mA | 5.74 dB | -4.61 dB | 10.35 dB | 23.16 dB at 153 GHz | 7.3 GHz | -7.43 dB | 8.72 dB | 13.16 mW |
+| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.68 dB | 8.95 dB | 10.73 dB | 37.25 dB at 152 GHz | 6.4 GHz | -7.38 dB | 5.42 dB | 19.98 mW |
+| fast, 2.625 V, -20 C | 0.75 | 0.747 mA | 25.17 dB | 14.35 dB | 10.82 dB | 42.63 dB at 151.5 GHz | 6.2 GHz | -7.47 dB | 4.87 dB | 28.68 mW |
+| fast, 2.625 V, -20 C | 1 | 0.996 mA | 28.38 dB | 17.51 dB | 10.87 dB | 45.62 dB at 151.5 GHz | 6.1 GHz | -7.54 dB | 4.66 dB | 37.34 mW |
 
-The model's OP1dB rests on Rapp's law fitted to each stage's transient; its largest misfit
-grows as the current falls (the column above), so the OP1dB at the lower steps is looser
-than at the law's.
+Gain set by iref is offered at no step: none of them, the law's own included, keeps the band's least (132 to 148 GHz) within 3 dB of Sdd21 at 140 GHz at every one of 3 points (tt, 2.5 V, 27 C; slow, 2.375 V, 85 C; fast, 2.625 V, -20 C) (Sdd21 at 140 GHz less the band's least: tt, 2.5 V, 27 C 9.58 to 10.14 dB; slow, 2.375 V, 85 C 3.61 to 4.69 dB; fast, 2.625 V, -20 C 10.35 to 10.87 dB).
 
-![Gain and NF against iref](datasheet_iref.png)
+At 0.25 x iref the enable logic's work detector (lna_bias's xmdw, which holds the CB bases
+at the mid level, 0.745 VCC, until the bias line reaches a working VBE) does not see the
+bias line as working at any of the three corners: the dividers stay in their mid state
+(VCB(Q1) 0.12 to 0.24 V, VCB(Q2) 0.59 to 0.66 V there, against 0.31 to 0.55 and 0.26 to
+0.30 V at 0.5 x iref), with 0.5 to 1.1 dB less gain at 140 GHz and 1.3 to 2.3 mW more
+supply power than before the enable logic (`make iref-steps` at commit 85a974f, recorded in
+docs/review.md, R34); from 0.5 x iref up the bases are at the working tap.
+
+![Gain against iref at three corners](datasheet_iref.png)
 
 No bias state oscillates: the least mu, dd and cc over 1 to 300 GHz, of the chain and of
 each stage alone, at every step (the bias_steps bench of `signoff run signoff/hogdband.toml`, the project's rows
@@ -85,41 +101,83 @@ bias_mu_fast_cold, bias_mu_slow_hot, limit >= 1.05; least 1.077):
 |---|---|---|---|---|
 | fast, 2.625 V, -20 C | 0.25 | 1.103 / 1.106 | 1.097 / 1.106 | 1.102 / 1.106 |
 | fast, 2.625 V, -20 C | 0.5 | 1.101 / 1.106 | 1.096 / 1.106 | 1.089 / 1.106 |
-| fast, 2.625 V, -20 C | 0.75 | 1.098 / 1.106 | 1.095 / 1.106 | 1.081 / 1.104 |
+| fast, 2.625 V, -20 C | 0.75 | 1.099 / 1.106 | 1.095 / 1.106 | 1.081 / 1.104 |
 | fast, 2.625 V, -20 C | 1 | 1.098 / 1.106 | 1.095 / 1.106 | 1.077 / 1.099 |
 | slow, 2.375 V, 85 C | 0.25 | 1.088 / 1.088 | 1.087 / 1.088 | 1.088 / 1.088 |
 | slow, 2.375 V, 85 C | 0.5 | 1.088 / 1.088 | 1.087 / 1.088 | 1.088 / 1.088 |
 | slow, 2.375 V, 85 C | 0.75 | 1.088 / 1.088 | 1.087 / 1.088 | 1.087 / 1.088 |
 | slow, 2.375 V, 85 C | 1 | 1.088 / 1.088 | 1.087 / 1.088 | 1.087 / 1.088 |
 
-**Enable and standby.** en at VCC turns the amplifier on; en at 0 V with iref at 0 turns
-every branch off, the dividers included (standby). The enable does not switch iref: the
-user's bias block turns the reference off with en. The standby bench (extraction, `signoff run signoff/hogdband.toml`;
-benches/standby.sp) takes every figure from one transient with no RF: the supply ramps
-with en and iref off, then en and iref rise together (0.1 ns edges), then en sits at VCC/2
-with iref on and with iref off, then at 0 V with iref on. Wake-up is the time from that
-rise to every branch current (the six collector currents and the three dividers')
-within 10% of its settled value and every vcb within 1% (design review R26). The
-standby and wake-up rows are the project's own, judged at the 12 points:
+**Enable and standby.** en at VCC (or VCC/2) turns the amplifier on; en at 0 V turns every
+branch off whatever iref does (standby): a reference current left on runs in lna_bias's
+reference device, inside the IP, and the vcc pin draws microamperes either way. In standby
+each divider parks its CB bases at 0.745 VCC on 2 Mohm of rhigh and a trickle diode (under
+1 uA) keeps each cascode node defined, so no HBT passes the kit's vce_max of 1.6 V in any
+state of the pins or on any edge between them (design review R32, R39, R40). The order of
+the switches: on the way up the dividers close first, then the bias line, and the CB bases
+leave the mid level (0.745 VCC) for the working tap once the CE devices conduct; on the way
+down the bias line opens first, the bases go to the mid level, and the dividers open 37 to
+88 ns later. Two benches (extraction, `signoff run signoff/hogdband.toml`), each one transient with no RF: the powerup
+bench (benches/powerup.sp) ramps the supply over 10 us with en at 0 V and iref off and
+holds standby to 14 us, and reads the standby current from 12 to 14 us at two time steps;
+the standby bench (benches/standby.sp) starts from the standby's operating point, then en
+and iref rise together (the wake-up) and en (0 V, VCC/2, VCC) and iref (off, on) step
+through every edge between their six states, 0.5 us each. Wake-up is the time from that
+rise to every branch current (the six collector currents and the three dividers') within
+10% of its settled value and every vcb within 1% (design review R26). The rows are the
+project's own, judged at the 12 points:
 
-| point | standby, en 0 V, iref 0, uA | wake-up, ns | 10 ns after, off settled, % | on, mA | en VCC/2, iref on, mA | en VCC/2, iref 0, uA | en 0 V, iref on, mA |
+| point | standby (en 0 V, iref 0), tmax 10 ns, uA | tmax 4 ns, uA | the larger, uA | their spread, % | power-up after the 10 us ramp, us | largest VCE, power-up, V | SOA warnings, count |
 |---|---|---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | 0.056 | 4.699 | 0.923 | 12.74 | 12.73 | 708.40 | 12.55 |
-| fast, 2.625 V, -20 C | 0.055 | 4.906 | 0.599 | 13.16 | 13.15 | 786.64 | 13.21 |
-| fast, 2.375 V, 85 C | 0.079 | 3.512 | 0.869 | 24.16 | 24.15 | 691.64 | 24.12 |
-| fast, 2.625 V, 85 C | 0.079 | 3.636 | 0.332 | 24.69 | 24.68 | 770.72 | 24.87 |
-| slow, 2.375 V, -20 C | 0.069 | 6.052 | 0.844 | 12.22 | 12.21 | 583.81 | 11.92 |
-| slow, 2.625 V, -20 C | 0.069 | 6.166 | 0.435 | 12.47 | 12.46 | 651.49 | 12.25 |
-| slow, 2.375 V, 85 C | 0.096 | 4.804 | 0.963 | 22.63 | 22.61 | 570.06 | 22.29 |
-| slow, 2.625 V, 85 C | 0.096 | 4.684 | 0.813 | 22.84 | 22.82 | 639.50 | 22.48 |
-| tt, 2.375 V, -20 C | 0.061 | 5.373 | 0.909 | 12.49 | 12.48 | 640.73 | 12.24 |
-| tt, 2.625 V, -20 C | 0.061 | 5.533 | 0.422 | 12.81 | 12.80 | 712.64 | 12.71 |
-| tt, 2.375 V, 85 C | 0.086 | 3.944 | 0.983 | 23.45 | 23.43 | 625.87 | 23.25 |
-| tt, 2.625 V, 85 C | 0.086 | 4.020 | 0.645 | 23.81 | 23.80 | 698.99 | 23.67 |
+| fast, 2.375 V, -20 C | 5.378 | 5.378 | 5.378 | 1.8e-06 | 0.908 | 1.283 | 0.000 |
+| fast, 2.625 V, -20 C | 6.259 | 6.259 | 6.259 | 5.6e-07 | 0.097 | 1.385 | 0.000 |
+| fast, 2.375 V, 85 C | 5.864 | 5.864 | 5.864 | 2.7e-05 | 0.660 | 1.349 | 0.000 |
+| fast, 2.625 V, 85 C | 6.703 | 6.703 | 6.703 | 1.8e-06 | 0.096 | 1.453 | 0.000 |
+| slow, 2.375 V, -20 C | 3.339 | 3.338 | 3.339 | 0.024 | 2.556 | 1.290 | 0.000 |
+| slow, 2.625 V, -20 C | 4.288 | 4.288 | 4.288 | 6.9e-05 | 1.474 | 1.382 | 0.000 |
+| slow, 2.375 V, 85 C | 3.603 | 3.603 | 3.603 | 0.0098 | 2.240 | 1.433 | 0.000 |
+| slow, 2.625 V, 85 C | 4.393 | 4.393 | 4.393 | 0.0019 | 1.432 | 1.551 | 0.000 |
+| tt, 2.375 V, -20 C | 4.314 | 4.314 | 4.314 | 8e-05 | 1.726 | 1.286 | 0.000 |
+| tt, 2.625 V, -20 C | 5.075 | 5.075 | 5.075 | 4.2e-05 | 0.730 | 1.360 | 0.000 |
+| tt, 2.375 V, 85 C | 4.586 | 4.586 | 4.586 | 0.0047 | 1.516 | 1.408 | 0.000 |
+| tt, 2.625 V, 85 C | 5.297 | 5.297 | 5.297 | 1.3e-05 | 0.633 | 1.487 | 0.000 |
 
-Over the 12 points: standby 0.055 to 0.096 uA (limit <= 10 uA), wake-up 3.512 to 6.166 ns (limit <= 10 ns). en at VCC/2 is a state between off and on, not a standby: with iref on the amplifier runs (12.21 to 24.68 mA from the supply, the switches part on), with iref at 0 the dividers still draw 570.06 to 786.64 uA. en at 0 V with iref on is no standby either: the CE devices run from the mirror and draw 11.92 to 24.87 mA with the CB bases at VCC.
+| point | en 0 V, iref on, uA | wake-up, ns | drift's peak after it, % | at, ns | largest VCE, any state or edge, V | SOA warnings, count |
+|---|---|---|---|---|---|---|
+| fast, 2.375 V, -20 C | 5.527 | 4.760 | 1.181 | 18.01 | 1.479 | 0.000 |
+| fast, 2.625 V, -20 C | 6.376 | 4.708 | 0.980 | 20.08 | 1.540 | 0.000 |
+| fast, 2.375 V, 85 C | 6.134 | 5.585 | 0.782 | 19.49 | 1.388 | 0.000 |
+| fast, 2.625 V, 85 C | 6.897 | 5.510 | 0.677 | 19.98 | 1.544 | 0.000 |
+| slow, 2.375 V, -20 C | 3.891 | 6.776 | 0.851 | 16.23 | 1.509 | 0.000 |
+| slow, 2.625 V, -20 C | 4.509 | 6.594 | 0.695 | 19.19 | 1.573 | 0.000 |
+| slow, 2.375 V, 85 C | 4.293 | 6.719 | 0.908 | 11.36 | 1.434 | 0.000 |
+| slow, 2.625 V, 85 C | 4.800 | 6.431 | 0.797 | 11.62 | 1.508 | 0.000 |
+| tt, 2.375 V, -20 C | 4.531 | 5.597 | 0.982 | 18.73 | 1.491 | 0.000 |
+| tt, 2.625 V, -20 C | 5.245 | 5.517 | 0.811 | 22.20 | 1.553 | 0.000 |
+| tt, 2.375 V, 85 C | 4.991 | 6.116 | 0.752 | 13.58 | 1.406 | 0.000 |
+| tt, 2.625 V, 85 C | 5.601 | 5.901 | 0.581 | 17.66 | 1.525 | 0.000 |
 
-The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from 4.59 to 8.43 ns, doubling the feed to 6.72 ns. **Thermal drift, apart from the wake-up:** after the electrical settling the branch currents still move with the HBTs' self-heating (npn13G2's rth x cth, one pole of about 5 ns for Nx = 2 in the kit's model, design review R26): 10 ns after en rises the branch furthest from its settled value is 0.332 to 0.983% off it over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) 0.13% against 0.73% with it. **Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB of its settled value 4.04 ns after en rises (within 0.5 dB: 4.48 ns).
+The pin's other states (the supply current in the last 0.1 us of each one's first visit,
+and the park's level at the standby's operating point):
+
+| point | en VCC, iref on, mA | en VCC/2, iref on, mA | en VCC, iref 0, mA | en VCC/2, iref 0, mA | park, vcb / VCC |
+|---|---|---|---|---|---|
+| fast, 2.375 V, -20 C | 12.80 | 12.81 | 1.521 | 1.528 | 0.745 |
+| fast, 2.625 V, -20 C | 13.23 | 13.24 | 1.698 | 1.708 | 0.745 |
+| fast, 2.375 V, 85 C | 24.23 | 24.24 | 1.434 | 1.440 | 0.745 |
+| fast, 2.625 V, 85 C | 24.76 | 24.77 | 1.607 | 1.616 | 0.745 |
+| slow, 2.375 V, -20 C | 12.25 | 12.25 | 1.252 | 1.256 | 0.745 |
+| slow, 2.625 V, -20 C | 12.51 | 12.51 | 1.397 | 1.403 | 0.745 |
+| slow, 2.375 V, 85 C | 22.65 | 22.65 | 1.181 | 1.185 | 0.745 |
+| slow, 2.625 V, 85 C | 22.90 | 22.90 | 1.324 | 1.329 | 0.744 |
+| tt, 2.375 V, -20 C | 12.53 | 12.53 | 1.375 | 1.380 | 0.745 |
+| tt, 2.625 V, -20 C | 12.86 | 12.87 | 1.535 | 1.543 | 0.745 |
+| tt, 2.375 V, 85 C | 23.53 | 23.53 | 1.297 | 1.302 | 0.745 |
+| tt, 2.625 V, 85 C | 23.88 | 23.88 | 1.454 | 1.461 | 0.745 |
+
+Over the 12 points: standby 3.339 to 6.703 uA (limit <= 10 uA; the larger of the two time steps, which differ by at most 0.024%), en low with iref on 3.891 to 6.897 uA (limit <= 10 uA), wake-up 4.708 to 6.776 ns (limit <= 10 ns), the largest VCE of any HBT in any state or edge 1.388 to 1.573 V (limit <= 1.6 V, the kit's vce_max) with 0.000 to 0.000 SOA warnings (limit <= 0), and while the supply rises 1.283 to 1.551 V with 0.000 to 0.000 warnings. Power-up: the bench's supply rises in 10 us, and the standby current settles within 10% 0.096 to 2.556 us after the ramp (the park's time constant). Use a supply that rises in 10 us or longer: with 1 us or 20 ns (`make standby-ramp`, extraction, slow and fast, 2.625 V, -20 and 85 C) the parked CB bases lag the supply and the largest VCE during power-up reaches 1.85 V. en at VCC/2 reads as on. en high with iref off is not a standby: the bias is off but the dividers hold the CB bases at the mid level and draw 1.181 to 1.698 mA; turn iref off with en, or leave it on (en alone turns every branch off).
+
+The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from 5.28 to 7.49 ns, doubling the feed to 5.92 ns. **Thermal drift, apart from the wake-up:** after the electrical settling the branch currents still move with the HBTs' self-heating (npn13G2's rth x cth in the kit's model, design review R26, R35): after the wake-up the branch furthest from its settled value (0.4 to 0.5 us after en rises) peaks at 0.581 to 1.181% off it, 11.36 to 22.20 ns after en rises, over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) the peak is 0.10% against 0.78% with it. **Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB of its settled value 5.33 ns after en rises (within 0.5 dB: 5.78 ns).
 
 **Supply feed.** Every bench feeds vcc through 0.3 nH and 0.3 ohm to the 2 pF pad
 capacitor. The whole amplifier, its feed swept over 0.001, 0.1, 0.3, 1, 2, 3 nH in series with 0.3 ohm,
@@ -132,15 +190,22 @@ a feed of up to 3 nH keeps mu >= 1.05, least 1.098 (dd) and 1.106 (cc); more was
   the hand-written leaf cells of cells/, whose networks read lower (they are tuned on the
   extraction). Its header names its sources and commit, and what a deck supplies: the
   kit's corner libraries, its OSDI models (psp103, r3_cmc) and the corner's qline and
-  qstrip (the loss of the lumped lines and strips).
+  qstrip (the loss of the lumped lines and strips). The kit's environment (design review
+  R36): its ngspice .spiceinit and its xschemrc read $PDK_ROOT and $PDK, so set
+  PDK=ihp-sg13g2 and PDK_ROOT wherever they are read; the OSDI models load from a
+  .spiceinit in the folder ngspice runs in (the kit's, copied there, or the same osdi lines
+  in your own). Without them ngspice runs nothing and says `Unable to find definition of
+  model` for the first rppd resistor; the header quotes the lines (tests/test_symbol.py
+  runs it).
 - The xschem symbol xschem/hogdband.sym (pins as the subcircuit's) includes that netlist;
   xschem/hogdband_tb.sch drives it as the sparam bench does, and its test
   (tests/test_symbol.py) holds its Sdd21 at 140 GHz at typical within 0.05 dB of the
   sign-off run's.
 - hogdband_CORNER.s4p, the four-port Touchstone (ports in_p, in_n, out_p, out_n, 50 ohm
-  each) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C).
-- hogdband_noise_CORNER.s2p, the differential two-port (Sdd, 100 ohm) with its noise
-  parameters from 120 to 160 GHz (design review R25): at each frequency Fmin, Gamma_opt
+  each) at tt (2.5 V, 27 C), slow (2.375 V, 85 C) and fast (2.625 V, -20 C), 1 to 300 GHz.
+- hogdband_noise_CORNER.s2p, the differential two-port (Sdd, 100 ohm) and its noise
+  parameters, both from 120 to 160 GHz in 1 GHz steps (design review R25; its S block at
+  the noise block's frequencies, design review R36): at each frequency Fmin, Gamma_opt
   and Rn fitted by least squares (the model's fit) to the whole amplifier's .noise from
   eight differential source impedances, and a ninth left out as the check (extraction,
   `make noise-view`, hogdband/noiseview.py).
@@ -149,14 +214,15 @@ The noise view at 140 GHz (extraction, `make noise-view`):
 
 | corner | NF at 100 ohm: fit / noise bench | Fmin | Rn | Gamma_opt (100 ohm) | held-out source, largest error over 120 to 160 GHz |
 |---|---|---|---|---|---|
-| tt, 2.5 V, 27 C | 6.609 / 6.609 dB | 6.41 dB | 88.3 ohm | 0.212 at 129.9 deg | 2.7e-10 dB |
-| slow, 2.375 V, 85 C | 9.962 / 9.962 dB | 9.90 dB | 237.5 ohm | 0.114 at 115.1 deg | 1.6e-10 dB |
-| fast, 2.625 V, -20 C | 4.666 / 4.666 dB | 4.34 dB | 45.1 ohm | 0.285 at 132.7 deg | 2.6e-10 dB |
+| tt, 2.5 V, 27 C | 6.609 / 6.609 dB | 6.41 dB | 88.3 ohm | 0.212 at 129.8 deg | 2.5e-10 dB |
+| slow, 2.375 V, 85 C | 9.968 / 9.968 dB | 9.91 dB | 238.0 ohm | 0.114 at 115.1 deg | 2.0e-10 dB |
+| fast, 2.625 V, -20 C | 4.664 / 4.664 dB | 4.34 dB | 45.1 ohm | 0.285 at 132.7 deg | 2.7e-10 dB |
 
 The fit is exact to rounding because .noise is linear: F of a linear noisy two-port has
 the four-parameter form. The view's test (tests/test_noiseview.py) holds the fit at
 100 ohm within 0.05 dB of the noise bench and the held-out source within 0.1 dB, and
-reads the file back with the project's reader and with scikit-rf.
+reads the file back with the project's reader and with scikit-rf, which finds no NaN in S
+or in the noise parameters.
 
 `make layout` also writes the LEF abstract of each drawn cell (build/lef/CELL.lef: size,
 a pin per port on its labelled metal, the rest of the metal under obstructions), judged
@@ -171,33 +237,39 @@ there in the same sign-off run (the whole amplifier's and each stage's .sp and .
 
 | row | limit | typical | worst | where | source | run | status |
 |---|---|---|---|---|---|---|---|
-| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.42 dB | 16.71 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.28 dB | 13.12 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.547 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.392 dB | -3.130 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
-| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.962 dB | slow, 2.375 V, 85 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.44 dB | 16.70 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.29 dB | 13.09 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.542 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.394 dB | -3.134 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.968 dB | slow, 2.375 V, 85 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.093 | 1.086 | slow, 2.625 V, -20 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
 | Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.469 dB, mean -0.107 dB | 0.875 dB | tt, sample 11 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | met |
-| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.51 mW | 46.51 mW | tt, 2.5 V, 27 C | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
-| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.130 dB | 0.195 dB | slow, 2.375 V, 85 C | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.528 dB, mean 0.025 dB | 1.092 dB | tt, sample 8 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | missed, on signoff/pending |
+| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.65 mW | 46.65 mW | tt, 2.5 V, 27 C | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
+| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.0036 dB | 0.031 dB | slow, 2.375 V, 85 C | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
 | Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 1 point; typical: model bench's run at tt | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.565 dBm | -0.670 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.152 V | 1.213 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.326 V | 0.122 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.259 V | 0.220 V | fast, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.5e-08 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00011 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 0.00021 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Supply current with en at 0 V and iref at 0 (standby), from a transient | <= 10 uA | not run at typical | 0.096 uA | slow, 2.375 V, 85 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.166 ns | slow, 2.625 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.479 dBm | -0.736 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.151 V | 1.210 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.328 V | 0.110 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.258 V | 0.223 V | fast, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
+| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.4e-07 | tt, 2.625 V, -20 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 5.9e-06 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 2.8e-05 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
+| Supply current with en at 0 V and iref at 0 (standby), 2 to 4 us after a 10 us supply ramp, the larger of two time steps | <= 10 uA | not run at typical | 6.703 uA | fast, 2.625 V, 85 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.776 ns | slow, 2.375 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Largest VCE of any HBT in any state of en and iref and any edge between them, from the transient | <= 1.6 V | not run at typical | 1.573 V | slow, 2.625 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Count of ngspice's SOA warnings (.option warn=1) over the standby bench's transient | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Largest VCE of any HBT while the supply rises in 10 us into standby and after, from the transient | <= 1.6 V | not run at typical | 1.551 V | slow, 2.625 V, 85 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Count of ngspice's SOA warnings (.option warn=1) over the powerup bench's transients | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Supply current with en at 0 V and iref on (it runs inside the IP), from a transient | <= 10 uA | not run at typical | 6.897 uA | fast, 2.625 V, 85 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
+| Spread of the standby current between the transients at tmax 10 and 4 ns | <= 10 % | not run at typical | 0.024 % | slow, 2.375 V, -20 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
 | Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.077 | fast, 2.625 V, -20 C | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
 | Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.087 | slow, 2.375 V, 85 C | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
-| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.55 dB | 16.91 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
+| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.44 dB | 16.73 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
 
 ## Gain mask
 
@@ -206,55 +278,92 @@ each point's Touchstone of the sparam bench (`signoff run signoff/hogdband.toml`
 
 | point | least Sdd21, 132 to 148 GHz | mask misses (GHz: dB) |
 |---|---|---|
-| fast, 2.375 V, -20 C | 17.29 dB | none |
-| fast, 2.625 V, -20 C | 17.48 dB | none |
+| fast, 2.375 V, -20 C | 17.32 dB | none |
+| fast, 2.625 V, -20 C | 17.51 dB | none |
 | fast, 2.375 V, 85 C | 19.14 dB | none |
-| fast, 2.625 V, 85 C | 19.19 dB | none |
-| slow, 2.375 V, -20 C | 14.17 dB | none |
-| slow, 2.625 V, -20 C | 14.32 dB | none |
-| slow, 2.375 V, 85 C | 13.12 dB | none |
+| fast, 2.625 V, 85 C | 19.20 dB | none |
+| slow, 2.375 V, -20 C | 14.18 dB | none |
+| slow, 2.625 V, -20 C | 14.33 dB | none |
+| slow, 2.375 V, 85 C | 13.09 dB | none |
 | slow, 2.625 V, 85 C | 13.40 dB | none |
-| tt, 2.375 V, -20 C | 16.37 dB | none |
-| tt, 2.625 V, -20 C | 16.50 dB | none |
+| tt, 2.375 V, -20 C | 16.39 dB | none |
+| tt, 2.625 V, -20 C | 16.53 dB | none |
 | tt, 2.375 V, 85 C | 17.46 dB | none |
-| tt, 2.625 V, 85 C | 17.54 dB | none |
-| tt, 2.5 V, 27 C (typical) | 17.28 dB | none |
+| tt, 2.625 V, 85 C | 17.55 dB | none |
+| tt, 2.5 V, 27 C (typical) | 17.29 dB | none |
 
 ## Response
 
 The gain's peak, its frequency and the 3 dB bandwidth (where Sdd21 is within 3 dB of its
 peak) at the 12 points (design review R20): extraction, the sparam bench of `signoff run signoff/hogdband.toml` (its
 0.5 GHz sweep from 100 to 200 GHz; each edge interpolated linearly in dB between two
-points). The response is sharp and moves with the corner: the peak is 16.71
-to 45.59 dB at 140.0 to 151.5 GHz, the 3 dB
+points). The response is sharp and moves with the corner: the peak is 16.70
+to 45.62 dB at 140.0 to 151.5 GHz, the 3 dB
 bandwidth 6.11 to 14.45 GHz. A mixer after the amplifier, and a
 user's margin, must allow for the gain above the 140 GHz figure near the peak.
 
 | point | Sdd21 at 140 GHz, dB | peak Sdd21, dB | at, GHz | 3 dB from, GHz | to, GHz | 3 dB bandwidth, GHz |
 |---|---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | 28.21 | 45.12 | 151.00 | 148.19 | 154.35 | 6.16 |
-| fast, 2.625 V, -20 C | 28.34 | 45.59 | 151.50 | 148.39 | 154.50 | 6.11 |
-| fast, 2.375 V, 85 C | 29.73 | 38.97 | 148.50 | 144.52 | 152.88 | 8.36 |
-| fast, 2.625 V, 85 C | 29.74 | 39.35 | 149.00 | 144.78 | 153.10 | 8.32 |
+| fast, 2.375 V, -20 C | 28.24 | 45.14 | 151.00 | 148.18 | 154.34 | 6.16 |
+| fast, 2.625 V, -20 C | 28.38 | 45.62 | 151.50 | 148.38 | 154.48 | 6.11 |
+| fast, 2.375 V, 85 C | 29.73 | 38.98 | 148.50 | 144.52 | 152.88 | 8.36 |
+| fast, 2.625 V, 85 C | 29.75 | 39.36 | 149.00 | 144.77 | 153.09 | 8.32 |
 | slow, 2.375 V, -20 C | 22.30 | 23.49 | 143.50 | 137.82 | 149.12 | 11.30 |
-| slow, 2.625 V, -20 C | 22.58 | 23.94 | 143.50 | 138.06 | 149.28 | 11.22 |
-| slow, 2.375 V, 85 C | 16.71 | 16.71 | 140.00 | 132.76 | 147.21 | 14.45 |
-| slow, 2.625 V, 85 C | 17.29 | 17.29 | 140.00 | 133.13 | 147.47 | 14.34 |
-| tt, 2.375 V, -20 C | 27.25 | 34.31 | 147.00 | 142.97 | 151.33 | 8.37 |
-| tt, 2.625 V, -20 C | 27.37 | 34.75 | 147.00 | 143.18 | 151.50 | 8.33 |
-| tt, 2.375 V, 85 C | 26.13 | 27.98 | 144.00 | 138.74 | 149.71 | 10.96 |
-| tt, 2.625 V, 85 C | 26.33 | 28.45 | 144.50 | 139.05 | 149.95 | 10.90 |
+| slow, 2.625 V, -20 C | 22.60 | 23.95 | 143.50 | 138.06 | 149.28 | 11.22 |
+| slow, 2.375 V, 85 C | 16.70 | 16.70 | 140.00 | 132.79 | 147.23 | 14.45 |
+| slow, 2.625 V, 85 C | 17.30 | 17.30 | 140.00 | 133.14 | 147.49 | 14.34 |
+| tt, 2.375 V, -20 C | 27.27 | 34.32 | 147.00 | 142.96 | 151.33 | 8.37 |
+| tt, 2.625 V, -20 C | 27.40 | 34.77 | 147.00 | 143.17 | 151.49 | 8.32 |
+| tt, 2.375 V, 85 C | 26.13 | 27.99 | 144.00 | 138.75 | 149.72 | 10.96 |
+| tt, 2.625 V, 85 C | 26.34 | 28.46 | 144.50 | 139.05 | 149.95 | 10.90 |
+
+## Match, common mode and mode conversion
+
+Sdd11, Sdd22, Sdd21, the common-mode gain Scc21, the CMRR (dB Sdd21 less dB Scc21) and the
+mode conversion Scd21 and Sdc21 at 140 GHz at the 12 points (design review R36):
+extraction, the sparam bench of `signoff run signoff/hogdband.toml` (hogdband.mixedmode: 50 ohm a port, so 100 ohm
+differential and 25 ohm common mode).
+
+| point | Sdd11, dB | Sdd22, dB | Sdd21, dB | Scc21 (common-mode gain), dB | CMRR, Sdd21 over Scc21, dB | Scd21 (differential in, common mode out), dB | Sdc21 (common mode in, differential out), dB |
+|---|---|---|---|---|---|---|---|
+| fast, 2.375 V, -20 C | -7.59 | -3.17 | 28.24 | 4.76 | 23.47 | -129.98 | -123.56 |
+| fast, 2.625 V, -20 C | -7.54 | -3.13 | 28.38 | 5.19 | 23.19 | -129.80 | -123.58 |
+| fast, 2.375 V, 85 C | -10.07 | -4.94 | 29.73 | -1.05 | 30.79 | -128.56 | -121.80 |
+| fast, 2.625 V, 85 C | -10.05 | -4.85 | 29.75 | -0.69 | 30.44 | -128.61 | -122.00 |
+| slow, 2.375 V, -20 C | -13.32 | -8.27 | 22.30 | -11.41 | 33.71 | -136.10 | -131.33 |
+| slow, 2.625 V, -20 C | -13.07 | -8.12 | 22.60 | -11.02 | 33.62 | -135.84 | -131.12 |
+| slow, 2.375 V, 85 C | -19.42 | -14.63 | 16.70 | -17.40 | 34.10 | -142.14 | -138.08 |
+| slow, 2.625 V, 85 C | -19.22 | -14.30 | 17.30 | -16.91 | 34.21 | -141.56 | -137.65 |
+| tt, 2.375 V, -20 C | -9.46 | -5.10 | 27.27 | -3.57 | 30.84 | -131.04 | -124.92 |
+| tt, 2.625 V, -20 C | -9.35 | -5.02 | 27.40 | -3.17 | 30.56 | -130.95 | -124.91 |
+| tt, 2.375 V, 85 C | -13.14 | -8.66 | 26.13 | -9.56 | 35.68 | -132.24 | -126.79 |
+| tt, 2.625 V, 85 C | -13.02 | -8.45 | 26.34 | -9.14 | 35.48 | -132.07 | -126.75 |
+
+Over the 12 points Scc21 is -17.40 to 5.19 dB and the CMRR 23.19 to 35.68 dB. Scd21 and Sdc21 reach -121.80 dB. With the untrimmed mismatch of HBTs, resistors and MIM capacitors (the imbalance bench's 30 samples at tt, 2.5 V, 27 C in the same run, extraction), the mode conversion at 140 GHz is at most 0.13 dB (Scd21) and 11.94 dB (Sdc21), and the CMRR at least 31.02 dB.
 
 ## Supply power
 
-Supply power (core, bias reference and dividers) from a transient after a supply ramp,
-extraction, `make power-corners`:
+The supply power (core, bias reference and dividers: vdd times the vcc pin's current and
+iref, both drawn from the supply), the vcc pin's own current (iref not counted: the user's
+bias block supplies iref) and iref, from a transient after a supply ramp with en at vcc,
+at the 12 points: extraction, `make power-corners` (the power bench, benches/power.sp).
+Over the 12 points the vcc pin draws 12.25 to 24.76 mA and the supply
+power is 31.45 to 70.22 mW.
 
-| corner | 2.375 V, -20 C | 2.625 V, -20 C | 2.375 V, 85 C | 2.625 V, 85 C |
-|---|---|---|---|---|
-| tt | 32.01 mW | 36.24 mW | 60.41 mW | 67.72 mW |
-| slow | 31.38 mW | 35.34 mW | 58.47 mW | 65.18 mW |
-| fast | 32.62 mW | 37.14 mW | 62.10 mW | 70.02 mW |
+| point | supply power, vdd x (vcc pin + iref), mW | vcc pin current, iref not counted, mA | iref, mA |
+|---|---|---|---|
+| fast, 2.375 V, -20 C | 32.77 | 12.80 | 0.996 |
+| fast, 2.625 V, -20 C | 37.34 | 13.23 | 0.996 |
+| fast, 2.375 V, 85 C | 62.29 | 24.23 | 1.993 |
+| fast, 2.625 V, 85 C | 70.22 | 24.76 | 1.993 |
+| slow, 2.375 V, -20 C | 31.45 | 12.25 | 0.996 |
+| slow, 2.625 V, -20 C | 35.44 | 12.51 | 0.996 |
+| slow, 2.375 V, 85 C | 58.52 | 22.65 | 1.993 |
+| slow, 2.625 V, 85 C | 65.33 | 22.90 | 1.993 |
+| tt, 2.375 V, -20 C | 32.12 | 12.53 | 0.996 |
+| tt, 2.625 V, -20 C | 36.38 | 12.86 | 0.996 |
+| tt, 2.375 V, 85 C | 60.61 | 23.53 | 1.993 |
+| tt, 2.625 V, 85 C | 67.91 | 23.88 | 1.993 |
 
 ## Without the gain-enhancing strips
 
@@ -264,10 +373,10 @@ R14); extraction, tt, 2.5 V, 27 C, `make nofb` (the nofb bench). Least mu from 1
 
 | | Sdd21 at 140 GHz | least mu dd, 100 to 300 GHz | least mu cc, 100 to 300 GHz |
 |---|---|---|---|
-| whole amplifier, strips out | 26.42 dB | 1.112 | 1.226 |
-| whole amplifier, with the strips | 27.42 dB | 1.111 | 1.204 |
-| gain stage alone, strip out | 7.66 dB | 1.107 | 1.168 |
-| gain stage alone, with the strip | 8.11 dB | 1.104 | 1.147 |
+| whole amplifier, strips out | 26.43 dB | 1.112 | 1.201 |
+| whole amplifier, with the strips | 27.44 dB | 1.111 | 1.181 |
+| gain stage alone, strip out | 7.63 dB | 1.107 | 1.168 |
+| gain stage alone, with the strip | 8.08 dB | 1.104 | 1.147 |
 
 ## Model
 
@@ -275,21 +384,21 @@ hogdband/model.py cascades the stages' own runs at each corner (the model bench 
 four-port transfer matrices for gain, noise correlation matrices for noise, and Rapp's law
 fitted to each stage's 140 GHz transient for compression. Its docstring states what it
 neglects. Its OP1dB is checked against the whole amplifier's own transient by `make
-model-check`: the model's OP1dB less the whole amplifier's is +0.35 to +1.24 dB over tt, slow and fast.
+model-check`: the model's OP1dB less the whole amplifier's is +0.27 to +1.26 dB over tt, slow and fast.
 
 | figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |
 |---|---|---|---|---|
-| Sdd21 at 140 GHz, model (cascade of the stages) | 27.55 dB | 16.91 dB | 28.39 dB | model |
-| Sdd21 at 140 GHz, whole amplifier | 27.42 dB | 16.71 dB | 28.34 dB | extraction |
-| NF at 140 GHz, model (noise correlation matrices) | 6.61 dB | 9.97 dB | 4.66 dB | model |
-| NF at 140 GHz, whole amplifier | 6.61 dB | 9.96 dB | 4.67 dB | extraction |
-| OP1dB, model chain | 0.57 dBm | -0.67 dBm | -0.40 dBm | model |
-| input-referred P1dB, model chain | -25.99 dBm | -16.58 dBm | -27.79 dBm | model |
-| OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.21 dBm | -1.51 dBm | -1.63 dBm | extraction (nine levels, PCHIP through the gain's fall) |
-| input stage: Sdd21 / NF / Fmin at 140 GHz | 9.32 / 6.11 / 5.83 dB | 4.79 / 8.84 / 8.70 dB | 12.63 / 4.26 / 3.86 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| input stage: OP1dB (Rapp fit) | 0.82 dBm | -0.02 dBm | 0.90 dBm | model of the stage's transient |
-| gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.11 / 7.21 / 5.35 dB | 4.52 / 9.64 / 8.01 dB | 9.79 / 5.41 / 3.51 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| gain stage: OP1dB (Rapp fit) | 0.72 dBm | -0.38 dBm | 0.14 dBm | model of the stage's transient |
+| Sdd21 at 140 GHz, model (cascade of the stages) | 27.44 dB | 16.73 dB | 28.39 dB | model |
+| Sdd21 at 140 GHz, whole amplifier | 27.44 dB | 16.70 dB | 28.38 dB | extraction |
+| NF at 140 GHz, model (noise correlation matrices) | 6.61 dB | 9.96 dB | 4.66 dB | model |
+| NF at 140 GHz, whole amplifier | 6.61 dB | 9.97 dB | 4.66 dB | extraction |
+| OP1dB, model chain | 0.48 dBm | -0.74 dBm | -0.41 dBm | model |
+| input-referred P1dB, model chain | -25.96 dBm | -16.46 dBm | -27.79 dBm | model |
+| OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.21 dBm | -1.48 dBm | -1.67 dBm | extraction (nine levels, PCHIP through the gain's fall) |
+| input stage: Sdd21 / NF / Fmin at 140 GHz | 9.29 / 6.10 / 5.83 dB | 4.73 / 8.81 / 8.66 dB | 12.63 / 4.26 / 3.86 dB | extraction (stage alone; NF and Fmin from the noise fit) |
+| input stage: OP1dB (Rapp fit) | 0.74 dBm | -0.14 dBm | 0.89 dBm | model of the stage's transient |
+| gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.08 / 7.22 / 5.34 dB | 4.45 / 9.63 / 7.97 dB | 9.78 / 5.41 / 3.51 dB | extraction (stage alone; NF and Fmin from the noise fit) |
+| gain stage: OP1dB (Rapp fit) | 0.65 dBm | -0.41 dBm | 0.11 dBm | model of the stage's transient |
 
 ## Curves
 
