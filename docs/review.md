@@ -254,6 +254,10 @@ then `signoff/core.toml`), extraction; "schematic" runs are `signoff sim ... --s
 | R40 | a park of 0.8 Mohm or more settles in about 0.1 us; the top leg must be switched | The park is 2 Mohm (0.26 us); the powerup bench reads standby 2 to 4 us after the ramp; the top leg's hv pmos (217 ohm at tt, 159 to 304 ohm) is in the ratio (xrt shortened to 1.95 um) and in the divider sweep; the switches ordered: on the way up the dividers first, the bias line after, the mid level until the CE devices conduct; on the way down the bias line first. A supply that rises faster than 10 us takes the HBTs past 1.6 V while the park catches up (`make standby-ramp`: with the supply rising in 1 us the largest VCE during power-up is 1.66 to 1.85 V at slow and fast, 2.625 V, -20 and 85 C, and in 20 ns 1.69 to 1.71 V at 85 C (1.52 and 1.54 V at -20 C), ngspice printing SOA warnings in those six runs; 10 us: at most 1.55 V at the 12 points); the datasheet states the rise time | closed |
 | R29 (again) | the imbalance row's 30 samples are a draw | Sign-off run: 3 of 30 over 1 dB (1.09 dB worst); the enable logic's devices draw mismatch numbers of their own. 120 samples (`signoff sim signoff/hogdband.toml imbalance --samples 120`): 4 of 120 over 1 dB, worst 1.09 dB (at ea6ea48; an earlier run of the same 120 samples, before the stage benches' replicas, lost sample 113 to an operating point that did not converge, docs/failures.md 42) | open, on signoff/pending (docs/failures.md, 41) |
 
+CI on a clean clone (`.ci/run`, empty HOME) at commit 0b220d2: 10 min 0 s on 8 cores;
+hogdband SIGNOFF OPEN (29 of 31 rows; s22_140 and imbalance on signoff/pending), its
+faults 6 of 6 in 307 s, core SIGNOFF PASS, 382 tests passed.
+
 ### The locked rows before and after (issue 22)
 
 Each locked row's worst figure in the last sign-off run before this issue (the README's
