@@ -161,7 +161,8 @@ def imbalance_db(f, S4):
     return abs(imbalance_signed_db(f, S4))
 
 
-def print_figures(d):
-    """Print each figure as a `name = value` line, the format signoff reads."""
+def print_figures(d, file=None):
+    """Print each figure as a `name = value` line, the format signoff reads (to file, an
+    open text file, or standard output)."""
     for name, value in d.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", file=file)

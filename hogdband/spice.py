@@ -4,7 +4,8 @@ A command bench (signoff help spec, Scripts) runs its own decks. Each is a plain
 benches/ whose title line is kept, with $SIGNOFF_HEADER (models at the corner, vdd, temp,
 seed, the corner's parameters) and $SIGNOFF_NETLIST (the leaf cells, extracted or
 schematic, whichever the sign-off run simulates) included before its body; its own
-`.include cells/...` lines (lines and the levels above the leaves) are made absolute.
+`.include cells/...` lines (lines and the levels above the leaves) and `.include benches/...`
+lines (a bench's own pieces, benches/other_ce.spice) are made absolute.
 """
 import os
 import re
@@ -43,10 +44,11 @@ def set_params(text, values):
 
 def deck(bench, header, netlist, params=None, cells=None):
     """The deck bench (a path) for a run: title, header, leaf cells, then its body with its
-    .param knobs set (params) and its cells/ includes made absolute (cells: the folder of
+    .param knobs set (params) and its cells/ and benches/ includes made absolute (cells: the folder of
     the levels above the leaves, default the project's cells/)."""
     title, body = Path(bench).read_text().split("\n", 1)
     body = body.replace(".include cells/", f".include {Path(cells or ROOT / 'cells')}/")
+    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     body = set_params(body, params or {})
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 

@@ -111,7 +111,7 @@ def wake(t, v):
     # Wake-up: the nine branch currents within 10% and each vcb within 1% of settled.
     keep = t <= SETTLED[1]
     tk = t[keep]
-    wake, branches = 0.0, {}
+    last, branches = 0.0, {}
     for s in STAGES:
         names = [f"i(v.xdut.{s}.vic_{h})" for h in HALVES] + [f"i(v.xdut.{s}.vdiv)"]
         for name in names:
@@ -121,13 +121,13 @@ def wake(t, v):
                 branches[name] = (y, fin)
             tw = last_exit(tk, y, fin, 0.1 * abs(fin), TS) - TS
             fig[f"wake_ns_{s}_{name.split('.')[-1].rstrip(')')}"] = tw * 1e9
-            wake = max(wake, tw)
+            last = max(last, tw)
         y = _vector(v, f"v(xdut.{s}.vcb)")[keep]
         fin = _mean(tk, y, *SETTLED)
         tw = last_exit(tk, y, fin, 0.01 * abs(fin), TS) - TS
         fig[f"wake_ns_{s}_vcb"] = tw * 1e9
-        wake = max(wake, tw)
-    fig["wake_ns"] = wake * 1e9
+        last = max(last, tw)
+    fig["wake_ns"] = last * 1e9
     # Drift after the electrical wake-up (design review R35): each collector current rises
     # to its settled value, then the HBTs' self-heating moves it on (about +1% at tt); the
     # drift is the largest distance from the settled value once the current has first

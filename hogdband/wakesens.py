@@ -132,7 +132,8 @@ def run(work, header, texts, key, f=None, names=()):
     text = spice.deck(ROOT / "benches/standby.sp", header, cells / "leaves.spice", cells=cells)
     spice.run(work / key, shortened(text))
     figures = standby.wake_figures(work / key)
-    (work / key / "post.log").write_text("".join(f"{k} = {x:.6g}\n" for k, x in figures.items()))
+    with open(work / key / "post.log", "w") as log:
+        print_figures(figures, file=log)
     return figures
 
 
