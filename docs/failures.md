@@ -594,3 +594,33 @@ below are from `signoff sim` or `signoff run` on those cells.
   about 1e-7 of the first swing (1e-11 before); with the strip ten times too long the
   chain still passes the bound right after the first kick (ring_dd 2.0 to 2.1 at fast and
   slow, 2.625 V, -20 C; the run ends at 2.27 ns).
+
+## 46. The band collapses at slow transistors with the MIMs at their low corner
+- Seen: the sign-off corners tie the kit's res and cap corners to the HBTs' (slow with
+  wcs, fast with bcs). At the crossing slow_rcbcs (ss, hbt wcs, res and cap bcs; the
+  corner that signoff/hogdband.toml now adds) the extracted amplifier gives the band's
+  least 7.45 to 8.04 dB, Sdd21 at 140 GHz 14.00 dB and NF 10.43 dB (2.375 V, 85 C), with
+  the gain's peak 3.5 to 4 GHz higher than at the lock's slow corner. The other crossing,
+  fast_rcwcs, meets those rows.
+- Cause: each interstage network (and stage 3's output) is a collector shunt line with a
+  small series MIM (9 fF in the gain stages, 12.6 fF in the input stage), which sets both
+  the resonance and the transformation to the next base. With the MIMs at -10% against
+  the slow HBT, the three networks move up together while the amplifier's 3 dB bandwidth
+  is 11 to 14 GHz at slow. At slow_rcbcs, giving only those six MIMs the
+  capacitance they have at wcs (1.22 times their area in the extracted netlist) brings
+  the band back to 13.81 and 12.68 dB (2.375 V, -20 and 85 C; 14.18 and 13.09 dB at the
+  lock's slow corner); the other passives (the 180 fF input block, the resistors) move
+  it by under 0.3 dB. Scratch runs of the extracted netlists, recorded in
+  docs/attempts/crossing_analysis.md.
+
+## 47. The work detector stops at the crossing of slow transistors and low resistors
+- Seen: at the crossing slow_rcbcs, 2.625 V, -20 C the whole amplifier's CB bases stay at
+  the mid tap with the amplifier on (VCB of Q1 0.039 V, headroom_vcb_q1's floor 0.08 V);
+  at 2.375 V, -20 C the stage benches' and the kick bench's operating points fail and the
+  wake-up takes 11.95 ns. From a supply ramp, that stage bench settles with lna_bias's wn
+  at 1.02 V, w at 1.34 V and wb at 1.45 V: the NOR and the inverter after it sit between
+  their levels.
+- Cause: xmdw (6/1 um hv nmos, its gate on vb) must sink the rhigh pull-up xrpu2 from
+  req; with the hv nmos's threshold high (ss, cold) and rhigh low (bcs) it cannot pull wn
+  under the NOR's threshold, more so at 2.625 V. The lock's slow corner pairs ss with
+  rhigh at wcs, where the pull-up is weak.
