@@ -205,6 +205,50 @@ s22-attempt-1 s22-attempt-2 s22-attempt-3: s22-attempt-%: venv
 	  echo >> build/attempts/s22_140_$*.md; done
 	@cat build/attempts/s22_140_$*.md
 
+# The three attempts on the crossing slow_rcbcs (docs/attempts/crossing_N.md, N = 1, 2, 3;
+# docs/failures.md 46) and the run of its cause (N = cause: the six small series MIMs given
+# their wcs capacitance at the bcs corner, docs/attempts/crossing_analysis.md): each clones the repository at its commit (uncommitted changes are
+# not in the copy) into build/attempts/crossing_N, applies docs/attempts/crossing_N.patch,
+# redraws the copy's layout and runs the sparam and noise benches at the 20 points (the
+# lock's corners and the crossings, each at 2.375 and 2.625 V and -20 and 85 C) once for
+# each --at setting in CROSS_AT_N, and the stage benches at fast and fast_rcwcs (where
+# each stage's mu is least); hogdband/attempts.py tables each setting's worst over the
+# points into build/attempts/crossing_N.md. The product is never edited. signoff sim exits
+# 1 where a row is missed; the target fails where a figure is not measured.
+POINTS20 := --at vdd=2.375,2.625 --at temp=-20,85
+CROSS_ROWS := s21_140,s21_band,nf_140,s11_140,s22_140,mu_dd_chain,mu_cc_chain
+CROSS_AT_1 := ""
+CROSS_AT_2 := "--at att2_sh=80e-12,90e-12,100e-12 --at att2_se=100e-12"
+CROSS_AT_3 := ""
+CROSS_AT_cause := ""
+.PHONY: crossing-attempts crossing-attempt-1 crossing-attempt-2 crossing-attempt-3 crossing-attempt-cause
+crossing-attempts: crossing-attempt-1 crossing-attempt-2 crossing-attempt-3 crossing-attempt-cause
+crossing-attempt-1 crossing-attempt-2 crossing-attempt-3 crossing-attempt-cause: crossing-attempt-%: venv
+	@mkdir -p build/attempts
+	rm -rf build/attempts/crossing_$* build/attempts/crossing_$*.md
+	git clone -q . build/attempts/crossing_$*
+	git -C build/attempts/crossing_$* apply $(CURDIR)/docs/attempts/crossing_$*.patch
+	$(MAKE) -C build/attempts/crossing_$* layout > build/attempts/crossing_$*.layout.log 2>&1 || \
+	  { cat build/attempts/crossing_$*.layout.log; exit 1; }
+	k=0; for at in $(CROSS_AT_$*); do k=$$((k + 1)); \
+	  (cd build/attempts/crossing_$* && signoff sim signoff/hogdband.toml sparam noise -j 4 $(POINTS20) $$at \
+	    --out build/signoff/crossing_$*.$$k > ../crossing_$*.$$k.log 2>&1); \
+	  ! grep -q "not measured" build/attempts/crossing_$*.$$k.log || { cat build/attempts/crossing_$*.$$k.log; exit 1; }; \
+	  echo "Setting $$k, \`$$at\` (build/attempts/crossing_$*/build/signoff/crossing_$*.$$k), the sparam and noise benches:" >> build/attempts/crossing_$*.md; \
+	  echo >> build/attempts/crossing_$*.md; \
+	  $(VENV)/bin/python -m hogdband.attempts build/attempts/crossing_$*/build/signoff/crossing_$*.$$k/spec/values.csv \
+	    --rows $(CROSS_ROWS) >> build/attempts/crossing_$*.md || exit 1; \
+	  echo >> build/attempts/crossing_$*.md; \
+	  (cd build/attempts/crossing_$* && signoff sim signoff/hogdband.toml stage_input stage_gain -j 4 \
+	    --corner fast,fast_rcwcs $(POINTS20) $$at --out build/signoff/crossing_$*.$$k.stages > ../crossing_$*.$$k.stages.log 2>&1); \
+	  ! grep -q "not measured" build/attempts/crossing_$*.$$k.stages.log || { cat build/attempts/crossing_$*.$$k.stages.log; exit 1; }; \
+	  echo "The same setting, the stage benches at fast and fast_rcwcs (crossing_$*.$$k.stages):" >> build/attempts/crossing_$*.md; \
+	  echo >> build/attempts/crossing_$*.md; \
+	  $(VENV)/bin/python -m hogdband.attempts build/attempts/crossing_$*/build/signoff/crossing_$*.$$k.stages/spec/values.csv \
+	    --rows mu_dd_input,mu_cc_input,mu_dd_gain,mu_cc_gain >> build/attempts/crossing_$*.md || exit 1; \
+	  echo >> build/attempts/crossing_$*.md; done
+	@cat build/attempts/crossing_$*.md
+
 # Design review R9: dB S31, dB S42 and the imbalance at 140 GHz for +10% area of each HBT
 # alone, at tt, 2.5 V, 27 C: the command bench area_sens (hogdband/sensitivity.py, models
 # and leaf cells from the sign-off run); recorded in docs/review.md.

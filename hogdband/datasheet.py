@@ -9,7 +9,7 @@ Reads, and fails on any that is missing or garbled:
   figures its post step printed (post.log: the peak, its frequency, the 3 dB edges; Sdd11,
   Sdd22, the common mode and the mode conversion at 140 GHz), the imbalance bench's
   samples' post.log (the signed imbalance, the mode conversion under mismatch), the
-  model bench's run at tt, slow and fast (spec/model/CORNER/: model.json, the Touchstone of
+  model bench's run at every corner (spec/model/CORNER/: model.json, the Touchstone of
   the whole amplifier, of each stage and of the model's cascade, and the runs' folders),
   the standby and powerup benches' post logs and the bias_steps bench's log;
 - the design runs of `make nofb`, `make power-corners` (each point's run.log: the supply
@@ -19,7 +19,14 @@ Reads, and fails on any that is missing or garbled:
 - the rows' limits and words from signoff/hogdband.toml and the locked limits it includes,
   and signoff/pending.
 
-The worst point of every row is picked by hogdband.corners.worst; the gain mask
+The sign-off run's points are each corner of the configuration (the lock's tt, slow and
+fast, then the project's crossings of process and passives) at the supplies and
+temperatures of the rows that hold at every corner (run_points: 20); a table of the run's
+point folders fails where it finds another count. The design runs made at the lock's
+corners only (`make power-corners`, `make iref-steps`, `make model-check`, `make
+noise-view`) keep their 12 points or three corners. The worst point of every row is picked
+by hogdband.corners.worst, and where it is at a crossing the results table also gives the
+row's worst at the lock's corners; the gain mask
 (hogdband.masks.AMPLIFIER_MASK) is applied to every point's Touchstone. Every figure names
 its source (extraction or model) and its run.
 """
@@ -80,12 +87,76 @@ def printed(path):
 
 
 def configuration():
-    """(rows {name: spec}, corners {name: corner}) of signoff/hogdband.toml and its include."""
+    """(rows {name: spec}, corners {name: corner}) of signoff/hogdband.toml and its include.
+    Both hold the locked limits' first, then the project's own (its [[corner]] entries, the
+    crossings of process and passives), each marked locked True or False. The lock's corners
+    must be CORNERS, in that order (the datasheet's design runs are made there)."""
     conf = tomllib.loads(need(ROOT / "signoff/hogdband.toml").read_text())
     limits = tomllib.loads(need(ROOT / conf["include"]).read_text())
     rows = {r["name"]: dict(r, locked=True) for r in limits["spec"]}
     rows.update({r["name"]: dict(r, locked=False) for r in conf.get("spec", [])})
-    return rows, {c["name"]: c for c in limits["corner"]}
+    corners = {c["name"]: dict(c, locked=True) for c in limits["corner"]}
+    if tuple(corners) != CORNERS:
+        raise ValueError(f"{conf['include']}: the lock's corners are {', '.join(corners)}, not {', '.join(CORNERS)}")
+    for c in conf.get("corner", []):
+        if c["name"] in corners:
+            raise ValueError(f"signoff/hogdband.toml: corner {c['name']!r} is already a corner")
+        corners[c["name"]] = dict(c, locked=False)
+    return rows, corners
+
+
+def sweep(rows):
+    """{'vdd': [...], 'temp': [...]}: the supplies and temperatures at which every corner
+    runs the rows that hold at every corner (an 'at' and no corners of their own). Those
+    rows must agree."""
+    found = {(tuple(float(v) for v in r["at"]["vdd"]), tuple(float(t) for t in r["at"]["temp"]))
+             for r in rows.values() if "at" in r and "corners" not in r}
+    if len(found) != 1:
+        raise ValueError("the rows that hold at every corner do not share one set of supplies and "
+                         f"temperatures: {sorted(found)}")
+    vdd, temp = found.pop()
+    return {"vdd": list(vdd), "temp": list(temp)}
+
+
+def run_points(corners, at=None):
+    """[(corner, vdd, temp)]: the points of a run at corners (in their order) at the
+    supplies and temperatures at (default: the configuration's sweep), each corner's at
+    temp, then vdd, ascending. At the configuration's five corners, 20; at the lock's
+    three (a design run's --corner tt,slow,fast), 12."""
+    at = at or sweep(configuration()[0])
+    return [(c, v, t) for c in corners for t in sorted(at["temp"]) for v in sorted(at["vdd"])]
+
+
+def and_list(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def points_text(corners, at=None):
+    """The run's points in words: 'the 20 points (tt, slow and fast, the lock's corners, and
+    the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C)'."""
+    at = at or sweep(configuration()[0])
+    lock = [c for c in corners if c in CORNERS]
+    cross = [c for c in corners if c not in CORNERS]
+    names = f"{and_list(lock)}, the lock's corners" + (f", and the crossing{'s' if len(cross) > 1 else ''} "
+                                                       f"{and_list(cross)}" if cross else "")
+    vdd = and_list(f"{v:g}" for v in sorted(at["vdd"]))
+    temp = and_list(f"{t:g}" for t in sorted(at["temp"]))
+    return f"the {len(run_points(corners, at))} points ({names}, each at {vdd} V and {temp} C)"
+
+
+def crossings_text(corners):
+    """The crossing corners (those not in the lock) in words, from their kit corners:
+    'slow_rcbcs (ss transistors, hbt wcs, res and cap bcs; 2.375 V, 85 C) and ...'."""
+    out = []
+    for name, c in corners.items():
+        if name in CORNERS:
+            continue
+        kit = [f"{c.get('process', 'tt')} transistors", f"hbt {c.get('hbt', c.get('process', 'tt'))}"]
+        res, cap = c.get("res", "typ"), c.get("cap", "typ")
+        kit.append(f"res and cap {res}" if res == cap else f"res {res}, cap {cap}")
+        out.append(f"{name} ({', '.join(kit)}; {float(c['vdd']):g} V, {float(c['temp']):g} C)")
+    return and_list(out) if out else ""
 
 
 def values(path, corners):
@@ -125,12 +196,34 @@ def where(rec):
     return f"{rec['corner']}, {rec['vdd']:g} V, {rec['temp']:g} C"
 
 
-def point_words(folder, corners):
-    """A run folder's point in words: fast_temp_-20_vdd_2.375 -> 'fast, 2.375 V, -20 C'."""
+def folder_point(folder, corners):
+    """A run folder's point (corner, vdd, temp): slow_rcbcs_temp_-20_vdd_2.375 ->
+    ('slow_rcbcs', 2.375, -20.0)."""
     m = re.fullmatch(r"(\w+?)_temp_([-\d.]+)_vdd_([\d.]+)", folder)
     if not m or m[1] not in corners:
         raise ValueError(f"unreadable run folder {folder!r}")
-    return where({"corner": m[1], "vdd": float(m[3]), "temp": float(m[2])})
+    return m[1], float(m[3]), float(m[2])
+
+
+def point_words(folder, corners):
+    """A run folder's point in words: fast_temp_-20_vdd_2.375 -> 'fast, 2.375 V, -20 C'."""
+    corner, vdd, temp = folder_point(folder, corners)
+    return where({"corner": corner, "vdd": vdd, "temp": temp})
+
+
+def point_folders(base, corners, what, at=None):
+    """The point folders (CORNER_temp_T_vdd_V) in a bench's run folder base, one for each
+    point of run_points(corners, at), in that order. It fails where their count is not the
+    points' or where they are not those points."""
+    want = run_points(corners, at)
+    folders = sorted(need(base).glob("*_temp_*"))
+    if len(folders) != len(want):
+        raise ValueError(f"expected {what} at {len(want)} points in {base}, found {len(folders)}")
+    found = {folder_point(f.name, corners): f for f in folders}
+    if set(found) != set(want):
+        raise ValueError(f"{base}: the folders are not the points of {', '.join(corners)} at {len(want)} points "
+                         f"(missing {sorted(set(want) - set(found))}, not asked {sorted(set(found) - set(want))})")
+    return [found[p] for p in want]
 
 
 def fmt(x, unit=""):
@@ -152,9 +245,10 @@ def meets(spec, x):
     return ("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
 
 
-def model_run(corner):
-    """The model bench's run folder at corner in the sign-off run, with its record."""
-    folder = need(SIGNOFF / "spec" / "model" / corner)
+def model_run(corner, run=None):
+    """The model bench's run folder at corner in the sign-off run (run: the run folder,
+    default the sign-off run's), with its record."""
+    folder = need(Path(run or SIGNOFF) / "spec" / "model" / corner)
     return folder, json.loads(need(folder / "model.json").read_text())
 
 
@@ -212,14 +306,49 @@ def pending_keys():
     return keys
 
 
+LOCK_COLUMN = "worst at the lock's corners (where)"
+
+
+def lock_worst(spec, recs, pick):
+    """The cell of LOCK_COLUMN: 'the same' where the row's worst point (pick) is at one of
+    the lock's corners (CORNERS); else the worst of the row's points at the lock's corners,
+    its point and whether the row is met there: '16.70 dB (slow, 2.375 V, 85 C): met'."""
+    if pick["corner"] in CORNERS:
+        return "the same"
+    at_lock = [r for r in recs if r["corner"] in CORNERS]
+    if not at_lock:
+        return "not run there"
+    sense = "min" if "min" in spec else "max"
+    low = worst(at_lock, "value", sense)
+    return (f"{fmt(low['value'], spec.get('unit', ''))} ({where(low)}): "
+            f"{'met' if meets(spec, low['value']) else 'missed'}")
+
+
+def worst_words(corners, at=None):
+    """What the results table's worst and LOCK_COLUMN are (a clause, no final full stop):
+    the run's points (points_text), the crossing corners (crossings_text), and the lock's
+    column."""
+    crossings = crossings_text(corners)
+    lock_points = len(run_points([c for c in corners if c in CORNERS], at))
+    return (f"a row that holds at every corner runs at {points_text(corners, at)}"
+            + (f". The crossings are the project's own corners (signoff/hogdband.toml), each a transistor "
+               f"corner of the lock with the passives at their other end: {crossings}" if crossings else "")
+            + f". {LOCK_COLUMN[0].upper() + LOCK_COLUMN[1:]}: where the worst point is at a crossing, the "
+            f"worst of the row's points at the lock's corners alone ({and_list(CORNERS)}: the lock's "
+            f"{lock_points} points, or the row's own points there) and whether the row is met there; \"the "
+            f"same\" where the worst point is at one of the lock's corners. Status: from the worst of all "
+            f"the row's points")
+
+
 def row_table(rows, vals, typical, pending, compact=False):
-    """The table of every row: limit, typical, worst and where, source, run, status
-    (compact: no source and run columns, for the README)."""
+    """The table of every row: limit, typical, worst and where, the worst at the lock's
+    corners where the worst is at a crossing (lock_worst), source, run, status (compact: no
+    source and run columns, for the README). The status is the worst's, over all points."""
     if compact:
-        out = ["| row | limit | typical | worst | where | status |", "|---|---|---|---|---|---|"]
+        out = [f"| row | limit | typical | worst | where | {LOCK_COLUMN} | status |", "|---|---|---|---|---|---|---|"]
     else:
-        out = ["| row | limit | typical | worst | where | source | run | status |",
-               "|---|---|---|---|---|---|---|---|"]
+        out = [f"| row | limit | typical | worst | where | {LOCK_COLUMN} | source | run | status |",
+               "|---|---|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
         bench, fig = spec["figure"].split(".")
         unit = spec.get("unit", "")
@@ -251,7 +380,8 @@ def row_table(rows, vals, typical, pending, compact=False):
         run = f"{bench} bench, {RUN_SIGNOFF}, {npts} point{'s' if npts > 1 else ''}"
         if typ_run:
             run += f"; typical: {typ_run}"
-        cols = [spec["about"], limit_text(spec), typ, fmt(pick["value"], unit), where(pick)]
+        cols = [spec["about"], limit_text(spec), typ, fmt(pick["value"], unit), where(pick),
+                lock_worst(spec, recs, pick)]
         cols += [status] if compact else [source, run, status]
         out.append("| " + " | ".join(cols) + " |")
     return "\n".join(out)
@@ -261,26 +391,27 @@ README_BEGIN = "<!-- results: generated by `make datasheet` (hogdband/datasheet.
 README_END = "<!-- results: end -->"
 
 
-def readme_results(path, table, verdict):
+def readme_results(path, table, verdict, words=""):
     """Write the results table into the README between its two markers, which must be
-    there once each; the rest of the README is left as it is."""
+    there once each, with words (what the points are) after its first line; the rest of
+    the README is left as it is."""
     text = need(path).read_text()
     if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
         raise ValueError(f"{path}: the results markers are not there once each")
     head, rest = text.split(README_BEGIN)
     _, tail = rest.split(README_END)
     body = (f"\nFrom {RUN_SIGNOFF}, whose last line was **SIGNOFF {verdict}**; extraction, "
-            "except the model's rows.\n\n" + table + "\n")
+            "except the model's rows." + (f" {words}" if words else "") + "\n\n" + table + "\n")
     path.write_text(head + README_BEGIN + body + README_END + tail)
 
 
-def mask_table(corners):
-    """The gain mask on every point's Touchstone of the sign-off run's sparam bench and on
-    the model bench's whole amplifier at tt, 2.5 V, 27 C."""
-    files = sorted(need(SIGNOFF / "spec" / "sparam").glob("*/hogdband.s4p"))
-    if len(files) != 12:
-        raise ValueError(f"expected the sparam bench's Touchstone at 12 points, found {len(files)}")
-    files.append(model_run("tt")[0] / "hogdband.s4p")
+def mask_table(corners, run=None, at=None):
+    """The gain mask on every point's Touchstone of the sign-off run's sparam bench (each of
+    corners at the supplies and temperatures at, point_folders) and on the model bench's
+    whole amplifier at tt, 2.5 V, 27 C (run: the run folder, default the sign-off run's)."""
+    folders = point_folders(Path(run or SIGNOFF) / "spec" / "sparam", corners, "the sparam bench's Touchstone", at)
+    files = [need(folder / "hogdband.s4p") for folder in folders]
+    files.append(model_run("tt", run)[0] / "hogdband.s4p")
     out = ["| point | least Sdd21, 132 to 148 GHz | mask misses (GHz: dB) |", "|---|---|---|"]
     for path in files:
         f, S, _ = read_touchstone(path)
@@ -294,10 +425,13 @@ def mask_table(corners):
 
 def power_table(corners, run=None):
     """(table, span) of `make power-corners` at the 12 points (points_table on each point's
-    run.log): the supply power, the vcc pin's current (iref not counted) and iref."""
+    run.log): the supply power, the vcc pin's current (iref not counted) and iref. The
+    design run is made at the lock's corners only (--corner tt,slow,fast), so of corners
+    only those count."""
     cols = (("pdc_mw", "supply power, vdd x (vcc pin + iref)", "mW"),
             ("ivcc_ma", "vcc pin current, iref not counted", "mA"), ("iref_ma", "iref", "mA"))
-    return points_table(corners, "power", "run.log", cols, run=run or BUILD / "power_corners")
+    lock = {c: v for c, v in corners.items() if c in CORNERS}
+    return points_table(lock, "power", "run.log", cols, run=run or BUILD / "power_corners")
 
 
 # Mode conversion under this level in dB is the simulator's floor, not the circuit's: the
@@ -307,8 +441,9 @@ FLOOR_DB = -150
 
 def modes_table(corners, run=None):
     """(table, span) of the match, the common mode and the mode conversion at 140 GHz at the
-    12 points: the sparam bench's figures (hogdband.figures.sparam_figures and mode_figures)
-    in the sign-off run, from each point's post.log (points_table)."""
+    run's points (each of corners at the configuration's sweep): the sparam bench's figures
+    (hogdband.figures.sparam_figures and mode_figures) in the sign-off run, from each
+    point's post.log (points_table)."""
     cols = (("s11_140_db", "Sdd11", "dB"), ("s22_140_db", "Sdd22", "dB"),
             ("s21_140_db", "Sdd21", "dB"), ("scc21_140_db", "Scc21 (common-mode gain)", "dB"),
             ("cmrr_140_db", "CMRR, Sdd21 over Scc21", "dB"),
@@ -317,10 +452,11 @@ def modes_table(corners, run=None):
     return points_table(corners, "sparam", "post.log", cols, cell=lambda x: f"{x:.2f}", run=run)
 
 
-def modes_words(span, samples):
-    """Sentences on the modes' table (its span) and on the mode conversion under mismatch
-    (samples: [(log, figures)] of the imbalance bench's samples)."""
-    words = (f"Over the 12 points Scc21 is {span['scc21_140_db'][0]:.2f} to {span['scc21_140_db'][1]:.2f} dB "
+def modes_words(span, samples, points="the points"):
+    """Sentences on the modes' table (its span, over points: the points in words,
+    points_text) and on the mode conversion under mismatch (samples: [(log, figures)] of
+    the imbalance bench's samples)."""
+    words = (f"Over {points}, Scc21 is {span['scc21_140_db'][0]:.2f} to {span['scc21_140_db'][1]:.2f} dB "
              f"and the CMRR {span['cmrr_140_db'][0]:.2f} to {span['cmrr_140_db'][1]:.2f} dB. ")
     conv = max(span["scd21_140_db"][1], span["sdc21_140_db"][1])
     if conv < FLOOR_DB:
@@ -342,15 +478,15 @@ def modes_words(span, samples):
     return words
 
 
-def points_table(corners, bench, log, cols, cell=fmt, run=None):
-    """(table, {figure: (least, largest)} over the 12 points) of the figures cols (name,
+def points_table(corners, bench, log, cols, cell=fmt, run=None, at=None):
+    """(table, {figure: (least, largest)} over the points) of the figures cols (name,
     words, unit) that a run's bench printed into each point's log (run: the run folder,
-    default the sign-off run's). A missing figure, or one that is not a finite number,
-    stops it."""
+    default the sign-off run's). The points are each of corners at the supplies and
+    temperatures at (default the configuration's sweep), in that order (point_folders):
+    20 in the sign-off run, 12 in a design run at the lock's corners. A point folder
+    missing or too many, a missing figure, or one that is not a finite number, stops it."""
     base = Path(run or SIGNOFF) / "spec" / bench
-    folders = sorted(need(base).glob("*_temp_*"))
-    if len(folders) != 12:
-        raise ValueError(f"expected the {bench} bench at 12 points in {base}, found {len(folders)}")
+    folders = point_folders(base, corners, f"the {bench} bench", at)
     out = ["| point | " + " | ".join(f"{what}, {unit}" if unit else what for _, what, unit in cols) + " |",
            "|---|" + "---|" * len(cols)]
     every = {}
@@ -368,8 +504,9 @@ def points_table(corners, bench, log, cols, cell=fmt, run=None):
     return "\n".join(out), {name: (min(v), max(v)) for name, v in every.items()}
 
 
-def standby_table(corners):
-    """The enable pin's tables in the sign-off run (points_table), from each point's
+def standby_table(corners, run=None):
+    """The enable pin's tables in the sign-off run (points_table; run: the run folder,
+    default the sign-off run's), from each point's
     post.log (hogdband/standby.py): power-up and standby (the powerup bench), the states
     and edges (the standby bench), and the pin's other states' supply currents."""
     power = (("standby_tmax10n_ua", "standby (en 0 V, iref 0), tmax 10 ns", "uA"),
@@ -382,9 +519,9 @@ def standby_table(corners):
     states = (("on_ma", "en VCC, iref on", "mA"), ("en_mid_on_ma", "en VCC/2, iref on", "mA"),
               ("en_h0_ma", "en VCC, iref 0", "mA"), ("en_m0_ma", "en VCC/2, iref 0", "mA"),
               ("park_ratio", "park, vcb / VCC", ""))
-    table0, span0 = points_table(corners, "powerup", "post.log", power)
-    table, span = points_table(corners, "standby", "post.log", cols)
-    table2, span2 = points_table(corners, "standby", "post.log", states)
+    table0, span0 = points_table(corners, "powerup", "post.log", power, run=run)
+    table, span = points_table(corners, "standby", "post.log", cols, run=run)
+    table2, span2 = points_table(corners, "standby", "post.log", states, run=run)
     span0 = {f"powerup_{k}" if k in ("vce_max_v", "soa_warnings") else k: v for k, v in span0.items()}
     return table0, table, table2, dict(span0, **span, **span2)
 
@@ -494,14 +631,15 @@ def noise_view_table():
     return "\n".join(out)
 
 
-def response_table(corners):
-    """The gain's peak, its frequency and the 3 dB bandwidth at the 12 points (design review
-    R20): the sparam bench's figures in the sign-off run (its 0.5 GHz sweep, 100 to 200 GHz),
-    from each point's post.log (points_table)."""
+def response_table(corners, run=None):
+    """The gain's peak, its frequency and the 3 dB bandwidth at the run's points (design
+    review R20): the sparam bench's figures in the sign-off run (run: the run folder, default
+    the sign-off run's; its 0.5 GHz sweep, 100 to 200 GHz), from each point's post.log
+    (points_table)."""
     cols = (("s21_140_db", "Sdd21 at 140 GHz", "dB"), ("peak_db", "peak Sdd21", "dB"),
             ("peak_ghz", "at", "GHz"), ("bw3_lo_ghz", "3 dB from", "GHz"), ("bw3_hi_ghz", "to", "GHz"),
             ("bw3_ghz", "3 dB bandwidth", "GHz"))
-    return points_table(corners, "sparam", "post.log", cols, cell=lambda x: f"{x:.2f}")
+    return points_table(corners, "sparam", "post.log", cols, cell=lambda x: f"{x:.2f}", run=run)
 
 
 def supply_feed():
@@ -546,15 +684,38 @@ def save(fig, ax, path, xlabel, ylabel, title):
     plt.close(fig)
 
 
-def plot_sparams(out):
+# The corners' line styles in the plots, in the configuration's order of corners: (style,
+# its name in the captions).
+STYLES = (("-", "solid"), ("--", "dashed"), (":", "dotted"), ("-.", "dash-dot"),
+          ((0, (6, 1.5, 1, 1.5, 1, 1.5)), "dash-dot-dot"))
+
+
+def corner_styles(corners):
+    """{corner: (line style, its name)}, the corners in their order (at most len(STYLES))."""
+    if len(corners) > len(STYLES):
+        raise ValueError(f"{len(corners)} corners, line styles for {len(STYLES)}")
+    return dict(zip(corners, STYLES))
+
+
+def curves_text(corners):
+    """The corners of plot_sparams in words: 'tt (2.5 V, 27 C, solid), slow (...) and ...'."""
+    styles = corner_styles(corners)
+    return and_list(f"{c} ({float(corners[c]['vdd']):g} V, {float(corners[c]['temp']):g} C, {styles[c][1]})"
+                    for c in corners)
+
+
+def plot_sparams(out, corners):
+    """Sdd21, Sdd11 and Sdd22 of the whole amplifier at each of corners (the model bench's
+    run at the corner's own supply and temperature in the sign-off run)."""
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    styles = {"tt": "-", "slow": "--", "fast": ":"}
-    for c in CORNERS:
+    styles = corner_styles(corners)
+    for c in corners:
         f, S, _ = read_touchstone(model_run(c)[0] / "hogdband.s4p")
         dd = mixed_mode(S)["dd"]
-        axes[0].plot(f / 1e9, db(dd[:, 1, 0]), "C0" + styles[c], label=f"Sdd21 {c}")
-        axes[1].plot(f / 1e9, db(dd[:, 0, 0]), "C1" + styles[c], label=f"Sdd11 {c}")
-        axes[1].plot(f / 1e9, db(dd[:, 1, 1]), "C2" + styles[c], label=f"Sdd22 {c}")
+        ls = styles[c][0]
+        axes[0].plot(f / 1e9, db(dd[:, 1, 0]), color="C0", ls=ls, label=f"Sdd21 {c}")
+        axes[1].plot(f / 1e9, db(dd[:, 0, 0]), color="C1", ls=ls, label=f"Sdd11 {c}")
+        axes[1].plot(f / 1e9, db(dd[:, 1, 1]), color="C2", ls=ls, label=f"Sdd22 {c}")
     for lo, hi, lim, _ in AMPLIFIER_MASK:
         if hi > lo:
             axes[0].plot([lo / 1e9, hi / 1e9], [lim, lim], "k-", lw=1.5, label="mask")
@@ -599,29 +760,47 @@ def plot_mu(out):
     plt.close(fig)
 
 
-def plot_nf(out, recs, spec):
-    fig, ax = plt.subplots(figsize=(8, 2.8))
-    recs = sorted(recs, key=lambda r: (CORNERS.index(r["corner"]), r["temp"], r["vdd"]))
+def plot_nf(out, recs, spec, corners, at=None):
+    """NF at 140 GHz at every point of the sign-off run (recs: the row nf_140's records),
+    in the order of run_points(corners, at); it fails where the records are not those
+    points, one each."""
+    want = run_points(corners, at)
+    have = sorted((r["corner"], r["vdd"], r["temp"]) for r in recs)
+    if have != sorted(want):
+        raise ValueError(f"NF plot: expected the noise bench at {len(want)} points, found {len(recs)} "
+                         f"(missing {sorted(set(want) - set(have))}, not asked {sorted(set(have) - set(want))})")
+    order = {p: k for k, p in enumerate(want)}
+    recs = sorted(recs, key=lambda r: order[r["corner"], r["vdd"], r["temp"]])
+    fig, ax = plt.subplots(figsize=(max(8, 0.6 * len(recs)), 2.8))
     labels = [f"{r['corner']}\n{r['vdd']:g} V\n{r['temp']:g} C" for r in recs]
     colors = ["C3" if r["value"] > spec["max"] else "C0" for r in recs]
     ax.bar(range(len(recs)), [r["value"] for r in recs], color=colors)
     ax.axhline(spec["max"], color="k", lw=0.8)
+    lock = sum(r["corner"] in CORNERS for r in recs)
+    if 0 < lock < len(recs):
+        ax.axvline(lock - 0.5, color="k", lw=0.5, ls=":")          # the lock's corners, then the crossings
     ax.set_xticks(range(len(recs)), labels, fontsize=6)
     ax.set_ylabel("NF at 140 GHz, dB")
-    ax.set_title("Noise figure at 140 GHz at the 12 points, extraction (limit in black; red: missed)", fontsize=9)
+    ax.set_title(f"Noise figure at 140 GHz at the {len(recs)} points, extraction (limit in black; red: missed)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "datasheet_nf.png", dpi=90)
     plt.close(fig)
 
 
-def plot_compression(out):
+def plot_compression(out, corners):
+    """Pout against Pin at 140 GHz: the model's chain at each of corners (the sign-off run's
+    model bench) and the whole amplifier's own transient at the lock's corners (`make
+    model-check`, which runs there only)."""
     fig, ax = plt.subplots(figsize=(5, 3.4))
-    for c, style in zip(CORNERS, ("-", "--", ":")):
+    for c, (style, _) in corner_styles(corners).items():
         rec = model_run(c)[1]
         ch = rec["chain"]
         op1, ip1 = rec["figures"]["op1db_dbm"], rec["figures"]["ip1db_dbm"]
-        ax.plot(ch["pin_dbm"], ch["pout_dbm"], "C0" + style, label=f"{c}: model, OP1dB {op1:.1f} dBm (dot)")
+        ax.plot(ch["pin_dbm"], ch["pout_dbm"], color="C0", ls=style, label=f"{c}: model, OP1dB {op1:.1f} dBm (dot)")
         ax.plot([ip1], [op1], "ko", ms=4)
+        if c not in CORNERS:
+            continue
         amp = check_run(c)
         ax.plot(amp["amplifier_power"]["pin_dbm"], amp["amplifier_power"]["pout_dbm"], "C3x", ms=4,
                 label=f"{c}: whole amplifier, OP1dB {amp['figures']['op1db_amp_dbm']:.1f} dBm" if c == "tt" else
@@ -671,10 +850,17 @@ def plot_wake(out):
          "Gain after wake-up, tt, 2.5 V, 27 C (extraction, make wake-tone)")
 
 
-def model_table():
-    out = ["| figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |", "|---|---|---|---|---|"]
-    recs = {c: dict(model_run(c)[1]["figures"], op1db_amp_dbm=check_run(c)["figures"]["op1db_amp_dbm"])
-            for c in CORNERS}
+def model_table(corners):
+    """(table, sentence) of the model bench's figures at each of corners (the sign-off run's
+    model bench, one run a corner at its own supply and temperature; the lock's corners
+    first, then the crossings), with the whole amplifier's OP1dB from `make model-check`,
+    which runs the lock's corners only ('not run' at the crossings)."""
+    out = ["| figure | " + " | ".join(f"{c}, {float(corners[c]['vdd']):g} V, {float(corners[c]['temp']):g} C"
+                                      for c in corners) + " | source |",
+           "|---|" + "---|" * len(corners) + "---|"]
+    recs = {c: dict(model_run(c)[1]["figures"]) for c in corners}
+    for c in CORNERS:
+        recs[c]["op1db_amp_dbm"] = check_run(c)["figures"]["op1db_amp_dbm"]
     lines = [
         ("Sdd21 at 140 GHz, model (cascade of the stages)", "s21_140_db", "dB", "model"),
         ("Sdd21 at 140 GHz, whole amplifier", "s21_amp_db", "dB", "extraction"),
@@ -693,10 +879,12 @@ def model_table():
     ]
     diffs = [recs[c]["op1db_dbm"] - recs[c]["op1db_amp_dbm"] for c in CORNERS]
     op1_words = (f"the model's OP1dB less the whole amplifier's is {min(diffs):+.2f} to {max(diffs):+.2f} dB "
-                 "over tt, slow and fast")
+                 f"over {and_list(CORNERS)} (the lock's corners; `make model-check` does not run "
+                 f"{'the crossings' if len(corners) > len(CORNERS) else 'others'})")
     for text, key, unit, source in lines:
         keys = key if isinstance(key, tuple) else (key,)
-        cells = [" / ".join(f"{recs[c][k]:.2f}" for k in keys) + f" {unit}" for c in CORNERS]
+        cells = ["not run" if key == "op1db_amp_dbm" and c not in CORNERS
+                 else " / ".join(f"{recs[c][k]:.2f}" for k in keys) + f" {unit}" for c in corners]
         out.append(f"| {text} | {' | '.join(cells)} | {source} |")
     return "\n".join(out), op1_words
 
@@ -709,6 +897,8 @@ def main():
     a = ap.parse_args()
     out = Path(a.out)
     rows, corners = configuration()
+    at = sweep(rows)
+    points = points_text(corners, at)
     vals = values(SIGNOFF / "spec/values.csv", corners)
     report = json.loads(need(SIGNOFF / "report.json").read_text())
     verdict = report.get("verdict")
@@ -720,7 +910,7 @@ def main():
     masks = mask_table(corners)
     power, power_span = power_table(corners)
     modes, mode_span = modes_table(corners)
-    modes_text = modes_words(mode_span, sample_figures("imbalance", len(vals["imbalance"])))
+    modes_text = modes_words(mode_span, sample_figures("imbalance", len(vals["imbalance"])), points)
     nofb = nofb_runs()
     iref, iref_words = iref_table(corners)
     feeds, feed_words = supply_feed()
@@ -734,7 +924,7 @@ def main():
     wk = wake_design_runs()
     rng = lambda name, unit="": f"{fmt(span[name][0])} to {fmt(span[name][1])}{unit}"
     standby_words = (
-        f"Over the 12 points: standby {rng('standby_ua', ' uA')} (limit {limit_text(rows['standby_current'])}; "
+        f"Over {points}: standby {rng('standby_ua', ' uA')} (limit {limit_text(rows['standby_current'])}; "
         f"the larger of the two time steps, which differ by at most {fmt(span['standby_step_spread_pct'][1])}%), "
         f"en low with iref on {rng('en_l1_ua', ' uA')} (limit {limit_text(rows['standby_iref_on'])}), "
         f"wake-up {rng('wake_ns', ' ns')} (limit {limit_text(rows['wakeup'])}), the largest VCE of any HBT in "
@@ -759,18 +949,22 @@ def main():
         f"still move with the HBTs' self-heating (npn13G2's rth x cth in the kit's model, design review R26, "
         f"R35): after the wake-up the branch furthest from its settled value (0.4 to 0.5 us after en rises) "
         f"peaks at {rng('drift_peak_pct', '%')} off it, {rng('drift_peak_ns', ' ns')} after en rises, "
-        f"over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make "
+        f"over the same {len(run_points(corners, at))} points (the standby bench); with the model's self-heating off (selft = 0, `make "
         f"wake-sens` at tt) the peak is {wk['drift_peak_pct_no_self_heating']:.2f}% against "
         f"{wk['drift_peak_pct_nominal']:.2f}% with it. "
         f"**Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en "
         f"and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB "
         f"of its settled value {wk['tone.gain_settle_ns']:.2f} ns after en rises (within 0.5 dB: "
         f"{wk['tone.gain_settle_05db_ns']:.2f} ns).")
-    model, op1_words = model_table()
-    plot_sparams(out)
+    model, op1_words = model_table(corners)
+    plot_sparams(out, corners)
     plot_mu(out)
-    plot_nf(out, vals["nf_140"], rows["nf_140"])
-    plot_compression(out)
+    plot_nf(out, vals["nf_140"], rows["nf_140"], corners, at)
+    plot_compression(out, corners)
+    points_def = worst_words(corners, at)
+    compression_words = (f"model (lines, at {and_list(corners)}; each stage's transient fitted by Rapp's law, "
+                         f"cascaded), the model bench of {RUN_SIGNOFF}; the whole amplifier's own transient at "
+                         f"nine levels (crosses, at {and_list(CORNERS)}), extraction, `make model-check`")
     fb = feedback()
     plot_nofb(out, nofb, fb)
     plot_wake(out)
@@ -785,10 +979,12 @@ def main():
         steps_offer=steps_offer, bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
         bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
-        noise_view=noise_view)
+        noise_view=noise_view, points=points, points_def=points_def, curves=curves_text(corners),
+        compression_words=compression_words)
     (out / "datasheet.md").write_text(text)
     if a.readme:
-        readme_results(Path(a.readme), row_table(rows, vals, typical, pending, compact=True), verdict)
+        readme_results(Path(a.readme), row_table(rows, vals, typical, pending, compact=True), verdict,
+                       f"Worst: the worst of the row's points; {points_def}.")
     print(f"wrote {out / 'datasheet.md'} and its plots (datasheet_*.png)")
 
 
@@ -894,7 +1090,7 @@ and iref rise together (the wake-up) and en (0 V, VCC/2, VCC) and iref (off, on)
 through every edge between their six states, 0.5 us each. Wake-up is the time from that
 rise to every branch current (the six collector currents and the three dividers') within
 10% of its settled value and every vcb within 1% (design review R26). The rows are the
-project's own, judged at the 12 points:
+project's own, judged at {points}:
 
 {powerup}
 
@@ -957,9 +1153,9 @@ by the lef check of signoff/core.toml.
 ## Figures
 
 Every row of the specification and the project's own rows. Worst: the worst of the row's
-points (hogdband.corners.worst), from {run}; the 12 points are tt, slow and fast at 2.375
-and 2.625 V and -20 and 85 C. Typical: tt, 2.5 V, 27 C, from the runs the model bench made
-there in the same sign-off run (the whole amplifier's and each stage's .sp and .noise).
+points (hogdband.corners.worst), from {run}; {points_def}. Typical: tt, 2.5 V, 27 C, from
+the runs the model bench made there in the same sign-off run (the whole amplifier's and
+each stage's .sp and .noise).
 
 {table}
 
@@ -973,7 +1169,7 @@ each point's Touchstone of the sparam bench ({run}, extraction) and at typical:
 ## Response
 
 The gain's peak, its frequency and the 3 dB bandwidth (where Sdd21 is within 3 dB of its
-peak) at the 12 points (design review R20): extraction, the sparam bench of {run} (its
+peak; design review R20) at {points}: extraction, the sparam bench of {run} (its
 0.5 GHz sweep from 100 to 200 GHz; each edge interpolated linearly in dB between two
 points). The response is sharp and moves with the corner: the peak is {resp[peak_db][0]:.2f}
 to {resp[peak_db][1]:.2f} dB at {resp[peak_ghz][0]:.1f} to {resp[peak_ghz][1]:.1f} GHz, the 3 dB
@@ -985,7 +1181,7 @@ user's margin, must allow for the gain above the 140 GHz figure near the peak.
 ## Match, common mode and mode conversion
 
 Sdd11, Sdd22, Sdd21, the common-mode gain Scc21, the CMRR (dB Sdd21 less dB Scc21) and the
-mode conversion Scd21 and Sdc21 at 140 GHz at the 12 points (design review R36):
+mode conversion Scd21 and Sdc21 at 140 GHz (design review R36) at {points}:
 extraction, the sparam bench of {run} (hogdband.mixedmode: 50 ohm a port, so 100 ohm
 differential and 25 ohm common mode).
 
@@ -1031,9 +1227,8 @@ model-check`: {op1_words}.
 
 ![Sdd21, Sdd11 and Sdd22](datasheet_sparam.png)
 
-Sdd21, Sdd11 and Sdd22 against frequency at tt (2.5 V, 27 C, solid), slow (2.375 V, 85 C,
-dashed) and fast (2.625 V, -20 C, dotted): extraction, the whole amplifier's sparam run
-inside the model bench of {run}.
+Sdd21, Sdd11 and Sdd22 against frequency at {curves}: extraction, the whole amplifier's
+sparam run inside the model bench of {run}.
 
 ![mu](datasheet_mu.png)
 
@@ -1042,13 +1237,11 @@ at tt (solid) and fast (dashed): extraction, the same runs.
 
 ![NF](datasheet_nf.png)
 
-Noise figure at 140 GHz at the 12 points: extraction, the noise bench of {run}.
+Noise figure at 140 GHz at {points}: extraction, the noise bench of {run}.
 
 ![Pout against Pin](datasheet_compression.png)
 
-Output power against input power at 140 GHz, with OP1dB: model (lines; each stage's
-transient fitted by Rapp's law, cascaded), the model bench of {run}; the whole
-amplifier's own transient at nine levels (crosses), extraction, `make model-check`.
+Output power against input power at 140 GHz, with OP1dB: {compression_words}.
 
 ![Gain with and without Lfb](datasheet_nofb.png)
 

@@ -107,14 +107,16 @@ NAMES = {"sL": "series L", "pL": "shunt L", "sC": "series C", "pC": "shunt C", "
 
 def rows_and_points():
     """(limits {row: (sense, limit)}, the rows' points {(corner, vdd, temp)}) from the
-    locked limits that signoff/hogdband.toml includes."""
+    locked limits that signoff/hogdband.toml includes: the rows at the lock's corners only
+    (`make output-bound` runs tt, slow and fast), not the project's crossings."""
     rows, corners = configuration()
+    lock = [c for c in corners if corners[c]["locked"]]
     limits, points = {}, None
     for name in ROWS:
         r = rows[name]
         limits[name] = ("max", float(r["max"])) if "max" in r else ("min", float(r["min"]))
         at = r.get("at", {})
-        names = r.get("corners", list(corners))
+        names = r.get("corners", lock)
         pts = {(c, float(v), float(t)) for c in names
                for v in at.get("vdd", [corners[c]["vdd"]]) for t in at.get("temp", [corners[c]["temp"]])}
         if points is not None and pts != points:

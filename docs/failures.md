@@ -607,11 +607,19 @@ below are from `signoff sim` or `signoff run` on those cells.
   the resonance and the transformation to the next base. With the MIMs at -10% against
   the slow HBT, the three networks move up together while the amplifier's 3 dB bandwidth
   is 11 to 14 GHz at slow. At slow_rcbcs, giving only those six MIMs the
-  capacitance they have at wcs (1.22 times their area in the extracted netlist) brings
-  the band back to 13.81 and 12.68 dB (2.375 V, -20 and 85 C; 14.18 and 13.09 dB at the
-  lock's slow corner); the other passives (the 180 fF input block, the resistors) move
-  it by under 0.3 dB. Scratch runs of the extracted netlists, recorded in
-  docs/attempts/crossing_analysis.md.
+  capacitance they have at wcs (drawn 1.1055 times wider and longer, `make
+  crossing-attempt-cause`) brings the band back to 14.00 and 12.70 dB (2.375 V, -20 and
+  85 C; 14.18 and 13.09 dB at the lock's slow corner) and the peak to 143 and 140 GHz; the
+  other passives at bcs take the remaining 0.4 dB at 85 C
+  (docs/attempts/crossing_analysis.md).
+- Fix: none kept. Three attempts, each rerun on a copy by `make crossing-attempts`
+  (docs/attempts/crossing_1.md to crossing_3.md, with the cause run and the analysis in
+  crossing_analysis.md): the networks retuned and staggered in this form (the band 12.88 dB
+  and NF 10.02 dB at slow_rcbcs, 85 C, but Sdd11 and a gain stage's mu at fast_rcwcs and the
+  band at the lock's slow corner then miss by about 0.1), the small MIMs' reactance taken
+  from lines (the lines' loss at the base: Sdd21 7.4 dB, NF 11.1 dB), and double-tuned
+  networks (the band 12.31 dB at the lock's slow corner). s21_band, s21_140 and nf_140 stay
+  on signoff/pending, unmet at slow_rcbcs only.
 
 ## 47. The work detector stops at the crossing of slow transistors and low resistors
 - Seen: at the crossing slow_rcbcs, 2.625 V, -20 C the whole amplifier's CB bases stay at

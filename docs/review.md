@@ -368,6 +368,12 @@ At fast, 2.625 V, -20 C (the switched divider):
 | +0.20 | 29.03 | 18.07 | 4.63 | -7.45 | -3.22 | 1.098 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.565 | 0.982 | 0.670 | 0.081 |
 | +0.25 | 29.24 | 18.25 | 4.62 | -7.43 | -3.25 | 1.099 | 1.106 | 1.095 | 1.106 | 1.077 | 1.099 | 1.077 | 1.613 | 0.933 | 0.718 | 0.030 |
 
+## The crossings of process and passives (issues 28 to 30)
+
+| issue | finding | test or run that shows it | status |
+|---|---|---|---|
+| 28 | band collapses at slow HBTs with MIMs at bcs | corners slow_rcbcs, fast_rcwcs in signoff/hogdband.toml; cause run and three attempts (`make crossing-attempts`, docs/attempts/crossing_*.md), none kept; s21_band, s21_140, nf_140 on signoff/pending | open (recorded) |
+
 ## The budget (R17; `make budget`)
 
 Before: the drawn-true core (commit 42e4c76, the command bench of this issue run on it).
