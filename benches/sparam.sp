@@ -39,8 +39,11 @@ set wr_vecnames
 op
 * headroom and bias of every branch (design review 3, 5, R27): collector, cascode node (Q1's
 * collector, Q2's emitter), CE base, CE emitter, CB base;
-* the two interstage nodes, which the port shunts hold at 0 V (design review 2)
-wrdata op.txt v(xdut.xs1.c_p) v(xdut.xs1.c_n) v(xdut.xs2.c_p) v(xdut.xs2.c_n) v(xdut.xs3.c_p) v(xdut.xs3.c_n) v(xdut.xs1.x_p) v(xdut.xs1.x_n) v(xdut.xs2.x_p) v(xdut.xs2.x_n) v(xdut.xs3.x_p) v(xdut.xs3.x_n) v(xdut.xs1.xe_p) v(xdut.xs1.xe_n) v(xdut.xs2.xe_p) v(xdut.xs2.xe_n) v(xdut.xs3.xe_p) v(xdut.xs3.xe_n) v(xdut.xs1.b_p) v(xdut.xs1.b_n) v(xdut.xs2.b_p) v(xdut.xs2.b_n) v(xdut.xs3.b_p) v(xdut.xs3.b_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xs1.e_p) v(xdut.xs1.e_n) v(xdut.xs2.e_p) v(xdut.xs2.e_n) v(xdut.xs3.e_p) v(xdut.xs3.e_n) v(xdut.xs1.cb_p) v(xdut.xs1.cb_n) v(xdut.xs2.cb_p) v(xdut.xs2.cb_n) v(xdut.xs3.cb_p) v(xdut.xs3.cb_n)
+* the two interstage nodes, which the port shunts hold at 0 V (design review 2);
+* each stage's divider tap vcb and its supply tap (v1, v2, v3): the CB bases' level with the
+* amplifier on (the working tap, not the mid level that lna_bias's work detector holds
+* while the bias line comes up; the cb_tap row)
+wrdata op.txt v(xdut.xs1.c_p) v(xdut.xs1.c_n) v(xdut.xs2.c_p) v(xdut.xs2.c_n) v(xdut.xs3.c_p) v(xdut.xs3.c_n) v(xdut.xs1.x_p) v(xdut.xs1.x_n) v(xdut.xs2.x_p) v(xdut.xs2.x_n) v(xdut.xs3.x_p) v(xdut.xs3.x_n) v(xdut.xs1.xe_p) v(xdut.xs1.xe_n) v(xdut.xs2.xe_p) v(xdut.xs2.xe_n) v(xdut.xs3.xe_p) v(xdut.xs3.xe_n) v(xdut.xs1.b_p) v(xdut.xs1.b_n) v(xdut.xs2.b_p) v(xdut.xs2.b_n) v(xdut.xs3.b_p) v(xdut.xs3.b_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n) v(xdut.xs1.e_p) v(xdut.xs1.e_n) v(xdut.xs2.e_p) v(xdut.xs2.e_n) v(xdut.xs3.e_p) v(xdut.xs3.e_n) v(xdut.xs1.cb_p) v(xdut.xs1.cb_n) v(xdut.xs2.cb_p) v(xdut.xs2.cb_n) v(xdut.xs3.cb_p) v(xdut.xs3.cb_n) v(xdut.xs1.vcb) v(xdut.xs2.vcb) v(xdut.xs3.vcb) v(xdut.v1) v(xdut.v2) v(xdut.v3)
 sp dec 40 1G 300G
 wrdata sp_log.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 
 sp lin 201 100G 200G

@@ -68,6 +68,13 @@ def headroom_figures(v):
             "vcb_q1_min_v": min(vcb_q1.values()), "vcb_q2_min_v": min(vcb_q2.values())}
 
 
+def tap_ratio_min(v):
+    """The least divider tap over its stage's supply tap, vcb / vN, over the three stages
+    (xsN.vcb against the rail's tap vN that feeds stage N): about 0.88 at the working tap,
+    0.745 at the mid level (cells/lna_cbdiv.spice)."""
+    return min(float(v[f"v(xdut.xs{n}.vcb)"][0]) / float(v[f"v(xdut.v{n})"][0]) for n in (1, 2, 3))
+
+
 def sparam(folder):
     f, S = four_port(folder)
     figures = sparam_figures(f, S)
@@ -75,6 +82,7 @@ def sparam(folder):
     figures.update(mode_figures(f, S))
     v = read_wrdata_vectors(folder / "op.txt")
     figures.update(headroom_figures(v))
+    figures["cb_tap_min"] = tap_ratio_min(v)
     figures.update({f"vbe_q1_{name}_v": value for name, value in headroom(v)[2].items()})
     figures["v_interstage_max_v"] = max(abs(float(v[f"v(xdut.{node})"][0])) for node in ("a_p", "a_n", "b_p", "b_n"))
     print_figures(figures)
