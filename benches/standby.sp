@@ -39,6 +39,14 @@
 * Gear integration and a tighter reltol: the trapezoidal rule stalls on Qref's self-heating
 * node when iref steps with en low (its time step collapses).
 .option method=gear reltol=1e-4
+* Nodesets at the standby's logic levels (en low: req, rel at 0 V; relbi, relb, enb, ab and
+* wb at VCC, a at 0 V) and the park (each vcb at 0.745 VCC): they only guide ngspice's
+* search for the operating point (the stepping through gmin and the sources failed at fast,
+* 2.625 V, 85 C, extracted, with xmdw at 8 um, docs/failures.md 47); the point it finds is
+* the circuit's own.
+.nodeset v(xdut.xbias.req)=0 v(xdut.xbias.relbi)={vdd} v(xdut.xbias.rel)=0 v(xdut.xbias.relb)={vdd}
++ v(xdut.xbias.enb)={vdd} v(xdut.a)=0 v(xdut.ab)={vdd} v(xdut.wb)={vdd}
++ v(xdut.xs1.vcb)={0.745*vdd} v(xdut.xs2.vcb)={0.745*vdd} v(xdut.xs3.vcb)={0.745*vdd}
 
 * gmin: ngspice's own default (1e-12 S); leakage at gmin sets the parked cascode node
 * (design review R39), so `make standby-gmin` runs this bench at 1e-12 and 1e-10 once.

@@ -94,18 +94,25 @@ xh2p a1 reqd vcc vcc sg13_hv_pmos w=8u l=0.45u
 xh2n a1 reqd gnd gnd sg13_hv_nmos w=4u l=0.45u
 xh3p a a1 vcc vcc sg13_hv_pmos w=16u l=0.45u
 xh3n a a1 gnd gnd sg13_hv_nmos w=8u l=0.45u
-* Work detector: xmdw (6 um, l 1 um) pulls wn low once vb reaches a working VBE (the
+* Work detector: xmdw (8 um, l 1 um) pulls wn low once vb reaches a working VBE (the
 * six Q1 conduct); the pull-up xrpu2 (rhigh, about 50 kohm) hangs from req, so with en
-* low it draws nothing. 6 um holds wn at 0.18 to 0.55 V while working and lets it rise
-* 0.95 to 1.75 ns after iref falls with en high (five corners, lna_bias alone with six
-* Q1 loads); at 12 um that took 2.6 ns to over 10 ns, and Q1 reached 1.573 V (fast,
-* 2.625 V, 85 C) while the CB bases were still at the working tap.
+* low it draws nothing. Its width sets two ends (docs/failures.md 47): it must hold wn
+* under the NOR's threshold where the hv nmos's threshold is highest against vb and the
+* pull-up strongest (ss, cold, rhigh at bcs, 2.625 V), and let wn rise when iref falls
+* with en high before the Q1 lose their current with the CB bases at the working tap (ff,
+* rhigh at wcs, 85 C, 2.625 V). At 6 um the first failed (wn 1.25 V: the dividers held at
+* the mid level); in schematic runs of the sparam and standby benches with the width as a
+* parameter (not kept) 7 um left wn at 1.06 V there, and at 9 and 12 um the largest VCE
+* reached 1.597 and 1.624 V at the second. At 8 um, extracted (the sign-off run): the CB
+* bases at 0.851 to 0.885 of the supply at the 20 points (the cb_tap row), the dividers
+* leave the working tap 3.8 to 11.8 ns after iref falls (the standby bench's release_ns,
+* longest at ff, rhigh at wcs, -20 C), and the largest VCE there is 1.596 V at 85 C.
 * w = nor(relbi, wn): high only when the bias line is released and working; relbi is
 * the earliest gate after req, so wb rises about 1 ns after en falls.
 * wb = not w holds the dividers' mid switches on until then. wb's weak nmos
 * (0.5 um, l 1 um) lets the mid switch go slowly: the CB bases rise from the mid level to
 * the working tap after the Q1 have their current.
-xmdw wn vb gnd gnd sg13_hv_nmos w=6u l=1u
+xmdw wn vb gnd gnd sg13_hv_nmos w=8u l=1u
 xrpu2 req wn gnd rhigh w=0.5u l=18.4u
 xw1p wa relbi vcc vcc sg13_hv_pmos w=2u l=0.45u
 xw2p w wn wa vcc sg13_hv_pmos w=2u l=0.45u

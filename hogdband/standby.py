@@ -147,6 +147,30 @@ def wake(t, v):
     return fig
 
 
+# The edges where iref falls while en stays on (H1 -> H0, M1 -> M0): the work detector in
+# lna_bias must let the dividers leave the working tap (about 0.88 VCC) for the mid level
+# (0.745 VCC) while the Q1 lose their current (cells/lna_bias.spice).
+RELEASES = [TS + k * DU for k in range(1, len(SEQUENCE))
+            if SEQUENCE[k - 1][0] == SEQUENCE[k][0] != "L" and SEQUENCE[k - 1][1] == "1" and SEQUENCE[k][1] == "0"]
+RELEASE_LEVEL = (0.880 + 0.745) / 2
+
+
+def release(t, v):
+    """release_ns: after each edge of RELEASES, the time until every stage's vcb is under
+    RELEASE_LEVEL x VCC (halfway from the working tap to the mid level), the largest of
+    them; 0 where it is under it already, the state's whole 0.5 us where it never gets
+    there."""
+    vcc = _vector(v, "v(vcc)")
+    worst = 0.0
+    for edge in RELEASES:
+        keep = _window(t, edge, edge + DU)
+        tk = t[keep]
+        for s in STAGES:
+            below = np.nonzero(_vector(v, f"v(xdut.{s}.vcb)")[keep] < RELEASE_LEVEL * vcc[keep])[0]
+            worst = max(worst, float(tk[below[0]] - edge) if below.size else DU)
+    return {"release_ns": worst * 1e9}
+
+
 def wake_figures(folder):
     """wake() of a run that stops after the settled window (the wake-sens design run's
     shortened bench, hogdband/wakesens.py): standby_states.txt to 1 us or more."""
@@ -181,6 +205,7 @@ def figures(folder):
     _print_worst(t, vce)
     fig["soa_warnings"] = _soa(folder)
     fig.update(wake(t, v))
+    fig.update(release(t, v))
     # Supply current in each state: the last 0.1 us of its first visit; L0 first at its
     # operating point, before the wake-up.
     isup = -_vector(v, "i(vsup)")

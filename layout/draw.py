@@ -67,7 +67,7 @@ SIZES = {
         "w1": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw1p vcc -> wa, xw1n w -> gnd (gate relbi)
         "w2": ({"w": 2.0, "l": 0.45}, {"w": 1.0, "l": 0.45}),   # xw2p wa -> w, xw2n w -> gnd (gate wn)
         "w3": ({"w": 4.0, "l": 0.45}, {"w": 0.5, "l": 1.0}),    # xw3p, xw3n w -> wb
-        "mdw": {"w": 6.0, "l": 1.0},            # xmdw sg13_hv_nmos wn -> gnd, gate vb (work detector)
+        "mdw": {"w": 8.0, "l": 1.0},            # xmdw sg13_hv_nmos wn -> gnd, gate vb (work detector)
         "cdn": {"w": 6.0, "l": 6.0},            # xcdn cap_cmim dn -> gnd, about 55 fF (reqd's delay)
         "rpu2": {"w": 0.5, "l": 18.4},          # xrpu2 rhigh req -> wn, about 50 kohm
     },
@@ -330,10 +330,12 @@ def lna_bias():
     c.pcon(xrel, yn + h1 + 0.4)
     tr.stub("rel", xrel, yn + h1 + 0.4)
     xiref = st[-2].center().x                   # iref: up from the bar's right end
-    # The work detector xmdw (6 um, l 1 um) right of xs1, in fingers as tall as xs1's (one,
-    # the narrowest): sources to the rail, drains up to the wn bar, gates to a bar over the
-    # Activ, vb at its right end.
-    mdw = fold(s["mdw"], h1)
+    # The work detector xmdw (8 um, l 1 um) right of xs1, in one finger, 2 um taller than
+    # xs1's: in two fingers the extraction holds two devices, and the second draws its own
+    # mismatch number, so every HBT after it draws another sample (the imbalance bench's 30
+    # samples changed). Sources to the rail, drains up to the wn bar, gates to a bar over
+    # the Activ, vb at its right end.
+    mdw = fold(s["mdw"], 8.0)
     x2 = xrel + 0.7
     st, g = c.mos("nmosHV", mdw, x2, yn)
     hm = mdw["w"] / mdw["ng"]
@@ -420,7 +422,7 @@ def lna_bias():
     c.dev("rhigh", rp, xp, yp)
     tr.stub("wn", xp + rp["w"] / 2, yp - 0.28)
     tr.stub("req", xp + rp["w"] / 2, yp + rp["l"] + 0.28)
-    xend = xp + rp["w"] + 1.0
+    xend = xp + rp["w"] + 1.2                  # the rails' 1 um strap 0.2 um clear of its heads (M1.b)
     # vcc rail over the ntap row; xmt above it, its drain (vb) at the left end, its source
     # at the right end down to the rail, its gate (gnd) up to the second rail.
     c.dev("ntap1", {"w": f"{round(xr - 0.62 - 1.0 - 0.2, 2)}u", "l": "1u"}, 1.0, yv)

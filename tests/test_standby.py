@@ -196,3 +196,25 @@ def test_gmin_table_refuses_other_folders(tmp_path):
     run.mkdir(parents=True)
     with pytest.raises(StandbyError, match="gmin"):
         gmin_table(tmp_path)
+
+
+def test_release_after_iref_falls_with_en_on(tmp_path):
+    # the dividers leave the working tap (0.88 VCC) for the mid level (0.745 VCC) 4 ns after
+    # the first edge where iref falls with en on (H1 -> H0) and 7 ns after the second
+    # (M1 -> M0), stage 2 the latest; the level's crossing is read on a 0.1 ns grid there
+    from hogdband.standby import RELEASES, release
+    assert [round((r - TS) / DU) for r in RELEASES] == [1, 7]
+    t = np.sort(np.concatenate([grid()] + [r + np.arange(400) * 0.1e-9 for r in RELEASES]))
+    v = vectors(t)
+    for s, late in zip(STAGES, (0.0, 3e-9, 1e-9)):
+        vcb = v[f"v(xdut.{s}.vcb)"].copy()
+        for r, d in zip(RELEASES, (4e-9, 7e-9)):
+            vcb[(t >= r + d + late) & (t < r + DU)] = 0.745 * 2.5
+        v[f"v(xdut.{s}.vcb)"] = vcb
+    assert release(t, v)["release_ns"] == pytest.approx(10.0, abs=0.11)
+
+
+def test_release_never_reached_is_the_whole_state(tmp_path):
+    from hogdband.standby import release
+    t = grid()
+    assert release(t, vectors(t))["release_ns"] == pytest.approx(DU * 1e9)

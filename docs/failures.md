@@ -632,3 +632,12 @@ below are from `signoff sim` or `signoff run` on those cells.
   req; with the hv nmos's threshold high (ss, cold) and rhigh low (bcs) it cannot pull wn
   under the NOR's threshold, more so at 2.625 V. The lock's slow corner pairs ss with
   rhigh at wcs, where the pull-up is weak.
+- Fix: xmdw 8 um wide (6 um before), in one finger: two fingers put a second device in
+  the extraction, whose own mismatch number shifted the HBTs' draw (the imbalance bench's
+  worst sample 1.22 dB against 1.09 dB). The sign-off run: the CB bases at 0.851 to 0.885
+  of the supply at the 20 points (the row cb_tap), wake-up at most 6.87 ns, the largest VCE
+  in any state or edge 1.597 V; the dividers leave the working tap 3.8 to 11.8 ns after
+  iref falls with en high (release_ns, printed by the standby bench). The standby bench
+  sets nodesets at the standby's logic levels: with xmdw at 8 um ngspice's search for its
+  operating point failed at fast, 2.625 V, 85 C (extracted), though the circuit's point is
+  the same.
