@@ -580,6 +580,43 @@ def iref_table(corners):
     return "\n".join(out), sentence
 
 
+def tap_words(run=None):
+    """The sentence on the work detector at the reduced steps of `make iref-steps`: each
+    corner's CB tap (hogdband.post's cb_tap_min, the least vcb over its stage's supply, in
+    the sparam bench's post log) at each step; a tap under 0.8 is the mid state."""
+    base = Path(run or BUILD)
+    taps = {}
+    for c in CORNERS:
+        for step in STEPS:
+            logs = [f / "post.log" for f in sorted(need(base / f"iref_steps.{c}" / "spec" / "sparam").glob(f"{c}_ireffac_*"))
+                    if float(re.match(rf"{c}_ireffac_([\d.]+)_", f.name)[1]) == float(step)]
+            if len(logs) != 1:
+                raise ValueError(f"{base}/iref_steps.{c}: expected one sparam run at ireffac {step:g}, found {len(logs)}")
+            fig = printed(logs[0])
+            if "cb_tap_min" not in fig:
+                raise ValueError(f"{logs[0]}: no cb_tap_min")
+            taps[c, step] = fig["cb_tap_min"]
+    mid = [(c, s) for (c, s), v in taps.items() if v < 0.8]
+    steps_mid = sorted({s for _, s in mid})
+    words = []
+    for s in steps_mid:
+        at = [c for c in CORNERS if (c, s) in mid]
+        rest = [c for c in CORNERS if (c, s) not in mid]
+        words.append(f"at {s:g} x iref the enable logic's work detector (lna_bias's xmdw, which holds the CB bases "
+                     f"at the mid level, 0.745 VCC, until the bias line reaches a working VBE) does not see the bias "
+                     f"line as working at {and_list(at)}: the dividers stay in their mid state there (the CB tap "
+                     + ", ".join(f"{taps[c, s]:.3f}" for c in at) + " of the stage's supply)"
+                     + (f"; at {and_list(rest)} the bases are at the working tap (" + ", ".join(f"{taps[c, s]:.3f}" for c in rest) + ")"
+                        if rest else ""))
+    above = [s for s in STEPS if all(taps[c, s] >= 0.8 for c in CORNERS)]
+    lo = min(v for (c, s), v in taps.items() if s in above)
+    hi = max(v for (c, s), v in taps.items() if s in above)
+    text = "; ".join(words)
+    text = (text[0].upper() + text[1:] + ". " if text else "")
+    return text + (f"From {min(above):g} x iref up the bases are at the working tap at the three corners "
+                   f"({lo:.3f} to {hi:.3f} of the stage's supply; `make iref-steps`, extraction).")
+
+
 def iref_steps():
     """(table, the sentence of the steps offered, {corner: recs}) of `make iref-steps` at tt,
     slow and fast (hogdband.irefsteps): the whole amplifier's Sdd21 at 140 GHz, the band's
@@ -935,7 +972,9 @@ def main():
         f"{rng('powerup_us', ' us')} after the ramp (the park's time constant). Use a supply that rises in "
         f"10 us or longer: with 1 us or 20 ns (`make standby-ramp`, extraction, slow and fast, 2.625 V, -20 "
         f"and 85 C) the parked CB bases lag the supply and the largest VCE during power-up reaches "
-        f"{ramp_vce:.2f} V. "
+        f"{ramp_vce:.2f} V. This holds with iref off while the supply rises (the powerup bench). With iref "
+        f"present during the ramp, the reference device's VCE passes the kit's vce_max at the slow corner "
+        f"whatever the ramp's length: turn iref on once the supply is within its range. "
         f"en at VCC/2 reads as on. en high with iref off is not a standby: the bias is off but the dividers "
         f"hold the CB bases at the mid level and draw {rng('en_h0_ma', ' mA')}; turn iref off with en, or leave "
         f"it on (en alone turns every branch off).")
@@ -976,7 +1015,7 @@ def main():
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
         powerup=powerup, standby=standby, standby_states=states, standby_words=standby_words, wake_words=wake_words, steps=steps,
-        steps_offer=steps_offer, bias_mu=bias_mu,
+        steps_offer=steps_offer, tap_words=tap_words(), bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
         bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
         noise_view=noise_view, points=points, points_def=points_def, curves=curves_text(corners),
@@ -1057,13 +1096,10 @@ bench the supply power; each with the reference at the step):
 
 {steps_offer}
 
-At 0.25 x iref the enable logic's work detector (lna_bias's xmdw, which holds the CB bases
-at the mid level, 0.745 VCC, until the bias line reaches a working VBE) does not see the
-bias line as working at any of the three corners: the dividers stay in their mid state
-(VCB(Q1) 0.12 to 0.24 V, VCB(Q2) 0.59 to 0.66 V there, against 0.31 to 0.55 and 0.26 to
-0.30 V at 0.5 x iref), with 0.5 to 1.1 dB less gain at 140 GHz and 1.3 to 2.3 mW more
-supply power than before the enable logic (`make iref-steps` at commit 85a974f, recorded in
-docs/review.md, R34); from 0.5 x iref up the bases are at the working tap.
+{tap_words} In the mid state the CE devices run near saturation: at
+commit 85a974f (`make iref-steps`, recorded in docs/review.md, R34) the mid state at 0.25 x
+iref gave VCB(Q1) 0.12 to 0.24 V and 0.5 to 1.1 dB less gain at 140 GHz than before the
+enable logic.
 
 ![Gain against iref at three corners](datasheet_iref.png)
 

@@ -68,28 +68,25 @@ bench the supply power; each with the reference at the step):
 
 | point | iref / law | iref | Sdd21 at 140 GHz | band's least, 132 to 148 GHz | Sdd21 at 140 GHz less the band's least | peak, 100 to 200 GHz | its 3 dB width | Sdd11 at 140 GHz | NF at 140 GHz | supply power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.5 V, 27 C | 0.25 | 0.350 mA | 7.66 dB | -1.92 dB | 9.58 dB | 13.41 dB at 147.5 GHz | 10.4 GHz | -11.27 dB | 9.92 dB | 14.85 mW |
-| tt, 2.5 V, 27 C | 0.5 | 0.700 mA | 20.02 dB | 10.00 dB | 10.02 dB | 25.09 dB at 146.5 GHz | 9.8 GHz | -11.18 dB | 7.21 dB | 24.63 mW |
-| tt, 2.5 V, 27 C | 0.75 | 1.050 mA | 24.75 dB | 14.63 dB | 10.12 dB | 29.51 dB at 146 GHz | 9.6 GHz | -11.06 dB | 6.74 dB | 35.70 mW |
-| tt, 2.5 V, 27 C | 1 | 1.400 mA | 27.44 dB | 17.29 dB | 10.14 dB | 31.92 dB at 146 GHz | 9.5 GHz | -10.96 dB | 6.61 dB | 46.65 mW |
-| slow, 2.375 V, 85 C | 0.25 | 0.498 mA | 1.54 dB | -3.15 dB | 4.69 dB | 1.77 dB at 142 GHz | 15.1 GHz | -19.00 dB | 13.70 dB | 17.55 mW |
+| tt, 2.5 V, 27 C | 0.25 | 0.350 mA | 7.66 dB | -1.92 dB | 9.58 dB | 13.41 dB at 147.5 GHz | 10.4 GHz | -11.27 dB | 9.92 dB | 14.92 mW |
+| tt, 2.5 V, 27 C | 0.5 | 0.700 mA | 20.02 dB | 10.00 dB | 10.02 dB | 25.09 dB at 146.5 GHz | 9.8 GHz | -11.18 dB | 7.21 dB | 24.58 mW |
+| tt, 2.5 V, 27 C | 0.75 | 1.050 mA | 24.75 dB | 14.63 dB | 10.12 dB | 29.51 dB at 146 GHz | 9.6 GHz | -11.06 dB | 6.74 dB | 35.71 mW |
+| tt, 2.5 V, 27 C | 1 | 1.400 mA | 27.44 dB | 17.29 dB | 10.14 dB | 31.92 dB at 146 GHz | 9.5 GHz | -10.96 dB | 6.61 dB | 46.66 mW |
+| slow, 2.375 V, 85 C | 0.25 | 0.498 mA | 1.54 dB | -3.15 dB | 4.69 dB | 1.77 dB at 142 GHz | 15.1 GHz | -19.00 dB | 13.70 dB | 17.59 mW |
 | slow, 2.375 V, 85 C | 0.5 | 0.997 mA | 11.53 dB | 7.29 dB | 4.24 dB | 11.57 dB at 141 GHz | 14.6 GHz | -20.88 dB | 10.52 dB | 30.81 mW |
 | slow, 2.375 V, 85 C | 0.75 | 1.495 mA | 15.07 dB | 11.13 dB | 3.94 dB | 15.08 dB at 140.5 GHz | 14.5 GHz | -20.27 dB | 10.00 dB | 44.86 mW |
-| slow, 2.375 V, 85 C | 1 | 1.993 mA | 16.70 dB | 13.09 dB | 3.61 dB | 16.70 dB at 140 GHz | 14.4 GHz | -19.42 dB | 9.97 dB | 58.52 mW |
-| fast, 2.625 V, -20 C | 0.25 | 0.249 mA | 5.74 dB | -4.61 dB | 10.35 dB | 23.16 dB at 153 GHz | 7.3 GHz | -7.43 dB | 8.72 dB | 13.16 mW |
-| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.68 dB | 8.95 dB | 10.73 dB | 37.25 dB at 152 GHz | 6.4 GHz | -7.38 dB | 5.42 dB | 19.98 mW |
-| fast, 2.625 V, -20 C | 0.75 | 0.747 mA | 25.17 dB | 14.35 dB | 10.82 dB | 42.63 dB at 151.5 GHz | 6.2 GHz | -7.47 dB | 4.87 dB | 28.68 mW |
-| fast, 2.625 V, -20 C | 1 | 0.996 mA | 28.38 dB | 17.51 dB | 10.87 dB | 45.62 dB at 151.5 GHz | 6.1 GHz | -7.54 dB | 4.66 dB | 37.34 mW |
+| slow, 2.375 V, 85 C | 1 | 1.993 mA | 16.70 dB | 13.09 dB | 3.61 dB | 16.70 dB at 140 GHz | 14.4 GHz | -19.42 dB | 9.97 dB | 58.53 mW |
+| fast, 2.625 V, -20 C | 0.25 | 0.249 mA | 6.96 dB | -3.50 dB | 10.46 dB | 24.13 dB at 152.5 GHz | 7.2 GHz | -7.25 dB | 8.27 dB | 11.07 mW |
+| fast, 2.625 V, -20 C | 0.5 | 0.498 mA | 19.68 dB | 8.95 dB | 10.73 dB | 37.25 dB at 152 GHz | 6.4 GHz | -7.38 dB | 5.42 dB | 19.89 mW |
+| fast, 2.625 V, -20 C | 0.75 | 0.747 mA | 25.17 dB | 14.35 dB | 10.82 dB | 42.63 dB at 151.5 GHz | 6.2 GHz | -7.47 dB | 4.87 dB | 28.67 mW |
+| fast, 2.625 V, -20 C | 1 | 0.996 mA | 28.38 dB | 17.51 dB | 10.87 dB | 45.62 dB at 151.5 GHz | 6.1 GHz | -7.54 dB | 4.66 dB | 37.35 mW |
 
-Gain set by iref is offered at no step: none of them, the law's own included, keeps the band's least (132 to 148 GHz) within 3 dB of Sdd21 at 140 GHz at every one of 3 points (tt, 2.5 V, 27 C; slow, 2.375 V, 85 C; fast, 2.625 V, -20 C) (Sdd21 at 140 GHz less the band's least: tt, 2.5 V, 27 C 9.58 to 10.14 dB; slow, 2.375 V, 85 C 3.61 to 4.69 dB; fast, 2.625 V, -20 C 10.35 to 10.87 dB).
+Gain set by iref is offered at no step: none of them, the law's own included, keeps the band's least (132 to 148 GHz) within 3 dB of Sdd21 at 140 GHz at every one of 3 points (tt, 2.5 V, 27 C; slow, 2.375 V, 85 C; fast, 2.625 V, -20 C) (Sdd21 at 140 GHz less the band's least: tt, 2.5 V, 27 C 9.58 to 10.14 dB; slow, 2.375 V, 85 C 3.61 to 4.69 dB; fast, 2.625 V, -20 C 10.46 to 10.87 dB).
 
-At 0.25 x iref the enable logic's work detector (lna_bias's xmdw, which holds the CB bases
-at the mid level, 0.745 VCC, until the bias line reaches a working VBE) does not see the
-bias line as working at any of the three corners: the dividers stay in their mid state
-(VCB(Q1) 0.12 to 0.24 V, VCB(Q2) 0.59 to 0.66 V there, against 0.31 to 0.55 and 0.26 to
-0.30 V at 0.5 x iref), with 0.5 to 1.1 dB less gain at 140 GHz and 1.3 to 2.3 mW more
-supply power than before the enable logic (`make iref-steps` at commit 85a974f, recorded in
-docs/review.md, R34); from 0.5 x iref up the bases are at the working tap.
+At 0.25 x iref the enable logic's work detector (lna_bias's xmdw, which holds the CB bases at the mid level, 0.745 VCC, until the bias line reaches a working VBE) does not see the bias line as working at tt and slow: the dividers stay in their mid state there (the CB tap 0.745, 0.742 of the stage's supply); at fast the bases are at the working tap (0.882). From 0.5 x iref up the bases are at the working tap at the three corners (0.855 to 0.881 of the stage's supply; `make iref-steps`, extraction). In the mid state the CE devices run near saturation: at
+commit 85a974f (`make iref-steps`, recorded in docs/review.md, R34) the mid state at 0.25 x
+iref gave VCB(Q1) 0.12 to 0.24 V and 0.5 to 1.1 dB less gain at 140 GHz than before the
+enable logic.
 
 ![Gain against iref at three corners](datasheet_iref.png)
 
@@ -125,59 +122,83 @@ and iref rise together (the wake-up) and en (0 V, VCC/2, VCC) and iref (off, on)
 through every edge between their six states, 0.5 us each. Wake-up is the time from that
 rise to every branch current (the six collector currents and the three dividers') within
 10% of its settled value and every vcb within 1% (design review R26). The rows are the
-project's own, judged at the 12 points:
+project's own, judged at the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C):
 
 | point | standby (en 0 V, iref 0), tmax 10 ns, uA | tmax 4 ns, uA | the larger, uA | their spread, % | power-up after the 10 us ramp, us | largest VCE, power-up, V | SOA warnings, count |
 |---|---|---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | 5.378 | 5.378 | 5.378 | 1.8e-06 | 0.908 | 1.283 | 0.000 |
-| fast, 2.625 V, -20 C | 6.259 | 6.259 | 6.259 | 5.6e-07 | 0.097 | 1.385 | 0.000 |
-| fast, 2.375 V, 85 C | 5.864 | 5.864 | 5.864 | 2.7e-05 | 0.660 | 1.349 | 0.000 |
-| fast, 2.625 V, 85 C | 6.703 | 6.703 | 6.703 | 1.8e-06 | 0.096 | 1.453 | 0.000 |
-| slow, 2.375 V, -20 C | 3.339 | 3.338 | 3.339 | 0.024 | 2.556 | 1.290 | 0.000 |
-| slow, 2.625 V, -20 C | 4.288 | 4.288 | 4.288 | 6.9e-05 | 1.474 | 1.382 | 0.000 |
-| slow, 2.375 V, 85 C | 3.603 | 3.603 | 3.603 | 0.0098 | 2.240 | 1.433 | 0.000 |
-| slow, 2.625 V, 85 C | 4.393 | 4.393 | 4.393 | 0.0019 | 1.432 | 1.551 | 0.000 |
-| tt, 2.375 V, -20 C | 4.314 | 4.314 | 4.314 | 8e-05 | 1.726 | 1.286 | 0.000 |
-| tt, 2.625 V, -20 C | 5.075 | 5.075 | 5.075 | 4.2e-05 | 0.730 | 1.360 | 0.000 |
-| tt, 2.375 V, 85 C | 4.586 | 4.586 | 4.586 | 0.0047 | 1.516 | 1.408 | 0.000 |
-| tt, 2.625 V, 85 C | 5.297 | 5.297 | 5.297 | 1.3e-05 | 0.633 | 1.487 | 0.000 |
+| tt, 2.375 V, -20 C | 4.314 | 4.314 | 4.314 | 0.0041 | 1.734 | 1.286 | 0.000 |
+| tt, 2.625 V, -20 C | 5.075 | 5.075 | 5.075 | 1.3e-06 | 0.728 | 1.360 | 0.000 |
+| tt, 2.375 V, 85 C | 4.586 | 4.586 | 4.586 | 0.0044 | 1.522 | 1.408 | 0.000 |
+| tt, 2.625 V, 85 C | 5.297 | 5.297 | 5.297 | 6.3e-05 | 0.636 | 1.488 | 0.000 |
+| slow, 2.375 V, -20 C | 3.334 | 3.334 | 3.334 | 0.0044 | 2.559 | 1.290 | 0.000 |
+| slow, 2.625 V, -20 C | 4.288 | 4.288 | 4.288 | 8e-05 | 1.479 | 1.382 | 0.000 |
+| slow, 2.375 V, 85 C | 3.602 | 3.601 | 3.602 | 0.023 | 2.244 | 1.433 | 0.000 |
+| slow, 2.625 V, 85 C | 4.393 | 4.393 | 4.393 | 0.00055 | 1.438 | 1.552 | 0.000 |
+| fast, 2.375 V, -20 C | 5.378 | 5.378 | 5.378 | 1.1e-06 | 0.916 | 1.283 | 0.000 |
+| fast, 2.625 V, -20 C | 6.259 | 6.259 | 6.259 | 2.9e-07 | 0.099 | 1.384 | 0.000 |
+| fast, 2.375 V, 85 C | 5.864 | 5.864 | 5.864 | 0.00016 | 0.667 | 1.350 | 0.000 |
+| fast, 2.625 V, 85 C | 6.703 | 6.703 | 6.703 | 1.7e-06 | 0.096 | 1.453 | 0.000 |
+| slow_rcbcs, 2.375 V, -20 C | 5.052 | 5.052 | 5.052 | 0.0082 | 1.804 | 1.290 | 0.000 |
+| slow_rcbcs, 2.625 V, -20 C | 5.882 | 5.882 | 5.882 | 2.2e-06 | 0.790 | 1.367 | 0.000 |
+| slow_rcbcs, 2.375 V, 85 C | 5.614 | 5.614 | 5.614 | 0.00051 | 1.421 | 1.420 | 0.000 |
+| slow_rcbcs, 2.625 V, 85 C | 6.430 | 6.430 | 6.430 | 2.6e-05 | 0.603 | 1.513 | 0.000 |
+| fast_rcwcs, 2.375 V, -20 C | 3.935 | 3.935 | 3.935 | 0.0011 | 1.643 | 1.284 | 0.000 |
+| fast_rcwcs, 2.625 V, -20 C | 4.666 | 4.666 | 4.666 | 0.0003 | 0.658 | 1.370 | 0.000 |
+| fast_rcwcs, 2.375 V, 85 C | 4.017 | 4.016 | 4.017 | 0.0056 | 1.518 | 1.388 | 0.000 |
+| fast_rcwcs, 2.625 V, 85 C | 4.673 | 4.673 | 4.673 | 2e-05 | 0.612 | 1.463 | 0.000 |
 
 | point | en 0 V, iref on, uA | wake-up, ns | drift's peak after it, % | at, ns | largest VCE, any state or edge, V | SOA warnings, count |
 |---|---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | 5.527 | 4.760 | 1.181 | 18.01 | 1.479 | 0.000 |
-| fast, 2.625 V, -20 C | 6.376 | 4.708 | 0.980 | 20.08 | 1.540 | 0.000 |
-| fast, 2.375 V, 85 C | 6.134 | 5.585 | 0.782 | 19.49 | 1.388 | 0.000 |
-| fast, 2.625 V, 85 C | 6.897 | 5.510 | 0.677 | 19.98 | 1.544 | 0.000 |
-| slow, 2.375 V, -20 C | 3.891 | 6.776 | 0.851 | 16.23 | 1.509 | 0.000 |
-| slow, 2.625 V, -20 C | 4.509 | 6.594 | 0.695 | 19.19 | 1.573 | 0.000 |
-| slow, 2.375 V, 85 C | 4.293 | 6.719 | 0.908 | 11.36 | 1.434 | 0.000 |
-| slow, 2.625 V, 85 C | 4.800 | 6.431 | 0.797 | 11.62 | 1.508 | 0.000 |
-| tt, 2.375 V, -20 C | 4.531 | 5.597 | 0.982 | 18.73 | 1.491 | 0.000 |
-| tt, 2.625 V, -20 C | 5.245 | 5.517 | 0.811 | 22.20 | 1.553 | 0.000 |
-| tt, 2.375 V, 85 C | 4.991 | 6.116 | 0.752 | 13.58 | 1.406 | 0.000 |
-| tt, 2.625 V, 85 C | 5.601 | 5.901 | 0.581 | 17.66 | 1.525 | 0.000 |
+| tt, 2.375 V, -20 C | 4.531 | 5.020 | 1.017 | 17.82 | 1.488 | 0.000 |
+| tt, 2.625 V, -20 C | 5.247 | 4.782 | 0.849 | 20.14 | 1.551 | 0.000 |
+| tt, 2.375 V, 85 C | 4.990 | 5.649 | 0.782 | 11.95 | 1.403 | 0.000 |
+| tt, 2.625 V, 85 C | 5.601 | 5.362 | 0.592 | 14.58 | 1.546 | 0.000 |
+| slow, 2.375 V, -20 C | 3.894 | 6.070 | 0.889 | 14.94 | 1.506 | 0.000 |
+| slow, 2.625 V, -20 C | 4.503 | 5.751 | 0.723 | 17.27 | 1.571 | 0.000 |
+| slow, 2.375 V, 85 C | 4.295 | 6.268 | 0.907 | 11.74 | 1.429 | 0.000 |
+| slow, 2.625 V, 85 C | 4.808 | 5.926 | 0.825 | 10.20 | 1.528 | 0.000 |
+| fast, 2.375 V, -20 C | 5.527 | 4.233 | 1.168 | 20.25 | 1.476 | 0.000 |
+| fast, 2.625 V, -20 C | 6.383 | 4.044 | 0.974 | 23.10 | 1.538 | 0.000 |
+| fast, 2.375 V, 85 C | 6.135 | 5.051 | 0.816 | 16.25 | 1.387 | 0.000 |
+| fast, 2.625 V, 85 C | 6.910 | 4.831 | 0.693 | 20.28 | 1.553 | 0.000 |
+| slow_rcbcs, 2.375 V, -20 C | 5.310 | 6.642 | 0.846 | 15.83 | 1.532 | 0.000 |
+| slow_rcbcs, 2.625 V, -20 C | 6.092 | 6.873 | 0.694 | 23.48 | 1.597 | 0.000 |
+| slow_rcbcs, 2.375 V, 85 C | 6.033 | 6.347 | 0.821 | 9.587 | 1.469 | 0.000 |
+| slow_rcbcs, 2.625 V, 85 C | 6.749 | 6.128 | 0.615 | 10.11 | 1.536 | 0.000 |
+| fast_rcwcs, 2.375 V, -20 C | 4.100 | 5.177 | 1.126 | 16.83 | 1.454 | 0.000 |
+| fast_rcwcs, 2.625 V, -20 C | 4.784 | 5.145 | 0.889 | 21.94 | 1.548 | 0.000 |
+| fast_rcwcs, 2.375 V, 85 C | 4.376 | 5.252 | 0.785 | 14.10 | 1.387 | 0.000 |
+| fast_rcwcs, 2.625 V, 85 C | 4.939 | 5.051 | 0.630 | 19.44 | 1.596 | 0.000 |
 
 The pin's other states (the supply current in the last 0.1 us of each one's first visit,
 and the park's level at the standby's operating point):
 
 | point | en VCC, iref on, mA | en VCC/2, iref on, mA | en VCC, iref 0, mA | en VCC/2, iref 0, mA | park, vcb / VCC |
 |---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | 12.80 | 12.81 | 1.521 | 1.528 | 0.745 |
-| fast, 2.625 V, -20 C | 13.23 | 13.24 | 1.698 | 1.708 | 0.745 |
-| fast, 2.375 V, 85 C | 24.23 | 24.24 | 1.434 | 1.440 | 0.745 |
-| fast, 2.625 V, 85 C | 24.76 | 24.77 | 1.607 | 1.616 | 0.745 |
-| slow, 2.375 V, -20 C | 12.25 | 12.25 | 1.252 | 1.256 | 0.745 |
-| slow, 2.625 V, -20 C | 12.51 | 12.51 | 1.397 | 1.403 | 0.745 |
-| slow, 2.375 V, 85 C | 22.65 | 22.65 | 1.181 | 1.185 | 0.745 |
-| slow, 2.625 V, 85 C | 22.90 | 22.90 | 1.324 | 1.329 | 0.744 |
-| tt, 2.375 V, -20 C | 12.53 | 12.53 | 1.375 | 1.380 | 0.745 |
-| tt, 2.625 V, -20 C | 12.86 | 12.87 | 1.535 | 1.543 | 0.745 |
+| tt, 2.375 V, -20 C | 12.53 | 12.54 | 1.376 | 1.381 | 0.745 |
+| tt, 2.625 V, -20 C | 12.87 | 12.88 | 1.536 | 1.544 | 0.745 |
 | tt, 2.375 V, 85 C | 23.53 | 23.53 | 1.297 | 1.302 | 0.745 |
 | tt, 2.625 V, 85 C | 23.88 | 23.88 | 1.454 | 1.461 | 0.745 |
+| slow, 2.375 V, -20 C | 12.25 | 12.25 | 1.253 | 1.256 | 0.745 |
+| slow, 2.625 V, -20 C | 12.51 | 12.51 | 1.398 | 1.404 | 0.745 |
+| slow, 2.375 V, 85 C | 22.65 | 22.65 | 1.181 | 1.185 | 0.745 |
+| slow, 2.625 V, 85 C | 22.90 | 22.90 | 1.324 | 1.330 | 0.744 |
+| fast, 2.375 V, -20 C | 12.80 | 12.81 | 1.523 | 1.529 | 0.745 |
+| fast, 2.625 V, -20 C | 13.23 | 13.24 | 1.700 | 1.710 | 0.745 |
+| fast, 2.375 V, 85 C | 24.24 | 24.24 | 1.434 | 1.440 | 0.745 |
+| fast, 2.625 V, 85 C | 24.76 | 24.77 | 1.608 | 1.616 | 0.745 |
+| slow_rcbcs, 2.375 V, -20 C | 12.43 | 12.43 | 1.471 | 1.475 | 0.745 |
+| slow_rcbcs, 2.625 V, -20 C | 12.73 | 12.74 | 1.645 | 1.651 | 0.745 |
+| slow_rcbcs, 2.375 V, 85 C | 22.90 | 22.90 | 1.378 | 1.382 | 0.745 |
+| slow_rcbcs, 2.625 V, 85 C | 23.18 | 23.18 | 1.549 | 1.554 | 0.745 |
+| fast_rcwcs, 2.375 V, -20 C | 12.58 | 12.58 | 1.292 | 1.298 | 0.745 |
+| fast_rcwcs, 2.625 V, -20 C | 12.95 | 12.96 | 1.441 | 1.450 | 0.745 |
+| fast_rcwcs, 2.375 V, 85 C | 23.90 | 23.91 | 1.222 | 1.228 | 0.745 |
+| fast_rcwcs, 2.625 V, 85 C | 24.34 | 24.35 | 1.367 | 1.375 | 0.745 |
 
-Over the 12 points: standby 3.339 to 6.703 uA (limit <= 10 uA; the larger of the two time steps, which differ by at most 0.024%), en low with iref on 3.891 to 6.897 uA (limit <= 10 uA), wake-up 4.708 to 6.776 ns (limit <= 10 ns), the largest VCE of any HBT in any state or edge 1.388 to 1.573 V (limit <= 1.6 V, the kit's vce_max) with 0.000 to 0.000 SOA warnings (limit <= 0), and while the supply rises 1.283 to 1.551 V with 0.000 to 0.000 warnings. Power-up: the bench's supply rises in 10 us, and the standby current settles within 10% 0.096 to 2.556 us after the ramp (the park's time constant). Use a supply that rises in 10 us or longer: with 1 us or 20 ns (`make standby-ramp`, extraction, slow and fast, 2.625 V, -20 and 85 C) the parked CB bases lag the supply and the largest VCE during power-up reaches 1.85 V. en at VCC/2 reads as on. en high with iref off is not a standby: the bias is off but the dividers hold the CB bases at the mid level and draw 1.181 to 1.698 mA; turn iref off with en, or leave it on (en alone turns every branch off).
+Over the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C): standby 3.334 to 6.703 uA (limit <= 10 uA; the larger of the two time steps, which differ by at most 0.023%), en low with iref on 3.894 to 6.910 uA (limit <= 10 uA), wake-up 4.044 to 6.873 ns (limit <= 10 ns), the largest VCE of any HBT in any state or edge 1.387 to 1.597 V (limit <= 1.6 V, the kit's vce_max) with 0.000 to 0.000 SOA warnings (limit <= 0), and while the supply rises 1.283 to 1.552 V with 0.000 to 0.000 warnings. Power-up: the bench's supply rises in 10 us, and the standby current settles within 10% 0.096 to 2.559 us after the ramp (the park's time constant). Use a supply that rises in 10 us or longer: with 1 us or 20 ns (`make standby-ramp`, extraction, slow and fast, 2.625 V, -20 and 85 C) the parked CB bases lag the supply and the largest VCE during power-up reaches 1.85 V. This holds with iref off while the supply rises (the powerup bench). With iref present during the ramp, the reference device's VCE passes the kit's vce_max at the slow corner whatever the ramp's length: turn iref on once the supply is within its range. en at VCC/2 reads as on. en high with iref off is not a standby: the bias is off but the dividers hold the CB bases at the mid level and draw 1.181 to 1.700 mA; turn iref off with en, or leave it on (en alone turns every branch off).
 
-The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from 5.28 to 7.49 ns, doubling the feed to 5.92 ns. **Thermal drift, apart from the wake-up:** after the electrical settling the branch currents still move with the HBTs' self-heating (npn13G2's rth x cth in the kit's model, design review R26, R35): after the wake-up the branch furthest from its settled value (0.4 to 0.5 us after en rises) peaks at 0.581 to 1.181% off it, 11.36 to 22.20 ns after en rises, over the 12 points (the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) the peak is 0.10% against 0.78% with it. **Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB of its settled value 5.33 ns after en rises (within 0.5 dB: 5.78 ns).
+The wake-up's dominant time constant (`make wake-sens`, the schematic at tt, 2.5 V, 27 C: each resistor and capacitor doubled in turn) is the gain stages' 300 fF input block, charged through the 2 kohm base feed and the previous stage's output shunt: doubling it takes the wake-up from 4.83 to 7.37 ns, doubling the feed to 5.89 ns. **Thermal drift, apart from the wake-up:** after the electrical settling the branch currents still move with the HBTs' self-heating (npn13G2's rth x cth in the kit's model, design review R26, R35): after the wake-up the branch furthest from its settled value (0.4 to 0.5 us after en rises) peaks at 0.592 to 1.168% off it, 9.587 to 23.48 ns after en rises, over the same 20 points (the standby bench); with the model's self-heating off (selft = 0, `make wake-sens` at tt) the peak is 0.08% against 0.80% with it. **Gain after wake-up** (`make wake-tone`, a 140 GHz tone through the whole amplifier from en and iref rising, extraction, tt, 2.5 V, 27 C; a design run, not a row): Sdd21 is within 1 dB of its settled value 5.22 ns after en rises (within 0.5 dB: 5.69 ns).
 
 **Supply feed.** Every bench feeds vcc through 0.3 nH and 0.3 ohm to the 2 pF pad
 capacitor. The whole amplifier, its feed swept over 0.001, 0.1, 0.3, 1, 2, 3 nH in series with 0.3 ohm,
@@ -214,9 +235,9 @@ The noise view at 140 GHz (extraction, `make noise-view`):
 
 | corner | NF at 100 ohm: fit / noise bench | Fmin | Rn | Gamma_opt (100 ohm) | held-out source, largest error over 120 to 160 GHz |
 |---|---|---|---|---|---|
-| tt, 2.5 V, 27 C | 6.609 / 6.609 dB | 6.41 dB | 88.3 ohm | 0.212 at 129.8 deg | 2.5e-10 dB |
-| slow, 2.375 V, 85 C | 9.968 / 9.968 dB | 9.91 dB | 238.0 ohm | 0.114 at 115.1 deg | 2.0e-10 dB |
-| fast, 2.625 V, -20 C | 4.664 / 4.664 dB | 4.34 dB | 45.1 ohm | 0.285 at 132.7 deg | 2.7e-10 dB |
+| tt, 2.5 V, 27 C | 6.609 / 6.609 dB | 6.41 dB | 88.3 ohm | 0.212 at 129.8 deg | 2.4e-10 dB |
+| slow, 2.375 V, 85 C | 9.968 / 9.968 dB | 9.91 dB | 238.0 ohm | 0.114 at 115.1 deg | 2.3e-10 dB |
+| fast, 2.625 V, -20 C | 4.664 / 4.664 dB | 4.34 dB | 45.1 ohm | 0.285 at 132.7 deg | 3.0e-10 dB |
 
 The fit is exact to rounding because .noise is linear: F of a linear noisy two-port has
 the four-parameter form. The view's test (tests/test_noiseview.py) holds the fit at
@@ -231,45 +252,46 @@ by the lef check of signoff/core.toml.
 ## Figures
 
 Every row of the specification and the project's own rows. Worst: the worst of the row's
-points (hogdband.corners.worst), from `signoff run signoff/hogdband.toml`; the 12 points are tt, slow and fast at 2.375
-and 2.625 V and -20 and 85 C. Typical: tt, 2.5 V, 27 C, from the runs the model bench made
-there in the same sign-off run (the whole amplifier's and each stage's .sp and .noise).
+points (hogdband.corners.worst), from `signoff run signoff/hogdband.toml`; a row that holds at every corner runs at the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C). The crossings are the project's own corners (signoff/hogdband.toml), each a transistor corner of the lock with the passives at their other end: slow_rcbcs (ss transistors, hbt wcs, res and cap bcs; 2.375 V, 85 C) and fast_rcwcs (ff transistors, hbt bcs, res and cap wcs; 2.625 V, -20 C). Worst at the lock's corners (where): where the worst point is at a crossing, the worst of the row's points at the lock's corners alone (tt, slow and fast: the lock's 12 points, or the row's own points there) and whether the row is met there; "the same" where the worst point is at one of the lock's corners. Status: from the worst of all the row's points. Typical: tt, 2.5 V, 27 C, from
+the runs the model bench made there in the same sign-off run (the whole amplifier's and
+each stage's .sp and .noise).
 
-| row | limit | typical | worst | where | source | run | status |
-|---|---|---|---|---|---|---|---|
-| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.44 dB | 16.70 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.29 dB | 13.09 dB | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.542 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.394 dB | -3.134 dB | fast, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | missed, on signoff/pending |
-| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 9.968 dB | slow, 2.375 V, 85 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.087 | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.093 | 1.086 | slow, 2.625 V, -20 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.077 | fast, 2.625 V, -20 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | slow, 2.375 V, 85 C | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.528 dB, mean 0.025 dB | 1.092 dB | tt, sample 8 | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | missed, on signoff/pending |
-| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.65 mW | 46.65 mW | tt, 2.5 V, 27 C | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
-| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.0036 dB | 0.031 dB | slow, 2.375 V, 85 C | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
-| Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | extraction | noise bench, `signoff run signoff/hogdband.toml`, 1 point; typical: model bench's run at tt | met (stretch) |
-| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.479 dBm | -0.736 dBm | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met (stretch) |
-| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.151 V | 1.210 V | slow, 2.625 V, -20 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.328 V | 0.110 V | slow, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.258 V | 0.223 V | fast, 2.375 V, 85 C | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 12 points; typical: model bench's run at tt | met |
-| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.4e-07 | tt, 2.625 V, -20 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 5.9e-06 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 2.8e-05 | slow, 2.375 V, 85 C | extraction | kick bench, `signoff run signoff/hogdband.toml`, 36 points | met |
-| Supply current with en at 0 V and iref at 0 (standby), 2 to 4 us after a 10 us supply ramp, the larger of two time steps | <= 10 uA | not run at typical | 6.703 uA | fast, 2.625 V, 85 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.776 ns | slow, 2.375 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Largest VCE of any HBT in any state of en and iref and any edge between them, from the transient | <= 1.6 V | not run at typical | 1.573 V | slow, 2.625 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Count of ngspice's SOA warnings (.option warn=1) over the standby bench's transient | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Largest VCE of any HBT while the supply rises in 10 us into standby and after, from the transient | <= 1.6 V | not run at typical | 1.551 V | slow, 2.625 V, 85 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Count of ngspice's SOA warnings (.option warn=1) over the powerup bench's transients | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Supply current with en at 0 V and iref on (it runs inside the IP), from a transient | <= 10 uA | not run at typical | 6.897 uA | fast, 2.625 V, 85 C | extraction | standby bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Spread of the standby current between the transients at tmax 10 and 4 ns | <= 10 % | not run at typical | 0.024 % | slow, 2.375 V, -20 C | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 12 points | met |
-| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.077 | fast, 2.625 V, -20 C | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
-| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.087 | slow, 2.375 V, 85 C | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
-| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.44 dB | 16.73 dB | slow, 2.375 V, 85 C | model | model bench, `signoff run signoff/hogdband.toml`, 3 points | met |
+| row | limit | typical | worst | where | worst at the lock's corners (where) | source | run | status |
+|---|---|---|---|---|---|---|---|---|
+| Differential gain Sdd21 at 140 GHz, extracted, every corner | >= 16 dB | 27.44 dB | 14.00 dB | slow_rcbcs, 2.375 V, 85 C | 16.70 dB (slow, 2.375 V, 85 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Least Sdd21 from 132 to 148 GHz, extracted, every corner | >= 13 dB | 17.29 dB | 7.757 dB | slow_rcbcs, 2.375 V, 85 C | 13.09 dB (slow, 2.375 V, 85 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Input match Sdd11 at 140 GHz, extracted, every corner | <= -7 dB | -10.96 dB | -7.151 dB | fast_rcwcs, 2.625 V, -20 C | -7.542 dB (fast, 2.625 V, -20 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Output match Sdd22 at 140 GHz, extracted, every corner | <= -7 dB | -6.394 dB | -3.134 dB | fast, 2.625 V, -20 C | the same | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Noise figure at 140 GHz from .noise, extracted, every corner | <= 10 dB | 6.609 dB | 10.43 dB | slow_rcbcs, 2.375 V, 85 C | 9.968 dB (slow, 2.375 V, 85 C): met | extraction | noise bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Least differential mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.095 | 1.082 | fast_rcwcs, 2.625 V, -20 C | 1.087 (slow, 2.625 V, -20 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least common-mode mu, 1 to 300 GHz, whole amplifier, extracted, every corner | >= 1.05 | 1.096 | 1.088 | fast_rcwcs, 2.375 V, 85 C | 1.088 (slow, 2.375 V, 85 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least differential mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.093 | 1.079 | fast_rcwcs, 2.625 V, -20 C | 1.086 (slow, 2.625 V, -20 C): met | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least common-mode mu, 1 to 300 GHz, input stage alone, extracted, every corner | >= 1.05 | 1.096 | 1.088 | fast_rcwcs, 2.375 V, 85 C | 1.088 (slow, 2.375 V, 85 C): met | extraction | stage_input bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least differential mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.094 | 1.059 | fast_rcwcs, 2.625 V, -20 C | 1.077 (fast, 2.625 V, -20 C): met | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least common-mode mu, 1 to 300 GHz, gain stage alone (both are this cell), extracted, every corner | >= 1.05 | 1.096 | 1.088 | fast_rcwcs, 2.375 V, 85 C | 1.088 (slow, 2.375 V, 85 C): met | extraction | stage_gain bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Gain imbalance between the two halves at 140 GHz, untrimmed mismatch of HBTs, resistors and MIM capacitors | <= 1 dB | signed RMS 0.528 dB, mean 0.025 dB | 1.092 dB | tt, sample 8 | the same | extraction | imbalance bench, `signoff run signoff/hogdband.toml`, 30 points; typical: 30 samples, the signed figure of each | missed, on signoff/pending |
+| Supply power at 2.5 V: core, bias reference and dividers, taken from a transient | <= 50 mW | 46.66 mW | 46.66 mW | tt, 2.5 V, 27 C | the same | extraction | power bench, `signoff run signoff/hogdband.toml`, 1 point | met |
+| Model against the extracted transistors: magnitude of the Sdd21 difference at 140 GHz | <= 0.5 dB | 0.0036 dB | 0.031 dB | slow, 2.375 V, 85 C | the same | model against extraction | model bench, `signoff run signoff/hogdband.toml`, 5 points | met |
+| Noise figure at 140 GHz at typical, extracted (stretch) | <= 8 dB | 6.609 dB | 6.609 dB | tt, 2.5 V, 27 C | the same | extraction | noise bench, `signoff run signoff/hogdband.toml`, 1 point; typical: model bench's run at tt | met (stretch) |
+| Output 1 dB compression at 140 GHz, on the model (stretch) | >= -12 dBm | 0.479 dBm | -1.192 dBm | slow_rcbcs, 2.375 V, 85 C | -0.736 dBm (slow, 2.375 V, 85 C): met | model | model bench, `signoff run signoff/hogdband.toml`, 5 points | met (stretch) |
+| Largest VCE of a common-base device, from the operating point that .sp uses | <= 1.6 V | 1.151 V | 1.231 V | slow_rcbcs, 2.625 V, -20 C | 1.210 V (slow, 2.625 V, -20 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least VCB of a common-emitter device (Q1), from the operating point that .sp uses | >= 0.08 V | 0.328 V | 0.110 V | slow, 2.375 V, 85 C | the same | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | met |
+| Least VCB of a common-base device (Q2), from the operating point that .sp uses | >= 0.2 V | 0.258 V | 0.192 V | fast_rcwcs, 2.375 V, 85 C | 0.223 V (fast, 2.375 V, 85 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points; typical: model bench's run at tt | missed, on signoff/pending |
+| Least divider tap over its stage's supply with the amplifier on, from the operating point that .sp uses | >= 0.8 | not run at typical | 0.851 | slow_rcbcs, 2.375 V, 85 C | 0.855 (slow, 2.375 V, 85 C): met | extraction | sparam bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Differential ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 4.8e-07 | slow_rcbcs, 2.625 V, -20 C | 4.4e-07 (tt, 2.625 V, -20 C): met | extraction | kick bench, `signoff run signoff/hogdband.toml`, 60 points | met |
+| Common-mode ringing 1.8 ns after a kick over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 5.9e-06 | slow, 2.375 V, 85 C | the same | extraction | kick bench, `signoff run signoff/hogdband.toml`, 60 points | met |
+| Output ringing 1.8 ns after a kick on the supply pad over its first swing, whole amplifier and each stage alone | <= 0.05 | not run at typical | 2.8e-05 | slow, 2.375 V, 85 C | the same | extraction | kick bench, `signoff run signoff/hogdband.toml`, 60 points | met |
+| Supply current with en at 0 V and iref at 0 (standby), 2 to 4 us after a 10 us supply ramp, the larger of two time steps | <= 10 uA | not run at typical | 6.703 uA | fast, 2.625 V, 85 C | the same | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Time from en and iref rising to every branch current within 10% of its settled value and every vcb within 1% | <= 10 ns | not run at typical | 6.873 ns | slow_rcbcs, 2.625 V, -20 C | 6.268 ns (slow, 2.375 V, 85 C): met | extraction | standby bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Largest VCE of any HBT in any state of en and iref and any edge between them, from the transient | <= 1.6 V | not run at typical | 1.597 V | slow_rcbcs, 2.625 V, -20 C | 1.571 V (slow, 2.625 V, -20 C): met | extraction | standby bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Count of ngspice's SOA warnings (.option warn=1) over the standby bench's transient | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | the same | extraction | standby bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Largest VCE of any HBT while the supply rises in 10 us into standby and after, from the transient | <= 1.6 V | not run at typical | 1.552 V | slow, 2.625 V, 85 C | the same | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Count of ngspice's SOA warnings (.option warn=1) over the powerup bench's transients | <= 0 | not run at typical | 0.000 | fast, 2.375 V, -20 C | the same | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Supply current with en at 0 V and iref on (it runs inside the IP), from a transient | <= 10 uA | not run at typical | 6.910 uA | fast, 2.625 V, 85 C | the same | extraction | standby bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Spread of the standby current between the transients at tmax 10 and 4 ns | <= 10 % | not run at typical | 0.023 % | slow, 2.375 V, 85 C | the same | extraction | powerup bench, `signoff run signoff/hogdband.toml`, 20 points | met |
+| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.077 | fast, 2.625 V, -20 C | the same | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
+| Least mu dd and cc, chain and each stage, 1 to 300 GHz, iref at 0.25, 0.5, 0.75, 1 x its law | >= 1.05 | not run at typical | 1.087 | slow, 2.375 V, 85 C | the same | extraction | bias_steps bench, `signoff run signoff/hogdband.toml`, 1 point | met |
+| The model's own Sdd21 at 140 GHz, from the stages' runs (a floor for the model fault) | >= 13 dB | 27.44 dB | 14.02 dB | slow_rcbcs, 2.375 V, 85 C | 16.73 dB (slow, 2.375 V, 85 C): met | model | model bench, `signoff run signoff/hogdband.toml`, 5 points | met |
 
 ## Gain mask
 
@@ -278,68 +300,92 @@ each point's Touchstone of the sparam bench (`signoff run signoff/hogdband.toml`
 
 | point | least Sdd21, 132 to 148 GHz | mask misses (GHz: dB) |
 |---|---|---|
-| fast, 2.375 V, -20 C | 17.32 dB | none |
-| fast, 2.625 V, -20 C | 17.51 dB | none |
-| fast, 2.375 V, 85 C | 19.14 dB | none |
-| fast, 2.625 V, 85 C | 19.20 dB | none |
-| slow, 2.375 V, -20 C | 14.18 dB | none |
-| slow, 2.625 V, -20 C | 14.33 dB | none |
-| slow, 2.375 V, 85 C | 13.09 dB | none |
-| slow, 2.625 V, 85 C | 13.40 dB | none |
 | tt, 2.375 V, -20 C | 16.39 dB | none |
 | tt, 2.625 V, -20 C | 16.53 dB | none |
 | tt, 2.375 V, 85 C | 17.46 dB | none |
 | tt, 2.625 V, 85 C | 17.55 dB | none |
+| slow, 2.375 V, -20 C | 14.18 dB | none |
+| slow, 2.625 V, -20 C | 14.33 dB | none |
+| slow, 2.375 V, 85 C | 13.09 dB | none |
+| slow, 2.625 V, 85 C | 13.40 dB | none |
+| fast, 2.375 V, -20 C | 17.32 dB | none |
+| fast, 2.625 V, -20 C | 17.51 dB | none |
+| fast, 2.375 V, 85 C | 19.14 dB | none |
+| fast, 2.625 V, 85 C | 19.20 dB | none |
+| slow_rcbcs, 2.375 V, -20 C | 8.04 dB | 132: 8.04, 132.5: 8.62, 133: 9.20, 133.352: 9.61, 133.5: 9.79, 134: 10.37, 134.5: 10.97, 135: 11.56, 135.5: 12.15, 136: 12.75 |
+| slow_rcbcs, 2.625 V, -20 C | 8.21 dB | 132: 8.21, 132.5: 8.79, 133: 9.37, 133.352: 9.78, 133.5: 9.96, 134: 10.54, 134.5: 11.14, 135: 11.73, 135.5: 12.33, 136: 12.92 |
+| slow_rcbcs, 2.375 V, 85 C | 7.76 dB | 140: 14.00, 132: 7.76, 132.5: 8.23, 133: 8.70, 133.352: 9.02, 133.5: 9.16, 134: 9.62, 134.5: 10.06, 135: 10.50, 135.5: 10.93, 136: 11.34, 136.5: 11.74, 137: 12.13, 137.5: 12.50, 138: 12.84 |
+| slow_rcbcs, 2.625 V, 85 C | 8.02 dB | 140: 14.45, 132: 8.02, 132.5: 8.49, 133: 8.97, 133.352: 9.30, 133.5: 9.44, 134: 9.90, 134.5: 10.35, 135: 10.80, 135.5: 11.24, 136: 11.67, 136.5: 12.08, 137: 12.48, 137.5: 12.86 |
+| fast_rcwcs, 2.375 V, -20 C | 23.87 dB | none |
+| fast_rcwcs, 2.625 V, -20 C | 24.02 dB | none |
+| fast_rcwcs, 2.375 V, 85 C | 25.80 dB | none |
+| fast_rcwcs, 2.625 V, 85 C | 25.82 dB | none |
 | tt, 2.5 V, 27 C (typical) | 17.29 dB | none |
 
 ## Response
 
 The gain's peak, its frequency and the 3 dB bandwidth (where Sdd21 is within 3 dB of its
-peak) at the 12 points (design review R20): extraction, the sparam bench of `signoff run signoff/hogdband.toml` (its
+peak; design review R20) at the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C): extraction, the sparam bench of `signoff run signoff/hogdband.toml` (its
 0.5 GHz sweep from 100 to 200 GHz; each edge interpolated linearly in dB between two
-points). The response is sharp and moves with the corner: the peak is 16.70
-to 45.62 dB at 140.0 to 151.5 GHz, the 3 dB
+points). The response is sharp and moves with the corner: the peak is 14.87
+to 46.45 dB at 140.0 to 151.5 GHz, the 3 dB
 bandwidth 6.11 to 14.45 GHz. A mixer after the amplifier, and a
 user's margin, must allow for the gain above the 140 GHz figure near the peak.
 
 | point | Sdd21 at 140 GHz, dB | peak Sdd21, dB | at, GHz | 3 dB from, GHz | to, GHz | 3 dB bandwidth, GHz |
 |---|---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | 28.24 | 45.14 | 151.00 | 148.18 | 154.34 | 6.16 |
-| fast, 2.625 V, -20 C | 28.38 | 45.62 | 151.50 | 148.38 | 154.48 | 6.11 |
-| fast, 2.375 V, 85 C | 29.73 | 38.98 | 148.50 | 144.52 | 152.88 | 8.36 |
-| fast, 2.625 V, 85 C | 29.75 | 39.36 | 149.00 | 144.77 | 153.09 | 8.32 |
-| slow, 2.375 V, -20 C | 22.30 | 23.49 | 143.50 | 137.82 | 149.12 | 11.30 |
-| slow, 2.625 V, -20 C | 22.60 | 23.95 | 143.50 | 138.06 | 149.28 | 11.22 |
-| slow, 2.375 V, 85 C | 16.70 | 16.70 | 140.00 | 132.79 | 147.23 | 14.45 |
-| slow, 2.625 V, 85 C | 17.30 | 17.30 | 140.00 | 133.14 | 147.49 | 14.34 |
 | tt, 2.375 V, -20 C | 27.27 | 34.32 | 147.00 | 142.96 | 151.33 | 8.37 |
 | tt, 2.625 V, -20 C | 27.40 | 34.77 | 147.00 | 143.17 | 151.49 | 8.32 |
 | tt, 2.375 V, 85 C | 26.13 | 27.99 | 144.00 | 138.75 | 149.72 | 10.96 |
 | tt, 2.625 V, 85 C | 26.34 | 28.46 | 144.50 | 139.05 | 149.95 | 10.90 |
+| slow, 2.375 V, -20 C | 22.30 | 23.49 | 143.50 | 137.82 | 149.12 | 11.30 |
+| slow, 2.625 V, -20 C | 22.60 | 23.95 | 143.50 | 138.06 | 149.28 | 11.22 |
+| slow, 2.375 V, 85 C | 16.70 | 16.70 | 140.00 | 132.79 | 147.23 | 14.45 |
+| slow, 2.625 V, 85 C | 17.30 | 17.30 | 140.00 | 133.14 | 147.49 | 14.34 |
+| fast, 2.375 V, -20 C | 28.24 | 45.14 | 151.00 | 148.18 | 154.34 | 6.16 |
+| fast, 2.625 V, -20 C | 28.38 | 45.62 | 151.50 | 148.38 | 154.48 | 6.11 |
+| fast, 2.375 V, 85 C | 29.73 | 38.98 | 148.50 | 144.52 | 152.88 | 8.36 |
+| fast, 2.625 V, 85 C | 29.75 | 39.36 | 149.00 | 144.77 | 153.09 | 8.32 |
+| slow_rcbcs, 2.375 V, -20 C | 17.39 | 21.93 | 147.00 | 141.48 | 152.51 | 11.03 |
+| slow_rcbcs, 2.625 V, -20 C | 17.61 | 22.42 | 147.00 | 141.72 | 152.67 | 10.95 |
+| slow_rcbcs, 2.375 V, 85 C | 14.00 | 14.87 | 143.50 | 136.66 | 150.73 | 14.07 |
+| slow_rcbcs, 2.625 V, 85 C | 14.45 | 15.48 | 144.00 | 137.00 | 150.97 | 13.97 |
+| fast_rcwcs, 2.375 V, -20 C | 35.45 | 46.04 | 147.50 | 144.50 | 150.78 | 6.28 |
+| fast_rcwcs, 2.625 V, -20 C | 35.55 | 46.45 | 148.00 | 144.69 | 150.94 | 6.26 |
+| fast_rcwcs, 2.375 V, 85 C | 36.33 | 40.06 | 145.00 | 140.60 | 149.23 | 8.63 |
+| fast_rcwcs, 2.625 V, 85 C | 36.36 | 40.42 | 145.00 | 140.86 | 149.45 | 8.59 |
 
 ## Match, common mode and mode conversion
 
 Sdd11, Sdd22, Sdd21, the common-mode gain Scc21, the CMRR (dB Sdd21 less dB Scc21) and the
-mode conversion Scd21 and Sdc21 at 140 GHz at the 12 points (design review R36):
+mode conversion Scd21 and Sdc21 at 140 GHz (design review R36) at the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C):
 extraction, the sparam bench of `signoff run signoff/hogdband.toml` (hogdband.mixedmode: 50 ohm a port, so 100 ohm
 differential and 25 ohm common mode).
 
 | point | Sdd11, dB | Sdd22, dB | Sdd21, dB | Scc21 (common-mode gain), dB | CMRR, Sdd21 over Scc21, dB | Scd21 (differential in, common mode out), dB | Sdc21 (common mode in, differential out), dB |
 |---|---|---|---|---|---|---|---|
-| fast, 2.375 V, -20 C | -7.59 | -3.17 | 28.24 | 4.76 | 23.47 | -129.98 | -123.56 |
-| fast, 2.625 V, -20 C | -7.54 | -3.13 | 28.38 | 5.19 | 23.19 | -129.80 | -123.58 |
-| fast, 2.375 V, 85 C | -10.07 | -4.94 | 29.73 | -1.05 | 30.79 | -128.56 | -121.80 |
-| fast, 2.625 V, 85 C | -10.05 | -4.85 | 29.75 | -0.69 | 30.44 | -128.61 | -122.00 |
+| tt, 2.375 V, -20 C | -9.46 | -5.10 | 27.27 | -3.57 | 30.84 | -131.02 | -124.92 |
+| tt, 2.625 V, -20 C | -9.35 | -5.02 | 27.40 | -3.17 | 30.56 | -130.95 | -124.91 |
+| tt, 2.375 V, 85 C | -13.14 | -8.66 | 26.13 | -9.56 | 35.68 | -132.24 | -126.79 |
+| tt, 2.625 V, 85 C | -13.02 | -8.45 | 26.34 | -9.14 | 35.48 | -132.07 | -126.75 |
 | slow, 2.375 V, -20 C | -13.32 | -8.27 | 22.30 | -11.41 | 33.71 | -136.10 | -131.33 |
 | slow, 2.625 V, -20 C | -13.07 | -8.12 | 22.60 | -11.02 | 33.62 | -135.84 | -131.12 |
 | slow, 2.375 V, 85 C | -19.42 | -14.63 | 16.70 | -17.40 | 34.10 | -142.14 | -138.08 |
 | slow, 2.625 V, 85 C | -19.22 | -14.30 | 17.30 | -16.91 | 34.21 | -141.56 | -137.65 |
-| tt, 2.375 V, -20 C | -9.46 | -5.10 | 27.27 | -3.57 | 30.84 | -131.04 | -124.92 |
-| tt, 2.625 V, -20 C | -9.35 | -5.02 | 27.40 | -3.17 | 30.56 | -130.95 | -124.91 |
-| tt, 2.375 V, 85 C | -13.14 | -8.66 | 26.13 | -9.56 | 35.68 | -132.24 | -126.79 |
-| tt, 2.625 V, 85 C | -13.02 | -8.45 | 26.34 | -9.14 | 35.48 | -132.07 | -126.75 |
+| fast, 2.375 V, -20 C | -7.59 | -3.17 | 28.24 | 4.76 | 23.47 | -130.00 | -123.56 |
+| fast, 2.625 V, -20 C | -7.54 | -3.13 | 28.38 | 5.19 | 23.19 | -129.80 | -123.58 |
+| fast, 2.375 V, 85 C | -10.07 | -4.94 | 29.73 | -1.05 | 30.79 | -128.56 | -121.80 |
+| fast, 2.625 V, 85 C | -10.05 | -4.85 | 29.75 | -0.69 | 30.44 | -128.61 | -122.00 |
+| slow_rcbcs, 2.375 V, -20 C | -13.01 | -7.64 | 17.39 | -10.72 | 28.11 | -138.09 | -133.42 |
+| slow_rcbcs, 2.625 V, -20 C | -12.78 | -7.47 | 17.61 | -10.29 | 27.90 | -137.92 | -133.31 |
+| slow_rcbcs, 2.375 V, 85 C | -19.28 | -13.71 | 14.00 | -17.18 | 31.18 | -142.11 | -137.87 |
+| slow_rcbcs, 2.625 V, 85 C | -19.05 | -13.24 | 14.45 | -16.65 | 31.10 | -141.68 | -137.56 |
+| fast_rcwcs, 2.375 V, -20 C | -7.19 | -3.38 | 35.45 | 3.48 | 31.97 | -125.77 | -117.92 |
+| fast_rcwcs, 2.625 V, -20 C | -7.15 | -3.35 | 35.55 | 3.87 | 31.68 | -125.71 | -118.00 |
+| fast_rcwcs, 2.375 V, 85 C | -9.66 | -5.23 | 36.33 | -2.16 | 38.49 | -124.69 | -117.53 |
+| fast_rcwcs, 2.625 V, 85 C | -9.63 | -5.17 | 36.36 | -1.82 | 38.18 | -124.74 | -117.71 |
 
-Over the 12 points Scc21 is -17.40 to 5.19 dB and the CMRR 23.19 to 35.68 dB. Scd21 and Sdc21 reach -121.80 dB. With the untrimmed mismatch of HBTs, resistors and MIM capacitors (the imbalance bench's 30 samples at tt, 2.5 V, 27 C in the same run, extraction), the mode conversion at 140 GHz is at most 0.13 dB (Scd21) and 11.94 dB (Sdc21), and the CMRR at least 31.02 dB.
+Over the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C), Scc21 is -17.40 to 5.19 dB and the CMRR 23.19 to 38.49 dB. Scd21 and Sdc21 reach -117.53 dB. With the untrimmed mismatch of HBTs, resistors and MIM capacitors (the imbalance bench's 30 samples at tt, 2.5 V, 27 C in the same run, extraction), the mode conversion at 140 GHz is at most 0.13 dB (Scd21) and 11.94 dB (Sdc21), and the CMRR at least 31.02 dB.
 
 ## Supply power
 
@@ -348,22 +394,22 @@ iref, both drawn from the supply), the vcc pin's own current (iref not counted: 
 bias block supplies iref) and iref, from a transient after a supply ramp with en at vcc,
 at the 12 points: extraction, `make power-corners` (the power bench, benches/power.sp).
 Over the 12 points the vcc pin draws 12.25 to 24.76 mA and the supply
-power is 31.45 to 70.22 mW.
+power is 31.45 to 70.23 mW.
 
 | point | supply power, vdd x (vcc pin + iref), mW | vcc pin current, iref not counted, mA | iref, mA |
 |---|---|---|---|
-| fast, 2.375 V, -20 C | 32.77 | 12.80 | 0.996 |
-| fast, 2.625 V, -20 C | 37.34 | 13.23 | 0.996 |
-| fast, 2.375 V, 85 C | 62.29 | 24.23 | 1.993 |
-| fast, 2.625 V, 85 C | 70.22 | 24.76 | 1.993 |
-| slow, 2.375 V, -20 C | 31.45 | 12.25 | 0.996 |
-| slow, 2.625 V, -20 C | 35.44 | 12.51 | 0.996 |
-| slow, 2.375 V, 85 C | 58.52 | 22.65 | 1.993 |
-| slow, 2.625 V, 85 C | 65.33 | 22.90 | 1.993 |
 | tt, 2.375 V, -20 C | 32.12 | 12.53 | 0.996 |
-| tt, 2.625 V, -20 C | 36.38 | 12.86 | 0.996 |
+| tt, 2.625 V, -20 C | 36.39 | 12.87 | 0.996 |
 | tt, 2.375 V, 85 C | 60.61 | 23.53 | 1.993 |
 | tt, 2.625 V, 85 C | 67.91 | 23.88 | 1.993 |
+| slow, 2.375 V, -20 C | 31.45 | 12.25 | 0.996 |
+| slow, 2.625 V, -20 C | 35.45 | 12.51 | 0.996 |
+| slow, 2.375 V, 85 C | 58.53 | 22.65 | 1.993 |
+| slow, 2.625 V, 85 C | 65.34 | 22.90 | 1.993 |
+| fast, 2.375 V, -20 C | 32.77 | 12.80 | 0.996 |
+| fast, 2.625 V, -20 C | 37.35 | 13.23 | 0.996 |
+| fast, 2.375 V, 85 C | 62.30 | 24.24 | 1.993 |
+| fast, 2.625 V, 85 C | 70.23 | 24.76 | 1.993 |
 
 ## Without the gain-enhancing strips
 
@@ -384,29 +430,28 @@ hogdband/model.py cascades the stages' own runs at each corner (the model bench 
 four-port transfer matrices for gain, noise correlation matrices for noise, and Rapp's law
 fitted to each stage's 140 GHz transient for compression. Its docstring states what it
 neglects. Its OP1dB is checked against the whole amplifier's own transient by `make
-model-check`: the model's OP1dB less the whole amplifier's is +0.27 to +1.26 dB over tt, slow and fast.
+model-check`: the model's OP1dB less the whole amplifier's is +0.27 to +1.26 dB over tt, slow and fast (the lock's corners; `make model-check` does not run the crossings).
 
-| figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | source |
-|---|---|---|---|---|
-| Sdd21 at 140 GHz, model (cascade of the stages) | 27.44 dB | 16.73 dB | 28.39 dB | model |
-| Sdd21 at 140 GHz, whole amplifier | 27.44 dB | 16.70 dB | 28.38 dB | extraction |
-| NF at 140 GHz, model (noise correlation matrices) | 6.61 dB | 9.96 dB | 4.66 dB | model |
-| NF at 140 GHz, whole amplifier | 6.61 dB | 9.97 dB | 4.66 dB | extraction |
-| OP1dB, model chain | 0.48 dBm | -0.74 dBm | -0.41 dBm | model |
-| input-referred P1dB, model chain | -25.96 dBm | -16.46 dBm | -27.79 dBm | model |
-| OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.21 dBm | -1.48 dBm | -1.67 dBm | extraction (nine levels, PCHIP through the gain's fall) |
-| input stage: Sdd21 / NF / Fmin at 140 GHz | 9.29 / 6.10 / 5.83 dB | 4.73 / 8.81 / 8.66 dB | 12.63 / 4.26 / 3.86 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| input stage: OP1dB (Rapp fit) | 0.74 dBm | -0.14 dBm | 0.89 dBm | model of the stage's transient |
-| gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.08 / 7.22 / 5.34 dB | 4.45 / 9.63 / 7.97 dB | 9.78 / 5.41 / 3.51 dB | extraction (stage alone; NF and Fmin from the noise fit) |
-| gain stage: OP1dB (Rapp fit) | 0.65 dBm | -0.41 dBm | 0.11 dBm | model of the stage's transient |
+| figure | tt, 2.5 V, 27 C | slow, 2.375 V, 85 C | fast, 2.625 V, -20 C | slow_rcbcs, 2.375 V, 85 C | fast_rcwcs, 2.625 V, -20 C | source |
+|---|---|---|---|---|---|---|
+| Sdd21 at 140 GHz, model (cascade of the stages) | 27.44 dB | 16.73 dB | 28.39 dB | 14.02 dB | 35.55 dB | model |
+| Sdd21 at 140 GHz, whole amplifier | 27.44 dB | 16.70 dB | 28.38 dB | 14.00 dB | 35.55 dB | extraction |
+| NF at 140 GHz, model (noise correlation matrices) | 6.61 dB | 9.96 dB | 4.66 dB | 10.43 dB | 4.41 dB | model |
+| NF at 140 GHz, whole amplifier | 6.61 dB | 9.97 dB | 4.66 dB | 10.43 dB | 4.41 dB | extraction |
+| OP1dB, model chain | 0.48 dBm | -0.74 dBm | -0.40 dBm | -1.19 dBm | -0.11 dBm | model |
+| input-referred P1dB, model chain | -25.96 dBm | -16.46 dBm | -27.79 dBm | -14.22 dBm | -34.66 dBm | model |
+| OP1dB, whole amplifier's own 140 GHz transient (`make model-check`) | 0.21 dBm | -1.48 dBm | -1.67 dBm | not run | not run | extraction (nine levels, PCHIP through the gain's fall) |
+| input stage: Sdd21 / NF / Fmin at 140 GHz | 9.29 / 6.10 / 5.83 dB | 4.73 / 8.81 / 8.66 dB | 12.63 / 4.26 / 3.86 dB | 5.04 / 8.90 / 8.73 dB | 12.29 / 4.17 / 3.78 dB | extraction (stage alone; NF and Fmin from the noise fit) |
+| input stage: OP1dB (Rapp fit) | 0.74 dBm | -0.14 dBm | 0.89 dBm | 0.11 dBm | 0.04 dBm | model of the stage's transient |
+| gain stage: Sdd21 / NF / Fmin at 140 GHz | 8.08 / 7.22 / 5.34 dB | 4.45 / 9.63 / 7.97 dB | 9.78 / 5.41 / 3.51 dB | 4.25 / 9.69 / 8.02 dB | 10.60 / 5.35 / 3.44 dB | extraction (stage alone; NF and Fmin from the noise fit) |
+| gain stage: OP1dB (Rapp fit) | 0.65 dBm | -0.41 dBm | 0.11 dBm | -0.65 dBm | 0.17 dBm | model of the stage's transient |
 
 ## Curves
 
 ![Sdd21, Sdd11 and Sdd22](datasheet_sparam.png)
 
-Sdd21, Sdd11 and Sdd22 against frequency at tt (2.5 V, 27 C, solid), slow (2.375 V, 85 C,
-dashed) and fast (2.625 V, -20 C, dotted): extraction, the whole amplifier's sparam run
-inside the model bench of `signoff run signoff/hogdband.toml`.
+Sdd21, Sdd11 and Sdd22 against frequency at tt (2.5 V, 27 C, solid), slow (2.375 V, 85 C, dashed), fast (2.625 V, -20 C, dotted), slow_rcbcs (2.375 V, 85 C, dash-dot) and fast_rcwcs (2.625 V, -20 C, dash-dot-dot): extraction, the whole amplifier's
+sparam run inside the model bench of `signoff run signoff/hogdband.toml`.
 
 ![mu](datasheet_mu.png)
 
@@ -415,13 +460,11 @@ at tt (solid) and fast (dashed): extraction, the same runs.
 
 ![NF](datasheet_nf.png)
 
-Noise figure at 140 GHz at the 12 points: extraction, the noise bench of `signoff run signoff/hogdband.toml`.
+Noise figure at 140 GHz at the 20 points (tt, slow and fast, the lock's corners, and the crossings slow_rcbcs and fast_rcwcs, each at 2.375 and 2.625 V and -20 and 85 C): extraction, the noise bench of `signoff run signoff/hogdband.toml`.
 
 ![Pout against Pin](datasheet_compression.png)
 
-Output power against input power at 140 GHz, with OP1dB: model (lines; each stage's
-transient fitted by Rapp's law, cascaded), the model bench of `signoff run signoff/hogdband.toml`; the whole
-amplifier's own transient at nine levels (crosses), extraction, `make model-check`.
+Output power against input power at 140 GHz, with OP1dB: model (lines, at tt, slow, fast, slow_rcbcs and fast_rcwcs; each stage's transient fitted by Rapp's law, cascaded), the model bench of `signoff run signoff/hogdband.toml`; the whole amplifier's own transient at nine levels (crosses, at tt, slow and fast), extraction, `make model-check`.
 
 ![Gain with and without Lfb](datasheet_nofb.png)
 
