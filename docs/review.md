@@ -373,7 +373,7 @@ At fast, 2.625 V, -20 C (the switched divider):
 | issue | finding | test or run that shows it | status |
 |---|---|---|---|
 | 28 | band collapses at slow HBTs with MIMs at bcs | corners slow_rcbcs, fast_rcwcs in signoff/hogdband.toml; cause run and three attempts (`make crossing-attempts`, docs/attempts/crossing_*.md), none kept; s21_band, s21_140, nf_140 on signoff/pending | open (recorded) |
-| 29 | work detector holds the dividers at the mid level at ss, rhigh bcs, cold | row cb_tap (sparam bench) at the 20 points; xmdw 8 um (one finger, the imbalance draw kept); the standby bench's release_ns and largest VCE (docs/failures.md 47) | closed |
+| 29 | work detector holds the dividers at the mid level at ss, rhigh bcs, cold | row cb_tap at the 20 points; xmdw 8 um in one finger (imbalance draw kept); standby bench: release_ns, largest VCE; docs/failures.md 47 | closed |
 | 30 | power-up with iref present during the ramp | README (Interface) and datasheet (Enable and standby): turn iref on once the supply is within its range | closed |
 
 ## The budget (R17; `make budget`)
