@@ -47,7 +47,7 @@ from .biassteps import PARTS, STEPS, tag  # noqa: E402
 from .corners import worst  # noqa: E402
 from .figures import db, sparam_figures  # noqa: E402
 from .inductance import read_spice_params  # noqa: E402
-from .irefsteps import offer_words, read_corners, table as iref_steps_table  # noqa: E402
+from .irefsteps import _folders as iref_step_folders, offer_words, read_corners, table as iref_steps_table  # noqa: E402
 from .masks import AMPLIFIER_MASK, mask_violations  # noqa: E402
 from .mixedmode import mixed_mode  # noqa: E402
 from .post import headroom_figures  # noqa: E402
@@ -580,23 +580,23 @@ def iref_table(corners):
     return "\n".join(out), sentence
 
 
-def tap_words(run=None):
+def tap_words(floor, run=None):
     """The sentence on the work detector at the reduced steps of `make iref-steps`: each
     corner's CB tap (hogdband.post's cb_tap_min, the least vcb over its stage's supply, in
-    the sparam bench's post log) at each step; a tap under 0.8 is the mid state."""
+    the sparam bench's post log) at each step; a tap under floor (the cb_tap row's) is the
+    mid state."""
     base = Path(run or BUILD)
     taps = {}
     for c in CORNERS:
+        folders = iref_step_folders(base / f"iref_steps.{c}" / "spec" / "sparam", c)
         for step in STEPS:
-            logs = [f / "post.log" for f in sorted(need(base / f"iref_steps.{c}" / "spec" / "sparam").glob(f"{c}_ireffac_*"))
-                    if float(re.match(rf"{c}_ireffac_([\d.]+)_", f.name)[1]) == float(step)]
-            if len(logs) != 1:
-                raise ValueError(f"{base}/iref_steps.{c}: expected one sparam run at ireffac {step:g}, found {len(logs)}")
-            fig = printed(logs[0])
+            if float(step) not in folders:
+                raise ValueError(f"{base}/iref_steps.{c}: no sparam run at ireffac {step:g}")
+            fig = printed(folders[float(step)] / "post.log")
             if "cb_tap_min" not in fig:
-                raise ValueError(f"{logs[0]}: no cb_tap_min")
+                raise ValueError(f"{folders[float(step)] / 'post.log'}: no cb_tap_min")
             taps[c, step] = fig["cb_tap_min"]
-    mid = [(c, s) for (c, s), v in taps.items() if v < 0.8]
+    mid = [(c, s) for (c, s), v in taps.items() if v < floor]
     steps_mid = sorted({s for _, s in mid})
     words = []
     for s in steps_mid:
@@ -608,7 +608,7 @@ def tap_words(run=None):
                      + ", ".join(f"{taps[c, s]:.3f}" for c in at) + " of the stage's supply)"
                      + (f"; at {and_list(rest)} the bases are at the working tap (" + ", ".join(f"{taps[c, s]:.3f}" for c in rest) + ")"
                         if rest else ""))
-    above = [s for s in STEPS if all(taps[c, s] >= 0.8 for c in CORNERS)]
+    above = [s for s in STEPS if all(taps[c, s] >= floor for c in CORNERS)]
     lo = min(v for (c, s), v in taps.items() if s in above)
     hi = max(v for (c, s), v in taps.items() if s in above)
     text = "; ".join(words)
@@ -1015,7 +1015,7 @@ def main():
         fb=fb, nofb_amp=nofb[0, 0][0], fb_amp=nofb[0, 1][0], nofb_gain=nofb[1, 0][0], fb_gain=nofb[1, 1][0],
         iref_words=iref_words, feed_words=feed_words, nfeeds=", ".join(f"{x:g}" for x in feeds),
         powerup=powerup, standby=standby, standby_states=states, standby_words=standby_words, wake_words=wake_words, steps=steps,
-        steps_offer=steps_offer, tap_words=tap_words(), bias_mu=bias_mu,
+        steps_offer=steps_offer, tap_words=tap_words(rows["cb_tap"]["min"]), bias_mu=bias_mu,
         bias_least=bias_least, bias_rows=", ".join(r for r in rows if rows[r]["figure"] == "bias_steps.mu_min"),
         bias_limit=limit_text(rows["bias_mu_fast_cold"]), response=response, resp=resp,
         noise_view=noise_view, points=points, points_def=points_def, curves=curves_text(corners),

@@ -279,11 +279,12 @@ def test_tap_words_name_the_mid_state_where_the_tap_is_low(tmp_path):
     from hogdband.datasheet import CORNERS, tap_words
     for c in CORNERS:
         for s in STEPS:
-            d = tmp_path / f"iref_steps.{c}" / "spec" / "sparam" / f"{c}_ireffac_{float(s)}_temp_27.0_vdd_2.5"
+            vdd, temp = {"tt": (2.5, 27.0), "slow": (2.375, 85.0), "fast": (2.625, -20.0)}[c]
+            d = tmp_path / f"iref_steps.{c}" / "spec" / "sparam" / f"{c}_ireffac_{float(s)}_temp_{temp}_vdd_{vdd}"
             d.mkdir(parents=True)
             tap = 0.745 if (s == min(STEPS) and c != "fast") else 0.87
             (d / "post.log").write_text(f"cb_tap_min = {tap}\n")
-    words = tap_words(tmp_path)
+    words = tap_words(0.8, tmp_path)
     assert "at tt and slow" in words and "at fast the bases are at the working tap (0.870)" in words
     assert f"From {sorted(STEPS)[1]:g} x iref up" in words
 
@@ -292,4 +293,4 @@ def test_tap_words_fail_without_a_step(tmp_path):
     from hogdband.datasheet import tap_words
     (tmp_path / "iref_steps.tt" / "spec" / "sparam").mkdir(parents=True)
     with pytest.raises(ValueError):
-        tap_words(tmp_path)
+        tap_words(0.8, tmp_path)
